@@ -1,0 +1,77 @@
+# yellow-doze — design notes: failures met, with cause and fix
+
+Each entry is a failure seen in a simulation or a build here, its cause, and the fix that
+now stands in the sources. Figures name the bench and corner that gave them; all are from
+the schematic unless said.
+
+## Cell and array
+
+1. **Stack mid nodes set by .ic had not settled.** At ff_hot the floating mid node of the
+   off stack takes microseconds to reach its level; a 40 mV guess was still moving after
+   250 ns and overstated the asleep cell current by 60% (reduction 55% instead of 72%,
+   benches/blocks/cell_leak.sp). Fix: .ic only on the storage nodes (and on the mid nodes of
+   the conducting stacks, which sit at 0), and let the operating point set the floating mid
+   nodes; a 20 us transient from the guess reached the same 93 mV and 0.183 nA.
+2. **The high-threshold pull-up at L = 0.15 leaked 11 times more than at L = 0.25** at ff_hot
+   (0.197 nA against 0.018 nA, cell_leak). Fix: P = pfet_01v8_hvt 0.42/0.25.
+3. **xschem stopped (exit 10) on the half-cell symbol**: its pins were `dir=in` while the
+   schematic uses iopins. Fix: every pin of yd_half.sym is inout.
+4. **The snm deck failed with "unknown subckt yd_half"**: signoff supplies only the cells a
+   deck instantiates by name, and yd_half is inside yd_cell. Fix: the bench also holds a
+   closed yd_cell (which also prints the read current in each mode).
+5. **Stale netlists**: yd_cell.spice was not rebuilt when yd_half.sch changed. Fix: every
+   xschem netlist depends on all schematics and symbols in the Makefile.
+
+## Decoder and control
+
+6. **A bench with `.tran 5p` took 7 minutes a corner**: ngspice caps its largest step at the
+   print step. Fix: print step 10 ps in the block bench, and one device per load segment
+   with the same gate area.
+7. **Delay stages at L = 0.25 were about 0.25 ns each at tt**, so the fast tap came out at
+   0.9 ns and could only be set coarsely. Fix: minimum-length gated stages of about 0.1 ns.
+8. **PRE_N fell 61 ps before the far-end word line reached 10% (tt)**: the precharge turned on
+   while the word line was still up. Fix: PRE_N's falling path delayed by two
+   dlygate4sd1_1 gates and a stronger WL pull-down; margin now +0.09 ns at ff_hot.
+9. **PRE_N's rising tap raced EN** (25 ps at tt): an idle cycle right after an access could
+   pulse PRE_N high. Fix: EN from the CEN flip-flop's Q_N through and2_1, and PRE_N rises
+   from the last stage of the clock chain (0.09-0.17 ns of margin over the corners).
+10. **Hold failure at the macro's pins: the first whole-macro read selected the wrong
+    column.** Read of word 62 (mux position 2) at tt turned on CSRB3: the bench launches the
+    next address 0.1 ns after the rising edge, and the input flip-flops were clocked through
+    a clkbuf_4, whose 0.1-0.15 ns insertion delay let the new A0 in. Fix: the eight input
+    flip-flops take the CLK pin itself (benches/read.sp at tt then read every bit right).
+
+## Precharge, write and sense
+
+11. **ngspice read `>` in a `let` line as a file redirect** and the run was void. Fix: `gt`
+    and `lt` in every comparison of a control block.
+12. **`vector(4)` is [0, 1, 2, 3], not zeros**, which gave false offsets on bits 1-3 of the
+    offset search. Fix: `0 * vector(4)`.
+
+## Whole macro and benches
+
+13. **A 100 ns macro run took 6 minutes.** With `tran 10p` the largest step was 10 ps, and
+    the default sparse solver spent as long factoring the 22,000 equations as loading the
+    3,300 devices. Fix: `tran 100p ... 0 0.2n` (largest step 0.2 ns; edges are still
+    resolved by the truncation-error control) and KLU through `[spice] options` in the
+    signoff configuration: the same 100 ns took 2 minutes (read at tt).
+14. **A correct circuit read one word wrong in simulation: the truncation-error control was
+    too loose.** The first run of benches/b2b.sp at tt (back-to-back low-leakage reads,
+    1.5 ns low time) got the last word wrong. The saved waveforms showed SAE 0.15 ns after
+    the word line instead of about 1 ns: with ngspice's default trtol of 7 and a 0.5 ns
+    largest step the nine-stage tap chain was stepped over in a few large steps and came
+    out up to 0.9 ns early. Against a run with a 20 ps largest step (read at tt: fast
+    1.947 ns, low-leakage 2.437 ns), trtol 7 gave 2.14 / 2.32 ns at a 0.2 ns step and
+    2.12 / 2.73 ns at 0.1 ns, trtol 2 gave 2.00 / 2.58 ns, trtol 1 gave 1.962 / 2.467 ns.
+    Fix: `trtol=1` with the 0.5 ns largest step for every bench ([spice] options); b2b at tt
+    then read all 24 bits right. The cost is about twice the time points.
+15. **The standby bench's operating point takes about 20 minutes at ff_hot** (two arrays
+    with their decoders and precharge, the floating mid nodes found by the operating point
+    rather than guessed, see note 1). Not a circuit fault; the bench has `minutes = 60`.
+
+## Observations that are not failures
+
+- **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
+  gives 11.2 uA for a decoder against 47 nA for the asleep array and its bitlines
+  (149 + 16 nA released). The specification's row is the array's current; a low-leakage
+  product would also want the periphery's supply gated in standby, which is not in the plan.
