@@ -41,6 +41,16 @@ the schematic unless said.
     a clkbuf_4, whose 0.1-0.15 ns insertion delay let the new A0 in. Fix: the eight input
     flip-flops take the CLK pin itself (benches/read.sp at tt then read every bit right).
 
+16. **Hold failure of the inputs at ss_cold with mismatch: writes took the next cycle's
+    data.** benches/pattern.sp at ss_cold, mismatch sample 1, read word 59 bit 1 and word 62
+    bit 0 wrong in both modes; sample 2 lost 32 of 64 bits. Every wrong bit carried the
+    data of the write that followed (word 59 written 1001 then word 62 written 1110; word
+    62 then word 63 written 0001): inputs launched 0.1 ns after the rising edge reached the
+    flip-flops before their hold time had passed, even with the flip-flops on the CLK pin
+    (note 10). The nominal ss_cold run passed. Fix: a sky130_fd_sc_hd__dlygate4sd1_1 before
+    the D of every input flip-flop (A5..A0, CEN, WEN in yd_decoder; D3..D0 in yd_write);
+    pattern at ss_cold then read 64 of 64 bits in both samples.
+
 ## Precharge, write and sense
 
 11. **ngspice read `>` in a `let` line as a file redirect** and the run was void. Fix: `gt`
