@@ -1,6 +1,6 @@
 * yd_decoder block bench: word-line, SAE, PRE_N, column-select and WK timing (hand-written)
 *
-* Run: signoff sim scratch/decoder.toml decoder --corner tt   (also ss_cold, ff_hot)
+* Run: signoff sim benches/blocks/blocks.toml decoder --corner tt   (also ss_cold, ff_hot)
 * The decoder alone, with every output loaded by a stated estimate of its next stage:
 *   WLr   : 16 RC segments (3 um of metal 1 each: 2.7 ohm, 0.6 fF) with 2 access NMOS
 *           0.6/0.25 per segment (32 gates), drain and source at VSS (full channel
