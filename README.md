@@ -53,7 +53,65 @@ Macro port order (every bench and an integrator's deck rely on it):
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the **schematic** (the array is not drawn yet; rows that name the
+extracted array run on the array schematic with estimated wire loads). Source of the
+figures: the `signoff run` of .ci/run in a clean clone of commit af99a15 (stopped, once
+these benches had finished, to start the final run), except where a row says otherwise; the figures do not depend on the later
+commits, which change only the pending list and documents.
+
+| row (specification) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
+|---|---|---|---|---|---|---|---|
+| access_fast: fast-mode read, CLK to Q, worst word (ns) | <= 5.0 | 1.96 | 3.15 | 1.49 | 2.65 | 1.79 | met |
+| access_lowleak: low-leakage read, CLK to Q (ns) | <= 10 | 2.47 | 4.00 | 1.83 | 3.30 | 2.25 | met |
+| checkerboard: bits correct (fast writes, low-leakage reads) | 256 | 256 | 256 | 256 | 256 | **252** | missed at fs_hot, pending |
+| read_snm: mean - 3 sigma of 30 samples, worse mode, at 1.62 / 1.98 V (mV) | >= 90 | 303.7 / 339.5 | 319.6 / 387.3 | 264.4 / 290.0 | 268.6 / 323.7 | 311.0 / 344.7 | met |
+| standby_reduction: array standby current, sleep vs released (%) | >= 30 (stretch 45) | | | 71.7 | | | met, stretch met |
+| wake_to_read: SLEEP falling to Q valid, 50 MHz clock (ns) | <= 10 | 4.99 | 6.19 | 4.54 | 5.70 | 4.83 | met |
+| wake_retention: bits retained through sleep and wake | 256 | 256 | 256 | 256 | 256 | 256 | met |
+| power_50mhz: alternating read and write, fast mode (mW) | <= 0.5 | 0.160 | | | | | met |
+| function_typical: pattern bits correct | 64 | 64 | | | | | met |
+| function_mismatch: pattern bits correct, 2 mismatch samples | 64 | 64, 64 | 64, 64 (a) | 64, 64 (a) | 64, 64 (a) | 64, 64 (a) | met |
+| b2b_reads (project row): back-to-back low-leakage reads, 1.5 ns low (bits) | 24 | 24 (b) | 24 (b) | 24 (b) | 24 (b) | 24 (b) | met |
+| model_agreement, logic_bench, logic_reset, flow_* | | | | | | | not built, pending |
+
+(a) `signoff sim signoff/yellow_doze.toml pattern --corner C` on commit e8f22aa, the same
+circuits and deck. (b) `signoff sim ... b2b --corner C` on the same commit.
+
+Other figures from the same runs: standby at ff_hot, asleep array 30.6 nA plus 16.3 nA of
+bitline leakage against 149.1 + 16.3 nA released, while one decoder leaks 11.2 uA (the
+periphery is not gated in standby); low-leakage sense margin (SAE rise to CLK fall) at
+least 1.5 ns at ss_cold with a 5 ns high phase; Q unchanged through every write
+(q_hold_errors = 0 in pattern and power).
+
+![Read butterfly at tt, 1.62 V](docs/img/snm_butterfly_tt_1v62.png)
+
+The read butterfly of one mismatch sample at tt and 1.62 V (`signoff sim ... snm --corner
+tt`, sample 1, schematic); the margin is nearly the same in both modes because the read
+current differs by only about 6% between them (the access device, not the stack, sets it).
+
+## Operating conditions used by the benches
+
+These are the conditions under which the figures above were simulated; the datasheet that
+will state them as guarantees is not written yet.
+
+| condition | value |
+|---|---|
+| clock, fast and low-leakage accesses | 125 MHz: 5 ns high, 3 ns low (pattern, checker, read); power and wake at 50 MHz (10 ns / 10 ns) |
+| shortest low time exercised | 1.5 ns, back-to-back low-leakage reads (b2b) |
+| input launch | 0.1 ns after the rising edge at the pins (hold-side worst case), 100 ps edges, kit buf_2 drivers |
+| wake setup | SLEEP falls 3 ns before the rising edge of the first fast read |
+| load | each Q drives four sky130_fd_sc_hd__inv_2 inputs |
+
+## Simulation cost (review R8)
+
+A whole-macro cycle at 125 MHz costs 15-22 s of ngspice with the accuracy settings of
+design note 14 (KLU, trtol=1, bypass; the pattern bench's 26 cycles took 6.8 min at ff_hot,
+7.5 at ss_cold and 9.6 at sf_cold, three runs at once, each including about 25 s to read
+and expand the netlist). A whole-macro run holds 2.8 GB, because the kit's binned models are
+copied for each of the 3,300 transistors, and the standby bench about 5 GB, so CI runs six
+at once on 8 cores. The checkerboard (130 cycles) takes 30-35 minutes a corner and sets
+the length of CI: .ci/run takes about 95 minutes (it prints its own time), over the
+30-minute aim; the five checkerboard runs start first.
 
 ## Set up and run
 
@@ -79,6 +137,19 @@ make test
 
 The whole sign-off, as CI runs it: `bash .ci/run` (installs what it uses, builds, runs
 `signoff run -j 6 signoff/yellow_doze.toml`, prints signoff/pending and calls `make test`).
+
+The block benches used while sizing (each block alone, held to the architecture's budgets)
+have a configuration of their own, outside CI:
+`signoff sim benches/blocks/blocks.toml decoder --corner ss_cold` (also cell_leak,
+array_leak, periph, periph_offset).
+
+## Not done yet
+
+Listed in [signoff/pending](signoff/pending), each with its reason: the drawn and extracted
+array (Magic Tcl, its kind analog configuration; the rows marked "extracted array" run on
+the schematic with estimated wire loads until then), the real-number SystemVerilog model
+and its agreement row, the sequencer's self-checking bench, reset test and OpenROAD flow,
+the faults that come with those parts, and the datasheet.
 
 ## Repository
 

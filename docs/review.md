@@ -9,7 +9,7 @@ yet). The cases of a second review of the plan are in doc/design_review.rst.
 | # | finding | fix in the circuit | test or run | result |
 |---|---|---|---|---|
 | R1 | Input latches reopened at the falling edge while WL and write drive were still up | Rising-edge flip-flops (dfxbp_1) for A, CEN, WEN in yd_decoder and (dfxtp_1) for D in yd_write; WLEN = CLK & CLK_delayed & EN through a gated 4-stage chain covering clock-to-Q and predecode; CSW and the predecode gated by WLEN | pattern bench (rows function_typical, function_mismatch): 8 back-to-back writes to adjacent rows and columns with inputs launched 0.1 ns after the rising edge, every corner; checker bench: the whole array written and read back, every corner | see the README's results table for the run's figures. Two hold failures at the pins were found on the way and fixed before those runs: the first whole-macro read at tt selected the wrong column (design note 10), and the pattern at ss_cold with mismatch wrote the next cycle's data (design note 16); the inputs now pass a delay gate before their flip-flops |
-| R2 | SAE was a delayed copy of WLEN, so it fell late and fired after writes and at tap changes | SAE = WLEN & tap(WLEN) & RD_q, with every stage of the tap chain gated by WLEN; the tap select (FAST) changes only while CLK is low (latch sequencer) | pattern bench: write then read, and reads across the fast to low-leakage change, Q checked; benches/blocks/decoder.sp prints SAE's fall after CLK's fall | decoder bench: SAE falls 0.56 ns after CLK falls at tt, 0.90 ns at ss_cold; pattern: see results table |
+| R2 | SAE was a delayed copy of WLEN, so it fell late and fired after writes and at tap changes | SAE = WLEN & tap(WLEN) & RD_q, with every stage of the tap chain gated by WLEN; the tap select (FAST) changes only while CLK is low (latch sequencer) | pattern bench: write then read, and reads across the fast to low-leakage change, Q checked; benches/blocks/decoder.sp prints SAE's fall after CLK's fall | decoder bench (run before the hold fixes of design notes 10 and 16, which touch only the input flip-flops): SAE falls 0.56 ns after CLK falls at tt, 0.90 ns at ss_cold; pattern: see results table |
 | R3 | The write driver drove the sense amp's own nodes, so Q moved on writes | NMOS write pass devices onto the bitlines only (yd_wr_col), PMOS read pass onto SBL/SBLB isolated at SAE, output latch set and reset only through SAE-qualified NAND gates (yd_sa_slice) | pattern bench prints q_hold_errors (Q checked at the end of every write cycle); power bench prints q_hold_errors over its alternating reads and writes | q_hold_errors = 0 in pattern at tt and in power at tt |
 | R4 | Rows about the extracted array would have run on the schematic | yd_array gets its layout key in signoff/yellow_doze.toml and a kind analog configuration once drawn | second step (layout): not done yet; listed in signoff/pending | open: the array is not drawn |
 | R5 | A low-leakage read must finish inside the clock-high phase | Low-leakage reads run with a 6 ns high phase in every bench; the datasheet will give the minimum high time per mode | read, checker and pattern benches print ll_sense_margin_ns (SAE rise to CLK fall) at every corner | see results table |
