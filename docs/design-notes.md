@@ -85,3 +85,16 @@ the schematic unless said.
   gives 11.2 uA for a decoder against 47 nA for the asleep array and its bitlines
   (149 + 16 nA released). The specification's row is the array's current; a low-leakage
   product would also want the periphery's supply gated in standby, which is not in the plan.
+
+## Open
+
+17. **Checkerboard at fs_hot: 252 of 256 bits** (signoff run of .ci/run on a clean clone,
+    commit af99a15). Word 62 (row 15, mux position 2), written 1111, read back 0000 in
+    low-leakage mode; every other word right, and 256 of 256 at tt, ss_cold, ff_hot and
+    sf_cold. The same writes of words 60 to 63 and low-leakage reads of words 61 to 63 in a
+    short deck at fs_hot read word 62 right, so the cause lies in the longer history of the
+    checker run. Word 62 is the last write of 1111 before a write of 0000 (W63), followed by
+    the change to low-leakage mode; a read of the neighbouring word 61 or 63 (both 0000)
+    in place of 62, or W63 taking word 62's address, would give the same figure. Next:
+    the checker at fs_hot with the word lines, column selects, the D and address flip-flop
+    outputs and word 62's storage nodes saved. On the pending list until then.
