@@ -55,9 +55,9 @@ Macro port order (every bench and an integrator's deck rely on it):
 
 Every figure is from the **schematic** (the array is not drawn yet; rows that name the
 extracted array run on the array schematic with estimated wire loads). Source of the
-figures: the `signoff run` of .ci/run in a clean clone of commit af99a15 (stopped, once
-these benches had finished, to start the final run), except where a row says otherwise; the figures do not depend on the later
-commits, which change only the pending list and documents.
+figures: .ci/run in a clean clone of commit f438855 (its `signoff run` ended SIGNOFF
+OPEN: every failure is on the pending list; 2846 s in all). Later commits change only
+documents.
 
 | row (specification) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
 |---|---|---|---|---|---|---|---|
@@ -70,17 +70,14 @@ commits, which change only the pending list and documents.
 | wake_retention: bits retained through sleep and wake | 256 | 256 | 256 | 256 | 256 | 256 | met |
 | power_50mhz: alternating read and write, fast mode (mW) | <= 0.5 | 0.160 | | | | | met |
 | function_typical: pattern bits correct | 64 | 64 | | | | | met |
-| function_mismatch: pattern bits correct, 2 mismatch samples | 64 | 64, 64 | 64, 64 (a) | 64, 64 (a) | 64, 64 (a) | 64, 64 (a) | met |
-| b2b_reads (project row): back-to-back low-leakage reads, 1.5 ns low (bits) | 24 | 24 (b) | 24 (b) | 24 (b) | 24 (b) | 24 (b) | met |
+| function_mismatch: pattern bits correct, 2 mismatch samples | 64 | 64, 64 | 64, 64 | 64, 64 | 64, 64 | 64, 64 | met |
+| b2b_reads (project row): back-to-back low-leakage reads, 1.5 ns low (bits) | 24 | 24 | 24 | 24 | 24 | 24 | met |
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | | | not built, pending |
-
-(a) `signoff sim signoff/yellow_doze.toml pattern --corner C` on commit e8f22aa, the same
-circuits and deck. (b) `signoff sim ... b2b --corner C` on the same commit.
 
 Other figures from the same runs: standby at ff_hot, asleep array 30.6 nA plus 16.3 nA of
 bitline leakage against 149.1 + 16.3 nA released, while one decoder leaks 11.2 uA (the
 periphery is not gated in standby); low-leakage sense margin (SAE rise to CLK fall) at
-least 1.5 ns at ss_cold with a 5 ns high phase; Q unchanged through every write
+least 1.47 ns at ss_cold with a 5 ns high phase (checker); Q unchanged through every write
 (q_hold_errors = 0 in pattern and power).
 
 ![Read butterfly at tt, 1.62 V](docs/img/snm_butterfly_tt_1v62.png)
@@ -109,9 +106,9 @@ design note 14 (KLU, trtol=1, bypass; the pattern bench's 26 cycles took 6.8 min
 7.5 at ss_cold and 9.6 at sf_cold, three runs at once, each including about 25 s to read
 and expand the netlist). A whole-macro run holds 2.8 GB, because the kit's binned models are
 copied for each of the 3,300 transistors, and the standby bench about 5 GB, so CI runs six
-at once on 8 cores. The checkerboard (130 cycles) takes 30-35 minutes a corner and sets
-the length of CI: .ci/run takes about 95 minutes (it prints its own time), over the
-30-minute aim; the five checkerboard runs start first.
+at once on 8 cores. The checkerboard (130 cycles) takes 25-35 minutes a corner and sets
+the length of CI: .ci/run took 2846 s (47 minutes) in a clean clone of commit f438855,
+over the 30-minute aim; signoff starts the five checkerboard runs first.
 
 ## Set up and run
 

@@ -89,7 +89,8 @@ the schematic unless said.
 ## Open
 
 17. **Checkerboard at fs_hot: 252 of 256 bits** (signoff run of .ci/run on a clean clone,
-    commit af99a15). Word 62 (row 15, mux position 2), written 1111, read back 0000 in
+    commit af99a15, and the same again in that of commit f438855). Word 62 (row 15, mux
+    position 2), written 1111, read back 0000 in
     low-leakage mode; every other word right, and 256 of 256 at tt, ss_cold, ff_hot and
     sf_cold. The same writes of words 60 to 63 and low-leakage reads of words 61 to 63 in a
     short deck at fs_hot read word 62 right, so the cause lies in the longer history of the
