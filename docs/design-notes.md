@@ -88,14 +88,16 @@ the schematic unless said.
 
 ## Open
 
-17. **Checkerboard at fs_hot: 252 of 256 bits** (signoff run of .ci/run on a clean clone,
-    commit af99a15, and the same again in that of commit f438855). Word 62 (row 15, mux
-    position 2), written 1111, read back 0000 in
-    low-leakage mode; every other word right, and 256 of 256 at tt, ss_cold, ff_hot and
-    sf_cold. The same writes of words 60 to 63 and low-leakage reads of words 61 to 63 in a
-    short deck at fs_hot read word 62 right, so the cause lies in the longer history of the
-    checker run. Word 62 is the last write of 1111 before a write of 0000 (W63), followed by
-    the change to low-leakage mode; a read of the neighbouring word 61 or 63 (both 0000)
-    in place of 62, or W63 taking word 62's address, would give the same figure. Next:
-    the checker at fs_hot with the word lines, column selects, the D and address flip-flop
-    outputs and word 62's storage nodes saved. On the pending list until then.
+17. **Checkerboard at fs_hot: 252 of 256 bits: a hold failure of A0, still.** Seen in
+    the clean-clone runs of .ci/run on commits af99a15 and f438855. Word 62 (row 15, mux
+    position 2) reads 0000 where 1111 was written; every other word is right, and 256 of
+    256 at the other corners. A copy of the checker at fs_hot with the nodes saved
+    (`signoff sim` of the same deck plus wrdata, outside the project) shows the write of
+    word 62 took (its cell holds 1 through the reads), but at the rising edge of the read
+    of word 62 the A0 flip-flop kept 1: A0 for the next read (word 63) is launched 0.1 ns
+    after that edge and, through the dlygate4sd1_1 of note 16, still reached the
+    flip-flop inside its hold window at fs (fast NMOS, slow PMOS, 125 C). CSRB2 never fell,
+    the read mux selected position 3 (word 63, 0000), and Q read 0000. The short deck of
+    words 60 to 63 passed because its A0 sequence differs. Next: more hold margin on the
+    input path (a longer delay gate, or the flip-flops' clock taken earlier than the data
+    path's), then the checker at fs_hot again. On the pending list until then.
