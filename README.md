@@ -82,9 +82,12 @@ least 1.47 ns at ss_cold with a 5 ns high phase (checker); Q unchanged through e
 
 ![Read butterfly at tt, 1.62 V](docs/img/snm_butterfly_tt_1v62.png)
 
-The read butterfly of one mismatch sample at tt and 1.62 V (`signoff sim ... snm --corner
-tt`, sample 1, schematic); the margin is nearly the same in both modes because the read
-current differs by only about 6% between them (the access device, not the stack, sets it).
+The read butterfly of one mismatch sample at tt and 1.62 V (`signoff sim
+signoff/yellow_doze.toml snm --corner tt`, sample 1, schematic, run on the cell as
+committed in d992ca3 and unchanged since; drawn by scripts/plot_figures.py). The margin is
+nearly the same in both modes because the read current differs by only about 6% between
+them (i_read_fast_ua 106-122 uA against i_read_ll_ua 100-114 uA over the 30 samples of the
+same run): the access device, not the stack, sets it.
 
 ## Operating conditions used by the benches
 
