@@ -7,8 +7,8 @@ writes DIR/yd_array.spice and DIR/yd_array_wl.spice. Both hold the same netlist 
 their own subcircuit names) until the array is drawn: yd_array then comes from the
 extraction and yd_array_wl keeps these estimated loads for schematic benches.
 
-Ports: BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (docs/blocks.md).
-Floor plan (docs/blocks.md): word lines and WK are driven from the column-0 end, the
+Ports: BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (doc/blocks.md).
+Floor plan (doc/blocks.md): word lines and WK are driven from the column-0 end, the
 bitlines are precharged, written and sensed at the row-0 end. Port BLc is the row-0 end
 of column c's bitline; port WLr is the column-0 end of row r's word line; port WK is the
 row-0 end of a vertical WK trunk beside column 0, from which a strap runs along each row.

@@ -1,9 +1,4 @@
-* yd_core - everything of the yellow-doze macro but the cell array.
-* The sequencer (synthesised, kit cells), the decoder and control block, the bitline
-* precharge, the write driver with the column mux, and the sense amplifiers; the array's
-* bitlines, word lines and WK come out as ports, so that yd_macro (array schematic or,
-* once drawn, its extraction) and yd_macro_wl (array with estimated wire loads) share it.
-* Ports and signals: docs/blocks.md.
+* yellow-doze core periphery
 .subckt yd_core CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15

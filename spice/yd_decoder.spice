@@ -1,19 +1,8 @@
-* yd_decoder: yellow-doze row decoder and control block (hand-written).
-* Input flip-flops, clock generation (WLEN, PRE_N), 2+2 bit row predecode, 16 NAND + inverter
-* word-line drivers, column decode (CSRB read, CSW write), SAE delay chain with a fast and a
-* long tap, WK driver. Plan: architecture.md sections 3 and 4; ports and cycle: docs/blocks.md;
-* hazards: design-review.md R1, R2, R5.
-*
-* Leaf cells (xschem, netlisted by make netlists):
-*   yd_dec_wldrv  WL = PA & PB, NAND2 + inverter sized for the word line
-*   yd_dec_dly2   OUT = EN & IN after a NAND2 + NOR2 (ENB = ~EN): one gated delay stage
-*   yd_dec_wkdrv  WK = WAKE through two inverters sized for the WK net
-* Small logic and flip-flops are kit standard cells (sky130_fd_sc_hd), pins
-* (inputs) VGND VNB VPB VPWR (output).
-*
-* Timing parameters (stage counts of yd_dec_dly2; change them here, nowhere else):
-*   N_CLK  = 4   clock delay chain: CLK -> CLKD; WLEN = CLK & CLKD & EN. Covers the flops'
-*                clock-to-Q plus the predecode (R1). PRE_N rises from the same stage (CLKD).
+* row decoder and control
+
+* Stage counts of yd_dec_dly2 (change them here, nowhere else):
+*   N_CLK  = 4   CLK -> CLKD; WLEN = CLK & CLKD & EN covers the flip-flops' clock-to-Q plus
+*                the predecode. PRE_N rises from the same stage (CLKD).
 *   N_FAST = 4   SAE fast tap, stages from WLEN (FAST = 1)
 *   N_LONG = 9   SAE long tap, stages from WLEN (FAST = 0); the chain continues from the
 *                fast tap, so N_LONG > N_FAST

@@ -1,5 +1,4 @@
-* yd_macro - the yellow-doze macro: yd_core with yd_array, the array view that signoff simulates for the extracted-array rows (its schematic with estimated wire loads until it is drawn, then its extraction).
-* Port order fixed for every bench and integrator's deck (architecture section 2).
+* yellow-doze macro
 .subckt yd_macro CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY VDD VSS
 Xcore CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

@@ -1,5 +1,4 @@
-* yd_macro_wl - the yellow-doze macro: yd_core with yd_array_wl, the array schematic with estimated wire loads (R and C per cell pitch on WL, WK, BL, BLB).
-* Port order fixed for every bench and integrator's deck (architecture section 2).
+* yellow-doze macro with array wire loads
 .subckt yd_macro_wl CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY VDD VSS
 Xcore CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

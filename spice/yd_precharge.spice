@@ -1,8 +1,4 @@
-* yd_precharge: bitline precharge and equaliser of the 16 pairs (hand-written).
-* Ports: BL0..BL15 BLB0..BLB15 PRE_N VDD VSS (docs/blocks.md). PRE_N low = precharge on.
-* Each pair gets one yd_pre_col (two PMOS pull-ups and one PMOS equaliser, gates on PRE_N);
-* sizes and their reasons are in xschem/yd_pre_col.sch. VSS is a port for the common
-* block interface; no device of this block uses it.
+* bitline precharge and equaliser
 .include build/xschem/yd_pre_col.spice
 
 .subckt yd_precharge BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15

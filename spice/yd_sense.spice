@@ -1,9 +1,4 @@
-* yd_sense: the four sense amplifiers with their output latches and Q drivers (hand-written).
-* Ports: SAE PRE_N SBL0..SBL3 SBLB0..SBLB3 Q0..Q3 VDD VSS (docs/blocks.md).
-* Each bit gets one yd_sa_slice: a latch sense amplifier whose nodes are SBLb/SBLBb (tail
-* NMOS on SAE), its own PMOS precharge and equaliser on PRE_N (low = on), an SR output
-* latch set or reset only through gates qualified by SAE, and a Q driver; sizes and their
-* reasons are in xschem/yd_sa_slice.sch. Reading a 1 (SBL high, SBLB pulled down) sets Q = 1.
+* sense amplifiers and output latches
 .include build/xschem/yd_sa_slice.spice
 
 .subckt yd_sense SAE PRE_N SBL0 SBL1 SBL2 SBL3 SBLB0 SBLB1 SBLB2 SBLB3 Q0 Q1 Q2 Q3 VDD VSS

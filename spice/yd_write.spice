@@ -1,11 +1,4 @@
-* yd_write: D flip-flops, write drivers and the 4:1 read/write column mux (hand-written).
-* Ports: CLK D3 D2 D1 D0 CSW0..CSW3 CSRB0..CSRB3 BL0..BL15 BLB0..BLB15 SBL0..SBL3
-* SBLB0..SBLB3 VDD VSS (docs/blocks.md). Column c = 4*b + k holds bit b at mux position k.
-* - Rising-edge kit flip-flops sky130_fd_sc_hd__dfxtp_1 take D at CLK's rising edge (R1).
-* - yd_wr_drv per bit: WD = D, WDB = not D (strong pull-downs, xschem/yd_wr_drv.sch).
-* - yd_wr_col per column: NMOS write pass BLc-WDb, BLBc-WDBb gated by CSWk (active high),
-*   so a write pulls BL low for D = 0 and BLB low for D = 1, and reaches only the bitlines,
-*   never SBL/SBLB (R3); PMOS read pass BLc-SBLb, BLBc-SBLBb gated by CSRBk (active low).
+* write drivers and column mux
 .include build/xschem/yd_wr_drv.spice
 .include build/xschem/yd_wr_col.spice
 

@@ -1,7 +1,7 @@
 v {xschem version=3.4.5 file_version=1.2
 * yellow-doze WK driver: WK = WAKE through two inverters.
 * Load: the array's WK net, 256 sleep NMOS gates 0.42/0.15 plus about 16 x 48 um of metal 1
-* (about 350 fF in all). Far end above 0.9 VDD within 1.5 ns of WAKE (architecture budget);
+* (about 350 fF in all). Far end above 0.9 VDD within 1.5 ns of WAKE (design target);
 * in sleep the last pull-down holds WK solidly at VSS.
 * Hand-written.
 }

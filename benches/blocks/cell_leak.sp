@@ -1,7 +1,7 @@
 * cell_leak: leakage of one yd_cell, sleep (WK low) against released (WK high), WL low,
 * both bitlines held at VDD by a PMOS precharge stand-in (pfet_01v8 1.0/0.15, gate at VSS,
 * its own supply so that the bitline leakage can be read). Run at ff_hot (ff, 1.98 V, 125 C)
-* to size the cell (architecture.md section 4, design review R6).
+* to size the cell (review case R6).
 * Two copies of each state: a yd_cell instance (the whole cell's current) and the same cell
 * built from its two yd_half instances with a supply for each half, so that each component
 * can be read. Stored data Q = 1 (QB = 0) is set with .ic; the stack mid nodes are left to

@@ -5,13 +5,13 @@
 * - each of the 32 bitlines: about 30 fF in 16 RC segments of 2.7 ohm and 1.875 fF (row 0
 *   at the periphery end, row 15 at the far end);
 * - STAND-IN CELL (not the project's yd_cell): one 10T sleepy-stack cell per column at the
-*   far end (row 15), built here from the starting sizes of architecture.md section 4
+*   far end (row 15), built here from the starting sizes of the cell
 *   (P 0.42/0.15, A 0.6/0.25, Na 2.0/0.15 over Nb 1.0/0.15, sleep S 0.42/0.15), with WK
 *   high (fast mode). It is read (stand-in for the cell current) and written (stand-in for
 *   the cell to flip). The other 15 rows are only their share of the 30 fF.
 * - the word line is a bench net from a kit buffer (the decoder's driver stands apart).
 * Controls come from sky130_fd_sc_hd__buf_2 fed by PWL/PULSE sources with 100 ps edges, in
-* the order of docs/blocks.md (cycle start t0, all times in ns after t0):
+* the order of doc/blocks.md (cycle start t0, all times in ns after t0):
 *   CLK rises at 0 and falls at 5; D launched at 0.2 (after the edge that takes the old D);
 *   PRE_N rises at 0.3 and falls at 5.4; WL and CSWk (write) rise at 0.6 and fall at 5.1;
 *   CSRBk (read) falls at 0.6 and rises 0.2 after SAE starts to rise (isolation one gate after
@@ -70,7 +70,7 @@ C16 B 0 1.875f
 .ends bench_wire16
 
 .subckt bench_standin_cell BL BLB WL WK VDD VSS
-* STAND-IN for yd_cell (starting sizes of architecture.md section 4), junction areas W*0.29
+* STAND-IN for yd_cell (the starting sizes of the cell), junction areas W*0.29
 XP1 q qb VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XP2 qb q VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XA1 BL WL q VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.25 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78

@@ -46,7 +46,7 @@ sequencer's logic bench and its OpenROAD flow not yet built (see "Not done yet")
 ```
 
 Column c of the array holds bit c/4 at mux position c%4 (A1..A0); A5..A2 select the row.
-Block ports and the cycle: [docs/blocks.md](docs/blocks.md).
+Block ports and the cycle: [doc/blocks.md](doc/blocks.md).
 
 Macro port order (every bench and an integrator's deck rely on it):
 `.subckt yd_macro CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY VDD VSS`
@@ -80,7 +80,7 @@ periphery is not gated in standby); low-leakage sense margin (SAE rise to CLK fa
 least 1.47 ns at ss_cold with a 5 ns high phase (checker); Q unchanged through every write
 (q_hold_errors = 0 in pattern and power).
 
-![Read butterfly at tt, 1.62 V](docs/img/snm_butterfly_tt_1v62.png)
+![Read butterfly at tt, 1.62 V](doc/img/snm_butterfly_tt_1v62.png)
 
 The read butterfly of one mismatch sample at tt and 1.62 V (`signoff sim
 signoff/yellow_doze.toml snm --corner tt`, sample 1, schematic, run on the cell as
@@ -138,7 +138,7 @@ make test
 The whole sign-off, as CI runs it: `bash .ci/run` (installs what it uses, builds, runs
 `signoff run -j 6 signoff/yellow_doze.toml`, prints signoff/pending and calls `make test`).
 
-The block benches used while sizing (each block alone, held to the architecture's budgets)
+The block benches used while sizing (each block alone, held to its design targets)
 have a configuration of their own, outside CI:
 `signoff sim benches/blocks/blocks.toml decoder --corner ss_cold` (also cell_leak,
 array_leak, periph, periph_offset).
@@ -164,5 +164,5 @@ the faults that come with those parts, and the datasheet.
 | rtl/yd_seq.sv, flow/ | the sequencer, its Yosys script and the netlist writer to kit cells |
 | benches/ | the signoff benches; benches/blocks/ the block benches used while sizing |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
-| docs/ | block interfaces, review table, design notes; doc/design_review.rst the second review's cases |
+| doc/ | block interfaces, the review table (doc/design_review.rst), design notes, figures |
 | tests/ | pytest tests, planted faults (tests/faults), test inputs (tests/cases) |

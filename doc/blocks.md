@@ -2,8 +2,7 @@
 
 The ports and timing that every block of the macro keeps, so that the blocks fit when
 yd_core puts them together. Sizes and circuits are each block's own; this page fixes only
-what crosses a block's edge. The plan behind it is the project's architecture (sections 3
-and 4); limits are the yellow-doze specification's.
+what crosses a block's edge. Limits are the yellow-doze specification's.
 
 ## Floor plan assumed by the wire loads and the worst cells
 

@@ -84,7 +84,7 @@ the schematic unless said.
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
   gives 11.2 uA for a decoder against 47 nA for the asleep array and its bitlines
   (149 + 16 nA released). The specification's row is the array's current; a low-leakage
-  product would also want the periphery's supply gated in standby, which is not in the plan.
+  product would also want the periphery's supply gated in standby, which this macro does not have.
 
 ## Open
 
