@@ -41,7 +41,15 @@ build/spice/yd_seq.spice: build/seq/yd_seq.json flow/json2spice.py
 clean:
 	rm -rf build
 
-# The project's own tests: measurement and generator scripts (pytest).
-.PHONY: test
-test:
-	$(PYTHON) -m pytest -q tests
+# Python environment of the scripts and tests: numpy and pytest from PyPI.
+VENV := build/venv
+.PHONY: venv test
+venv: $(VENV)/.installed
+$(VENV)/.installed:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check numpy pytest
+	@touch $@
+
+# The project's own tests: measurement and generator scripts.
+test: venv
+	$(VENV)/bin/python -m pytest -q tests

@@ -129,7 +129,8 @@ make all
 signoff sim signoff/yellow_doze.toml pattern --corner tt
 ```
 
-The project's tests (measurement and generator scripts):
+The project's tests (measurement and generator scripts). The command makes its own Python
+environment under build/venv, with numpy and pytest from PyPI, the same one that CI uses:
 
 ```
 make test
