@@ -1,20 +1,21 @@
 #!/usr/bin/env python3
-"""Type out the yellow-doze cell array: 16 x 16 yd_cell with estimated wire loads.
+"""Type out the yellow-doze cell array: 16 x 16 yd_cell, bare and with estimated wire loads.
 
     python3 scripts/gen_array.py --out DIR
 
-writes DIR/yd_array.spice and DIR/yd_array_wl.spice. Both hold the same netlist (under
-their own subcircuit names) until the array is drawn: yd_array then comes from the
-extraction and yd_array_wl keeps these estimated loads for schematic benches.
+writes DIR/yd_array.spice and DIR/yd_array_wl.spice. yd_array is the bare array that LVS
+compares with the drawn layout (layout/yd_array.tcl); rows that name the extracted array
+simulate the extraction in its place. yd_array_wl adds estimated wire loads for the
+schematic benches.
 
 Ports: BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (doc/blocks.md).
-Floor plan (doc/blocks.md): word lines and WK are driven from the column-0 end, the
-bitlines are precharged, written and sensed at the row-0 end. Port BLc is the row-0 end
-of column c's bitline; port WLr is the column-0 end of row r's word line; port WK is the
-row-0 end of a vertical WK trunk beside column 0, from which a strap runs along each row.
-Each line is a ladder with one kit metal resistor and one capacitor per cell pitch; cell
-(r, c) taps BL/BLB after r + 1 segments, WL after c + 1 segments and WK after r + 1
-trunk and c + 1 strap segments.
+Floor plan (doc/blocks.md and the layout): word lines and WK are driven from the column-0
+end, the bitlines are precharged, written and sensed at the row-0 end. Port BLc is the
+row-0 end of column c's bitline; port WLr is the column-0 end of row r's word line; port
+WK is the row-0 end of a vertical WK trunk beside column 0, from which a strap runs along
+each row. Each line of yd_array_wl is a ladder with one kit metal resistor and one
+capacitor per cell pitch; cell (r, c) taps BL/BLB after r + 1 segments, WL after c + 1
+segments and WK after r + 1 trunk and c + 1 strap segments.
 """
 import argparse
 import os
@@ -23,31 +24,29 @@ import sys
 ROWS = 16
 COLS = 16
 
-# Cell pitch, an estimate before the cell is drawn: the two halves sit side by side along
-# the word line, each with its 2.0 um wide Na, so 4.0 um along the word line (column
-# pitch) by 3.0 um along the bitline (row pitch), about 12 um^2 for the 10T cell.
-PITCH_X = 4.0  # um, along a row (word line, WK strap)
-PITCH_Y = 3.0  # um, along a column (bitlines, WK trunk)
+# Cell pitch of the drawn cell (layout/yd_array.tcl): 8.6 um along a row, 2.1 um along a
+# column, 18.06 um^2 per bit.
+PITCH_X = 8.6  # um, along a row (word line, WK strap)
+PITCH_Y = 2.1  # um, along a column (bitlines, WK trunk)
 
-# Wires: (kit resistor model, width um, length um per pitch, capacitance fF/um).
-# Capacitance per um is an estimate of a minimum-pitch line's area and fringe to the
-# substrate plus coupling to its neighbours at minimum spacing (dense array: about
-# 0.18 fF/um for metal 1 and 2 at 0.14 um width, 0.15 fF/um for the wider metal 3 and
-# for the 1.0 um trunk, which has fewer close neighbours).
+# Wires: (kit resistor model, width um, length um per pitch, capacitance fF per pitch).
+# Widths and metals are the drawn ones. Each capacitance is the extracted wiring
+# capacitance of that line in the drawn array (Magic, capacitance only, sky130A, see the
+# README's table of extracted against schematic) divided by the number of cells it
+# passes. These are plain capacitors, so they do not follow a corner's cap = high or low:
+# the estimate is the same at every corner.
 WIRES = {
-    "BL": ("sky130_fd_pr__res_generic_m2", 0.14, PITCH_Y, 0.18),
-    "WL": ("sky130_fd_pr__res_generic_m3", 0.30, PITCH_X, 0.15),
-    "WKS": ("sky130_fd_pr__res_generic_m1", 0.14, PITCH_X, 0.18),
-    "WKT": ("sky130_fd_pr__res_generic_m2", 1.00, PITCH_Y, 0.15),
+    "BL": ("sky130_fd_pr__res_generic_m2", 0.28, PITCH_Y, 0.41),
+    "WL": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 1.55),
+    "WKS": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 1.39),
+    "WKT": ("sky130_fd_pr__res_generic_m2", 0.50, PITCH_Y, 0.17),
 }
 WIRE_TEXT = {
-    "BL": "bitlines BL, BLB: metal 2, vertical",
-    "WL": "word lines: metal 3 strap over the poly gates, horizontal",
-    "WKS": "WK strap of each row: metal 1, horizontal",
-    "WKT": "WK trunk beside column 0: metal 2, 1.0 um wide, vertical",
+    "BL": "bitlines BL, BLB: metal 2, vertical, with the access drain contacts",
+    "WL": "word lines: metal 1 strap along the row, local poly gates contacted in each half-cell",
+    "WKS": "WK strap of each row: metal 1, with the sleep-gate poly contacted at each column edge",
+    "WKT": "WK trunk beside column 0: metal 2, 0.5 um wide, vertical",
 }
-
-
 def ports():
     return (
         [f"BL{c}" for c in range(COLS)]
@@ -58,8 +57,7 @@ def ports():
 
 
 def cap_ff(kind):
-    _, _, length, ff_per_um = WIRES[kind]
-    return length * ff_per_um
+    return WIRES[kind][3]
 
 
 def segment(name, a, b, kind):
@@ -70,31 +68,46 @@ def segment(name, a, b, kind):
     ]
 
 
-def netlist(subckt):
+def header(subckt, loads):
     out = [
-        f"* {subckt}: 16 x 16 yd_cell array with estimated wire loads.",
+        f"* {subckt}: 16 x 16 yd_cell array" + (" with estimated wire loads." if loads else ", bare."),
         "* generated by scripts/gen_array.py, do not edit.",
+    ]
+    if not loads:
+        return out + [
+            "* The schematic that LVS compares with the drawn array (layout/yd_array.tcl);",
+            "* its wires are in the extraction, not here.",
+        ]
+    out += [
         "* Floor plan: word lines and WK driven from the column-0 end; bitlines sensed and",
         "* precharged at the row-0 end. Port BLc/BLBc = row-0 end of column c's bitlines,",
         "* port WLr = column-0 end of row r's word line, port WK = row-0 end of the WK trunk",
         "* beside column 0, with a strap along each row.",
-        f"* Cell pitch estimate: {PITCH_X:g} um along a row x {PITCH_Y:g} um along a column",
-        "* (two halves side by side along the word line, each with its 2.0 um Na).",
+        f"* Cell pitch of the drawn cell: {PITCH_X:g} um along a row x {PITCH_Y:g} um along a column.",
         "* Loads per cell pitch: one kit metal resistor (corner sheet resistance) and one",
-        "* capacitor to VSS (estimate: area, fringe and neighbour coupling of a dense line):",
+        "* capacitor to VSS (the drawn line's extracted wiring capacitance per cell). Plain",
+        "* capacitors do not follow the corners' cap high/low: the same load at every corner.",
     ]
     for kind, text in WIRE_TEXT.items():
-        model, w, length, ffum = WIRES[kind]
-        out.append(
-            f"*   {text}: {model} w={w:g} l={length:g} um, "
-            f"{ffum:g} fF/um -> {cap_ff(kind):.3g} fF per segment"
-        )
-    out += [
+        model, w, length, c_ff = WIRES[kind]
+        out.append(f"*   {text}: {model} w={w:g} l={length:g} um, {c_ff:g} fF per segment")
+    return out
+
+
+def netlist(subckt, loads=True):
+    out = header(subckt, loads) + [
         "* Cell (r, c) is instance xr<r>c<c>. The cell's own device junctions are in yd_cell.",
         ".include build/xschem/yd_cell.spice",
         "",
         f".subckt {subckt} " + " ".join(ports()),
     ]
+    if not loads:
+        out.append("* cells: BL BLB WL WK VDD VSS")
+        for r in range(ROWS):
+            for c in range(COLS):
+                out.append(f"xr{r}c{c} BL{c} BLB{c} WL{r} WK VDD VSS yd_cell")
+        out += [f".ends {subckt}", ""]
+        return "\n".join(out)
     # bitlines: port at the row-0 end, node bl<c>_<r> at row r
     for c in range(COLS):
         out.append(f"* column {c} bitlines")
@@ -138,9 +151,10 @@ def main(argv=None):
     ap.add_argument("--out", required=True, help="folder for yd_array.spice and yd_array_wl.spice")
     args = ap.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
-    for name in ("yd_array", "yd_array_wl"):
+    for name, loads in (("yd_array", False), ("yd_array_wl", True)):
         with open(os.path.join(args.out, f"{name}.spice"), "w") as fh:
-            fh.write(netlist(name))
+            fh.write(netlist(name, loads))
+        print(f"gen_array: wrote {name}.spice")
     return 0
 
 

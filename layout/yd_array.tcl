@@ -1,0 +1,249 @@
+# yellow-doze cell array layout
+
+# Output folder and cell pitch
+set out_dir [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out_dir
+cd $out_dir
+set rows 16
+set cols 16
+set width 8.6
+set height 2.1
+
+# Paint one rectangle in um
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# Erase a rectangle of the left half and its mirror image
+proc pair_hole {layer x1 y1 x2 y2} {
+    global width
+    foreach {a b} [list $x1 $x2 [expr {$width - $x2}] [expr {$width - $x1}]] {
+        box values ${a}um ${y1}um ${b}um ${y2}um
+        erase $layer
+    }
+}
+
+# Paint a rectangle of the left half and its mirror image in the right half
+proc pair {layer x1 y1 x2 y2} {
+    global width
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {$width - $x2}] $y1 [expr {$width - $x1}] $y2
+}
+
+# Label a net on a layer at a point in um
+proc name_net {text layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $text c $layer
+}
+
+puts "yd_array: drawing yd_cell"
+file delete -force yd_cell.mag
+load yd_cell -force
+box values 0 0 0 0
+
+# Pull-down stacks: Na over Nb with S beside Nb, and the access device above
+# The hole between the S and Nb fingers leaves room for both gate end caps.
+pair ndiff 0.55 -0.2 2.55 1.3
+pair_hole ndiff 0.97 0.15 1.55 0.6
+pair ndiff 0.55 1.3 1.15 2.3
+
+# Gates: S on WK, Nb and Na on the opposite node, A on the word line
+pair nfet 0.55 0.3 0.97 0.45
+pair nfet 1.55 0.3 2.55 0.45
+pair nfet 0.55 0.85 2.55 1.0
+pair nfet 0.55 1.5 1.15 1.75
+
+# Sleep gate poly, shared with the neighbour column at the cell edge
+pair poly -0.135 0.3 0.55 0.45
+pair poly 0.97 0.3 1.1 0.45
+pair poly -0.135 0.3 0.135 0.63
+pair pc -0.085 0.38 0.085 0.55
+
+# Stack gate poly: Nb, Na and the strip that joins them
+pair poly 1.42 0.3 1.55 0.45
+pair poly 2.55 0.3 3.95 0.45
+pair poly 0.42 0.85 0.55 1.0
+pair poly 2.55 0.85 2.95 1.0
+pair poly 2.7 0.3 2.95 1.0
+
+# Access gate poly and its word-line contact
+pair poly 0.42 1.5 0.55 1.75
+pair poly 1.15 1.5 1.62 1.75
+pair poly 1.35 1.5 1.62 1.83
+pair pc 1.4 1.58 1.57 1.75
+
+# Pull-ups: one p strip, drains at its ends, VDD shared in the middle
+pair nwell 3.1 -0.33 4.3 $height
+rect pdiff 3.4 0.55 5.2 0.97
+pair pfethvt 3.7 0.55 3.95 0.97
+pair poly 3.7 0.3 3.95 0.55
+pair poly 3.7 0.97 3.95 1.13
+pair poly 3.69 1.13 3.96 1.46
+pair pc 3.74 1.21 3.91 1.38
+pair pdc 3.46 0.675 3.63 0.845
+rect pdc 4.215 0.675 4.385 0.845
+
+# Diffusion contacts: VSS, storage node, bitline
+pair ndc 0.61 -0.085 2.49 0.085
+pair ndc 0.61 1.065 2.49 1.235
+pair ndc 0.61 2.015 1.09 2.185
+
+# Taps: substrate at the cell corners, n-well beside the VDD contact
+pair psd -0.205 -0.145 0.205 0.145
+pair psc -0.085 -0.085 0.085 0.085
+rect nsd 4.095 -0.145 4.505 0.145
+rect nsc 4.215 -0.085 4.385 0.085
+
+# Local interconnect: VSS row, storage nodes, contacts
+pair li -0.165 -0.085 2.57 0.085
+pair li 0.53 1.065 2.57 1.235
+pair li 2.32 0.675 3.63 0.845
+pair li 3.46 0.595 3.63 0.925
+pair li 2.32 0.845 2.49 1.235
+pair li -0.085 0.255 0.085 0.63
+pair li 1.4 1.5 1.57 1.83
+pair li 0.61 1.935 1.09 2.265
+rect li 4.215 -0.165 4.385 1.005
+
+# Cross-couple: gate contacts above the pull-ups
+# Mirror images must cross once, so the QB feed to the Q-side gates bridges in metal 1
+# while the Q feed to the QB-side gates stays in local interconnect above it.
+pair li 3.74 1.13 3.91 1.46
+rect li 2.32 1.235 2.49 1.8
+rect li 2.32 1.63 4.86 1.8
+rect li 4.69 1.46 4.86 1.63
+rect li 6.11 1.235 6.28 1.46
+rect mcon 3.74 1.21 3.91 1.38
+rect mcon 6.11 1.21 6.28 1.38
+rect metal1 3.68 1.18 6.34 1.41
+
+# Metal 1: VSS, WK and word-line straps along the row
+pair mcon -0.085 -0.085 0.085 0.085
+pair mcon 0.61 -0.085 2.49 0.085
+rect metal1 -0.2 -0.115 8.8 0.115
+pair mcon -0.085 0.3 0.085 0.47
+rect metal1 -0.2 0.27 8.8 0.5
+pair mcon 1.4 1.58 1.57 1.75
+rect metal1 -0.2 1.55 8.8 1.78
+
+# Bitlines and VDD in metal 2, down through via 1
+pair mcon 0.765 2.015 0.935 2.185
+pair metal1 0.69 1.94 1.01 2.26
+pair via1 0.72 1.97 0.98 2.23
+pair metal2 0.71 -0.2 0.99 2.3
+rect mcon 4.215 0.755 4.385 0.925
+rect metal1 4.14 0.68 4.46 1.0
+rect via1 4.17 0.71 4.43 0.97
+rect metal2 4.16 -0.2 4.44 2.3
+
+# Inner nets named as in the schematic
+name_net Q locali 2.4 1.7
+name_net QB locali 6.2 1.0
+name_net x1_MID ndiff 1.8 0.6
+name_net x2_MID ndiff 6.8 0.6
+
+save yd_cell
+puts "yd_array: yd_cell is [format %.2f $width] um x [format %.2f $height] um"
+
+# Place one cell with its origin at a point in um, flipped as asked
+proc place {name x y flip} {
+    box values 0 0 0 0
+    if {$flip eq ""} {
+        getcell yd_cell child 0 0 parent ${x}um ${y}um
+    } else {
+        getcell yd_cell $flip child 0 0 parent ${x}um ${y}um
+    }
+    identify $name
+}
+
+# Label a port on a metal rectangle
+proc pin {name layer index x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make $index
+}
+
+puts "yd_array: placing $rows x $cols cells"
+file delete -force yd_array.mag
+load yd_array -force
+
+# Odd columns flip left to right and odd rows top to bottom, so that neighbours share
+# the VSS row, the bitline contacts, the sleep-gate contacts, the taps and the n-well.
+for {set r 0} {$r < $rows} {incr r} {
+    for {set c 0} {$c < $cols} {incr c} {
+        set flip ""
+        set x [expr {$c * $width}]
+        set y [expr {$r * $height}]
+        if {$c % 2} { set x [expr {$x + $width}]; append flip h }
+        if {$r % 2} { set y [expr {$y + $height}]; append flip v }
+        if {$flip eq "hv"} { set flip 180 }
+        place xr${r}c${c} $x $y $flip
+    }
+}
+
+# Row line positions: word-line strap and WK strap of each row
+proc row_span {r y1 y2} {
+    global height
+    if {$r % 2} {
+        return [list [expr {($r + 1) * $height - $y2}] [expr {($r + 1) * $height - $y1}]]
+    }
+    return [list [expr {$r * $height + $y1}] [expr {$r * $height + $y2}]]
+}
+
+set array_width [expr {$cols * $width}]
+set array_height [expr {$rows * $height}]
+set top [expr {$array_height + 0.2}]
+
+# Bitline pins at the row-0 end
+puts "yd_array: straps, trunks and pins"
+for {set c 0} {$c < $cols} {incr c} {
+    set left [expr {$c * $width + 0.71}]
+    set right [expr {$c * $width + $width - 0.99}]
+    if {$c % 2} { lassign [list $left $right] right left }
+    pin BL$c metal2 [expr {1 + $c}] $left -1.0 [expr {$left + 0.28}] -0.2
+    pin BLB$c metal2 [expr {1 + $cols + $c}] $right -1.0 [expr {$right + 0.28}] -0.2
+}
+
+# Word-line pins at the column-0 end
+for {set r 0} {$r < $rows} {incr r} {
+    lassign [row_span $r 1.55 1.78] y1 y2
+    pin WL$r metal1 [expr {1 + 2 * $cols + $r}] -1.0 $y1 -0.2 $y2
+}
+
+# WK trunk beside column 0, one via to each row strap
+set trunk_left -2.6
+set trunk_right -2.1
+for {set r 0} {$r < $rows} {incr r} {
+    lassign [row_span $r 0.27 0.5] y1 y2
+    rect metal1 $trunk_left $y1 -0.2 $y2
+    set mid [expr {($y1 + $y2) / 2.0}]
+    rect metal1 $trunk_left [expr {$mid - 0.16}] [expr {$trunk_left + 0.5}] [expr {$mid + 0.16}]
+    rect via1 [expr {$trunk_left + 0.12}] [expr {$mid - 0.13}] [expr {$trunk_left + 0.38}] [expr {$mid + 0.13}]
+}
+pin WK metal2 [expr {2 + 2 * $cols + $rows - 1}] $trunk_left -1.0 $trunk_right $top
+
+# VDD rail above the array, one via to each column
+set rail_bottom [expr {$array_height + 0.8}]
+set rail_top [expr {$array_height + 1.2}]
+for {set c 0} {$c < $cols} {incr c} {
+    set x [expr {$c * $width + 4.16}]
+    rect metal2 $x $top [expr {$x + 0.28}] $rail_top
+    rect via1 [expr {$x + 0.01}] [expr {$rail_bottom + 0.07}] [expr {$x + 0.27}] [expr {$rail_top - 0.07}]
+}
+pin VDD metal1 [expr {3 + 2 * $cols + $rows - 1}] 0 $rail_bottom $array_width $rail_top
+
+# VSS trunk beside column 15, one via to each VSS row
+set vss_left [expr {$array_width + 1.0}]
+set vss_right [expr {$array_width + 1.5}]
+for {set r 0} {$r <= $rows} {incr r 2} {
+    set y [expr {$r * $height}]
+    rect metal1 [expr {$array_width + 0.2}] [expr {$y - 0.115}] $vss_right [expr {$y + 0.115}]
+    rect metal1 $vss_left [expr {$y - 0.16}] $vss_right [expr {$y + 0.16}]
+    rect via1 [expr {$vss_left + 0.12}] [expr {$y - 0.13}] [expr {$vss_left + 0.38}] [expr {$y + 0.13}]
+}
+pin VSS metal2 [expr {4 + 2 * $cols + $rows - 1}] $vss_left -0.2 $vss_right $top
+
+save yd_array
+gds write yd_array
+puts "yd_array: wrote $out_dir/yd_array.mag and yd_array.gds"
