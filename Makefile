@@ -7,16 +7,23 @@ PYTHON   ?= python3
 SCH  := $(wildcard xschem/*.sch)
 XNET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlists array seq clean
-all: netlists array seq
+.PHONY: all netlists array seq layout clean
+all: netlists array seq layout
 
 netlists: $(XNET)
 
 # The 16 x 16 array is regular: scripts/gen_array.py types out both views.
 array: build/spice/yd_array.spice build/spice/yd_array_wl.spice
-build/spice/yd_array.spice build/spice/yd_array_wl.spice &: scripts/gen_array.py
+build/spice/yd_array.spice build/spice/yd_array_wl.spice &: scripts/gen_array.py build/xschem/yd_half.spice
 	@mkdir -p build/spice
 	$(PYTHON) scripts/gen_array.py --out build/spice
+
+# The drawn array: Magic paints yd_cell and places it 16 x 16 (build/layout, never committed).
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/yd_array.mag
+build/layout/yd_array.mag: layout/yd_array.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/yd_array.tcl </dev/null
+	@test -s build/layout/yd_array.gds
 
 # xschem writes a top-level netlist with the .subckt lines commented out; the sed line
 # turns it back into a subcircuit that the levels above and the benches instantiate.

@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
 """Type out the yellow-doze cell array: 16 x 16 yd_cell, bare and with estimated wire loads.
 
-    python3 scripts/gen_array.py --out DIR
+    python3 scripts/gen_array.py --out DIR [--half build/xschem/yd_half.spice]
 
 writes DIR/yd_array.spice and DIR/yd_array_wl.spice. yd_array is the bare array that LVS
 compares with the drawn layout (layout/yd_array.tcl); rows that name the extracted array
 simulate the extraction in its place. yd_array_wl adds estimated wire loads for the
 schematic benches.
+
+Each cell is typed out as the devices of its two yd_half instances, taken from the
+half-cell's netlist (the sizes stay in xschem/yd_half.sch), with the cell's nets named
+xr<r>c<c>_q, xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid. These are the names
+that the extraction of the drawn array gives the same nets, so one probe or .ic line
+reaches a storage node in every view, also where the array sits inside yd_macro.
 
 Ports: BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (doc/blocks.md).
 Floor plan (doc/blocks.md and the layout): word lines and WK are driven from the column-0
@@ -19,6 +25,7 @@ segments and WK after r + 1 trunk and c + 1 strap segments.
 """
 import argparse
 import os
+import re
 import sys
 
 ROWS = 16
@@ -68,6 +75,34 @@ def segment(name, a, b, kind):
     ]
 
 
+def read_half(path):
+    """Ports and device lines of the yd_half subcircuit, continuation lines joined."""
+    with open(path) as fh:
+        text = fh.read()
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt yd_half ([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"gen_array: no .subckt yd_half in {path}")
+    ports = match.group(1).split()
+    devices = [ln.split() for ln in match.group(2).splitlines() if ln.strip() and not ln.startswith("*")]
+    if ports != ["BL", "WL", "WK", "IN", "OUT", "VDD", "VSS"] or len(devices) != 5:
+        raise SystemExit(f"gen_array: yd_half in {path} is not the 5-device half-cell with ports BL WL WK IN OUT VDD VSS")
+    return devices
+
+
+def cell_devices(half, r, c, bl, blb, wl, wk):
+    """Device lines of cell (r, c): half x1 holds Q and reaches BL, half x2 holds QB and reaches BLB."""
+    cell = f"xr{r}c{c}"
+    out = []
+    for name, line, node_in, node_out in (("x1", bl, f"{cell}_qb", f"{cell}_q"), ("x2", blb, f"{cell}_q", f"{cell}_qb")):
+        nets = {"BL": line, "WL": wl, "WK": wk, "IN": node_in, "OUT": node_out, "VDD": "VDD", "VSS": "VSS",
+                "MID": f"{cell}_{name}_mid"}
+        for tokens in half:
+            terminals = [nets[t] for t in tokens[1:5]]
+            out.append(" ".join([f"X{cell}_{name}_{tokens[0][1:].lower()}", *terminals, *tokens[5:]]))
+    return out
+
+
 def header(subckt, loads):
     out = [
         f"* {subckt}: 16 x 16 yd_cell array" + (" with estimated wire loads." if loads else ", bare."),
@@ -94,18 +129,18 @@ def header(subckt, loads):
     return out
 
 
-def netlist(subckt, loads=True):
+def netlist(subckt, half, loads=True):
     out = header(subckt, loads) + [
-        "* Cell (r, c) is instance xr<r>c<c>. The cell's own device junctions are in yd_cell.",
-        ".include build/xschem/yd_cell.spice",
+        "* Cell (r, c): the devices of two yd_half (junction areas included), nets xr<r>c<c>_q,",
+        "* xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid as in the extracted layout.",
         "",
         f".subckt {subckt} " + " ".join(ports()),
     ]
     if not loads:
-        out.append("* cells: BL BLB WL WK VDD VSS")
         for r in range(ROWS):
             for c in range(COLS):
-                out.append(f"xr{r}c{c} BL{c} BLB{c} WL{r} WK VDD VSS yd_cell")
+                out.append(f"* cell r{r} c{c}")
+                out += cell_devices(half, r, c, f"BL{c}", f"BLB{c}", f"WL{r}", "WK")
         out += [f".ends {subckt}", ""]
         return "\n".join(out)
     # bitlines: port at the row-0 end, node bl<c>_<r> at row r
@@ -138,10 +173,10 @@ def netlist(subckt, loads=True):
             node = f"wk{r}_{c}"
             out += segment(f"wk{r}_{c}", prev, node, "WKS")
             prev = node
-    out.append("* cells: BL BLB WL WK VDD VSS")
     for r in range(ROWS):
         for c in range(COLS):
-            out.append(f"xr{r}c{c} bl{c}_{r} blb{c}_{r} wl{r}_{c} wk{r}_{c} VDD VSS yd_cell")
+            out.append(f"* cell r{r} c{c}")
+            out += cell_devices(half, r, c, f"bl{c}_{r}", f"blb{c}_{r}", f"wl{r}_{c}", f"wk{r}_{c}")
     out += [f".ends {subckt}", ""]
     return "\n".join(out)
 
@@ -149,11 +184,13 @@ def netlist(subckt, loads=True):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[1])
     ap.add_argument("--out", required=True, help="folder for yd_array.spice and yd_array_wl.spice")
+    ap.add_argument("--half", default="build/xschem/yd_half.spice", help="netlist of the half-cell")
     args = ap.parse_args(argv)
+    half = read_half(args.half)
     os.makedirs(args.out, exist_ok=True)
     for name, loads in (("yd_array", False), ("yd_array_wl", True)):
         with open(os.path.join(args.out, f"{name}.spice"), "w") as fh:
-            fh.write(netlist(name, loads))
+            fh.write(netlist(name, half, loads))
         print(f"gen_array: wrote {name}.spice")
     return 0
 

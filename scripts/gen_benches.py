@@ -31,13 +31,14 @@ ARRAY = "x1.xarr"
 
 
 def cell_node(r, c, node):
-    """Path of a storage node (q, qb) of the cell at row r, column c."""
-    return f"{ARRAY}.xr{r}c{c}.{node}"
+    """Path of a storage node (q, qb) of the cell at row r, column c. The array's views
+    (yd_array, yd_array_wl, the extraction) all name it xr<r>c<c>_<node>."""
+    return f"{ARRAY}.xr{r}c{c}_{node}"
 
 
 def cell_mid(r, c, half):
     """Path of the stack mid node of half x1 (Q side) or x2 (QB side) of a cell."""
-    return f"{ARRAY}.xr{r}c{c}.{half}.mid"
+    return f"{ARRAY}.xr{r}c{c}_{half}_mid"
 
 
 def word_cells(addr):
@@ -403,8 +404,8 @@ class Standby:
                 for c in range(16):
                     bit = (r + c) % 2
                     base = f"xarr{tag}.xr{r}c{c}"
-                    L.append(f".ic v({base}.q)={'{vdd}' if bit else '0'} v({base}.qb)={'0' if bit else '{vdd}'} "
-                             f"v({base}.{'x2' if bit else 'x1'}.mid)=0")
+                    L.append(f".ic v({base}_q)={'{vdd}' if bit else '0'} v({base}_qb)={'0' if bit else '{vdd}'} "
+                             f"v({base}_{'x2' if bit else 'x1'}_mid)=0")
         t0 = self.T_END - self.T_AVG
         L += ["", ".control", "set num_threads=1",
               "save i(VAs) i(VPs) i(VDs) i(VAr) i(VPr) i(VDr) v(wks) v(wkr) v(pres) v(wls15)",

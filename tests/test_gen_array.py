@@ -1,9 +1,9 @@
-"""Tests of scripts/gen_array.py: ports, instance count and the floor plan of the array.
+"""Tests of scripts/gen_array.py: ports, the cells' devices and nets, and the floor plan.
 
-Each cell's pins are traced through the resistor ladders back to a port: the bitlines of
-cell (r, c) must reach BLc/BLBc after r + 1 segments (sensed at the row-0 end), its word
-line WLr after c + 1 segments (driven from the column-0 end), and WK after r + 1 trunk plus
-c + 1 strap segments.
+Each cell's access and sleep devices are traced through the resistor ladders back to a
+port: the bitlines of cell (r, c) must reach BLc/BLBc after r + 1 segments (sensed at the
+row-0 end), its word line WLr after c + 1 segments (driven from the column-0 end), and WK
+after r + 1 trunk plus c + 1 strap segments. The bare view must hold no wire at all.
 """
 import collections
 import pathlib
@@ -15,18 +15,30 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "scripts" / "gen_array.py"
+HALF = ROOT / "build" / "xschem" / "yd_half.spice"
 PORTS = (
     [f"BL{c}" for c in range(16)]
     + [f"BLB{c}" for c in range(16)]
     + [f"WL{r}" for r in range(16)]
     + ["WK", "VDD", "VSS"]
 )
+# Half-cell device: drain, gate, source, bulk (x1 holds Q, x2 holds QB)
+HALF_NETS = {
+    "mp": ("out", "in", "VDD", "VDD"),
+    "mna": ("out", "in", "mid", "VSS"),
+    "mnb": ("mid", "in", "VSS", "VSS"),
+    "ms": ("mid", "wk", "VSS", "VSS"),
+    "ma": ("line", "wl", "out", "VSS"),
+}
+SIZES = {"mp": ("0.25", "0.42"), "mna": ("0.15", "2.0"), "mnb": ("0.15", "1.0"), "ms": ("0.15", "0.42"), "ma": ("0.25", "0.6")}
 
 
 @pytest.fixture(scope="module")
 def out(tmp_path_factory):
+    if not HALF.exists():
+        pytest.fail(f"{HALF} is missing: run make netlists first")
     d = tmp_path_factory.mktemp("array")
-    subprocess.run([sys.executable, str(SCRIPT), "--out", str(d)], check=True, cwd=ROOT)
+    subprocess.run([sys.executable, str(SCRIPT), "--out", str(d), "--half", str(HALF)], check=True, cwd=ROOT)
     return d
 
 
@@ -44,6 +56,15 @@ def parse(path, name):
     return lines, ports, body
 
 
+def devices_by_cell(body):
+    cells = collections.defaultdict(dict)
+    for t in body:
+        m = re.fullmatch(r"Xxr(\d+)c(\d+)_(x[12])_(\w+)", t[0])
+        if m:
+            cells[int(m.group(1)), int(m.group(2))][m.group(3), m.group(4)] = t
+    return cells
+
+
 @pytest.mark.parametrize("name", ["yd_array", "yd_array_wl"])
 def test_header_and_ports(out, name):
     lines, ports, body = parse(out / f"{name}.spice", name)
@@ -52,13 +73,38 @@ def test_header_and_ports(out, name):
 
 
 @pytest.mark.parametrize("name", ["yd_array", "yd_array_wl"])
-def test_cells_and_floor_plan(out, name):
-    _, ports, body = parse(out / f"{name}.spice", name)
-    cells = [t for t in body if t[0].lower().startswith("x")]
-    assert len(cells) == 256
-    assert all(t[-1] == "yd_cell" and len(t) == 8 for t in cells)
-    assert not any(re.match(r"m=", tok) for t in body for tok in t)
-    # resistor graph
+def test_cells_hold_the_half_cells_devices(out, name):
+    _, _, body = parse(out / f"{name}.spice", name)
+    cells = devices_by_cell(body)
+    assert sorted(cells) == [(r, c) for r in range(16) for c in range(16)]
+    for (r, c), devices in cells.items():
+        assert len(devices) == 10
+        cell = f"xr{r}c{c}"
+        for (half, kind), t in devices.items():
+            out_node, in_node = (f"{cell}_q", f"{cell}_qb") if half == "x1" else (f"{cell}_qb", f"{cell}_q")
+            nets = {"out": out_node, "in": in_node, "mid": f"{cell}_{half}_mid", "VDD": "VDD", "VSS": "VSS"}
+            for want, got in zip(HALF_NETS[kind], t[1:5]):
+                if want in nets:
+                    assert got == nets[want], (t[0], want, got)
+            values = dict(tok.split("=", 1) for tok in t[6:] if "=" in tok)
+            assert (values["L"], values["W"]) == SIZES[kind]
+            assert values["ad"] and values["pd"]  # junction areas
+            assert values.get("m", "1") == "1"
+            assert t[5].startswith("sky130_fd_pr__")
+
+
+def test_bare_view_has_no_wires(out):
+    _, _, body = parse(out / "yd_array.spice", "yd_array")
+    assert not [t for t in body if t[0][0] in "RrCc"]
+    cells = devices_by_cell(body)
+    for (r, c), devices in cells.items():
+        assert devices["x1", "ma"][1:3] == [f"BL{c}", f"WL{r}"]
+        assert devices["x2", "ma"][1:3] == [f"BLB{c}", f"WL{r}"]
+        assert devices["x1", "ms"][2] == devices["x2", "ms"][2] == "WK"
+
+
+def test_wire_loads_follow_the_floor_plan(out):
+    _, ports, body = parse(out / "yd_array_wl.spice", "yd_array_wl")
     adj = collections.defaultdict(list)
     caps = set()
     for t in body:
@@ -86,28 +132,31 @@ def test_cells_and_floor_plan(out, name):
             frontier, hops = nxt, hops + 1
         return None, hops
 
-    found = set()
-    for t in cells:
-        m = re.fullmatch(r"xr(\d+)c(\d+)", t[0])
-        r, c = int(m.group(1)), int(m.group(2))
-        found.add((r, c))
-        bl, blb, wl, wk, vdd, vss = t[1:7]
-        assert (vdd, vss) == ("VDD", "VSS")
+    for (r, c), devices in devices_by_cell(body).items():
+        bl, wl = devices["x1", "ma"][1:3]
+        blb = devices["x2", "ma"][1]
+        wk = devices["x1", "ms"][2]
+        assert devices["x2", "ms"][2] == wk and devices["x2", "ma"][2] == wl
         for pin in (bl, blb, wl, wk):
             assert pin in caps  # every tap carries its wire capacitance
         assert trace(bl) == (f"BL{c}", r + 1)
         assert trace(blb) == (f"BLB{c}", r + 1)
         assert trace(wl) == (f"WL{r}", c + 1)
         assert trace(wk) == ("WK", r + 1 + c + 1)
-    assert found == {(r, c) for r in range(16) for c in range(16)}
-
-
-def test_both_views_equal_but_for_name(out):
-    a = (out / "yd_array.spice").read_text().replace("yd_array", "NAME")
-    b = (out / "yd_array_wl.spice").read_text().replace("yd_array_wl", "NAME")
-    assert a == b
 
 
 def test_out_is_required():
     r = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, capture_output=True)
     assert r.returncode != 0
+
+
+def test_missing_or_wrong_half_cell_fails(tmp_path):
+    r = subprocess.run([sys.executable, str(SCRIPT), "--out", str(tmp_path), "--half", str(tmp_path / "none.spice")],
+                       cwd=ROOT, capture_output=True)
+    assert r.returncode != 0
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt yd_half BL WL IN OUT VDD VSS\nXMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8_hvt L=0.25 W=0.42\n.ends\n")
+    r = subprocess.run([sys.executable, str(SCRIPT), "--out", str(tmp_path), "--half", str(garbled)],
+                       cwd=ROOT, capture_output=True)
+    assert r.returncode != 0
+    assert not (tmp_path / "yd_array.spice").exists()
