@@ -15,7 +15,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Erase a rectangle of the left half and its mirror image
+# Erase a rectangle and its mirror image
 proc pair_hole {layer x1 y1 x2 y2} {
     global width
     foreach {a b} [list $x1 $x2 [expr {$width - $x2}] [expr {$width - $x1}]] {
@@ -24,7 +24,7 @@ proc pair_hole {layer x1 y1 x2 y2} {
     }
 }
 
-# Paint a rectangle of the left half and its mirror image in the right half
+# Paint a rectangle and its mirror image
 proc pair {layer x1 y1 x2 y2} {
     global width
     rect $layer $x1 $y1 $x2 $y2
@@ -42,38 +42,39 @@ file delete -force yd_cell.mag
 load yd_cell -force
 box values 0 0 0 0
 
-# Pull-down stacks: Na over Nb with S beside Nb, and the access device above
+# Pull-down stacks and access devices
 # The hole between the S and Nb fingers leaves room for both gate end caps.
 pair ndiff 0.55 -0.2 2.55 1.3
 pair_hole ndiff 0.97 0.15 1.55 0.6
 pair ndiff 0.55 1.3 1.15 2.3
 
-# Gates: S on WK, Nb and Na on the opposite node, A on the word line
+# Transistor gates
 pair nfet 0.55 0.3 0.97 0.45
 pair nfet 1.55 0.3 2.55 0.45
 pair nfet 0.55 0.85 2.55 1.0
 pair nfet 0.55 1.5 1.15 1.75
 
-# Sleep gate poly, shared with the neighbour column at the cell edge
+# Sleep-gate poly and contact
+# The contact sits on the cell edge, shared with the next column.
 pair poly -0.135 0.3 0.55 0.45
 pair poly 0.97 0.3 1.1 0.45
 pair poly -0.135 0.3 0.135 0.63
 pair pc -0.085 0.38 0.085 0.55
 
-# Stack gate poly: Nb, Na and the strip that joins them
+# Stack gate poly
 pair poly 1.42 0.3 1.55 0.45
 pair poly 2.55 0.3 3.95 0.45
 pair poly 0.42 0.85 0.55 1.0
 pair poly 2.55 0.85 2.95 1.0
 pair poly 2.7 0.3 2.95 1.0
 
-# Access gate poly and its word-line contact
+# Access gate poly and contact
 pair poly 0.42 1.5 0.55 1.75
 pair poly 1.15 1.5 1.62 1.75
 pair poly 1.35 1.5 1.62 1.83
 pair pc 1.4 1.58 1.57 1.75
 
-# Pull-ups: one p strip, drains at its ends, VDD shared in the middle
+# Pull-ups in one shared strip
 pair nwell 3.1 -0.33 4.3 $height
 rect pdiff 3.4 0.55 5.2 0.97
 pair pfethvt 3.7 0.55 3.95 0.97
@@ -84,18 +85,18 @@ pair pc 3.74 1.21 3.91 1.38
 pair pdc 3.46 0.675 3.63 0.845
 rect pdc 4.215 0.675 4.385 0.845
 
-# Diffusion contacts: VSS, storage node, bitline
+# Diffusion contacts
 pair ndc 0.61 -0.085 2.49 0.085
 pair ndc 0.61 1.065 2.49 1.235
 pair ndc 0.61 2.015 1.09 2.185
 
-# Taps: substrate at the cell corners, n-well beside the VDD contact
+# Substrate and n-well taps
 pair psd -0.205 -0.145 0.205 0.145
 pair psc -0.085 -0.085 0.085 0.085
 rect nsd 4.095 -0.145 4.505 0.145
 rect nsc 4.215 -0.085 4.385 0.085
 
-# Local interconnect: VSS row, storage nodes, contacts
+# Local interconnect
 pair li -0.165 -0.085 2.57 0.085
 pair li 0.53 1.065 2.57 1.235
 pair li 2.32 0.675 3.63 0.845
@@ -106,7 +107,7 @@ pair li 1.4 1.5 1.57 1.83
 pair li 0.61 1.935 1.09 2.265
 rect li 4.215 -0.165 4.385 1.005
 
-# Cross-couple: gate contacts above the pull-ups
+# Cross-couple feeds
 # Mirror images must cross once, so the QB feed to the Q-side gates bridges in metal 1
 # while the Q feed to the QB-side gates stays in local interconnect above it.
 pair li 3.74 1.13 3.91 1.46
@@ -118,7 +119,7 @@ rect mcon 3.74 1.21 3.91 1.38
 rect mcon 6.11 1.21 6.28 1.38
 rect metal1 3.68 1.18 6.34 1.41
 
-# Metal 1: VSS, WK and word-line straps along the row
+# Row straps in metal 1
 pair mcon -0.085 -0.085 0.085 0.085
 pair mcon 0.61 -0.085 2.49 0.085
 rect metal1 -0.2 -0.115 8.8 0.115
@@ -127,7 +128,7 @@ rect metal1 -0.2 0.27 8.8 0.5
 pair mcon 1.4 1.58 1.57 1.75
 rect metal1 -0.2 1.55 8.8 1.78
 
-# Bitlines and VDD in metal 2, down through via 1
+# Bitlines and VDD in metal 2
 pair mcon 0.765 2.015 0.935 2.185
 pair metal1 0.69 1.94 1.01 2.26
 pair via1 0.72 1.97 0.98 2.23
@@ -146,7 +147,7 @@ name_net x2_MID ndiff 6.8 0.6
 save yd_cell
 puts "yd_array: yd_cell is [format %.2f $width] um x [format %.2f $height] um"
 
-# Place one cell with its origin at a point in um, flipped as asked
+# Place one flipped cell
 proc place {name x y flip} {
     box values 0 0 0 0
     if {$flip eq ""} {
@@ -182,7 +183,7 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
-# Row line positions: word-line strap and WK strap of each row
+# Strap span in a row
 proc row_span {r y1 y2} {
     global height
     if {$r % 2} {

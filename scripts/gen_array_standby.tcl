@@ -30,7 +30,7 @@ proc wrapped {head words} {
     return $lines
 }
 
-# Kit device line with junction areas, as in the precharge column
+# Kit PMOS line with junction areas
 proc pfet {name drain gate source bulk w} {
     set l 0.15
     set area [format %.3f [expr {$w * 0.29}]]
@@ -47,7 +47,7 @@ lappend deck "VDDB vddb 0 {vdd}"
 lappend deck "Vlo lo_s 0 0"
 lappend deck "Vhi hi_s 0 {vdd}"
 
-# Both arrays: s with WK low (sleep asserted), r with WK high (sleep released)
+# Asleep and released arrays
 foreach tag {s r} state {"sleep asserted" "sleep released"} wake {lo_s hi_s} {
     puts "gen_array_standby: array with $state"
     lappend deck ""
@@ -55,14 +55,14 @@ foreach tag {s r} state {"sleep asserted" "sleep released"} wake {lo_s hi_s} {
     lappend deck "VA$tag va$tag 0 {vdd}"
     lappend deck "VP$tag vp$tag 0 {vdd}"
 
-    # Word lines held low, WK and PRE_N from kit buffers
+    # Kit buffers on WL, WK and PRE_N
     for {set r 0} {$r < $rows} {incr r} {
         lappend deck "Xbwl$tag$r lo_s 0 0 vddb vddb wl$tag$r sky130_fd_sc_hd__buf_2"
     }
     lappend deck "Xbwk$tag $wake 0 0 vddb vddb wk$tag sky130_fd_sc_hd__buf_2"
     lappend deck "Xbpre$tag lo_s 0 0 vddb vddb pre$tag sky130_fd_sc_hd__buf_2"
 
-    # Precharge: two pull-ups and an equaliser per pair, the sizes of yd_pre_col
+    # Precharge columns as in yd_pre_col
     for {set c 0} {$c < $cols} {incr c} {
         lappend deck [pfet XMPU1$tag$c bl$tag$c pre$tag vp$tag vp$tag 1.0]
         lappend deck [pfet XMPU2$tag$c blb$tag$c pre$tag vp$tag vp$tag 1.0]
@@ -77,10 +77,9 @@ foreach tag {s r} state {"sleep asserted" "sleep released"} wake {lo_s hi_s} {
     lappend pins wk$tag va$tag 0 yd_array
     lappend deck {*}[wrapped Xarr$tag $pins]
 
-    # Preload a checkerboard; the conducting stack's mid node is at 0
-    # Every view of the array names a cell's nets xr<r>c<c>_q, _qb, _x1_mid and _x2_mid.
-    # The floating mid node of the off stack is left to the operating point, which finds
-    # its settled level; a guess would take microseconds to settle at the cold corners.
+    # Checkerboard preload
+    # Only the conducting stack's mid node is set. The operating point finds the off
+    # stack's floating mid node, which would take microseconds to settle from a guess.
     for {set r 0} {$r < $rows} {incr r} {
         for {set c 0} {$c < $cols} {incr c} {
             set cell xarr$tag.xr${r}c$c
@@ -93,7 +92,7 @@ foreach tag {s r} state {"sleep asserted" "sleep released"} wake {lo_s hi_s} {
     }
 }
 
-# Control: late average of each supply, data kept, mid-node drift
+# Control block
 set from [expr {$t_end - $t_average}]
 set far xarrs.xr15c15
 lappend deck ""

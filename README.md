@@ -10,8 +10,9 @@ through the full stack with a longer sense-enable tap. Standby (SLEEP high) is t
 low-leakage state with accesses blocked. All figures are untrimmed.
 
 This is the first cut: every analog block as transistors, the whole macro working at
-every corner in simulation, the array not yet drawn, the real-number model, the
-sequencer's logic bench and its OpenROAD flow not yet built (see "Not done yet").
+every corner in simulation, the cell array drawn in Magic and extracted (see "The drawn
+array"), the real-number model, the sequencer's logic bench and its OpenROAD flow not
+yet built (see "Not done yet").
 
 ## Block diagram
 
@@ -53,8 +54,9 @@ Macro port order (every bench and an integrator's deck rely on it):
 
 ## Results
 
-Every figure is from the **schematic** (the array is not drawn yet; rows that name the
-extracted array run on the array schematic with estimated wire loads). Source of the
+Every figure in this table is from the **schematic**: the runs were made before the array
+was drawn, so rows that name the extracted array ran on the array schematic with
+estimated wire loads. The same rows on the extraction are in "The drawn array". Source of the
 figures: .ci/run in a clean clone of commit f438855 (its `signoff run` ended SIGNOFF
 OPEN: every failure is on the pending list; 2846 s in all). Later commits change only
 documents.
@@ -88,6 +90,92 @@ committed in d992ca3 and unchanged since; drawn by scripts/plot_figures.py). The
 nearly the same in both modes because the read current differs by only about 6% between
 them (i_read_fast_ua 106-122 uA against i_read_ll_ua 100-114 uA over the 30 samples of the
 same run): the access device, not the stack, sets it.
+
+## The drawn array
+
+![yd_cell layout](doc/img/yd_cell_layout.png)
+
+The cell is painted once by layout/yd_array.tcl (Magic, sky130A) and measures 8.6 um along
+the word line by 2.1 um along the bitline, 18.06 um^2 per bit. Its two halves are mirror
+images about the cell's centre line: the Q half on the left (access to BL) and the QB half
+on the right (access to BLB). Each half has its access device at the outer edge, Na over
+the split pair of Nb and S in one 2.0 um wide diffusion, and the high-threshold pull-up
+in a p strip shared by both halves across the centre, whose middle contact is VDD. The two
+cross-couple feeds are mirror images except where they must cross: the QB feed to the Q
+half's gates bridges in metal 1 over the Q feed, which stays in local interconnect, so Q
+carries 1.45 fF of wiring and QB 1.69 fF (cell r7 c7 of the extraction). The stack's mid
+nodes carry 0.08 fF each on both sides.
+
+![yd_array layout](doc/img/yd_array_layout.png)
+
+Odd columns are flipped left to right and odd rows top to bottom. Neighbouring rows share
+the VSS contacts and the bitline contacts, neighbouring columns share the sleep-gate poly
+and its contact, and every column has one n-well stripe. On every VSS row a substrate tap
+sits at each column edge and an n-well tap at each column's centre, tied to the VDD
+contact above it, so there is about one tap of each kind for every two cells. The lines
+are:
+
+| net | layer | strap and pin |
+|---|---|---|
+| BLc, BLBc | metal 2, vertical | pins at the row-0 end |
+| WLr | metal 1 along the row, poly gates contacted in every half-cell | pins at the column-0 end |
+| WK | metal 1 strap along each row, sleep-gate poly contacted at every column edge | metal 2 trunk beside column 0, pin at its row-0 end |
+| VDD | metal 2, one line per column | metal 1 rail above row 15 |
+| VSS | metal 1 on every second row boundary | metal 2 trunk beside column 15 |
+
+`make layout` writes build/layout/yd_array.mag, yd_cell.mag and yd_array.gds (never
+committed). `signoff run signoff/yd_array.toml` judges the array alone: Magic's and
+KLayout's DRC, LVS against the bare array that scripts/gen_array.py types out (2560
+devices and 51 ports), capacitance-only extraction, the array's standby row and the
+layout fault.
+
+### Extracted against schematic
+
+Wiring capacitance of one line, summed over every extracted capacitor on the net, from
+`signoff extract signoff/yd_array.toml` on the layout of commit 70aff98. The yd_array_wl
+loads are derived from these figures, one capacitor per cell pitch, and are plain
+capacitors, so they are the same at every corner. The junction and gate capacitance of the
+cells is in the device models in every view.
+
+| line | extracted (fF) | yd_array_wl (fF) | estimate before drawing (fF) |
+|---|---|---|---|
+| BL3 (16 rows) | 6.26 | 6.24 | 8.64 |
+| WL15 (16 columns) | 29.17 | 29.12 | 9.60 |
+| WK (256 cells and the trunk) | 528.6 | 527.7 | 191.5 |
+
+Access through the read bench on the whole macro with the array as the bare schematic
+(`signoff sim signoff/yellow_doze.toml read --corner C --schematic`) and as its extraction
+(the same without `--schematic`), commit 70aff98:
+
+| figure | corner | schematic, bare array | extracted array | wall time, schematic / extracted |
+|---|---|---|---|---|
+| t_fast_ns | tt | 1.953 | 1.959 | 112 s / 157 s |
+| t_lowleak_ns | tt | 2.468 | 2.469 | |
+| t_fast_ns | ss_cold | 3.143 | 3.158 | 116 s / 172 s |
+| t_lowleak_ns | ss_cold | 4.002 | 3.986 | |
+
+Standby of the array alone at ff_hot, word lines held low by kit buffers, bitlines
+precharged by the precharge column's devices, a checkerboard preloaded, currents averaged
+from 300 to 400 ns. The extracted column is the array_standby run of `signoff run
+signoff/yd_array.toml` (SIGNOFF PASS, 404 s in all), the schematic column `signoff sim
+signoff/yd_array.toml array_standby --corner ff_hot --schematic`, both on commit 70aff98
+with comments changed since.
+
+| figure | schematic | extracted |
+|---|---|---|
+| array current, sleep asserted (nA) | 30.58 | 25.83 |
+| bitline current, sleep asserted (nA) | 16.25 | 15.52 |
+| array current, sleep released (nA) | 149.06 | 147.35 |
+| bitline current, sleep released (nA) | 16.25 | 15.52 |
+| reduction_pct (limit 30, stretch 45) | 71.7 | 74.6 |
+| off-stack mid node, cell r15 c15 (mV) | 93 | 102 |
+| wall time | 287 s | 396 s |
+
+The macro's own standby bench on the extraction (`signoff sim signoff/yellow_doze.toml
+standby --corner ff_hot`, two arrays with their decoders and precharge, 406 s) gives the
+same reduction, 74.6%: 25.8 nA of array and 15.6 nA of bitline current asleep against
+147.4 and 15.6 nA released. Each decoder draws 10.2 to 11.3 uA beside them, since the
+periphery is not gated in standby.
 
 ## Operating conditions used by the benches
 
@@ -145,10 +233,8 @@ array_leak, periph, periph_offset).
 
 ## Not done yet
 
-Listed in [signoff/pending](signoff/pending), each with its reason: the drawn and extracted
-array (Magic Tcl, its kind analog configuration; the rows marked "extracted array" run on
-the schematic with estimated wire loads until then), the real-number SystemVerilog model
-and its agreement row, the sequencer's self-checking bench, reset test and OpenROAD flow,
+Listed in [signoff/pending](signoff/pending), each with its reason: the real-number
+SystemVerilog model and its agreement row, the sequencer's self-checking bench, reset test and OpenROAD flow,
 the faults that come with those parts, and the datasheet.
 
 ## Repository
@@ -157,7 +243,9 @@ the faults that come with those parts, and the datasheet.
 |---|---|
 | xschem/ | leaf cells: yd_half and yd_cell (the 10T cell), decoder gates and drivers (yd_dec_*), precharge, mux, write driver and sense slices (yd_pre_col, yd_wr_*, yd_sa_slice) |
 | spice/ | the levels above: yd_decoder, yd_precharge, yd_write, yd_sense, yd_core, yd_macro, yd_macro_wl |
-| scripts/gen_array.py | types out yd_array and yd_array_wl (256 cells, wire loads per cell pitch) |
+| layout/yd_array.tcl | Magic script that paints yd_cell and places the 16 x 16 array (`make layout`, into build/layout) |
+| scripts/gen_array.py | types out yd_array (bare, for LVS) and yd_array_wl (wire loads per cell pitch of the drawn cell) |
+| scripts/gen_array_standby.tcl | types out benches/array_standby.sp, the standby bench of the array alone |
 | scripts/gen_periph_sch.py | types out the periphery's leaf schematics from their device lists |
 | scripts/gen_benches.py | types out the macro benches (read, checker, pattern, power, wake, standby, b2b) |
 | scripts/snm.py | the read SNM (largest square in each butterfly lobe), post script of the snm bench |

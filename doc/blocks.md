@@ -18,6 +18,9 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 - Word lines and the WK straps are driven from the column-0 end; bitlines are precharged,
   written and sensed at the row-0 end.
 - The worst cell for access is row 15, column 15 (farthest from both).
+- Every view of the array (bare, with wire loads, extracted) names the nets inside cell
+  (r, c) xr<r>c<c>_q, xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid, so a bench
+  probes a storage node by the same name in each.
 - Column c holds bit c/4 at mux position c%4 (A1..A0); row r is A5..A2.
 - Cell convention: the node Q on BL side holds the bit. Reading a 1 leaves BLc high and
   discharges BLBc; writing a 1 pulls BLBc low.
@@ -27,7 +30,7 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 | block | file that signoff reads | ports |
 |---|---|---|
 | yd_cell | build/xschem/yd_cell.spice (netlisted from xschem/yd_cell.sch) | BL BLB WL WK VDD VSS |
-| yd_array, yd_array_wl | build/spice/yd_array.spice, build/spice/yd_array_wl.spice (typed out by scripts/gen_array.py) | BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS |
+| yd_array, yd_array_wl | build/spice/yd_array.spice, build/spice/yd_array_wl.spice (typed out by scripts/gen_array.py); the layout build/layout/yd_array.mag (drawn by layout/yd_array.tcl), whose extraction stands in for yd_array in the rows on the extracted array | BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS |
 | yd_decoder | spice/yd_decoder.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK CEN WEN A5 A4 A3 A2 A1 A0 ACC_EN FAST WAKE WL0..WL15 WK PRE_N SAE CSRB0..CSRB3 CSW0..CSW3 VDD VSS |
 | yd_precharge | spice/yd_precharge.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | BL0..BL15 BLB0..BLB15 PRE_N VDD VSS |
 | yd_write | spice/yd_write.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK D3 D2 D1 D0 CSW0..CSW3 CSRB0..CSRB3 BL0..BL15 BLB0..BLB15 SBL0..SBL3 SBLB0..SBLB3 VDD VSS |

@@ -79,6 +79,36 @@ the schematic unless said.
     with their decoders and precharge, the floating mid nodes found by the operating point
     rather than guessed, see note 1). Not a circuit fault; the bench has `minutes = 60`.
 
+## Layout
+
+18. **The sleep-gate poly contact sat too close to the substrate tap** (Magic DRC on the
+    first yd_cell: licon.14 and licon.9, 0.19 and 0.235 um from a poly contact to
+    diffusion and to p-diffusion). The tap at the cell corner was tall and the contact
+    sat just above it. Fix: the tap is wide along the row instead of tall, the contact
+    moved up to 0.38 um, and the pull-down column moved 0.1 um in from the cell edge, so
+    the cell grew from 8.4 to 8.6 um.
+19. **The hole between the S and Nb fingers cut into the Na gate's drain overhang**
+    (poly.7, diffusion at least 0.25 um beyond a gate). The hole reached 0.2 um below the
+    Na gate. Fix: the hole ends 0.25 um below the Na gate.
+20. **The vias down to the WK and VSS trunks stood out of their metal 1** (via.5a), because
+    the 0.23 um row straps are narrower than a via pad. Fix: a 0.32 um metal 1 pad under
+    each trunk via.
+21. **The GDS named the top structure "build/layout/yd_array"**: Magic's `save` with a path
+    renames the cell. Fix: the script changes into the output folder and saves by cell
+    name.
+22. **The read bench's preload failed on the extracted array** ("`.ic` syntax error", read at
+    tt). signoff renames a probe such as `v(xarr.xr15c3.q)` to the extraction's flat
+    `xr15c3_q` only where the deck itself places the array; the read bench places
+    yd_macro, which holds the array. Fix: both array views that gen_array.py types out
+    (bare and with wire loads) now hold each cell's devices with the extraction's net
+    names (`xr<r>c<c>_q`, `_qb`, `_x1_mid`, `_x2_mid`), and every bench probes those names,
+    so one deck runs on the schematic and on the extraction alike.
+23. **A misspelt `.ic` node is not always an error.** With a number as its value ngspice
+    only warns ("IC on non-existent node") and ignores it, so a preload can silently not
+    happen; with `{vdd}` as the value it stops with the syntax error of note 22. The
+    array_standby bench therefore checks its preloaded corner cells at the end
+    (bits_held).
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
