@@ -57,6 +57,8 @@ WIRE_TEXT = {
     "WKS": "WK strap of each row: metal 1, with the sleep-gate poly contacted at each column edge",
     "WKT": "WK trunk beside column 0: metal 2, 0.5 um wide, vertical",
 }
+
+
 def ports():
     return (
         [f"BL{c}" for c in range(COLS)]

@@ -95,16 +95,17 @@ same run): the access device, not the stack, sets it.
 
 ![yd_cell layout](doc/img/yd_cell_layout.png)
 
-The cell is painted once by layout/yd_array.tcl (Magic, sky130A) and measures 8.6 um along
-the word line by 2.1 um along the bitline, 18.06 um^2 per bit. Its two halves are mirror
-images about the cell's centre line: the Q half on the left (access to BL) and the QB half
-on the right (access to BLB). Each half has its access device at the outer edge, Na over
-the split pair of Nb and S in one 2.0 um wide diffusion, and the high-threshold pull-up
-in a p strip shared by both halves across the centre, whose middle contact is VDD. The two
-cross-couple feeds are mirror images except where they must cross: the QB feed to the Q
-half's gates bridges in metal 1 over the Q feed, which stays in local interconnect, so Q
-carries 1.45 fF of wiring and QB 1.69 fF (cell r7 c7 of the extraction). The stack's mid
-nodes carry 0.08 fF each on both sides.
+The cell is painted once by layout/yd_array.tcl (Magic, sky130A; both pictures drawn from
+build/layout/yd_array.gds by `scripts/plot_figures.py layout`, with the kit's KLayout
+colours) and measures 8.6 um along the word line by 2.1 um along the bitline, 18.06 um^2
+per bit. Its two halves are mirror images about the cell's centre line: the Q half on the
+left (access to BL) and the QB half on the right (access to BLB). Each half has its access
+device at the outer edge, Na over the split pair of Nb and S in one 2.0 um wide diffusion,
+and the high-threshold pull-up in a p strip shared by both halves across the centre, whose
+middle contact is VDD. The two cross-couple feeds are mirror images except where they must
+cross: the QB feed to the Q half's gates bridges in metal 1 over the Q feed, which stays
+in local interconnect, so Q carries 1.45 fF of wiring and QB 1.69 fF (cell r7 c7 of the
+extraction). The stack's mid nodes carry 0.08 fF each on both sides.
 
 ![yd_array layout](doc/img/yd_array_layout.png)
 
