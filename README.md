@@ -144,16 +144,18 @@ cells is in the device models in every view.
 | WL15 (16 columns) | 29.17 | 29.12 | 9.60 |
 | WK (256 cells and the trunk) | 528.6 | 527.7 | 191.5 |
 
-Access through the read bench on the whole macro with the array as the bare schematic
-(`signoff sim signoff/yellow_doze.toml read --corner C --schematic`) and as its extraction
-(the same without `--schematic`), commit 70aff98:
+Access through the read bench on the whole macro with the array as its extraction
+(`signoff sim signoff/yellow_doze.toml read --corner C`) and, at tt and ss_cold, as the
+bare schematic (the same with `--schematic`), on commit 70aff98 (the array, the read deck
+and the blocks around them are unchanged since). Limits 5.0 and 10 ns.
 
-| figure | corner | schematic, bare array | extracted array | wall time, schematic / extracted |
-|---|---|---|---|---|
-| t_fast_ns | tt | 1.953 | 1.959 | 112 s / 157 s |
-| t_lowleak_ns | tt | 2.468 | 2.469 | |
-| t_fast_ns | ss_cold | 3.143 | 3.158 | 116 s / 172 s |
-| t_lowleak_ns | ss_cold | 4.002 | 3.986 | |
+| corner | t_fast_ns, schematic | t_fast_ns, extracted | t_lowleak_ns, schematic | t_lowleak_ns, extracted | wall time, schematic / extracted |
+|---|---|---|---|---|---|
+| tt | 1.953 | 1.959 | 2.468 | 2.469 | 112 s / 157 s |
+| ss_cold | 3.143 | 3.158 | 4.002 | 3.986 | 116 s / 172 s |
+| ff_hot | | 1.494 | | 1.824 | 148 s |
+| sf_cold | | 2.641 | | 3.295 | 186 s |
+| fs_hot | | 1.787 | | 2.247 | 147 s |
 
 Standby of the array alone at ff_hot, word lines held low by kit buffers, bitlines
 precharged by the precharge column's devices, a checkerboard preloaded, currents averaged
