@@ -1,50 +1,61 @@
 #!/usr/bin/env python3
-"""Type out the yellow-doze cell array: 16 x 16 yd_cell with estimated wire loads.
+"""Type out the yellow-doze cell array: 16 x 16 yd_cell, bare and with estimated wire loads.
 
-    python3 scripts/gen_array.py --out DIR
+    python3 scripts/gen_array.py --out DIR [--half build/xschem/yd_half.spice]
 
-writes DIR/yd_array.spice and DIR/yd_array_wl.spice. Both hold the same netlist (under
-their own subcircuit names) until the array is drawn: yd_array then comes from the
-extraction and yd_array_wl keeps these estimated loads for schematic benches.
+writes DIR/yd_array.spice and DIR/yd_array_wl.spice. yd_array is the bare array that LVS
+compares with the drawn layout (layout/yd_array.tcl); rows that name the extracted array
+simulate the extraction in its place. yd_array_wl adds estimated wire loads for the
+schematic benches.
+
+Each cell is typed out as the devices of its two yd_half instances, taken from the
+half-cell's netlist (the sizes stay in xschem/yd_half.sch), with the cell's nets named
+xr<r>c<c>_q, xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid. These are the names
+that the extraction of the drawn array gives the same nets, so one probe or .ic line
+reaches a storage node in every view, also where the array sits inside yd_macro.
 
 Ports: BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (doc/blocks.md).
-Floor plan (doc/blocks.md): word lines and WK are driven from the column-0 end, the
-bitlines are precharged, written and sensed at the row-0 end. Port BLc is the row-0 end
-of column c's bitline; port WLr is the column-0 end of row r's word line; port WK is the
-row-0 end of a vertical WK trunk beside column 0, from which a strap runs along each row.
-Each line is a ladder with one kit metal resistor and one capacitor per cell pitch; cell
-(r, c) taps BL/BLB after r + 1 segments, WL after c + 1 segments and WK after r + 1
-trunk and c + 1 strap segments.
+Floor plan (doc/blocks.md and the layout): word lines and WK are driven from the column-0
+end, the bitlines are precharged, written and sensed at the row-0 end. Port BLc is the
+row-0 end of column c's bitline; port WLr is the column-0 end of row r's word line; port
+WK is the row-0 end of a vertical WK trunk beside column 0, from which a strap runs along
+each row. Each line of yd_array_wl is a ladder with one kit metal resistor and one
+capacitor per cell pitch; cell (r, c) taps BL/BLB after r + 1 segments, WL after c + 1
+segments and WK after r + 1 trunk and c + 1 strap segments.
 """
 import argparse
 import os
+import re
 import sys
 
 ROWS = 16
 COLS = 16
 
-# Cell pitch, an estimate before the cell is drawn: the two halves sit side by side along
-# the word line, each with its 2.0 um wide Na, so 4.0 um along the word line (column
-# pitch) by 3.0 um along the bitline (row pitch), about 12 um^2 for the 10T cell.
-PITCH_X = 4.0  # um, along a row (word line, WK strap)
-PITCH_Y = 3.0  # um, along a column (bitlines, WK trunk)
+# Cell pitch of the drawn cell (layout/yd_array.tcl): 8.6 um along a row, 2.1 um along a
+# column, 18.06 um^2 per bit.
+PITCH_X = 8.6  # um, along a row (word line, WK strap)
+PITCH_Y = 2.1  # um, along a column (bitlines, WK trunk)
 
-# Wires: (kit resistor model, width um, length um per pitch, capacitance fF/um).
-# Capacitance per um is an estimate of a minimum-pitch line's area and fringe to the
-# substrate plus coupling to its neighbours at minimum spacing (dense array: about
-# 0.18 fF/um for metal 1 and 2 at 0.14 um width, 0.15 fF/um for the wider metal 3 and
-# for the 1.0 um trunk, which has fewer close neighbours).
+# Wires: (kit resistor model, width um, length um per pitch, capacitance fF per pitch).
+# Widths and metals are the drawn ones. Each capacitance is the sum of every extracted
+# capacitor on that net (to ground and to other nets) in the drawn array (Magic,
+# capacitance only, signoff extract on the layout of commit 70aff98), divided by the
+# cells that the line passes: BL3 6.26 fF over 16 rows, WL15 29.17 fF over 16 columns,
+# WK 528.55 fF less its trunk over 256 cells. The trunk's 0.18 fF per row is its metal 2
+# area and edge capacitance (17.5 aF/um^2, 37.76 aF/um in the kit's Magic technology).
+# These are plain capacitors, so they do not follow a corner's cap = high or low: the
+# estimate is the same at every corner.
 WIRES = {
-    "BL": ("sky130_fd_pr__res_generic_m2", 0.14, PITCH_Y, 0.18),
-    "WL": ("sky130_fd_pr__res_generic_m3", 0.30, PITCH_X, 0.15),
-    "WKS": ("sky130_fd_pr__res_generic_m1", 0.14, PITCH_X, 0.18),
-    "WKT": ("sky130_fd_pr__res_generic_m2", 1.00, PITCH_Y, 0.15),
+    "BL": ("sky130_fd_pr__res_generic_m2", 0.28, PITCH_Y, 0.39),
+    "WL": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 1.82),
+    "WKS": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 2.05),
+    "WKT": ("sky130_fd_pr__res_generic_m2", 0.50, PITCH_Y, 0.18),
 }
 WIRE_TEXT = {
-    "BL": "bitlines BL, BLB: metal 2, vertical",
-    "WL": "word lines: metal 3 strap over the poly gates, horizontal",
-    "WKS": "WK strap of each row: metal 1, horizontal",
-    "WKT": "WK trunk beside column 0: metal 2, 1.0 um wide, vertical",
+    "BL": "bitlines BL, BLB: metal 2, vertical, with the access drain contacts",
+    "WL": "word lines: metal 1 strap along the row, local poly gates contacted in each half-cell",
+    "WKS": "WK strap of each row: metal 1, with the sleep-gate poly contacted at each column edge",
+    "WKT": "WK trunk beside column 0: metal 2, 0.5 um wide, vertical",
 }
 
 
@@ -58,8 +69,7 @@ def ports():
 
 
 def cap_ff(kind):
-    _, _, length, ff_per_um = WIRES[kind]
-    return length * ff_per_um
+    return WIRES[kind][3]
 
 
 def segment(name, a, b, kind):
@@ -70,31 +80,74 @@ def segment(name, a, b, kind):
     ]
 
 
-def netlist(subckt):
+def read_half(path):
+    """Ports and device lines of the yd_half subcircuit, continuation lines joined."""
+    with open(path) as fh:
+        text = fh.read()
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt yd_half ([^\n]*)\n(.*?)^\.ends", text, re.M | re.S)
+    if not match:
+        raise SystemExit(f"gen_array: no .subckt yd_half in {path}")
+    ports = match.group(1).split()
+    devices = [ln.split() for ln in match.group(2).splitlines() if ln.strip() and not ln.startswith("*")]
+    if ports != ["BL", "WL", "WK", "IN", "OUT", "VDD", "VSS"] or len(devices) != 5:
+        raise SystemExit(f"gen_array: yd_half in {path} is not the 5-device half-cell with ports BL WL WK IN OUT VDD VSS")
+    return devices
+
+
+def cell_devices(half, r, c, bl, blb, wl, wk):
+    """Device lines of cell (r, c): half x1 holds Q and reaches BL, half x2 holds QB and reaches BLB."""
+    cell = f"xr{r}c{c}"
+    out = []
+    for name, line, node_in, node_out in (("x1", bl, f"{cell}_qb", f"{cell}_q"), ("x2", blb, f"{cell}_q", f"{cell}_qb")):
+        nets = {"BL": line, "WL": wl, "WK": wk, "IN": node_in, "OUT": node_out, "VDD": "VDD", "VSS": "VSS",
+                "MID": f"{cell}_{name}_mid"}
+        for tokens in half:
+            terminals = [nets[t] for t in tokens[1:5]]
+            out.append(" ".join([f"X{cell}_{name}_{tokens[0][1:].lower()}", *terminals, *tokens[5:]]))
+    return out
+
+
+def header(subckt, loads):
     out = [
-        f"* {subckt}: 16 x 16 yd_cell array with estimated wire loads.",
+        f"* {subckt}: 16 x 16 yd_cell array" + (" with estimated wire loads." if loads else ", bare."),
         "* generated by scripts/gen_array.py, do not edit.",
+    ]
+    if not loads:
+        return out + [
+            "* The schematic that LVS compares with the drawn array (layout/yd_array.tcl);",
+            "* its wires are in the extraction, not here.",
+        ]
+    out += [
         "* Floor plan: word lines and WK driven from the column-0 end; bitlines sensed and",
         "* precharged at the row-0 end. Port BLc/BLBc = row-0 end of column c's bitlines,",
         "* port WLr = column-0 end of row r's word line, port WK = row-0 end of the WK trunk",
         "* beside column 0, with a strap along each row.",
-        f"* Cell pitch estimate: {PITCH_X:g} um along a row x {PITCH_Y:g} um along a column",
-        "* (two halves side by side along the word line, each with its 2.0 um Na).",
+        f"* Cell pitch of the drawn cell: {PITCH_X:g} um along a row x {PITCH_Y:g} um along a column.",
         "* Loads per cell pitch: one kit metal resistor (corner sheet resistance) and one",
-        "* capacitor to VSS (estimate: area, fringe and neighbour coupling of a dense line):",
+        "* capacitor to VSS (the drawn line's extracted wiring capacitance per cell). Plain",
+        "* capacitors do not follow the corners' cap high/low: the same load at every corner.",
     ]
     for kind, text in WIRE_TEXT.items():
-        model, w, length, ffum = WIRES[kind]
-        out.append(
-            f"*   {text}: {model} w={w:g} l={length:g} um, "
-            f"{ffum:g} fF/um -> {cap_ff(kind):.3g} fF per segment"
-        )
-    out += [
-        "* Cell (r, c) is instance xr<r>c<c>. The cell's own device junctions are in yd_cell.",
-        ".include build/xschem/yd_cell.spice",
+        model, w, length, c_ff = WIRES[kind]
+        out.append(f"*   {text}: {model} w={w:g} l={length:g} um, {c_ff:g} fF per segment")
+    return out
+
+
+def netlist(subckt, half, loads=True):
+    out = header(subckt, loads) + [
+        "* Cell (r, c): the devices of two yd_half (junction areas included), nets xr<r>c<c>_q,",
+        "* xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid as in the extracted layout.",
         "",
         f".subckt {subckt} " + " ".join(ports()),
     ]
+    if not loads:
+        for r in range(ROWS):
+            for c in range(COLS):
+                out.append(f"* cell r{r} c{c}")
+                out += cell_devices(half, r, c, f"BL{c}", f"BLB{c}", f"WL{r}", "WK")
+        out += [f".ends {subckt}", ""]
+        return "\n".join(out)
     # bitlines: port at the row-0 end, node bl<c>_<r> at row r
     for c in range(COLS):
         out.append(f"* column {c} bitlines")
@@ -125,10 +178,10 @@ def netlist(subckt):
             node = f"wk{r}_{c}"
             out += segment(f"wk{r}_{c}", prev, node, "WKS")
             prev = node
-    out.append("* cells: BL BLB WL WK VDD VSS")
     for r in range(ROWS):
         for c in range(COLS):
-            out.append(f"xr{r}c{c} bl{c}_{r} blb{c}_{r} wl{r}_{c} wk{r}_{c} VDD VSS yd_cell")
+            out.append(f"* cell r{r} c{c}")
+            out += cell_devices(half, r, c, f"bl{c}_{r}", f"blb{c}_{r}", f"wl{r}_{c}", f"wk{r}_{c}")
     out += [f".ends {subckt}", ""]
     return "\n".join(out)
 
@@ -136,11 +189,14 @@ def netlist(subckt):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[1])
     ap.add_argument("--out", required=True, help="folder for yd_array.spice and yd_array_wl.spice")
+    ap.add_argument("--half", default="build/xschem/yd_half.spice", help="netlist of the half-cell")
     args = ap.parse_args(argv)
+    half = read_half(args.half)
     os.makedirs(args.out, exist_ok=True)
-    for name in ("yd_array", "yd_array_wl"):
+    for name, loads in (("yd_array", False), ("yd_array_wl", True)):
         with open(os.path.join(args.out, f"{name}.spice"), "w") as fh:
-            fh.write(netlist(name))
+            fh.write(netlist(name, half, loads))
+        print(f"gen_array: wrote {name}.spice")
     return 0
 
 
