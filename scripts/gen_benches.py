@@ -21,6 +21,13 @@ import argparse
 import os
 
 NS = 1e-9
+
+
+def ns(t):
+    """A time in ns as ngspice text, in fixed point to 0.1 ps."""
+    text = f"{t:.4f}".rstrip("0").rstrip(".")
+    return (text if text not in ("", "-0") else "0") + "n"
+
 EDGE = 0.1  # ns, every source edge
 LAUNCH = 0.1  # ns after the rising edge: inputs of the next cycle start to move
 CHECK_BEFORE = 0.1  # ns before the next rising edge: Q is judged
@@ -144,7 +151,7 @@ class Seq:
              "Xbrst rst_s 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2"]
 
         def pwl(name, pts):
-            body = " ".join(f"{t:.4g}n {'{vdd}' if v else '0'}" for t, v in pts)
+            body = " ".join(f"{ns(t)} {'{vdd}' if v else '0'}" for t, v in pts)
             words = body.split(" ")
             lines, cur = [], f"V{name} {name}_s 0 PWL("
             for i in range(0, len(words), 2):
@@ -185,7 +192,7 @@ class Seq:
     def control(self, edges, tend):
         saves = ["v(clk)", "v(vdd)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", f"v({CORE}.sae)"] + self.save
         C = [".control", "set num_threads=1", "save " + " ".join(saves),
-             f"tran 100p {tend:.4g}n 0 0.5n",
+             f"tran 100p {ns(tend)} 0 0.5n",
              "let half = v(vdd)[0]/2",
              "let bits_correct = 0",
              "let setup_bits_correct = 0",
@@ -199,23 +206,23 @@ class Seq:
             if c.op == "read":
                 total = "bits_correct" if c.counted else "setup_bits_correct"
                 for b in range(4):
-                    C.append(f"meas tran c{k}q{b} find v(q{b}) at={tchk:.4g}n")
+                    C.append(f"meas tran c{k}q{b} find v(q{b}) at={ns(tchk)}")
                     want = (c.data >> b) & 1
                     C.append(f"let {total} = {total} + (c{k}q{b} {'gt' if want else 'lt'} half)")
                 last_q = c.data
                 # SAE to the falling clock: the sense margin of this read (R5)
-                C.append(f"meas tran sr{k} when v({CORE}.sae)=half rise=1 td={e:.4g}n")
-                C.append(f"meas tran cf{k} when v(clk)=half fall=1 td={e:.4g}n")
+                C.append(f"meas tran sr{k} when v({CORE}.sae)=half rise=1 td={ns(e)}")
+                C.append(f"meas tran cf{k} when v(clk)=half fall=1 td={ns(e)}")
                 C.append(f"let m{k} = (cf{k} - sr{k})*1e9")
                 margins.setdefault("ll" if c.ll else "fast", []).append(f"m{k}")
                 if c.measure:
-                    C.append(f"meas tran cr{k} when v(clk)=half rise=1 td={e - 0.3:.4g}n")
+                    C.append(f"meas tran cr{k} when v(clk)=half rise=1 td={ns(e - 0.3)}")
                     for b in range(4):
-                        C.append(f"meas tran qx{k}b{b} when v(q{b})=half cross=1 td={e:.4g}n")
+                        C.append(f"meas tran qx{k}b{b} when v(q{b})=half cross=1 td={ns(e)}")
                         acc.setdefault(c.measure, []).append(f"(qx{k}b{b} - cr{k})*1e9")
             elif c.op == "write" and last_q is not None:
                 for b in range(4):
-                    C.append(f"meas tran h{k}q{b} find v(q{b}) at={tchk:.4g}n")
+                    C.append(f"meas tran h{k}q{b} find v(q{b}) at={ns(tchk)}")
                     want = (last_q >> b) & 1
                     C.append(f"let q_hold_errors = q_hold_errors + (h{k}q{b} {'lt' if want else 'gt'} half)")
         C.append(f"let reads_checked = {4 * sum(1 for c in self.cycles if c.op == 'read' and c.counted)}")
@@ -306,7 +313,7 @@ def power_bench():
     edges, tend = s.edges()
     t0, t1 = edges[3], tend          # four whole cycles: R W R W... from the third edge
     s.save.append("i(VDD)")
-    s.extra_meas += [f"meas tran iavg avg i(VDD) from={t0:.4g}n to={t1:.4g}n",
+    s.extra_meas += [f"meas tran iavg avg i(VDD) from={ns(t0)} to={ns(t1)}",
                      "let p_avg_mw = -iavg*v(vdd)[0]*1e3",
                      'echo "p_avg_mw = $&p_avg_mw"']
     return s
@@ -331,17 +338,17 @@ def wake_bench():
     edges, tend = s.edges()
     e = edges[4]
     s.save += [f"v({cell_node(r, c, n)})" for r in range(16) for c in range(16) for n in ("q", "qb")] + ["v(sleep)"]
-    m = [f"meas tran sl_f when v(sleep)=half fall=1 td={e - setup - 1:.4g}n"]
+    m = [f"meas tran sl_f when v(sleep)=half fall=1 td={ns(e - setup - 1)}"]
     for b in range(4):
-        m.append(f"meas tran wq{b} when v(q{b})=half cross=1 td={e:.4g}n")
+        m.append(f"meas tran wq{b} when v(q{b})=half cross=1 td={ns(e)}")
     m.append("let t_wake_read_ns = (max(max(wq0, wq1), max(wq2, wq3)) - sl_f)*1e9")
     m.append('echo "t_wake_read_ns = $&t_wake_read_ns"')
     m.append("let bits_retained = 0")
     for r in range(16):
         for c in range(16):
             bit = (r + c) % 2
-            m.append(f"meas tran rq{r}_{c} find v({cell_node(r, c, 'q')}) at={tend - 0.2:.4g}n")
-            m.append(f"meas tran rb{r}_{c} find v({cell_node(r, c, 'qb')}) at={tend - 0.2:.4g}n")
+            m.append(f"meas tran rq{r}_{c} find v({cell_node(r, c, 'q')}) at={ns(tend - 0.2)}")
+            m.append(f"meas tran rb{r}_{c} find v({cell_node(r, c, 'qb')}) at={ns(tend - 0.2)}")
             if bit:
                 m.append(f"let bits_retained = bits_retained + ((rq{r}_{c} gt half) and (rb{r}_{c} lt half))")
             else:
