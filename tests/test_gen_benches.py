@@ -53,7 +53,7 @@ def test_inputs_launch_just_after_the_previous_rising_edge():
 def test_read_checks_expect_the_stored_data():
     s = g.Seq("t")
     s.add(g.Cycle("read", 1, 0x6))
-    text = "\n".join(s.control(*s.edges()))
+    text = "\n".join(s.control())
     # bit 0 of 0110 is 0 (lt), bit 1 is 1 (gt)
     assert "let bits_correct = bits_correct + (c0q0 lt half)" in text
     assert "let bits_correct = bits_correct + (c0q1 gt half)" in text

@@ -1,0 +1,349 @@
+"""Tests of the benches' own measurements, run in ngspice against PWL stand-ins.
+
+Each test takes the control block that scripts/gen_benches.py writes for a bench, puts
+PWL sources in place of the macro (CLK, Q, SAE, SLEEP, far-end WK, storage nodes and the
+supply currents) and checks the printed figure against a known answer. A worst-of figure
+is checked with its worst value in each place; a missing or late input must leave the
+figure unprinted (or, for a count, short of full, with the failed measure reported).
+"""
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_benches as g  # noqa: E402
+
+VDD = 1.8
+RAMP = 0.01  # ns, half the edge of a stand-in Q, SAE or WK step
+CLK_HALF = g.EDGE / 2  # the stand-in clock crosses VDD/2 half an edge after a generated edge
+
+
+# ---- ngspice
+def run(deck_text, tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH: the measurement tests cannot run"
+    deck = tmp_path / "standin.sp"
+    deck.write_text(deck_text)
+    print(f"running ngspice on {deck}")
+    done = subprocess.run([ngspice, "-b", str(deck)], capture_output=True, text=True, timeout=300, cwd=tmp_path)
+    return done.stdout + done.stderr
+
+
+def figure(out, name):
+    """The number printed as 'name = value', or None when the line is missing or empty."""
+    m = re.search(rf"^{re.escape(name)} = (\S+)\s*$", out, re.M)
+    if not m:
+        return None
+    try:
+        return float(m.group(1))
+    except ValueError:
+        return None
+
+
+def failed(out):
+    return "failed!" in out or "Error" in out
+
+
+# ---- stand-ins
+def pwl(name, node, points):
+    """A PWL voltage source; points are (ns, volts) and must increase in time."""
+    body = " ".join(f"{t:.4f}n {v:.6g}" for t, v in points)
+    return f"V{name} {node} 0 PWL({body})"
+
+
+def steps(start, events):
+    """PWL points of a level that starts at start and steps at each (ns, volts) event."""
+    points, level = [(0.0, start)], start
+    for t, v in sorted(events):
+        if v != level:
+            points += [(t - RAMP, level), (t + RAMP, v)]
+            level = v
+    return points
+
+
+def q_events(s, delays):
+    """Q of every bit, stepping to each read's data at edge + CLK_HALF + delay (ns).
+    delays maps (cycle, bit) to a delay, or to None for a bit that never moves."""
+    edges, _ = s.edges()
+    events = {b: [] for b in range(4)}
+    for k, c in enumerate(s.cycles):
+        if c.op != "read":
+            continue
+        for b in range(4):
+            d = delays.get((k, b), 1.0)
+            if d is not None:
+                events[b].append((edges[k] + CLK_HALF + d, VDD * ((c.data >> b) & 1)))
+    return events
+
+
+def standin(s, delays=None, drop=(), extra=(), q_start=None):
+    """A deck of the bench's own control block around PWL stand-ins of the macro."""
+    delays = delays or {}
+    edges, tend = s.edges()
+    clk, wave, _ = s.stimulus()
+    lines = [f"* stand-in of {s.title.split(':')[0]}", ".param vdd=1.8", "VDD vdd 0 1.8"]
+    lines.append(pwl("clk", "clk", [(t, VDD * v) for t, v in clk]))
+    lines.append(pwl("sleep", "sleep", [(t, VDD * v) for t, v in wave["sleep"]]))
+    events = q_events(s, delays)
+    first = next(c for c in s.cycles if c.op == "read")
+    for b in range(4):
+        if f"q{b}" in drop:
+            continue
+        start = q_start if q_start is not None else VDD * (1 - ((first.data >> b) & 1))
+        lines.append(pwl(f"q{b}", f"q{b}", steps(start, events[b])))
+    sae = []
+    for k, c in enumerate(s.cycles):
+        if c.op == "read":
+            sae += [(edges[k] + 1.0, VDD), (edges[k] + c.high, 0.0)]
+    lines.append(pwl("sae", f"{g.CORE}.sae", steps(0.0, sae)))
+    lines += list(extra)
+    return "\n".join(lines + s.control() + [".end"]) + "\n"
+
+
+# ---- access times: t_fast_ns and t_lowleak_ns, the worst of eight crossings
+def read_delays(worst_cycle, worst_bit, worst=2.25):
+    """Unequal delays of the four measured reads, the largest at one place."""
+    s = g.read_bench()
+    delays = {}
+    measured = [k for k, c in enumerate(s.cycles) if c.measure]
+    for i, k in enumerate(measured):
+        for b in range(4):
+            delays[(k, b)] = 1.0 + 0.1 * i + 0.05 * b
+    delays[(worst_cycle, worst_bit)] = worst
+    return s, measured, delays
+
+
+@pytest.mark.parametrize("which", [0, 1])
+@pytest.mark.parametrize("bit", [0, 3])
+def test_fast_access_is_the_worst_crossing(tmp_path, which, bit):
+    s, measured, delays = read_delays(None, None)
+    fast = [k for k in measured if s.cycles[k].measure == "fast"]
+    delays[(fast[which], bit)] = 2.25
+    out = run(standin(s, delays), tmp_path)
+    assert figure(out, "t_fast_ns") == pytest.approx(2.25, abs=0.01), out[-2000:]
+    # the low-leakage reads' own largest delay: 1.0 + 0.1 * 3 + 0.05 * 3
+    assert figure(out, "t_lowleak_ns") == pytest.approx(1.45, abs=0.01)
+
+
+@pytest.mark.parametrize("which", [0, 1])
+def test_lowleak_access_is_the_worst_crossing(tmp_path, which):
+    s, measured, delays = read_delays(None, None)
+    slow = [k for k in measured if s.cycles[k].measure == "lowleak"]
+    delays[(slow[which], 1)] = 3.6
+    out = run(standin(s, delays), tmp_path)
+    assert figure(out, "t_lowleak_ns") == pytest.approx(3.6, abs=0.01)
+    assert figure(out, "t_fast_ns") == pytest.approx(1.25, abs=0.01)
+
+
+def test_access_fails_when_a_bit_never_moves(tmp_path):
+    s, measured, delays = read_delays(None, None)
+    delays[(measured[1], 2)] = None
+    out = run(standin(s, delays), tmp_path)
+    assert figure(out, "t_fast_ns") is None
+    assert failed(out)
+
+
+def test_access_fails_when_a_bit_moves_after_the_next_edge(tmp_path):
+    s, measured, delays = read_delays(None, None)
+    k = measured[2]
+    delays[(k, 0)] = s.cycles[k].high + s.cycles[k].low + 0.5
+    out = run(standin(s, delays), tmp_path)
+    assert figure(out, "t_lowleak_ns") is None
+    assert failed(out)
+
+
+def test_access_fails_without_q(tmp_path):
+    s, _, delays = read_delays(None, None)
+    out = run(standin(s, delays, drop=("q3",)), tmp_path)
+    assert figure(out, "t_fast_ns") is None and figure(out, "t_lowleak_ns") is None
+    assert failed(out)
+
+
+# ---- bits_correct: the checkerboard's count
+def test_checker_counts_every_bit(tmp_path):
+    s = g.checker_bench()
+    out = run(standin(s), tmp_path)
+    assert figure(out, "bits_correct") == 256
+    assert figure(out, "reads_checked") == 256
+
+
+def test_checker_counts_wrong_and_late_bits(tmp_path):
+    s = g.checker_bench()
+    reads = [k for k, c in enumerate(s.cycles) if c.op == "read"]
+    # a bit that keeps the previous read's value (words 0 and 1 differ), and a bit that
+    # settles only after the next rising edge
+    delays = {(reads[1], 0): None, (reads[62], 3): s.cycles[reads[62]].high + s.cycles[reads[62]].low + 0.2}
+    out = run(standin(s, delays), tmp_path)
+    assert figure(out, "bits_correct") == 254
+
+
+def test_checker_count_falls_short_without_q(tmp_path):
+    s = g.checker_bench()
+    out = run(standin(s, drop=("q2",)), tmp_path)
+    assert figure(out, "bits_correct") == 192
+    assert failed(out)
+
+
+# ---- p_avg_mw: whole read-write pairs
+def supply_current(s, per_op):
+    """A current source drawing per_op[op] (uA) from the macro's supply in each cycle."""
+    edges, tend = s.edges()
+    points = [(0.0, per_op["idle"])]
+    for k, c in enumerate(s.cycles):
+        points += [(edges[k] + 0.001, points[-1][1]), (edges[k] + 0.002, per_op[c.op])]
+    points.append((tend + 1.0, points[-1][1]))
+    body = " ".join(f"{t:.4f}n {i}u" for t, i in points)
+    return f"Iload vdd 0 PWL({body})"
+
+
+def test_power_averages_whole_read_write_pairs(tmp_path):
+    s = g.power_bench()
+    out = run(standin(s, extra=[supply_current(s, {"idle": 1000, "read": 100, "write": 300})]), tmp_path)
+    # (100 + 300) / 2 uA at 1.8 V; a window of R W R W R would give 0.324 mW
+    assert figure(out, "p_avg_mw") == pytest.approx(0.36, rel=0.01)
+
+
+def test_power_is_positive_for_a_drawn_current(tmp_path):
+    s = g.power_bench()
+    out = run(standin(s, extra=[supply_current(s, {"idle": -1000, "read": -100, "write": -300})]), tmp_path)
+    assert figure(out, "p_avg_mw") == pytest.approx(-0.36, rel=0.01)
+
+
+def test_power_fails_without_its_supply(tmp_path):
+    s = g.power_bench()
+    text = standin(s).replace("VDD vdd 0 1.8", "VMAIN vdd 0 1.8")
+    out = run(text, tmp_path)
+    assert figure(out, "p_avg_mw") is None
+    assert failed(out)
+
+
+# ---- t_wake_read_ns, the WK fractions and bits_retained
+def wake_standin(s, delays=None, wk=None, cells=None, drop_cell=None):
+    edges, tend = s.edges()
+    extra = []
+    if wk is not None:
+        extra.append(pwl("wkfar", g.WK_FAR, wk))
+    for (r, c), bit in (cells or {}).items():
+        for node, level in (("q", bit), ("qb", 1 - bit)):
+            path = g.cell_node(r, c, node)
+            if path == drop_cell:
+                continue
+            value = level * VDD if isinstance(level, int) else level
+            extra.append(f"Vn_{r}_{c}_{node} {path} 0 {value}")
+    return standin(s, delays, extra=extra)
+
+
+def all_cells():
+    return {(r, c): (r + c) % 2 for r in range(16) for c in range(16)}
+
+
+def wk_ramp(s):
+    """Far-end WK rising slowly after each release: at the first read's edge it stands
+    at (3 + 0.05) / 5 of VDD, at the second read's edge at 0.95 of VDD."""
+    edges, _ = s.edges()
+    return [(0.0, VDD), (edges[2], VDD), (edges[2] + 0.1, 0.0), (edges[4] - 3.0, 0.0),
+            (edges[4] + 2.0, VDD), (edges[6], VDD), (edges[6] + 0.1, 0.0),
+            (edges[7] + CLK_HALF - 1.0, 0.95 * VDD - 1.0 * 0.01), (edges[7] + CLK_HALF, 0.95 * VDD),
+            (edges[7] + 5.0, VDD)]
+
+
+@pytest.mark.parametrize("slow_bit", [0, 3])
+def test_wake_read_is_the_last_bit_after_sleep_falls(tmp_path, slow_bit):
+    s = g.wake_bench()
+    delays = {(4, b): 1.0 + 0.2 * b for b in range(4)}
+    delays[(4, slow_bit)] = 2.4
+    out = run(wake_standin(s, delays, wk=wk_ramp(s), cells=all_cells()), tmp_path)
+    # SLEEP crosses at 3 ns - CLK_HALF before the clock does
+    assert figure(out, "t_wake_read_ns") == pytest.approx(3.0 + 2.4, abs=0.01)
+    assert figure(out, "bits_correct") == 16
+
+
+def test_wake_read_fails_when_a_bit_never_moves(tmp_path):
+    s = g.wake_bench()
+    out = run(wake_standin(s, {(4, 1): None}, wk=wk_ramp(s), cells=all_cells()), tmp_path)
+    assert figure(out, "t_wake_read_ns") is None
+    assert failed(out)
+
+
+def test_wk_fraction_at_each_first_read(tmp_path):
+    s = g.wake_bench()
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells()), tmp_path)
+    assert figure(out, "wk_far_frac") == pytest.approx(3.05 / 5.0, abs=0.005)
+    assert figure(out, "wk_far_frac_high") == pytest.approx(0.95, abs=0.005)
+
+
+def test_wk_fraction_fails_without_the_far_end(tmp_path):
+    s = g.wake_bench()
+    out = run(wake_standin(s, cells=all_cells()), tmp_path)
+    assert figure(out, "wk_far_frac") is None and figure(out, "wk_far_frac_high") is None
+    assert failed(out)
+
+
+def test_retention_counts_each_cell(tmp_path):
+    s = g.wake_bench()
+    cells = all_cells()
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=cells), tmp_path)
+    assert figure(out, "bits_retained") == 256
+
+
+def test_retention_counts_lost_and_unclear_cells(tmp_path):
+    s = g.wake_bench()
+    cells = {key: (bit, 1 - bit) for key, bit in all_cells().items()}
+    extra = []
+    cells[(0, 0)] = (1, 1)              # QB flipped only
+    cells[(15, 15)] = (1, 0)            # both flipped (cell 15,15 holds 0)
+    cells[(7, 8)] = (0.9, 0.0)          # Q at VDD/2: not a clear 1
+    for (r, c), (q, qb) in cells.items():
+        for node, level in (("q", q), ("qb", qb)):
+            value = level * VDD if isinstance(level, int) else level
+            extra.append(f"Vn_{r}_{c}_{node} {g.cell_node(r, c, node)} 0 {value}")
+    extra.append(pwl("wkfar", g.WK_FAR, wk_ramp(s)))
+    out = run(standin(s, extra=extra), tmp_path)
+    assert figure(out, "bits_retained") == 253
+
+
+def test_retention_falls_short_without_a_node(tmp_path):
+    s = g.wake_bench()
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells(), drop_cell=g.cell_node(9, 4, "qb")), tmp_path)
+    assert figure(out, "bits_retained") == 255
+    assert failed(out)
+
+
+# ---- reduction_pct of the standby bench
+def standby_deck(currents_na, drop=None):
+    control = g.Standby().deck("stand-in").split(".control", 1)[1]
+    lines = ["* stand-in of standby", ".param vdd=1.8"]
+    for name, i in currents_na.items():
+        if name == drop:
+            continue
+        node = name.lower()
+        lines += [f"{name} {node} 0 1.8", f"I{name} {node} 0 {i}n"]
+    for node in ("wks", "wkr", "pres", "wls15"):
+        lines.append(f"V{node} {node} 0 0")
+    return "\n".join(lines) + "\n.control" + control
+
+
+CURRENTS = {"VAs": 30.0, "VPs": 16.0, "VDs": 11200.0, "VAr": 150.0, "VPr": 16.0, "VDr": 11200.0}
+
+
+def test_reduction_known_answer(tmp_path):
+    out = run(standby_deck(CURRENTS), tmp_path)
+    assert figure(out, "reduction_pct") == pytest.approx(100 * (1 - 46 / 166), abs=0.05)
+    assert figure(out, "i_array_sleep_na") == pytest.approx(30.0, rel=1e-3)
+
+
+def test_reduction_is_negative_when_sleep_leaks_more(tmp_path):
+    swapped = dict(CURRENTS, VAs=150.0, VAr=30.0)
+    out = run(standby_deck(swapped), tmp_path)
+    assert figure(out, "reduction_pct") == pytest.approx(100 * (1 - 166 / 46), abs=0.05)
+
+
+def test_reduction_fails_without_a_supply(tmp_path):
+    out = run(standby_deck(CURRENTS, drop="VAs"), tmp_path)
+    assert figure(out, "reduction_pct") is None
+    assert failed(out)
