@@ -7,7 +7,7 @@ PYTHON   ?= python3
 SCH  := $(wildcard xschem/*.sch)
 XNET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
 
-.PHONY: all netlists array seq clean
+.PHONY: all netlists array seq clean wake-setup
 all: netlists array seq
 
 netlists: $(XNET)
@@ -45,3 +45,9 @@ clean:
 .PHONY: test
 test:
 	$(PYTHON) -m pytest -q tests
+
+# The wake setup sweep for the datasheet, outside CI: writes doc/wake_setup.md.
+build/sweeps/wake_setup.sp: scripts/gen_benches.py
+	$(PYTHON) scripts/gen_benches.py --out build/sweeps wake_setup
+wake-setup: all build/sweeps/wake_setup.sp
+	tclsh scripts/wake_setup.tcl

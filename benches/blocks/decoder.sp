@@ -27,7 +27,9 @@
 * Prints (times in ns): t_wl_far_ns (CLK 50% to far-end WL15 50%, c1), wl_rise_ns (far-end
 * 10-90%), t_sae_fast_ns / t_sae_long_ns (far-end WL 50% to SAE 50%, c1 / c2),
 * t_clk_sae_fast_ns / t_clk_sae_long_ns (CLK to SAE), sae_fall_after_clk_ns (CLK fall to SAE
-* fall, worse of c1 and c2), t_pren_fall_after_wl_ns (far-end WL at 10% falling to PRE_N 50%),
+* fall, worse of c1 and c2), t_pren_fall_after_wl_ns (far-end WL at 10% falling to PRE_N 50%,
+* least of c1, c2, c3 and c6, where ACC_EN falls just after the falling edge; c6 alone is
+* t_pren_fall_after_wl_c6_ns),
 * t_pren_fall_after_csw_ns, t_pren_fall_after_sae_ns, t_pren_rise_before_wl_ns, t_wk_ns,
 * t_pb_settle_before_wlen_ns, t_col_settle_before_wlen_ns (predecode settled before WLEN rises, c2),
 * t_en_settle_before_pren_tap_ns (EN low before PRE_N's early tap rises on the idle cycle c4),
@@ -92,9 +94,12 @@ Xdut clk cen wen a5 a4 a3 a2 a1 a0 acc_en fast wake
 *---- load estimates (bench only) -----------------------------------------------------------
 * one word-line segment: 3 um of metal 1 and one cell's two access NMOS 0.6/0.25, drawn as
 * one NMOS of W = 2 x 0.6 (the same gate area; fewer kit instances keep the deck's set-up short)
+* The wire's capacitance is a parameter, so that the PRE_N margin can be swept against the
+* word-line load that extraction will give (--at cwl_seg=...).
+.param cwl_seg=0.6f
 .subckt ld_wlseg A B VSS
 R1 A B 2.7
-C1 B VSS 0.6f
+C1 B VSS {cwl_seg}
 XMa VSS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 ad=0.348 as=0.348 pd=3.56 ps=3.56
 .ends
 .subckt ld_wl IN FAR VSS
@@ -285,6 +290,8 @@ meas tran t_prcsw trig v(csw2) val=$&half fall=1 targ v(pre_n) val=$&half fall=3
 meas tran t_prwl3 trig v(wlf5) val=$&lo10 fall=1 targ v(pre_n) val=$&half fall=3
 * c4: EN falls (CEN high) before PRE_N's early tap rises: no PRE_N pulse on an idle cycle
 meas tran t_enmargin trig v(xdut.en) val=$&half fall=1 td=31n targ v(xdut.c4) val=$&half rise=1 td=31n
+* c6: ACC_EN falls 0.3 ns after the falling edge, as when SLEEP rose in the high phase
+meas tran t_prwl6 trig v(wlf5) val=$&lo10 fall=2 targ v(pre_n) val=$&half fall=5
 * c5, c6: back to back, 1.5 ns low time, long tap
 meas tran t_sc5 trig v(clk) val=$&half rise=5 targ v(sae) val=$&half rise=3
 meas tran t_sc6 trig v(clk) val=$&half rise=6 targ v(sae) val=$&half rise=4
@@ -353,6 +360,9 @@ end
 if t_prwl3 < prwl
   let prwl = t_prwl3
 end
+if t_prwl6 < prwl
+  let prwl = t_prwl6
+end
 let sae_sp = sae_c3
 if sae_c4 > sae_sp
   let sae_sp = sae_c4
@@ -373,6 +383,7 @@ let o_csfast = t_csfast*1e9
 let o_cslong = t_cslong*1e9
 let o_sfall = sfall*1e9
 let o_prwl = prwl*1e9
+let o_prwl6 = t_prwl6*1e9
 let o_prcsw = t_prcsw*1e9
 let o_prsae = t_prsae*1e9
 let o_prrise = t_prrise*1e9
@@ -407,6 +418,7 @@ echo "t_clk_sae_fast_ns = $&o_csfast"
 echo "t_clk_sae_long_ns = $&o_cslong"
 echo "sae_fall_after_clk_ns = $&o_sfall"
 echo "t_pren_fall_after_wl_ns = $&o_prwl"
+echo "t_pren_fall_after_wl_c6_ns = $&o_prwl6"
 echo "t_pren_fall_after_csw_ns = $&o_prcsw"
 echo "t_pren_fall_after_sae_ns = $&o_prsae"
 echo "t_pren_rise_before_wl_ns = $&o_prrise"

@@ -78,6 +78,35 @@ the schematic unless said.
 15. **The standby bench's operating point takes about 20 minutes at ff_hot** (two arrays
     with their decoders and precharge, the floating mid nodes found by the operating point
     rather than guessed, see note 1). Not a circuit fault; the bench has `minutes = 60`.
+17. **Checkerboard at fs_hot read 252 of 256 bits: a fault of the bench's time format.**
+    scripts/gen_benches.py wrote every PWL and measure time with four significant digits,
+    so from 1,000 ns on 1027.1 ns printed as 1027 ns. In benches/checker.sp the clock edges
+    after 1,000 ns had zero rise time, the next cycle's A0 was launched at the rising edge
+    instead of 0.1 ns after it, and Q was checked at the next edge instead of 0.1 ns
+    before it. The only wrong bits (word 62, read at 1,027 ns) lay there: the A0
+    flip-flop took an input that the deck moved at its own clock edge. Fix: times in fixed
+    point to 0.1 ps, and tests/test_bench_timing.py, which reads every committed deck
+    (PWL times strictly increase, inputs launched 0.1 ns after a rising edge, Q checked
+    0.1 ns before the next). The checker at fs_hot then read 256 of 256 bits (`signoff sim
+    signoff/yellow_doze.toml checker --corner fs_hot` on commit 822c0af, 27 minutes). The
+    input delay gates of note 16 are unchanged.
+18. **A worst-of figure could pass with a crossing missing.** t_fast_ns and t_lowleak_ns
+    were running maxima: a `let` over a failed measure fails and leaves the maximum of the
+    other crossings, so a Q bit that never moved did not void the figure. A crossing was
+    also taken at any later time and in either direction, and q_hold_errors added nothing
+    for a missing check. Fix: every crossing is searched in its own cycle (td and to) in
+    the direction of the expected bit, a worst is taken by pairs so that one missing term
+    voids it, and Q bits held through writes are counted and subtracted from the number of
+    checks. tests/test_bench_measures.py runs these lines against PWL stand-ins.
+19. **One expression nested 64 deep took ngspice minutes and printed nothing.** The first
+    version of the worst above was one nested `min()`. On the checker's 64 sense margins
+    its stand-in deck ran for minutes and printed an empty ll_sense_margin_ns. Fix:
+    each pair is its own `let`, six levels for 64 terms (the stand-in deck then ran in
+    about a second).
+20. **p_avg_mw averaged three reads and two writes.** The window ran from the third rising
+    edge to the end of R W R W R. Fix: two whole read-write pairs after one pair of
+    warm-up, and the bench's last read (outside the window) was removed: power at tt
+    0.161 mW (commit 25341cc, 7 cycles).
 
 ## Observations that are not failures
 
@@ -85,19 +114,3 @@ the schematic unless said.
   gives 11.2 uA for a decoder against 47 nA for the asleep array and its bitlines
   (149 + 16 nA released). The specification's row is the array's current; a low-leakage
   product would also want the periphery's supply gated in standby, which this macro does not have.
-
-## Open
-
-17. **Checkerboard at fs_hot: 252 of 256 bits: a hold failure of A0, still.** Seen in
-    the clean-clone runs of .ci/run on commits af99a15 and f438855. Word 62 (row 15, mux
-    position 2) reads 0000 where 1111 was written; every other word is right, and 256 of
-    256 at the other corners. A copy of the checker at fs_hot with the nodes saved
-    (`signoff sim` of the same deck plus wrdata, outside the project) shows the write of
-    word 62 took (its cell holds 1 through the reads), but at the rising edge of the read
-    of word 62 the A0 flip-flop kept 1: A0 for the next read (word 63) is launched 0.1 ns
-    after that edge and, through the dlygate4sd1_1 of note 16, still reached the
-    flip-flop inside its hold window at fs (fast NMOS, slow PMOS, 125 C). CSRB2 never fell,
-    the read mux selected position 3 (word 63, 0000), and Q read 0000. The short deck of
-    words 60 to 63 passed because its A0 sequence differs. Next: more hold margin on the
-    input path (a longer delay gate, or the flip-flops' clock taken earlier than the data
-    path's), then the checker at fs_hot again. On the pending list until then.
