@@ -9,16 +9,24 @@ set out build/sweeps/wake_setup
 set result doc/wake_setup.md
 set corners {tt ss_cold ff_hot sf_cold fs_hot}
 set setups {0.25 0.5 1 1.5 2 3}
-if {[info exists env(CORNERS)]} { set corners [split $env(CORNERS) ,] }
-if {[info exists env(SETUPS)]} { set setups [split $env(SETUPS) ,] }
+foreach name {corners setups} {
+    if {[info exists env([string toupper $name])]} { set $name [split $env([string toupper $name]) ,] }
+}
+foreach name {out result} {
+    if {[info exists env([string toupper $name])]} { set $name $env([string toupper $name]) }
+}
 
-# Run the sweep
+# Run the sweep, unless only its report is asked for
 set command [list signoff sim $config wake_setup --corner [join $corners ,] \
     --at wake_setup_ns=[join $setups ,] -j 3 --out $out]
-puts "wake-setup: $command"
 set started [clock seconds]
-if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
-    puts "wake-setup: signoff sim ended with an error, reading what it wrote: $message"
+if {[lindex $argv 0] eq "--report-only"} {
+    puts "wake-setup: reading the runs in $out"
+} else {
+    puts "wake-setup: $command"
+    if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
+        puts "wake-setup: signoff sim ended with an error, reading what it wrote: $message"
+    }
 }
 set minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
 
