@@ -45,3 +45,10 @@ clean:
 .PHONY: test
 test:
 	$(PYTHON) -m pytest -q tests
+
+# Crossings beyond the locked corners, run once outside CI; writes doc/crossings.md.
+CROSSING_MACRO_JOBS ?= 2
+CROSSING_JOBS ?= 4
+.PHONY: crossings
+crossings: all
+	tclsh scripts/crossings.tcl --macro-jobs $(CROSSING_MACRO_JOBS) --jobs $(CROSSING_JOBS)
