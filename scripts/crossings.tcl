@@ -5,6 +5,7 @@
 set config benches/crossings.toml
 set macro_benches {read b2b pattern}
 set block_benches {decoder periph periph_offset}
+set bench_samples {periph_offset 5}
 set macro_jobs 2
 set total_jobs 4
 set out_root build/crossings
@@ -12,7 +13,8 @@ set report doc/crossings.md
 
 proc usage {} {
     puts stderr "usage: tclsh scripts/crossings.tcl ?--config FILE? ?--macro-jobs N? ?--jobs N?\
-        ?--macro-benches LIST? ?--block-benches LIST? ?--corners LIST? ?--out DIR? ?--report FILE?"
+        ?--macro-benches LIST? ?--block-benches LIST? ?--samples {BENCH N ...}? ?--corners LIST?\
+        ?--out DIR? ?--report FILE?"
     exit 2
 }
 
@@ -26,12 +28,14 @@ foreach {key value} $argv {
         --jobs          { set total_jobs $value }
         --macro-benches { set macro_benches $value }
         --block-benches { set block_benches $value }
+        --samples       { set bench_samples $value }
         --corners       { set only_corners $value }
         --out           { set out_root $value }
         --report        { set report $value }
         default         usage
     }
 }
+if {[llength $bench_samples] % 2} usage
 if {![string is integer -strict $macro_jobs] || $macro_jobs < 1
         || ![string is integer -strict $total_jobs] || $total_jobs < $macro_jobs} {
     puts stderr "crossings: --macro-jobs must be at least 1 and --jobs at least --macro-jobs"
@@ -99,10 +103,13 @@ array set result {}
 
 # Start one run
 proc start_run {bench corner kind} {
-    global config out_root running_macro running_all result
+    global config out_root running_macro running_all result bench_samples
     set dir $out_root/$bench/$corner
     file mkdir $dir
     set command [list signoff sim $config $bench --corner $corner --out $dir -j 1]
+    if {[dict exists $bench_samples $bench]} {
+        lappend command --samples [dict get $bench_samples $bench]
+    }
     set channel [open "|$command 2>@1" r]
     fconfigure $channel -blocking 0 -buffering line
     set key $bench,$corner
@@ -152,6 +159,9 @@ proc collect {channel bench corner kind} {
         }
     }
     set result($key,code) $code
+    set log [open $result($key,dir)/signoff.log w]
+    puts -nonewline $log $result($key,output)
+    close $log
     set result($key,seconds) [expr {([clock milliseconds] - $result($key,start)) / 1000.0}]
     parse_run $bench $corner
     incr running_all -1
@@ -168,57 +178,79 @@ proc collect {channel bench corner kind} {
     if {$finished == $total_runs} { set done 1 }
 }
 
-# Read the figures and rows of a run
+# Read the figures of one ngspice log
 # The bench's own figures are its echo lines, exactly "name = value"; the measure lines of
 # ngspice pad the name and trail trig, targ or at values, so they are not taken.
+proc read_figures {log label failures_name} {
+    upvar $failures_name failures
+    set figures {}
+    if {![file exists $log]} {
+        lappend failures "no ngspice log for $label ($log)"
+        return $figures
+    }
+    set channel [open $log]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
+            dict lappend figures $name $value
+            if {![string is double -strict $value]} {
+                lappend failures "$label: figure $name printed as $value"
+            }
+        }
+    }
+    close $channel
+    if {[dict size $figures] == 0} {
+        lappend failures "$label: the bench printed no figure"
+    }
+    return $figures
+}
+
+# Read the figures and rows of a run
 proc parse_run {bench corner} {
-    global result
+    global result bench_samples
     set key $bench,$corner
     set failures {}
-    set figures {}
-    set log $result($key,dir)/spec/$bench/$corner/run.log
     if {$result($key,code) != 0} {
         lappend failures "signoff sim exited with status $result($key,code)"
     }
-    if {![file exists $log]} {
-        lappend failures "no ngspice log ($log)"
-    } else {
-        set channel [open $log]
-        foreach line [split [read $channel] \n] {
-            if {[regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} {
-                dict lappend figures $name $value
-                if {![string is double -strict $value]} {
-                    lappend failures "figure $name printed as $value"
-                }
-            }
-        }
-        close $channel
-        if {[dict size $figures] == 0} {
-            lappend failures "the bench printed no figure"
+    set figures [read_figures $result($key,dir)/spec/$bench/$corner/run.log "nominal run" failures]
+
+    # Mismatch samples, each with its own figures
+    set sample_figures {}
+    set count [expr {[dict exists $bench_samples $bench] ? [dict get $bench_samples $bench] : 0}]
+    for {set sample 1} {$sample <= $count} {incr sample} {
+        set log $result($key,dir)/spec/$bench/${corner}_sample_$sample/run.log
+        dict for {name values} [read_figures $log "sample $sample" failures] {
+            dict lappend sample_figures $name [lindex $values end]
         }
     }
 
     set rows {}
     foreach line [split $result($key,output) \n] {
         if {![string match "row *" $line]} continue
-        if {![regexp {^row ([^,]+), ([^:]+): (.*) \(([^)]*)\) at (\S+)$} $line \
+        if {[regexp {^row ([^,]+), ([^:]+): (.*) \(([^)]*)\) at (\S+)$} $line \
                 -> row status value limit where]} {
+            set value [string trim $value]
+        } elseif {[regexp {^row ([^,]+), ([^:]+): (.*)$} $line -> row status value]} {
+            set limit ""
+        } else {
             lappend failures "unparsed row line: $line"
             continue
         }
-        dict set rows $row [list $status [string trim $value] $limit]
+        dict set rows $row [list $status $value $limit]
         if {![string match "met*" $status]} {
-            lappend failures "row $row $status: [string trim $value] ($limit)"
+            lappend failures [expr {$limit eq "" ? "row $row $status: $value"
+                                    : "row $row $status: $value ($limit)"}]
         }
     }
     foreach line [split $result($key,output) \n] {
-        if {[string match "row *" $line] || [string match "$bench $corner: *" $line]} continue
+        if {[string match "row *" $line] || [string match "$bench $corner*: *" $line]} continue
         if {[regexp -nocase {error|fail|time-out|timed out|void} $line]} {
             lappend failures "signoff: [string trim $line]"
         }
     }
 
     set result($key,figures) $figures
+    set result($key,sample_figures) $sample_figures
     set result($key,rows) $rows
     set result($key,failures) $failures
 }
@@ -274,13 +306,16 @@ foreach bench [concat $macro_benches $block_benches] {
         if {![info exists result($bench,$corner,rows)]} continue
         dict for {row entry} $result($bench,$corner,rows) {
             if {$row ni $row_names} { lappend row_names $row }
-            dict set row_limits $row [lindex $entry 2]
+            if {[lindex $entry 2] ne "" || ![dict exists $row_limits $row]} {
+                dict set row_limits $row [lindex $entry 2]
+            }
         }
     }
 }
 lappend lines "## Rows" ""
 lappend lines "The macro rows hold the specification's limits, the block rows the design targets\
-    of the block benches. A value in bold misses its row."
+    of the block benches. A value in bold misses its row or could not be judged, and\
+    signoff's words stand beside it."
 lappend lines ""
 lappend lines [table_row [concat row limit $corner_names]]
 lappend lines [table_rule [expr {[llength $corner_names] + 2}]]
@@ -318,7 +353,12 @@ lappend lines ""
 # Figures of each bench
 lappend lines "## Figures" ""
 lappend lines "Every figure that each bench printed, as printed. A figure printed more than once\
-    shows each value in order."
+    shows each value in order. The rows are judged on the nominal run."
+foreach {bench count} $bench_samples {
+    if {$bench ni [concat $macro_benches $block_benches]} continue
+    lappend lines "" "$bench also ran $count mismatch samples (fixed seeds 1 to $count)\
+        at each crossing, besides the nominal run, and each sample's figures are listed."
+}
 foreach bench [concat $macro_benches $block_benches] {
     lappend lines "" "### $bench" ""
     lappend lines [table_row [concat figure $corner_names]]
@@ -337,6 +377,18 @@ foreach bench [concat $macro_benches $block_benches] {
                                  ? [join [dict get $figures $name] ", "] : "not printed"}]
         }
         lappend lines [table_row $cells]
+    }
+    if {[dict exists $bench_samples $bench]} {
+        set count [dict get $bench_samples $bench]
+        foreach name $names {
+            set cells [list "$name, samples 1 to $count"]
+            foreach corner $corner_names {
+                set figures $result($bench,$corner,sample_figures)
+                lappend cells [expr {[dict exists $figures $name]
+                                     ? [join [dict get $figures $name] ", "] : "not printed"}]
+            }
+            lappend lines [table_row $cells]
+        }
     }
     set cells [list "wall time (s)"]
     foreach corner $corner_names {

@@ -143,6 +143,12 @@ have a configuration of their own, outside CI:
 `signoff sim benches/blocks/blocks.toml decoder --corner ss_cold` (also cell_leak,
 array_leak, periph, periph_offset).
 
+The crossings beyond the five locked corners (slow at 125 C, fast at -40 C and at 1.62 V,
+fs cold, and the RC extremes against the transistors, in benches/crossings.toml) are run
+once, outside CI, by `make crossings`. It runs the read, b2b and pattern benches and the
+decoder, periph and periph_offset block benches at each of them and writes every figure,
+wall time and failure to [doc/crossings.md](doc/crossings.md).
+
 ## Not done yet
 
 Listed in [signoff/pending](signoff/pending), each with its reason: the drawn and extracted
@@ -162,7 +168,8 @@ the faults that come with those parts, and the datasheet.
 | scripts/gen_benches.py | types out the macro benches (read, checker, pattern, power, wake, standby, b2b) |
 | scripts/snm.py | the read SNM (largest square in each butterfly lobe), post script of the snm bench |
 | rtl/yd_seq.sv, flow/ | the sequencer, its Yosys script and the netlist writer to kit cells |
-| benches/ | the signoff benches; benches/blocks/ the block benches used while sizing |
+| benches/ | the signoff benches; benches/blocks/ the block benches used while sizing; benches/crossings.toml the crossings run |
+| scripts/crossings.tcl | runs the crossings (`make crossings`) and writes doc/crossings.md |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
 | doc/ | block interfaces, the review table (doc/design_review.rst), design notes, figures |
 | tests/ | pytest tests, planted faults (tests/faults), test inputs (tests/cases) |
