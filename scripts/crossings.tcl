@@ -255,6 +255,11 @@ proc parse_run {bench corner} {
     set result($key,failures) $failures
 }
 
+# Name the tree that runs
+set commit [string trim [exec git rev-parse --short HEAD]]
+set tree_state [expr {[string trim [exec git status --porcelain --untracked-files=no]] eq ""
+                      ? "clean" : "with uncommitted changes"}]
+
 # Run everything
 puts "crossings: $total_runs runs of [llength $corner_names] crossings from $config,\
     $macro_jobs whole-macro and $total_jobs runs in all at once"
@@ -264,10 +269,6 @@ schedule
 vwait done
 set run_seconds [expr {[clock seconds] - $run_start}]
 
-# Name the tree that ran
-set commit [string trim [exec git rev-parse --short HEAD]]
-set tree_state [expr {[string trim [exec git status --porcelain --untracked-files=no]] eq ""
-                      ? "clean" : "with uncommitted changes"}]
 set run_date [clock format $run_start -format "%Y-%m-%d %H:%M UTC" -gmt 1]
 
 # Table helpers
