@@ -101,3 +101,27 @@ the schematic unless said.
     words 60 to 63 passed because its A0 sequence differs. Next: more hold margin on the
     input path (a longer delay gate, or the flip-flops' clock taken earlier than the data
     path's), then the checker at fs_hot again. On the pending list until then.
+
+## Crossings
+
+`make crossings` runs the read, b2b and pattern benches and the decoder, periph and
+periph_offset block benches once at six crossings beyond the locked corners
+(benches/crossings.toml) and writes every figure to doc/crossings.md. Every whole-macro
+bench read every bit right and met the specification's limits at every crossing, and every
+decoder and periph row met its design target. One row could not be judged.
+
+18. **The sense-amplifier offset row was not judged at any crossing.** periph_offset
+    printed offset_abs_max_mv = 0.059 mV at five crossings and 1.23 mV at ss_cold_rclow,
+    the same for all four bits, and signoff left the row sa_offset "not measured", because
+    0.059 against a limit of 120 mV looks like a figure without its unit prefix. The locked
+    corner ss_cold gives the same 1.23 mV and the same verdict (`signoff sim
+    benches/blocks/blocks.toml periph_offset --corner ss_cold`), so the cause is not the
+    crossings. Cause: the row has no mismatch samples, so it is judged on the nominal run,
+    where the four sense amplifiers are identical and the search finds only the systematic
+    offset, which is below its 0.06 mV resolution at most corners. The sense amplifier
+    itself holds: with 5 mismatch samples at each crossing, the largest of the 120 offsets
+    (4 bits, 5 samples, 6 crossings) was 21.6 mV (ss_cold_rclow, sample 4), against the
+    120 mV target.
+    Open: the sa_offset row of the block-bench configuration needs its mismatch samples,
+    which is a change to that configuration and not to the sense amplifier. Listed in
+    signoff/pending.
