@@ -66,3 +66,10 @@ build/sweeps/wake_setup.sp: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py --out build/sweeps wake_setup
 wake-setup: all build/sweeps/wake_setup.sp
 	tclsh scripts/wake_setup.tcl
+
+# Crossings beyond the locked corners, run once outside CI; writes doc/crossings.md.
+CROSSING_MACRO_JOBS ?= 2
+CROSSING_JOBS ?= 4
+.PHONY: crossings
+crossings: all
+	tclsh scripts/crossings.tcl --macro-jobs $(CROSSING_MACRO_JOBS) --jobs $(CROSSING_JOBS)

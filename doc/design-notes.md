@@ -110,33 +110,57 @@ the schematic unless said.
 
 ## Layout
 
-18. **The sleep-gate poly contact sat too close to the substrate tap** (Magic DRC on the
+21. **The sleep-gate poly contact sat too close to the substrate tap** (Magic DRC on the
     first yd_cell: licon.14 and licon.9, 0.19 and 0.235 um from a poly contact to
     diffusion and to p-diffusion). The tap at the cell corner was tall and the contact
     sat just above it. Fix: the tap is wide along the row instead of tall, the contact
     moved up to 0.38 um, and the pull-down column moved 0.1 um in from the cell edge, so
     the cell grew from 8.4 to 8.6 um.
-19. **The hole between the S and Nb fingers cut into the Na gate's drain overhang**
+22. **The hole between the S and Nb fingers cut into the Na gate's drain overhang**
     (poly.7, diffusion at least 0.25 um beyond a gate). The hole reached 0.2 um below the
     Na gate. Fix: the hole ends 0.25 um below the Na gate.
-20. **The vias down to the WK and VSS trunks stood out of their metal 1** (via.5a), because
+23. **The vias down to the WK and VSS trunks stood out of their metal 1** (via.5a), because
     the 0.23 um row straps are narrower than a via pad. Fix: a 0.32 um metal 1 pad under
     each trunk via.
-21. **The GDS named the top structure "build/layout/yd_array"**: Magic's `save` with a path
+24. **The GDS named the top structure "build/layout/yd_array"**: Magic's `save` with a path
     renames the cell. Fix: the script changes into the output folder and saves by cell
     name.
-22. **The read bench's preload failed on the extracted array** ("`.ic` syntax error", read at
+25. **The read bench's preload failed on the extracted array** ("`.ic` syntax error", read at
     tt). signoff renames a probe such as `v(xarr.xr15c3.q)` to the extraction's flat
     `xr15c3_q` only where the deck itself places the array; the read bench places
     yd_macro, which holds the array. Fix: both array views that gen_array.py types out
     (bare and with wire loads) now hold each cell's devices with the extraction's net
     names (`xr<r>c<c>_q`, `_qb`, `_x1_mid`, `_x2_mid`), and every bench probes those names,
     so one deck runs on the schematic and on the extraction alike.
-23. **A misspelt `.ic` node is not always an error.** With a number as its value ngspice
+26. **A misspelt `.ic` node is not always an error.** With a number as its value ngspice
     only warns ("IC on non-existent node") and ignores it, so a preload can silently not
-    happen; with `{vdd}` as the value it stops with the syntax error of note 22. The
+    happen; with `{vdd}` as the value it stops with the syntax error of note 25. The
     array_standby bench therefore checks its preloaded corner cells at the end
     (bits_held).
+
+## Crossings
+
+`make crossings` runs the read, b2b and pattern benches and the decoder, periph and
+periph_offset block benches once at six crossings beyond the locked corners
+(benches/crossings.toml) and writes every figure to doc/crossings.md. Every whole-macro
+bench read every bit right and met the specification's limits at every crossing, and every
+decoder and periph row met its design target. One row could not be judged.
+
+27. **The sense-amplifier offset row was not judged at any crossing.** periph_offset
+    printed offset_abs_max_mv = 0.059 mV at five crossings and 1.23 mV at ss_cold_rclow,
+    the same for all four bits, and signoff left the row sa_offset "not measured", because
+    0.059 against a limit of 120 mV looks like a figure without its unit prefix. The locked
+    corner ss_cold gives the same 1.23 mV and the same verdict (`signoff sim
+    benches/blocks/blocks.toml periph_offset --corner ss_cold`), so the cause is not the
+    crossings. Cause: the row has no mismatch samples, so it is judged on the nominal run,
+    where the four sense amplifiers are identical and the search finds only the systematic
+    offset, which is below its 0.06 mV resolution at most corners. The sense amplifier
+    itself holds: with 5 mismatch samples at each crossing, the largest of the 120 offsets
+    (4 bits, 5 samples, 6 crossings) was 21.6 mV (ss_cold_rclow, sample 4), against the
+    120 mV target.
+    Open: the sa_offset row of the block-bench configuration needs its mismatch samples,
+    which is a change to that configuration and not to the sense amplifier. Listed in
+    signoff/pending.
 
 ## Observations that are not failures
 
