@@ -1,51 +1,220 @@
-yellow-doze: cases of the second review of the plan
-=====================================================
+yellow-doze design review
+=========================
 
-Three cases were raised by reading the plan and the specification, with no simulation.
-Each held for the plan as it was written; each is entered here in short, with what the
-design does about it and the run that shows it. Figures are from the schematic.
+The design was reviewed three times: the block architecture before any circuit existed
+(R1 to R8, by reading, with estimates from the kit's model parameters), the same
+architecture again for cases the first round left out (S1 to S3, by reading), and the
+first cut of the whole macro on the schematic (F1 to F9: netlists, benches and
+measurement scripts read, the read, b2b and pattern benches run at six crossings). Each
+row gives the failing case, its severity, the fix or the reason for none, and the test or
+run that covers it with its result.
 
-1. The sense-enable delay chain was not reset between cycles
-------------------------------------------------------------
+Severity: **high**, wrong data or a limit missed in use; **medium**, a figure that could
+pass when the circuit fails, or a run that cannot be repeated; **low**, a document or
+a cost.
 
-The plan's plain inverter chain keeps its taps high for the whole chain delay after WLEN
-falls. With a short low time (for example 1.5 ns, which the plan's own limits allowed)
-the next cycle's WLEN would find the long tap still high and SAE would fire at once, on an
-unsplit bitline, so the latch would resolve on its offset.
+The whole-macro figures are in the README's results table, which names its run (.ci/run
+in a clean clone, @CI@). "Every corner" means the five locked corners tt, ss_cold,
+ff_hot, sf_cold and fs_hot.
 
-Status: fixed in the circuit. Every stage of the SAE chain in yd_decoder (yd_dec_dly2,
-NAND2 + NOR2) takes WLEN and its complement, so every tap falls within about two gate
-delays of WLEN. The case is kept as a row of the project's own configuration,
-``b2b_reads``: benches/b2b.sp reads opposite data back to back in low-leakage mode with a
-1.5 ns low time, at every corner (24 bits must be right). benches/blocks/decoder.sp shows
-the same at the block level: the second SAE of a pair with 1.5 ns low time comes within
-2 ps of the first at tt, ss_cold, ff_hot, sf_cold and fs_hot.
+Review of the architecture
+--------------------------
 
-While this case was run, the first b2b run at tt read one word wrong; the cause was the
-simulator's loose truncation-error control (SAE timed 0.6 ns early), not the circuit
-(design note 14).
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 28 40
 
-2. Wake met 10 ns only at one clock rate and SLEEP phase
----------------------------------------------------------
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - Back-to-back writes to adjacent words at sf_cold: input latches that reopen at the
+       falling edge write D(k+1) into word k while its word line and write drive are
+       still up.
+     - high
+     - A, CEN, WEN and D in rising-edge flip-flops; WLEN is CLK and a delayed CLK, gated
+       by the access enable, so it rises after clock-to-Q and predecode; CSW and the
+       predecode gated by WLEN.
+     - pattern bench (function_typical, function_mismatch) and checker (the whole array
+       written and read back), every corner: all bits right (@CI@). Two hold failures
+       at the pins were found on the way and fixed (design notes 10 and 16).
+   * - R2
+     - SAE as a delayed copy of WLEN fell late: after a write it fired the sense
+       amplifier on write-level nodes, and a change to the long tap stretched it.
+     - high
+     - SAE = WLEN and tap(WLEN) and RD_q, every stage of the tap chain gated by WLEN; the
+       tap select changes only while CLK is low (latch sequencer).
+     - pattern bench, write then read and reads across the mode change, Q checked, every
+       corner (@CI@). Decoder block bench: SAE falls 0.56 ns after CLK falls at tt,
+       0.90 ns at ss_cold.
+   * - R3
+     - Read word 5 (0000), write word 9 (1111): Q shows 1111 during the write, because
+       the write driver drove the sense amplifier's own nodes.
+     - high
+     - NMOS write pass devices onto the bitlines only, a PMOS read pass isolated at SAE,
+       the output latch set and reset only through SAE-qualified gates.
+     - q_hold_errors (Q checked at the end of every write) in the read, pattern, b2b,
+       power, wake and modes benches: 0 at every corner (@CI@).
+   * - R4
+     - Once the array is drawn, access_fast, access_lowleak and standby_reduction would
+       still simulate the bare array schematic.
+     - medium
+     - yd_array has its layout key in signoff/yellow_doze.toml and its own kind analog
+       configuration, signoff/yd_array.toml.
+     - signoff run of both configurations: the read, standby and array_standby benches
+       simulate the capacitance-only extraction (@CI@). The model_agreement row, which
+       also names the extraction, is not built yet (signoff/pending).
+   * - R5
+     - A low-leakage read at ss_cold with a 100 MHz, 50% duty clock: the falling edge
+       cuts SAE off before the latch resolves, a wrong bit under the 10 ns limit.
+     - high
+     - Low-leakage reads run with a 5 ns high phase; the datasheet will give the least
+       high time per mode.
+     - read and checker benches print ll_sense_margin_ns (SAE rise to CLK fall), every
+       corner (@CI@). The datasheet is not written yet (signoff/pending).
+   * - R6
+     - standby_reduction at ff_hot about 25 to 30% with equal stack devices, because
+       nfet_01v8 at L = 0.15 has almost no DIBL: under the 30% limit.
+     - high
+     - Na 2.0/0.15 over Nb 1.0/0.15, S 0.42/0.15, access 0.6/0.25, pull-up
+       pfet_01v8_hvt 0.42/0.25.
+     - cell_leak block bench at ff_hot: 71.7% less per cell. standby (macro) and
+       array_standby (array alone) benches on the extraction at ff_hot (@CI@).
+   * - R7
+     - Read SNM in low-leakage mode at fs, 1.62 V, the worst point, was not locked, with
+       mean - 3 sigma near 90 mV.
+     - high
+     - read_snm locked at 1.62 and 1.98 V at every corner; access 0.6/0.25 and the wide
+       Na raise the cell ratio and cut mismatch.
+     - snm bench, 30 samples, every corner at both supplies (@CI@).
+   * - R8
+     - About 1,100 macro cycles at 10 to 15 s each: CI at 45 to 95 minutes against the
+       30-minute aim, and a checker run near signoff's default time-out.
+     - low
+     - Data preloaded with .ic where the write is not under test, retention checked on
+       the storage nodes, pattern cut to 8 words, minutes set on long benches, only
+       measured nodes saved, KLU and a 0.5 ns largest step.
+     - .ci/run prints each bench's wall time and macro cycles and its own time; the
+       README gives the cost per cycle and what sets the floor.
 
-With the sequencer registered on the falling edge, a release had to wait for a falling
-edge and then a whole low phase: at 50 MHz at least 13.9 ns from release to data, and a
-clock stopped low in standby lost a further phase.
+Second review of the architecture
+---------------------------------
 
-Status: fixed in the logic. yd_seq holds its state in latches that are transparent while
-CLK is low and hold while it is high (rtl/yd_seq.sv), so a release during the low phase
-raises WAKE at once and WK settles before the next rising edge. The datasheet gives the
-wake setup time (SLEEP falling before the rising edge of the first fast read); the wake
-bench runs at 50 MHz with SLEEP falling 3 ns before that edge and reads in fast mode at it
-(row wake_to_read at every corner).
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 28 40
 
-3. Once the array is drawn, the mismatch and power rows would run without wires
--------------------------------------------------------------------------------
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - S1
+     - A 1.5 ns low time between two low-leakage reads: a plain inverter chain keeps its
+       taps high for the chain delay after WLEN falls, so the next SAE fires at once on
+       an unsplit bitline.
+     - high
+     - Every stage of the SAE chain (yd_dec_dly2, NAND2 and NOR2) takes WLEN and its
+       complement, so every tap falls within about two gate delays of WLEN.
+     - b2b bench, row b2b_reads (24 bits right), every corner (@CI@) and at the six
+       crossings (doc/crossings.md). Decoder block bench: the second SAE of the pair
+       within 2 ps of the first at every corner.
+   * - S2
+     - With the sequencer on the falling edge, a release waits for a falling edge and a
+       whole low phase: at least 13.9 ns from release to data at 50 MHz.
+     - high
+     - yd_seq holds its state in latches that are transparent while CLK is low, so a
+       release in the low phase raises WAKE at once.
+     - wake bench, row wake_to_read, every corner (@CI@).
+   * - S3
+     - Once the array is drawn, the pattern and power benches, which hold yd_macro,
+       would run without wire loads where the specification asks for them.
+     - medium
+     - pattern, power, checker, wake, modes and b2b hold yd_macro_wl (the array with
+       estimated wire loads); only the benches whose rows name the extraction hold
+       yd_macro.
+     - tests/test_gen_benches.py checks which macro each deck holds.
 
-The pattern and power benches held yd_macro, whose array becomes the extracted (or, before
-that, bare) netlist, while the specification asks for schematics with estimated wire
-loads.
+Review of the first cut
+-----------------------
 
-Status: fixed in the benches. The pattern, power, checker, wake and b2b benches hold
-yd_macro_wl (the array schematic with estimated R and C per cell pitch on WL, WK, BL and
-BLB); only the read bench, whose rows name the extracted array, holds yd_macro.
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 28 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - F1
+     - The decks wrote times with four significant digits: after 1,000 ns the checker's
+       clock edges had zero rise time, A0 moved at the clock edge and Q was checked at
+       the next edge. Word 62 at fs_hot read wrong there.
+     - high
+     - Times in fixed point to 0.1 ps (scripts/gen_benches.py); design note 17 rewritten
+       from the repaired run. No input delay was lengthened: no deck shows a hold failure.
+     - tests/test_bench_timing.py reads every committed deck (PWL times increase, inputs
+       launched 0.1 ns after a rising edge, Q checked before the next). checker at
+       fs_hot: 256 of 256 (signoff sim on commit 822c0af, and @CI@).
+   * - F2
+     - The benches' own measurements had no tests: a swapped edge or a worst-of with a
+       crossing missing would pass unseen.
+     - medium
+     - Every crossing searched in its own cycle and direction; worsts taken by pairs so
+       that a missing term voids the figure; the measurement lines written by one
+       function that the bench and its test share.
+     - tests/test_bench_measures.py: t_fast_ns, t_lowleak_ns, p_avg_mw, reduction_pct,
+       t_wake_read_ns, wk_far_frac, bits_retained and bits_correct against PWL stand-ins
+       (known answer, both orders of a worst, a missing input fails).
+   * - F3
+     - The fast and low-leakage read currents differ by about 6%, so a read with WK still
+       low passes the wake row.
+     - medium
+     - The far-end WK at the first read's rising edge is printed and held to 0.9 VDD
+       (project rows wake_wk_far and wake_wk_far_high); a second release in the high
+       phase; the least wake setup measured for the datasheet (make wake-setup).
+     - wake bench, every corner (@CI@); the wake setup sweep, doc/wake_setup.md.
+   * - F4
+     - p_avg_mw averaged R W R W R: three reads and two writes.
+     - low
+     - Two whole read-write pairs after a warm-up pair.
+     - power bench at tt (@CI@).
+   * - F5
+     - No bench changed SLEEP or LL in the high phase; ACC_EN falling mid-cycle races
+       PRE_N against the far-end word line (0.09 ns at ff_hot).
+     - medium
+     - modes bench: SLEEP rising in the high phase of a write, LL changing in the high
+       phase before a read, Q and the written word checked. The decoder block bench's
+       PRE_N minimum includes its cycle c6.
+     - modes bench, rows modes_bits and modes_q_hold, every corner (@CI@). Decoder bench
+       with the extracted word-line load: design note 27.
+   * - F6
+     - Source files cited documents outside the repository, so a clone with nothing
+       beside it had dangling references.
+     - low
+     - References removed; every source file begins with a short title.
+     - tests/test_repository.py searches the tree for those names.
+   * - F7
+     - The estimated wire loads are fixed capacitors, so the cap corners move nothing
+       (ss with low RC gave ss_cold's access to 0.01 ns).
+     - low
+     - Stated in the README beside the wire-load estimate; the loads derived again from
+       the drawn cell's extraction. The rows that name the extraction simulate the
+       extracted array, whose capacitors are the same at every corner too.
+     - README, "Extracted against schematic".
+   * - F8
+     - The leaf schematics are grids of device symbols joined by labels, so the cell and
+       the sense amplifier cannot be read at a glance.
+     - low
+     - Not fixed yet: the drawn schematics come with the datasheet (signoff/pending).
+     - none yet
+   * - F9
+     - In a fresh clone, ``make test`` stopped with "No module named pytest", because
+       only .ci/run made the Python environment.
+     - low
+     - ``make test`` makes the environment (build/venv, numpy and pytest) and .ci/run
+       calls the same command.
+     - .ci/run in a clean clone (@CI@).

@@ -30,28 +30,37 @@ if {[lindex $argv 0] eq "--report-only"} {
 }
 set minutes [format %.1f [expr {([clock seconds] - $started) / 60.0}]]
 
-# Read the figures
-set csv [file join $out spec values.csv]
-if {![file exists $csv]} {
-    puts stderr "wake-setup: $csv is missing, so no figure was read"
+# Read the figures of each run from its log
+# A run voided by ngspice (a measure found nothing) still prints the figures made before
+# the failure, so every run is read on its own rather than through signoff's table.
+set runs [file join $out spec wake_setup]
+if {![file isdirectory $runs]} {
+    puts stderr "wake-setup: $runs is missing, so no figure was read"
     exit 1
 }
-set channel [open $csv]
-gets $channel header
-if {$header ne "row,where,value,unit,netlist"} {
-    puts stderr "wake-setup: unexpected header in $csv: $header"
-    exit 1
-}
-while {[gets $channel line] >= 0} {
-    if {$line eq ""} continue
-    lassign [split $line ,] row where value
-    if {![regexp {^(\S+) wake_setup_ns=(\S+)$} $where -> corner setup]} {
-        puts stderr "wake-setup: unparsed line in $csv: $line"
-        exit 1
+set names {wake_setup_reads bits_correct wake_setup_time t_wake_read_ns wake_setup_wk wk_far_frac}
+foreach corner $corners {
+    foreach setup $setups {
+        set setup [expr {double($setup)}]
+        set log [file join $runs ${corner}_wake_setup_ns_$setup run.log]
+        if {![file exists $log]} {
+            puts stderr "wake-setup: $log is missing"
+            exit 1
+        }
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        foreach {row name} $names {
+            if {[regexp -line "^$name = (\\S+)\$" $text -> value]} {
+                if {![string is double -strict $value]} {
+                    puts stderr "wake-setup: unparsed figure in $log: $name = $value"
+                    exit 1
+                }
+                set figure($row,$corner,$setup) $value
+            }
+        }
     }
-    set figure($row,$corner,[expr {double($setup)}]) $value
 }
-close $channel
 
 # Find the least setup that reads right
 proc cell {name corner setup} {
@@ -61,9 +70,18 @@ proc cell {name corner setup} {
     return ""
 }
 foreach corner $corners {
+    set least_wk($corner) ""
+    foreach setup [lsort -real -decreasing $setups] {
+        set wk [cell wake_setup_wk $corner $setup]
+        if {$wk eq "" || $wk < 0.9} break
+        set least_wk($corner) $setup
+    }
+}
+foreach corner $corners {
     set least($corner) ""
     foreach setup [lsort -real -decreasing $setups] {
-        if {[cell wake_setup_reads $corner $setup] ne "4.0"} break
+        set bits [cell wake_setup_reads $corner $setup]
+        if {$bits eq "" || $bits != 4} break
         set least($corner) $setup
     }
 }
@@ -81,7 +99,8 @@ puts $channel ""
 puts $channel "The wake setup is the time by which SLEEP falls at the pin before the rising edge of"
 puts $channel "the first fast read (50 MHz clock, 10 ns high and 10 ns low). Each entry gives the bits"
 puts $channel "read right of 4, the time from SLEEP falling to the last Q bit, and the far-end WK at"
-puts $channel "that rising edge as a fraction of VDD. A dash is a figure that the run did not print."
+puts $channel "that rising edge as a fraction of VDD. A dash is a figure that the run did not print,\
+because its measure found nothing (for example SLEEP crossing half VDD after the edge)."
 puts $channel ""
 puts $channel "| wake setup (ns) | [join $corners { | }] |"
 puts $channel "|---[string repeat {|---} [llength $corners]]|"
@@ -99,11 +118,12 @@ foreach setup $setups {
     puts $channel $row
 }
 puts $channel ""
-puts $channel "| corner | least wake setup that reads right (ns) |"
-puts $channel "|---|---|"
+puts $channel "| corner | least wake setup that reads right (ns) | least wake setup with far-end WK at 0.9 VDD or more (ns) |"
+puts $channel "|---|---|---|"
 foreach corner $corners {
     set text [expr {$least($corner) eq "" ? "none in this sweep" : $least($corner)}]
-    puts $channel "| $corner | $text |"
+    set text_wk [expr {$least_wk($corner) eq "" ? "none in this sweep" : $least_wk($corner)}]
+    puts $channel "| $corner | $text | $text_wk |"
 }
 close $channel
 puts "wake-setup: wrote $result"

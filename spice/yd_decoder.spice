@@ -131,16 +131,18 @@ Xsan WLEN WENQ TSEL VSS VSS VDD VDD SAEN sky130_fd_sc_hd__nand3_2
 * SAE load: 4 sense-amp tails 2/0.15, output-latch gating (about 8 fF), wire: about 30 fF
 Xsae SAEN VSS VSS VDD VDD SAE sky130_fd_sc_hd__inv_4
 
-*---- precharge control: PRE_N = EN & (CLKD | WLEND) ---------------------------------------
+*---- precharge control: PRE_N = (EN & CLKD) | WLEND ---------------------------------------
 * Rises from CLKD, as WLEN does (after the CEN flop's clock-to-Q and EN, so no pulse on an
-* idle cycle), through two gates (o21a, buf_8) where the WL path has four after WLEN, so
+* idle cycle), through two gates (a21o, buf_8) where the WL path has four after WLEN, so
 * before any WL. Falls when WLEND falls, two kit delay gates (about 0.3 ns at tt) after
 * WLEN: after every WL (PA gate, NAND, inverter and the line's RC), CSW and SAE (one or two
-* gates). Margins: benches/blocks/decoder.sp (t_pren_*). Low whenever EN is low (CEN high
-* or ACC_EN low): idle bitlines stay precharged.
+* gates). WLEND alone holds it high, so ACC_EN falling just after the falling edge (SLEEP
+* or RST_N) cannot start the precharge while the far end of the word line is still up.
+* Margins: benches/blocks/decoder.sp (t_pren_*). Low on an idle cycle (CEN high or ACC_EN
+* low): idle bitlines stay precharged.
 Xpd1 WLEN VSS VSS VDD VDD WD1 sky130_fd_sc_hd__dlygate4sd1_1
 Xpd2 WD1 VSS VSS VDD VDD WLEND sky130_fd_sc_hd__dlygate4sd1_1
-Xpro C4 WLEND EN VSS VSS VDD VDD PREI sky130_fd_sc_hd__o21a_1
+Xpro C4 EN WLEND VSS VSS VDD VDD PREI sky130_fd_sc_hd__a21o_1
 * PRE_N load: 16 pairs x 3 precharge PMOS plus the sense amps' equalisers (about 110 fF)
 Xprb PREI VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8
 

@@ -58,3 +58,16 @@ def test_read_checks_expect_the_stored_data():
     assert "let bits_correct = bits_correct + (c0q0 lt half)" in text
     assert "let bits_correct = bits_correct + (c0q1 gt half)" in text
     assert "let reads_checked = 4" in text
+
+
+def test_only_benches_of_extracted_rows_hold_the_bare_macro():
+    # read and standby rows name the extracted array; the others want estimated wire loads
+    extracted = {"read"}
+    for name in g.BENCHES:
+        deck = (ROOT / "benches" / f"{name}.sp").read_text()
+        macros = [line.split()[-1] for line in deck.splitlines() if line.startswith("X1 ")]
+        if name == "standby":
+            assert "yd_macro" not in deck.split(".control")[0].split(), "standby places the array itself"
+            continue
+        print(f"benches/{name}.sp holds {macros}")
+        assert macros == ["yd_macro" if name in extracted else "yd_macro_wl"], name

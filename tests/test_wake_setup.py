@@ -7,12 +7,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 HEADER = "row,where,value,unit,netlist\n"
 
 
-def report(tmp_path, rows, corners="tt,ss_cold", setups="0.5,1,2"):
+def report(tmp_path, runs, corners="tt,ss_cold", setups="0.5,1,2"):
     tclsh = shutil.which("tclsh")
     assert tclsh, "tclsh is not on PATH"
     out = tmp_path / "out"
-    (out / "spec").mkdir(parents=True)
-    (out / "spec" / "values.csv").write_text(HEADER + "".join(rows))
+    for name, text in runs.items():
+        folder = out / "spec" / "wake_setup" / name
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
     result = tmp_path / "wake_setup.md"
     env = {"PATH": "/usr/bin:/bin", "OUT": str(out), "RESULT": str(result), "CORNERS": corners, "SETUPS": setups}
     print(f"running wake_setup.tcl --report-only on {out}")
@@ -22,12 +24,18 @@ def report(tmp_path, rows, corners="tt,ss_cold", setups="0.5,1,2"):
 
 
 def rows(corner, setup, bits, time="5.0", wk="0.99"):
-    where = f"{corner} wake_setup_ns={setup}"
-    out = [f"wake_setup_reads,{where},{bits},bits,schematic\n"]
+    text = f"bits_correct = {bits}\nq_hold_errors = 0\n"
     if time is not None:
-        out.append(f"wake_setup_time,{where},{time},ns,schematic\n")
-    out.append(f"wake_setup_wk,{where},{wk},VDD,schematic\n")
-    return "".join(out)
+        text += f"t_wake_read_ns = {time}\n"
+    text += f"wk_far_frac = {wk}\n"
+    return {f"{corner}_wake_setup_ns_{float(setup)}": text}
+
+
+def runs(*parts):
+    out = {}
+    for part in parts:
+        out.update(part)
+    return out
 
 
 def least(text, corner):
@@ -36,37 +44,50 @@ def least(text, corner):
 
 
 def test_least_setup_is_the_smallest_with_every_larger_one_right(tmp_path):
-    data = [rows("tt", 0.5, 4.0), rows("tt", 1.0, 4.0), rows("tt", 2.0, 4.0),
-            # ss_cold: right at 0.5 but wrong at 1, so only 2 counts
-            rows("ss_cold", 0.5, 4.0), rows("ss_cold", 1.0, 0.0, time=None), rows("ss_cold", 2.0, 4.0)]
+    data = runs(rows("tt", 0.5, 4, wk="0.5"), rows("tt", 1.0, 4), rows("tt", 2.0, 4),
+                # ss_cold: right at 0.5 but wrong at 1, so only 2 counts
+                rows("ss_cold", 0.5, 4), rows("ss_cold", 1.0, 0, time=None), rows("ss_cold", 2.0, 4))
     done, result = report(tmp_path, data)
     assert done.returncode == 0, done.stderr
     text = result.read_text()
     assert least(text, "tt") == "0.5"
     assert least(text, "ss_cold") == "2"
     assert "| 1 |" in text and "0, -, WK 0.99" in text
+    # WK reaches 0.9 VDD only from 1 ns at tt
+    assert text.count("| tt | 0.5 | 1 |") == 1
 
 
 def test_no_setup_reads_right(tmp_path):
-    data = [rows(c, s, 3.0) for c in ("tt", "ss_cold") for s in (0.5, 1.0, 2.0)]
+    data = runs(*[rows(c, s, 3) for c in ("tt", "ss_cold") for s in (0.5, 1.0, 2.0)])
     done, result = report(tmp_path, data)
     assert done.returncode == 0, done.stderr
     assert least(result.read_text(), "tt") == "none in this sweep"
 
 
-def test_a_missing_run_is_not_a_pass(tmp_path):
-    data = [rows("tt", 0.5, 4.0), rows("tt", 2.0, 4.0), rows("ss_cold", 0.5, 4.0),
-            rows("ss_cold", 1.0, 4.0), rows("ss_cold", 2.0, 4.0)]
+def test_a_run_that_printed_no_bits_is_not_a_pass(tmp_path):
+    data = runs(rows("tt", 0.5, 4), rows("tt", 2.0, 4), rows("ss_cold", 0.5, 4),
+                rows("ss_cold", 1.0, 4), rows("ss_cold", 2.0, 4))
+    data["tt_wake_setup_ns_1.0"] = "Error: measure failed\n"
     done, result = report(tmp_path, data)
     assert done.returncode == 0, done.stderr
     # tt at 1 ns printed nothing, so only 2 ns stands
     assert least(result.read_text(), "tt") == "2"
 
 
-def test_garbled_figures_fail(tmp_path):
-    done, _ = report(tmp_path, ["wake_setup_reads,tt at 0.5,4.0,bits,schematic\n"])
+def test_a_missing_run_fails(tmp_path):
+    data = runs(rows("tt", 0.5, 4), rows("tt", 2.0, 4), rows("ss_cold", 0.5, 4),
+                rows("ss_cold", 1.0, 4), rows("ss_cold", 2.0, 4))
+    done, _ = report(tmp_path, data)
     assert done.returncode != 0
-    assert "unparsed line" in done.stderr
+    assert "missing" in done.stderr
+
+
+def test_garbled_figures_fail(tmp_path):
+    data = runs(*[rows(c, s, 4) for c in ("tt", "ss_cold") for s in (0.5, 1.0, 2.0)])
+    data["tt_wake_setup_ns_0.5"] = "bits_correct = four\n"
+    done, _ = report(tmp_path, data)
+    assert done.returncode != 0
+    assert "unparsed figure" in done.stderr
 
 
 def test_missing_figures_fail(tmp_path):

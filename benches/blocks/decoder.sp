@@ -2,7 +2,8 @@
 *
 * Run: signoff sim benches/blocks/blocks.toml decoder --corner tt   (also ss_cold, ff_hot)
 * The decoder alone, with every output loaded by a stated estimate of its next stage:
-*   WLr   : 16 RC segments (3 um of metal 1 each: 2.7 ohm, 0.6 fF) with 2 access NMOS
+*   WLr   : 16 RC segments (8.6 um of metal 1 each: 4.7 ohm, 1.82 fF, the drawn cell's
+*           pitch and extracted wiring) with 2 access NMOS
 *           0.6/0.25 per segment (32 gates), drain and source at VSS (full channel
 *           capacitance: the larger of the two states)
 *   WK    : 16 segments (48 um each: 43.2 ohm, 9.6 fF) with 16 sleep NMOS 0.42/0.15 each (256)
@@ -92,13 +93,13 @@ Xdut clk cen wen a5 a4 a3 a2 a1 a0 acc_en fast wake
 + wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vss yd_decoder
 
 *---- load estimates (bench only) -----------------------------------------------------------
-* one word-line segment: 3 um of metal 1 and one cell's two access NMOS 0.6/0.25, drawn as
+* one word-line segment: 8.6 um of metal 1 and one cell's two access NMOS 0.6/0.25, drawn as
 * one NMOS of W = 2 x 0.6 (the same gate area; fewer kit instances keep the deck's set-up short)
 * The wire's capacitance is a parameter, so that the PRE_N margin can be swept against the
-* word-line load that extraction will give (--at cwl_seg=...).
-.param cwl_seg=0.6f
+* word-line load (--at cwl_seg=...); 1.82 fF is WL15's extracted 29.17 fF over 16 cells.
+.param cwl_seg=1.82f
 .subckt ld_wlseg A B VSS
-R1 A B 2.7
+R1 A B 4.7
 C1 B VSS {cwl_seg}
 XMa VSS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 ad=0.348 as=0.348 pd=3.56 ps=3.56
 .ends

@@ -138,6 +138,25 @@ the schematic unless said.
     array_standby bench therefore checks its preloaded corner cells at the end
     (bits_held).
 
+## Extraction back into the decoder
+
+27. **PRE_N fell before the far-end word line when ACC_EN fell after the falling edge.**
+    The decoder block bench's cycle c6 (ACC_EN falling 0.3 ns after the falling edge, as
+    when SLEEP rises in the high phase) gave t_pren_fall_after_wl_c6_ns = -0.05 ns at
+    ff_hot with the first word-line estimate and -0.09 ns with the drawn cell's extracted
+    wiring (1.82 fF per cell against 0.6 fF): PRE_N = EN & (CLKD | WLEND) dropped with EN
+    before WLEND, so the precharge could turn on while the selected row was still open.
+    The extracted word line also missed the 0.3 ns rise budget at sf_cold (0.34 ns).
+    Fix: PRE_N = (EN & CLKD) | WLEND (a21o in place of o21a), so only WLEND ends the
+    access's precharge hold, and the word-line driver grown for the extracted load (pull-up
+    5.0, pull-down 3.0, NAND 1.5 and 2 x 2.0). The decoder bench now carries the extracted
+    word-line wiring by default and gives at least 0.062 ns from the far-end word line at
+    10% to PRE_N at 50% in any cycle (ff_hot, c6) and 0.073 ns in c1 to c3, and a rise of
+    0.27 ns at sf_cold (`signoff sim benches/blocks/blocks.toml decoder` at the five
+    corners). The margin is set by two kit delay gates against the word line's own fall,
+    both fastest at ff_hot, so it holds its sign over the corners; the whole-macro modes
+    bench checks the written word through that cycle at every corner.
+
 ## Crossings
 
 `make crossings` runs the read, b2b and pattern benches and the decoder, periph and
@@ -146,7 +165,7 @@ periph_offset block benches once at six crossings beyond the locked corners
 bench read every bit right and met the specification's limits at every crossing, and every
 decoder and periph row met its design target. One row could not be judged.
 
-27. **The sense-amplifier offset row was not judged at any crossing.** periph_offset
+28. **The sense-amplifier offset row was not judged at any crossing.** periph_offset
     printed offset_abs_max_mv = 0.059 mV at five crossings and 1.23 mV at ss_cold_rclow,
     the same for all four bits, and signoff left the row sa_offset "not measured", because
     0.059 against a limit of 120 mV looks like a figure without its unit prefix. The locked
