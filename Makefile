@@ -67,6 +67,13 @@ build/sweeps/wake_setup.sp: scripts/gen_benches.py
 wake-setup: all build/sweeps/wake_setup.sp
 	tclsh scripts/wake_setup.tcl
 
+# The read bench on the array with estimated wire loads, outside CI, for the README's
+# comparison with the extraction: signoff sim benches/datasheet.toml read_wl --corner tt
+build/sweeps/read_wl.sp: scripts/gen_benches.py
+	$(PYTHON) scripts/gen_benches.py --out build/sweeps read_wl
+.PHONY: read-wl
+read-wl: all build/sweeps/read_wl.sp
+
 # Crossings beyond the locked corners, run once outside CI; writes doc/crossings.md.
 CROSSING_MACRO_JOBS ?= 2
 CROSSING_JOBS ?= 4

@@ -497,6 +497,15 @@ def wake_setup_bench():
     return s
 
 
+def read_wl_bench():
+    """The read bench on the array schematic with estimated wire loads, for the comparison
+    with the extraction."""
+    s = read_bench()
+    s.title = s.title.replace("read:", "read_wl:", 1) + ", array with estimated wire loads"
+    s.macro = "yd_macro_wl"
+    return s
+
+
 class Standby:
     """Two arrays, each with its own precharge and decoder and its own supplies: one with
     sleep asserted (WAKE = 0, so WK low), one with sleep released (WAKE = 1, WK high).
@@ -565,7 +574,7 @@ BENCHES = {"standby": Standby, "b2b": b2b_bench, "read": read_bench, "checker": 
            "power": power_bench, "wake": wake_bench, "modes": modes_bench}
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
-SWEEPS = {"wake_setup": wake_setup_bench}
+SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench}
 
 
 def main():
