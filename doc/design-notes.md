@@ -165,8 +165,8 @@ periph_offset block benches once at six crossings beyond the locked corners
 bench read every bit right and met the specification's limits at every crossing, and every
 decoder and periph row met its design target. One row could not be judged.
 
-28. **The sense-amplifier offset row was not judged at any crossing.** periph_offset
-    printed offset_abs_max_mv = 0.059 mV at five crossings and 1.23 mV at ss_cold_rclow,
+28. **The sense-amplifier offset row was not judged at any crossing.** In a first
+    crossings run (commit 11a18c0, its report lost with that machine) periph_offset printed offset_abs_max_mv = 0.059 mV at five crossings and 1.23 mV at ss_cold_rclow,
     the same for all four bits, and signoff left the row sa_offset "not measured", because
     0.059 against a limit of 120 mV looks like a figure without its unit prefix. The locked
     corner ss_cold gives the same 1.23 mV and the same verdict (`signoff sim
@@ -177,9 +177,10 @@ decoder and periph row met its design target. One row could not be judged.
     itself holds: with 5 mismatch samples at each crossing, the largest of the 120 offsets
     (4 bits, 5 samples, 6 crossings) was 21.6 mV (ss_cold_rclow, sample 4), against the
     120 mV target.
-    Open: the sa_offset row of the block-bench configuration needs its mismatch samples,
-    which is a change to that configuration and not to the sense amplifier. Listed in
-    signoff/pending.
+    Fix: the row is judged over 30 fixed-seed mismatch samples (`samples = 30` in
+    benches/blocks/blocks.toml, every sample must hold), and the bench lists its figure as
+    printed in mV, since the nominal run's sub-millivolt systematic offset is a real value.
+    The crossings run uses 5 of those samples at each crossing (doc/crossings.md).
 
 ## Observations that are not failures
 
