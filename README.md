@@ -9,10 +9,11 @@ are off, the off pull-down becomes a two-high stack that leaks far less, and rea
 through the full stack with a longer sense-enable tap. Standby (SLEEP high) is the
 low-leakage state with accesses blocked. All figures are untrimmed.
 
-This is the first cut: every analog block as transistors, the whole macro working at
-every corner in simulation, the cell array drawn in Magic and extracted (see "The drawn
-array"), the real-number model, the sequencer's logic bench and its OpenROAD flow not
-yet built (see "Not done yet").
+The analog macro is complete: every block as transistors, the whole macro meeting every
+locked row at the five corners on the schematic, and the cell array drawn in Magic,
+extracted and put back into the rows that the specification sets on the extracted array.
+The real-number model, the sequencer's logic bench, reset test and OpenROAD flow, and the
+datasheet are not built yet (see "Not done yet").
 
 ## Block diagram
 
@@ -54,33 +55,47 @@ Macro port order (every bench and an integrator's deck rely on it):
 
 ## Results
 
-Every figure in this table is from the **schematic**: the runs were made before the array
-was drawn, so rows that name the extracted array ran on the array schematic with
-estimated wire loads. The same rows on the extraction are in "The drawn array". Source of the
-figures: .ci/run in a clean clone of commit f438855 (its `signoff run` ended SIGNOFF
-OPEN: every failure is on the pending list; 2846 s in all). Later commits change only
-documents.
+Source of every figure in this table: .ci/run in a clean clone of commit 5c663e0 with an
+empty HOME (3736 s; `signoff run` of signoff/yellow_doze.toml ended SIGNOFF OPEN, every
+failure on the pending list, and of signoff/yd_array.toml SIGNOFF PASS). Later commits
+change only the planted fault's row and documents. The source column says which netlist
+of the array each row simulates: the capacitance-only **extraction** of the drawn array,
+the array **schematic with wire loads** estimated from the drawn cell (yd_array_wl), or
+the cell schematic alone.
 
-| row (specification) | limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
+| row (specification) | limit | source | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|---|
-| access_fast: fast-mode read, CLK to Q, worst word (ns) | <= 5.0 | 1.96 | 3.15 | 1.49 | 2.65 | 1.79 | met |
-| access_lowleak: low-leakage read, CLK to Q (ns) | <= 10 | 2.47 | 4.00 | 1.83 | 3.30 | 2.25 | met |
-| checkerboard: bits correct (fast writes, low-leakage reads) | 256 | 256 | 256 | 256 | 256 | **252** | missed at fs_hot, pending |
-| read_snm: mean - 3 sigma of 30 samples, worse mode, at 1.62 / 1.98 V (mV) | >= 90 | 303.7 / 339.5 | 319.6 / 387.3 | 264.4 / 290.0 | 268.6 / 323.7 | 311.0 / 344.7 | met |
-| standby_reduction: array standby current, sleep vs released (%) | >= 30 (stretch 45) | | | 71.7 | | | met, stretch met |
-| wake_to_read: SLEEP falling to Q valid, 50 MHz clock (ns) | <= 10 | 4.99 | 6.19 | 4.54 | 5.70 | 4.83 | met |
-| wake_retention: bits retained through sleep and wake | 256 | 256 | 256 | 256 | 256 | 256 | met |
-| power_50mhz: alternating read and write, fast mode (mW) | <= 0.5 | 0.160 | | | | | met |
-| function_typical: pattern bits correct | 64 | 64 | | | | | met |
-| function_mismatch: pattern bits correct, 2 mismatch samples | 64 | 64, 64 | 64, 64 | 64, 64 | 64, 64 | 64, 64 | met |
-| b2b_reads (project row): back-to-back low-leakage reads, 1.5 ns low (bits) | 24 | 24 | 24 | 24 | 24 | 24 | met |
+| access_fast: fast-mode read, CLK to Q, worst word (ns) | <= 5.0 | extraction | 1.958 | 3.151 | 1.489 | 2.650 | 1.781 |
+| access_lowleak: low-leakage read, CLK to Q (ns) | <= 10 | extraction | 2.469 | 4.020 | 1.820 | 3.294 | 2.248 |
+| checkerboard: bits correct (fast writes, low-leakage reads) | 256 | schematic with wire loads | 256 | 256 | 256 | 256 | 256 |
+| read_snm: mean - 3 sigma of 30 samples, worse mode, at 1.62 / 1.98 V (mV) | >= 90 | cell schematic | 303.7 / 339.5 | 319.6 / 387.3 | 264.4 / 290.0 | 268.6 / 323.7 | 311.0 / 344.7 |
+| standby_reduction: array standby current, sleep against released (%) | >= 30 (stretch 45) | extraction | | | 74.5 | | |
+| wake_to_read: SLEEP falling to Q valid, 50 MHz clock (ns) | <= 10 | schematic with wire loads | 4.99 | 6.19 | 4.54 | 5.68 | 4.83 |
+| wake_retention: bits retained through sleep and wake | 256 | schematic with wire loads | 256 | 256 | 256 | 256 | 256 |
+| power_50mhz: alternating read and write, fast mode (mW) | <= 0.5 | schematic with wire loads | 0.160 | | | | |
+| function_typical: pattern bits correct | 64 | schematic with wire loads | 64 | | | | |
+| function_mismatch: pattern bits correct, 2 mismatch samples | 64 | schematic with wire loads | 64, 64 | 64, 64 | 64, 64 | 64, 64 | 64, 64 |
 | model_agreement, logic_bench, logic_reset, flow_* | | | | | | | not built, pending |
 
-Other figures from the same runs: standby at ff_hot, asleep array 30.6 nA plus 16.3 nA of
-bitline leakage against 149.1 + 16.3 nA released, while one decoder leaks 11.2 uA (the
-periphery is not gated in standby); low-leakage sense margin (SAE rise to CLK fall) at
-least 1.47 ns at ss_cold with a 5 ns high phase (checker); Q unchanged through every write
-(q_hold_errors = 0 in pattern and power).
+Every locked row that is built is met at every corner. The project's own rows, from the
+same run:
+
+| row (project) | limit | source | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|---|
+| b2b_reads: back-to-back low-leakage reads, 1.5 ns low time (bits) | 24 | schematic with wire loads | 24 | 24 | 24 | 24 | 24 |
+| modes_bits: SLEEP rising and LL changing in the high phase (bits) | 12 | schematic with wire loads | 12 | 12 | 12 | 12 | 12 |
+| modes_q_hold: Q changed through the write during which SLEEP rises (bits) | 0 | schematic with wire loads | 0 | 0 | 0 | 0 | 0 |
+| wake_reads: reads of the wake bench, both releases (bits) | 16 | schematic with wire loads | 16 | 16 | 16 | 16 | 16 |
+| wake_wk_far: far-end WK at the first read's edge, release in the low phase (VDD) | >= 0.9 | schematic with wire loads | 0.995 | 0.939 | 0.999 | 0.935 | 0.999 |
+| wake_wk_far_high: the same, release in the high phase (VDD) | >= 0.9 | schematic with wire loads | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 |
+
+Other figures from the same runs: at ff_hot the asleep array draws 26.1 nA and its
+bitlines 15.6 nA, against 147.4 + 15.6 nA released, while one decoder draws 11.4 to
+12.5 uA (the periphery is not gated in standby); the low-leakage sense margin (SAE rise to
+CLK fall, 5 ns high phase) is at least 1.53 ns (read and checker at ss_cold); Q is
+unchanged through every write in every bench (q_hold_errors = 0). The wake_wk_far rows are
+the tightest: with the drawn array's 529 fF of WK wiring, the far end reaches 0.94 VDD at
+the read's edge at ss_cold and sf_cold with the benches' 3 ns wake setup.
 
 ![Read butterfly at tt, 1.62 V](doc/img/snm_butterfly_tt_1v62.png)
 
@@ -133,10 +148,10 @@ layout fault.
 ### Extracted against schematic
 
 Wiring capacitance of one line, summed over every extracted capacitor on the net, from
-`signoff extract signoff/yd_array.toml` on the layout of commit 70aff98. The yd_array_wl
-loads are derived from these figures, one capacitor per cell pitch, and are plain
-capacitors, so they are the same at every corner. The junction and gate capacitance of the
-cells is in the device models in every view.
+`signoff extract signoff/yd_array.toml` on the layout of commit 70aff98 (the layout script
+is unchanged since). The yd_array_wl loads are derived from these figures, one capacitor
+per cell pitch. The junction and gate capacitance of the cells is in the device models in
+every view.
 
 | line | extracted (fF) | yd_array_wl (fF) | estimate before drawing (fF) |
 |---|---|---|---|
@@ -144,41 +159,36 @@ cells is in the device models in every view.
 | WL15 (16 columns) | 29.17 | 29.12 | 9.60 |
 | WK (256 cells and the trunk) | 528.6 | 527.7 | 191.5 |
 
-Access through the read bench on the whole macro with the array as its extraction
-(`signoff sim signoff/yellow_doze.toml read --corner C`) and, at tt and ss_cold, as the
-bare schematic (the same with `--schematic`), on commit 70aff98 (the array, the read deck
-and the blocks around them are unchanged since). Limits 5.0 and 10 ns.
+Note that the yd_array_wl loads and the capacitance-only extraction are both fixed
+capacitors, so a corner's cap = high or low does not move them: across corners only the
+transistor models, the supply, the temperature and the kit's resistor models change. The
+review of the first cut found an ss corner with low RC giving ss_cold's access to within
+0.01 ns for this reason.
 
-| corner | t_fast_ns, schematic | t_fast_ns, extracted | t_lowleak_ns, schematic | t_lowleak_ns, extracted | wall time, schematic / extracted |
-|---|---|---|---|---|---|
-| tt | 1.953 | 1.959 | 2.468 | 2.469 | 112 s / 157 s |
-| ss_cold | 3.143 | 3.158 | 4.002 | 3.986 | 116 s / 172 s |
-| ff_hot | | 1.494 | | 1.824 | 148 s |
-| sf_cold | | 2.641 | | 3.295 | 186 s |
-| fs_hot | | 1.787 | | 2.247 | 147 s |
+The word line came out three times the first estimate and WK nearly three times. The
+word-line driver was grown for it (design note 27); the WK driver was left as it was, and
+the far-end WK rows above show what that leaves.
+
+Access through the read bench at each corner: with the array as its extraction (.ci/run
+of commit 5c663e0, the runs in the results table) and as the schematic with estimated wire
+loads (`make read-wl`, then `signoff sim benches/datasheet.toml read_wl --corner C`, on
+commit @RW@). Limits 5.0 and 10 ns.
+
+@ACCESS@
 
 Standby of the array alone at ff_hot, word lines held low by kit buffers, bitlines
 precharged by the precharge column's devices, a checkerboard preloaded, currents averaged
-from 300 to 400 ns. The extracted column is the array_standby run of `signoff run
-signoff/yd_array.toml` (SIGNOFF PASS, 404 s in all), the schematic column `signoff sim
-signoff/yd_array.toml array_standby --corner ff_hot --schematic`, both on commit 70aff98
-with comments changed since.
+from 300 to 400 ns. The extracted column is the array_standby run of .ci/run on commit
+5c663e0 (`signoff run signoff/yd_array.toml`, SIGNOFF PASS), the schematic column
+`signoff sim signoff/yd_array.toml array_standby --corner ff_hot --schematic` on commit
+@AS@. Wire loads do not enter a DC standby current, so the bare array schematic stands for
+the schematic here.
 
-| figure | schematic | extracted |
-|---|---|---|
-| array current, sleep asserted (nA) | 30.58 | 25.83 |
-| bitline current, sleep asserted (nA) | 16.25 | 15.52 |
-| array current, sleep released (nA) | 149.06 | 147.35 |
-| bitline current, sleep released (nA) | 16.25 | 15.52 |
-| reduction_pct (limit 30, stretch 45) | 71.7 | 74.6 |
-| off-stack mid node, cell r15 c15 (mV) | 93 | 102 |
-| wall time | 287 s | 396 s |
+@STANDBY@
 
-The macro's own standby bench on the extraction (`signoff sim signoff/yellow_doze.toml
-standby --corner ff_hot`, two arrays with their decoders and precharge, 406 s) gives the
-same reduction, 74.6%: 25.8 nA of array and 15.6 nA of bitline current asleep against
-147.4 and 15.6 nA released. Each decoder draws 10.2 to 11.3 uA beside them, since the
-periphery is not gated in standby.
+The macro's own standby bench on the extraction (two arrays with their decoders and
+precharge, the standby_reduction row above) gives 74.5%: 26.1 nA of array and 15.6 nA of
+bitline current asleep against 147.4 and 15.6 nA released.
 
 ## Operating conditions used by the benches
 
@@ -190,19 +200,32 @@ will state them as guarantees is not written yet.
 | clock, fast and low-leakage accesses | 125 MHz: 5 ns high, 3 ns low (pattern, checker, read); power and wake at 50 MHz (10 ns / 10 ns) |
 | shortest low time exercised | 1.5 ns, back-to-back low-leakage reads (b2b) |
 | input launch | 0.1 ns after the rising edge at the pins (hold-side worst case), 100 ps edges, kit buf_2 drivers |
-| wake setup | SLEEP falls 3 ns before the rising edge of the first fast read |
+| wake setup | SLEEP falls 3 ns before the rising edge of the first fast read (wake); a second release in the high phase (wake); the sweep of doc/wake_setup.md |
+| mode changes | SLEEP rising and LL changing in the high phase (modes) |
 | load | each Q drives four sky130_fd_sc_hd__inv_2 inputs |
 
-## Simulation cost (review R8)
+## CI time
 
-A whole-macro cycle at 125 MHz costs 15-22 s of ngspice with the accuracy settings of
-design note 14 (KLU, trtol=1, bypass; the pattern bench's 26 cycles took 6.8 min at ff_hot,
-7.5 at ss_cold and 9.6 at sf_cold, three runs at once, each including about 25 s to read
-and expand the netlist). A whole-macro run holds 2.8 GB, because the kit's binned models are
-copied for each of the 3,300 transistors, and the standby bench about 5 GB, so CI runs six
-at once on 8 cores. The checkerboard (130 cycles) takes 25-35 minutes a corner and sets
-the length of CI: .ci/run took 2846 s (47 minutes) in a clean clone of commit f438855,
-over the 30-minute aim; signoff starts the five checkerboard runs first.
+A whole-macro cycle at 125 MHz costs 12 to 20 s of ngspice with the accuracy settings of
+design note 14 (KLU, trtol=1, bypass), and a 50 MHz cycle of the wake bench 43 to 63 s. A
+whole-macro run holds 2.8 GB, because the kit's binned models are copied for each of the
+3,300 transistors, and the standby bench about 5 GB, so CI runs six at once on 8 cores,
+with the drawn array's own configuration beside them on a seventh. .ci/run prints the
+wall time and macro cycles of every run after each configuration
+(scripts/bench_times.tcl).
+
+In the run of the results table (.ci/run of commit 5c663e0 on 8 cores, 3736 s) the six
+slots were busy from start to end of the macro's rows (56 minutes), with 19,900 s of
+ngspice in all: the checkerboard 8,490 s (130 cycles at each corner, 26 to 32 minutes a
+run), pattern with mismatch 4,280 s, wake 2,150 s, standby 2,080 s (one run of 35 minutes,
+mostly its operating point on two extracted arrays), read 840 s, b2b 820 s, modes 630 s,
+snm 470 s and power 140 s. The planted fault then re-ran one bench for 336 s.
+
+The floor of the 30-minute aim is the checkerboard: its 130 cycles are one ngspice run,
+which cannot be split across cores, and take 26 to 32 minutes at each corner on this
+machine, so no number of cores brings CI under about 35 minutes with the build and the
+fault. Above that floor, CI time is the total ngspice time over the six runs that fit in
+memory.
 
 ## Set up and run
 
@@ -228,7 +251,8 @@ make test
 ```
 
 The whole sign-off, as CI runs it: `bash .ci/run` (installs what it uses, builds, runs
-`signoff run -j 6 signoff/yellow_doze.toml`, prints signoff/pending and calls `make test`).
+`signoff run` on signoff/yellow_doze.toml and signoff/yd_array.toml, prints each run's
+wall time and signoff/pending, and calls `make test`).
 
 The block benches used while sizing (each block alone, held to its design targets)
 have a configuration of their own, outside CI:
@@ -240,6 +264,11 @@ fs cold, and the RC extremes against the transistors, in benches/crossings.toml)
 once, outside CI, by `make crossings`. It runs the read, b2b and pattern benches and the
 decoder, periph and periph_offset block benches at each of them and writes every figure,
 wall time and failure to [doc/crossings.md](doc/crossings.md).
+
+Two sweeps for the datasheet run outside CI: `make wake-setup` sweeps the wake setup at
+the five corners and writes [doc/wake_setup.md](doc/wake_setup.md), and `make read-wl`
+writes the read bench on the array with estimated wire loads, for the comparison with the
+extraction above.
 
 ## Not done yet
 
@@ -257,11 +286,13 @@ the faults that come with those parts, and the datasheet.
 | scripts/gen_array.py | types out yd_array (bare, for LVS) and yd_array_wl (wire loads per cell pitch of the drawn cell) |
 | scripts/gen_array_standby.tcl | types out benches/array_standby.sp, the standby bench of the array alone |
 | scripts/gen_periph_sch.py | types out the periphery's leaf schematics from their device lists |
-| scripts/gen_benches.py | types out the macro benches (read, checker, pattern, power, wake, standby, b2b) |
+| scripts/gen_benches.py | types out the macro benches (read, checker, pattern, power, wake, standby, b2b, modes) and the sweep decks |
+| scripts/wake_setup.tcl | runs the wake setup sweep (`make wake-setup`) and writes doc/wake_setup.md |
+| scripts/bench_times.tcl | prints the wall time and macro cycles of each run of a signoff run (called by .ci/run) |
 | scripts/snm.py | the read SNM (largest square in each butterfly lobe), post script of the snm bench |
 | rtl/yd_seq.sv, flow/ | the sequencer, its Yosys script and the netlist writer to kit cells |
-| benches/ | the signoff benches; benches/blocks/ the block benches used while sizing; benches/crossings.toml the crossings run |
+| benches/ | the signoff benches; benches/blocks/ the block benches used while sizing; benches/crossings.toml the crossings run; benches/datasheet.toml the sweeps |
 | scripts/crossings.tcl | runs the crossings (`make crossings`) and writes doc/crossings.md |
 | signoff/ | the configuration, the locked limits (an unchanged copy) and the pending list |
-| doc/ | block interfaces, the review table (doc/design_review.rst), design notes, figures |
+| doc/ | block interfaces, the review table (doc/design_review.rst), design notes, the crossings and wake setup reports, figures |
 | tests/ | pytest tests, planted faults (tests/faults), test inputs (tests/cases) |
