@@ -172,19 +172,36 @@ the far-end WK rows above show what that leaves.
 Access through the read bench at each corner: with the array as its extraction (.ci/run
 of commit 5c663e0, the runs in the results table) and as the schematic with estimated wire
 loads (`make read-wl`, then `signoff sim benches/datasheet.toml read_wl --corner C`, on
-commit @RW@). Limits 5.0 and 10 ns.
+commit b1b2205). Limits 5.0 and 10 ns.
 
-@ACCESS@
+| corner | t_fast_ns, wire loads | t_fast_ns, extracted | t_lowleak_ns, wire loads | t_lowleak_ns, extracted | wall time, wire loads / extracted |
+|---|---|---|---|---|---|
+| tt | 1.956 | 1.958 | 2.465 | 2.469 | 138 s / 166 s |
+| ss_cold | 3.147 | 3.151 | 3.996 | 4.020 | 159 s / 183 s |
+| ff_hot | 1.494 | 1.489 | 1.828 | 1.820 | 145 s / 150 s |
+| sf_cold | 2.646 | 2.650 | 3.289 | 3.294 | 168 s / 181 s |
+| fs_hot | 1.792 | 1.781 | 2.246 | 2.248 | 139 s / 164 s |
+
+The estimate and the extraction agree within 0.6% at every corner (ss_cold, low-leakage:
+3.996 against 4.020 ns).
 
 Standby of the array alone at ff_hot, word lines held low by kit buffers, bitlines
 precharged by the precharge column's devices, a checkerboard preloaded, currents averaged
 from 300 to 400 ns. The extracted column is the array_standby run of .ci/run on commit
 5c663e0 (`signoff run signoff/yd_array.toml`, SIGNOFF PASS), the schematic column
 `signoff sim signoff/yd_array.toml array_standby --corner ff_hot --schematic` on commit
-@AS@. Wire loads do not enter a DC standby current, so the bare array schematic stands for
+b1b2205. Wire loads do not enter a DC standby current, so the bare array schematic stands for
 the schematic here.
 
-@STANDBY@
+| figure | schematic | extracted |
+|---|---|---|
+| array current, sleep asserted (nA) | 30.58 | 25.83 |
+| bitline current, sleep asserted (nA) | 16.25 | 15.52 |
+| array current, sleep released (nA) | 149.06 | 147.35 |
+| bitline current, sleep released (nA) | 16.25 | 15.52 |
+| reduction_pct (limit 30, stretch 45) | 71.7 | 74.6 |
+| off-stack mid node, cell r15 c15 (mV) | 93 | 102 |
+| wall time | 315 s | 566 s |
 
 The macro's own standby bench on the extraction (two arrays with their decoders and
 precharge, the standby_reduction row above) gives 74.5%: 26.1 nA of array and 15.6 nA of
