@@ -14,7 +14,7 @@ pass when the circuit fails, or a run that cannot be repeated; **low**, a docume
 a cost.
 
 The whole-macro figures are in the README's results table, which names its run (.ci/run
-in a clean clone, @CI@). "Every corner" means the five locked corners tt, ss_cold,
+in a clean clone, named there). "Every corner" means the five locked corners tt, ss_cold,
 ff_hot, sf_cold and fs_hot.
 
 Review of the architecture
@@ -38,7 +38,7 @@ Review of the architecture
        by the access enable, so it rises after clock-to-Q and predecode; CSW and the
        predecode gated by WLEN.
      - pattern bench (function_typical, function_mismatch) and checker (the whole array
-       written and read back), every corner: all bits right (@CI@). Two hold failures
+       written and read back), every corner: all bits right (README results run). Two hold failures
        at the pins were found on the way and fixed (design notes 10 and 16).
    * - R2
      - SAE as a delayed copy of WLEN fell late: after a write it fired the sense
@@ -47,7 +47,7 @@ Review of the architecture
      - SAE = WLEN and tap(WLEN) and RD_q, every stage of the tap chain gated by WLEN; the
        tap select changes only while CLK is low (latch sequencer).
      - pattern bench, write then read and reads across the mode change, Q checked, every
-       corner (@CI@). Decoder block bench: SAE falls 0.56 ns after CLK falls at tt,
+       corner (README results run). Decoder block bench: SAE falls 0.56 ns after CLK falls at tt,
        0.90 ns at ss_cold.
    * - R3
      - Read word 5 (0000), write word 9 (1111): Q shows 1111 during the write, because
@@ -56,7 +56,7 @@ Review of the architecture
      - NMOS write pass devices onto the bitlines only, a PMOS read pass isolated at SAE,
        the output latch set and reset only through SAE-qualified gates.
      - q_hold_errors (Q checked at the end of every write) in the read, pattern, b2b,
-       power, wake and modes benches: 0 at every corner (@CI@).
+       power, wake and modes benches: 0 at every corner (README results run).
    * - R4
      - Once the array is drawn, access_fast, access_lowleak and standby_reduction would
        still simulate the bare array schematic.
@@ -64,7 +64,7 @@ Review of the architecture
      - yd_array has its layout key in signoff/yellow_doze.toml and its own kind analog
        configuration, signoff/yd_array.toml.
      - signoff run of both configurations: the read, standby and array_standby benches
-       simulate the capacitance-only extraction (@CI@). The model_agreement row, which
+       simulate the capacitance-only extraction (README results run). The model_agreement row, which
        also names the extraction, is not built yet (signoff/pending).
    * - R5
      - A low-leakage read at ss_cold with a 100 MHz, 50% duty clock: the falling edge
@@ -73,7 +73,8 @@ Review of the architecture
      - Low-leakage reads run with a 5 ns high phase; the datasheet will give the least
        high time per mode.
      - read and checker benches print ll_sense_margin_ns (SAE rise to CLK fall), every
-       corner (@CI@). The datasheet is not written yet (signoff/pending).
+       corner (README results run): at least 1.53 ns, at ss_cold. The datasheet is not written yet
+       (signoff/pending).
    * - R6
      - standby_reduction at ff_hot about 25 to 30% with equal stack devices, because
        nfet_01v8 at L = 0.15 has almost no DIBL: under the 30% limit.
@@ -81,14 +82,16 @@ Review of the architecture
      - Na 2.0/0.15 over Nb 1.0/0.15, S 0.42/0.15, access 0.6/0.25, pull-up
        pfet_01v8_hvt 0.42/0.25.
      - cell_leak block bench at ff_hot: 71.7% less per cell. standby (macro) and
-       array_standby (array alone) benches on the extraction at ff_hot (@CI@).
+       array_standby (array alone) benches on the extraction at ff_hot (README results run):
+       74.5% and 74.6% (limit 30%, stretch 45%).
    * - R7
      - Read SNM in low-leakage mode at fs, 1.62 V, the worst point, was not locked, with
        mean - 3 sigma near 90 mV.
      - high
      - read_snm locked at 1.62 and 1.98 V at every corner; access 0.6/0.25 and the wide
        Na raise the cell ratio and cut mismatch.
-     - snm bench, 30 samples, every corner at both supplies (@CI@).
+     - snm bench, 30 samples, every corner at both supplies (README results run): lowest
+       mean - 3 sigma 264.4 mV, at ff_hot and 1.62 V (limit 90 mV).
    * - R8
      - About 1,100 macro cycles at 10 to 15 s each: CI at 45 to 95 minutes against the
        30-minute aim, and a checker run near signoff's default time-out.
@@ -118,7 +121,7 @@ Second review of the architecture
      - high
      - Every stage of the SAE chain (yd_dec_dly2, NAND2 and NOR2) takes WLEN and its
        complement, so every tap falls within about two gate delays of WLEN.
-     - b2b bench, row b2b_reads (24 bits right), every corner (@CI@) and at the six
+     - b2b bench, row b2b_reads (24 bits right), every corner (README results run) and at the six
        crossings (doc/crossings.md). Decoder block bench: the second SAE of the pair
        within 2 ps of the first at every corner.
    * - S2
@@ -127,7 +130,8 @@ Second review of the architecture
      - high
      - yd_seq holds its state in latches that are transparent while CLK is low, so a
        release in the low phase raises WAKE at once.
-     - wake bench, row wake_to_read, every corner (@CI@).
+     - wake bench, row wake_to_read, every corner (README results run): at most 6.19 ns, at
+       ss_cold (limit 10 ns).
    * - S3
      - Once the array is drawn, the pattern and power benches, which hold yd_macro,
        would run without wire loads where the specification asks for them.
@@ -158,7 +162,7 @@ Review of the first cut
        from the repaired run. No input delay was lengthened: no deck shows a hold failure.
      - tests/test_bench_timing.py reads every committed deck (PWL times increase, inputs
        launched 0.1 ns after a rising edge, Q checked before the next). checker at
-       fs_hot: 256 of 256 (signoff sim on commit 822c0af, and @CI@).
+       fs_hot: 256 of 256 (signoff sim on commit 822c0af, and the README results run).
    * - F2
      - The benches' own measurements had no tests: a swapped edge or a worst-of with a
        crossing missing would pass unseen.
@@ -176,21 +180,28 @@ Review of the first cut
      - The far-end WK at the first read's rising edge is printed and held to 0.9 VDD
        (project rows wake_wk_far and wake_wk_far_high); a second release in the high
        phase; the least wake setup measured for the datasheet (make wake-setup).
-     - wake bench, every corner (@CI@); the wake setup sweep, doc/wake_setup.md.
+     - wake bench, every corner (README results run): far-end WK at least 0.935 VDD (sf_cold)
+       after a release in the low phase and 1.00 VDD in the high phase, 16 of 16 bits. The
+       wake setup sweep, doc/wake_setup.md: reads right from 0.5 ns at every corner, WK at
+       0.9 VDD from 3 ns at ss_cold and sf_cold.
    * - F4
      - p_avg_mw averaged R W R W R: three reads and two writes.
      - low
      - Two whole read-write pairs after a warm-up pair.
-     - power bench at tt (@CI@).
+     - power bench at tt (README results run): 0.160 mW (limit 0.5 mW).
    * - F5
      - No bench changed SLEEP or LL in the high phase; ACC_EN falling mid-cycle races
        PRE_N against the far-end word line (0.09 ns at ff_hot).
      - medium
      - modes bench: SLEEP rising in the high phase of a write, LL changing in the high
        phase before a read, Q and the written word checked. The decoder block bench's
-       PRE_N minimum includes its cycle c6.
-     - modes bench, rows modes_bits and modes_q_hold, every corner (@CI@). Decoder bench
-       with the extracted word-line load: design note 27.
+       PRE_N minimum includes its cycle c6, where it came out negative (-0.09 ns at ff_hot
+       with the extracted word-line wiring): PRE_N is now held by the delayed WLEN alone,
+       and the word-line driver was grown for the extracted load.
+     - modes bench, rows modes_bits and modes_q_hold, every corner (README results run): 12
+       of 12 bits, Q held. Decoder bench
+       with the extracted word-line load at the five corners
+       (design note 27): at least 0.062 ns from the far-end word line to PRE_N, at ff_hot.
    * - F6
      - Source files cited documents outside the repository, so a clone with nothing
        beside it had dangling references.
@@ -217,4 +228,4 @@ Review of the first cut
      - low
      - ``make test`` makes the environment (build/venv, numpy and pytest) and .ci/run
        calls the same command.
-     - .ci/run in a clean clone (@CI@).
+     - .ci/run in a clean clone with an empty HOME (README results run): 112 tests passed.
