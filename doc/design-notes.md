@@ -163,7 +163,8 @@ the schematic unless said.
 periph_offset block benches once at six crossings beyond the locked corners
 (benches/crossings.toml) and writes every figure to doc/crossings.md. Every whole-macro
 bench read every bit right and met the specification's limits at every crossing, and every
-decoder and periph row met its design target. One row could not be judged.
+decoder and periph row met its design target (crossings run of commit e792d25). In the
+first crossings run one row could not be judged.
 
 28. **The sense-amplifier offset row was not judged at any crossing.** In a first
     crossings run (commit 11a18c0, its report lost with that machine) periph_offset printed offset_abs_max_mv = 0.059 mV at five crossings and 1.23 mV at ss_cold_rclow,
@@ -180,7 +181,8 @@ decoder and periph row met its design target. One row could not be judged.
     Fix: the row is judged over 30 fixed-seed mismatch samples (`samples = 30` in
     benches/blocks/blocks.toml, every sample must hold), and the bench lists its figure as
     printed in mV, since the nominal run's sub-millivolt systematic offset is a real value.
-    The crossings run uses 5 of those samples at each crossing (doc/crossings.md).
+    The crossings run of commit e792d25 (doc/crossings.md) judged the row at every
+    crossing on 5 samples: largest offset 21.6 mV at ss_cold_rclow (sample 4).
 
 ## Observations that are not failures
 
