@@ -97,6 +97,12 @@ unchanged through every write in every bench (q_hold_errors = 0). The wake_wk_fa
 the tightest: with the drawn array's 529 fF of WK wiring, the far end reaches 0.94 VDD at
 the read's edge at ss_cold and sf_cold with the benches' 3 ns wake setup.
 
+At the six crossings beyond the locked corners (`make crossings` on commit e792d25,
+[doc/crossings.md](doc/crossings.md)) the read, b2b and pattern benches read every bit
+right and the block benches met their design targets; the slowest fast access was
+3.15 ns and the slowest low-leakage access 4.02 ns, both at ss, 1.62 V, -40 C with low RC,
+the same as ss_cold because the extracted capacitors do not follow the RC corner.
+
 ![Read butterfly at tt, 1.62 V](doc/img/snm_butterfly_tt_1v62.png)
 
 The read butterfly of one mismatch sample at tt and 1.62 V (`signoff sim
