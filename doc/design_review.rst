@@ -228,4 +228,4 @@ Review of the first cut
      - low
      - ``make test`` makes the environment (build/venv, numpy and pytest) and .ci/run
        calls the same command.
-     - .ci/run in a clean clone with an empty HOME (README results run): 112 tests passed.
+     - .ci/run in a clean clone with an empty HOME (README results run).

@@ -1,9 +1,12 @@
 """Tests of the repository as a whole: it stands alone."""
 import pathlib
+import re
 import subprocess
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 OUTSIDE_NAMES = ["architecture.md", "design-review.md", "the plan", "architecture section"]
+# whole words only: "the planted fault" is not "the plan"
+PATTERN = re.compile("|".join(r"\b" + re.escape(name) + r"\b" for name in OUTSIDE_NAMES))
 
 
 def test_no_file_names_a_document_outside_the_repository():
@@ -15,6 +18,12 @@ def test_no_file_names_a_document_outside_the_repository():
         if name.endswith(".png") or not path.is_file():
             continue
         text = path.read_text(errors="replace").lower()
-        hits += [f"{name}: {word}" for word in OUTSIDE_NAMES if word in text and name != "tests/test_repository.py"]
+        if name != "tests/test_repository.py":
+            hits += [f"{name}: {found}" for found in PATTERN.findall(text)]
     print(f"searched {len(files)} files")
     assert not hits, hits
+
+
+def test_the_search_finds_each_name_as_a_word():
+    assert PATTERN.findall("see the plan, architecture.md and design-review.md") == ["the plan", "architecture.md", "design-review.md"]
+    assert PATTERN.findall("the planted fault and the planner") == []

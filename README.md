@@ -55,10 +55,13 @@ Macro port order (every bench and an integrator's deck rely on it):
 
 ## Results
 
-Source of every figure in this table: .ci/run in a clean clone of commit 5c663e0 with an
-empty HOME (3736 s; `signoff run` of signoff/yellow_doze.toml ended SIGNOFF OPEN, every
-failure on the pending list, and of signoff/yd_array.toml SIGNOFF PASS). Later commits
-change only the planted fault's row and documents. The source column says which netlist
+Source of every figure in this table: .ci/run in a clean clone of commit fc5826a with an
+empty HOME, on 8 cores (3384 s; `signoff run` of signoff/yellow_doze.toml ended SIGNOFF
+OPEN, every failure on the pending list, and of signoff/yd_array.toml SIGNOFF PASS; 111 of
+112 tests passed, the one failure being the repository test's own false match of "the
+planted" for a name it looks for, fixed in the next commit). An earlier clean-clone run of
+commit 5c663e0 gave the same figures. Later commits change only documents and that test.
+The source column says which netlist
 of the array each row simulates: the capacitance-only **extraction** of the drawn array,
 the array **schematic with wire loads** estimated from the drawn cell (yd_array_wl), or
 the cell schematic alone.
@@ -176,7 +179,7 @@ word-line driver was grown for it (design note 27); the WK driver was left as it
 the far-end WK rows above show what that leaves.
 
 Access through the read bench at each corner: with the array as its extraction (.ci/run
-of commit 5c663e0, the runs in the results table) and as the schematic with estimated wire
+of commit 5c663e0, whose figures the run of the results table repeats) and as the schematic with estimated wire
 loads (`make read-wl`, then `signoff sim benches/datasheet.toml read_wl --corner C`, on
 commit b1b2205). Limits 5.0 and 10 ns.
 
@@ -237,12 +240,13 @@ with the drawn array's own configuration beside them on a seventh. .ci/run print
 wall time and macro cycles of every run after each configuration
 (scripts/bench_times.tcl).
 
-In the run of the results table (.ci/run of commit 5c663e0 on 8 cores, 3736 s) the six
-slots were busy from start to end of the macro's rows (56 minutes), with 19,900 s of
-ngspice in all: the checkerboard 8,490 s (130 cycles at each corner, 26 to 32 minutes a
-run), pattern with mismatch 4,280 s, wake 2,150 s, standby 2,080 s (one run of 35 minutes,
-mostly its operating point on two extracted arrays), read 840 s, b2b 820 s, modes 630 s,
-snm 470 s and power 140 s. The planted fault then re-ran one bench for 336 s.
+In the run of the results table (.ci/run of commit fc5826a on 8 cores, 3384 s, 56
+minutes) the six slots were busy from start to end of the macro's rows (53 minutes), with
+18,700 s of ngspice in all: the checkerboard 8,220 s (130 cycles at each corner, 25 to 30
+minutes a run), pattern with mismatch 3,900 s, wake 1,960 s, standby 1,960 s (one run of
+33 minutes, mostly its operating point on two extracted arrays), read 800 s, b2b 710 s,
+modes 570 s, snm 440 s and power 120 s. The planted fault then re-ran the read bench at
+the five corners in 199 s. The drawn array's configuration ran beside them in 8.7 minutes.
 
 The floor of the 30-minute aim is the checkerboard: its 130 cycles are one ngspice run,
 which cannot be split across cores, and take 26 to 32 minutes at each corner on this
