@@ -4,7 +4,7 @@ yellow-doze design review
 The design was reviewed three times: the block architecture before any circuit existed
 (R1 to R8, by reading, with estimates from the kit's model parameters), the same
 architecture again for cases the first round left out (S1 to S3, by reading), and the
-first cut of the whole macro on the schematic (F1 to F9: netlists, benches and
+first cut of the whole macro on the schematic (F1 to F10: netlists, benches and
 measurement scripts read, the read, b2b and pattern benches run at six crossings). Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with its result.
@@ -229,3 +229,12 @@ Review of the first cut
      - ``make test`` makes the environment (build/venv, numpy and pytest) and .ci/run
        calls the same command.
      - .ci/run in a clean clone with an empty HOME (README results run).
+   * - F10
+     - With the drawn array's WK wiring (three times the first estimate), WAKE to far-end
+       WK at 0.9 VDD takes 1.73 to 2.34 ns in the decoder block bench, against its 1.5 ns
+       budget.
+     - medium
+     - Not fixed yet: the WK driver is to be grown, or the first access after a release
+       made to wait for the far-end WK (signoff/pending, design note 29).
+     - Decoder block bench at the five corners with the drawn WK load; the whole-macro
+       wake rows hold (far-end WK at least 0.935 VDD with a 3 ns wake setup).

@@ -71,3 +71,17 @@ def test_only_benches_of_extracted_rows_hold_the_bare_macro():
             continue
         print(f"benches/{name}.sp holds {macros}")
         assert macros == ["yd_macro" if name in extracted else "yd_macro_wl"], name
+
+
+def test_read_wl_sweep_is_the_read_bench_on_the_wire_load_array(tmp_path):
+    subprocess.run([sys.executable, str(ROOT / "scripts/gen_benches.py"), "--out", str(tmp_path), "read_wl"], check=True)
+    sweep = (tmp_path / "read_wl.sp").read_text().splitlines()
+    read = (ROOT / "benches" / "read.sp").read_text().splitlines()
+    print(f"read_wl.sp: {len(sweep)} lines, read.sp: {len(read)} lines")
+    assert sweep[0].startswith("* read_wl:") and sweep[0].endswith("array with estimated wire loads")
+    changed = [(a, b) for a, b in zip(sweep, read) if a != b]
+    assert len(sweep) == len(read)
+    # only the title, the macro's include and its instance differ
+    assert len(changed) == 3, changed
+    assert any(a.endswith("yd_macro_wl.spice") for a, _ in changed)
+    assert any(a.startswith("X1 ") and a.endswith(" yd_macro_wl") for a, _ in changed)

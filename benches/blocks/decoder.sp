@@ -6,7 +6,8 @@
 *           pitch and extracted wiring) with 2 access NMOS
 *           0.6/0.25 per segment (32 gates), drain and source at VSS (full channel
 *           capacitance: the larger of the two states)
-*   WK    : 16 segments (48 um each: 43.2 ohm, 9.6 fF) with 16 sleep NMOS 0.42/0.15 each (256)
+*   WK    : 16 segments (a row's 138 um metal 1 strap each: 75 ohm, 33 fF, the drawn
+*           array's extracted WK wiring over 16 rows) with 16 sleep NMOS 0.42/0.15 each (256)
 *   PRE_N : 16 segments (2.7 ohm, 0.6 fF) with 3 PMOS 1.0/0.15 each (two precharge and one
 *           equaliser per pair), plus 4 sense-amp equalisers of 3 x 0.5/0.15 and 4 fF of wire
 *   CSRBk : 4 segments (15 um: 13.5 ohm, 3 fF) with 8 PMOS read pass gates 1.0/0.15
@@ -124,8 +125,8 @@ X16 n15 FAR VSS ld_wlseg
 * one WK segment: a row's 48 um strap and its 16 sleep NMOS 0.42/0.15, drawn as one NMOS of
 * W = 16 x 0.42 (the same gate area) with the 16 devices' junction areas
 .subckt ld_wkseg A B VSS
-R1 A B 43.2
-C1 B VSS 9.6f
+R1 A B 75
+C1 B VSS 33f
 XS1 VSS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 ad=1.949 as=1.949 pd=22.7 ps=22.7
 .ends
 .subckt ld_wk IN FAR VSS

@@ -176,7 +176,9 @@ review of the first cut found an ss corner with low RC giving ss_cold's access t
 
 The word line came out three times the first estimate and WK nearly three times. The
 word-line driver was grown for it (design note 27); the WK driver was left as it was, and
-the far-end WK rows above show what that leaves.
+the far-end WK rows above show what that leaves. With the drawn WK load the decoder
+block bench misses its own 1.5 ns WK settle budget (1.73 to 2.34 ns, design note 29,
+listed in signoff/pending).
 
 Access through the read bench at each corner: with the array as its extraction (.ci/run
 of commit 5c663e0, whose figures the run of the results table repeats) and as the schematic with estimated wire

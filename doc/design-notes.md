@@ -153,9 +153,22 @@ the schematic unless said.
     word-line wiring by default and gives at least 0.062 ns from the far-end word line at
     10% to PRE_N at 50% in any cycle (ff_hot, c6) and 0.073 ns in c1 to c3, and a rise of
     0.27 ns at sf_cold (`signoff sim benches/blocks/blocks.toml decoder` at the five
-    corners). The margin is set by two kit delay gates against the word line's own fall,
+    corners, commit 45a6c26). The margin is set by two kit delay gates against the word line's own fall,
     both fastest at ff_hot, so it holds its sign over the corners; the whole-macro modes
     bench checks the written word through that cycle at every corner.
+
+29. **The WK driver misses its 1.5 ns settle budget on the drawn array's WK wiring.**
+    The decoder block bench carried the first WK estimate (9.6 fF a row) until the review
+    of this change; with the drawn array's extracted WK wiring (33 fF and 75 ohm a row,
+    528.6 fF in all) WAKE to far-end WK at 0.9 VDD is 1.73 ns at ff_hot and 2.34 ns at
+    sf_cold (`signoff sim benches/blocks/blocks.toml decoder` at the five corners, on the
+    commit that adds this note), against the 1.5 ns budget. Cause: yd_dec_wkdrv was sized for the
+    estimate, which was a third of the drawn load. The whole-macro rows still hold, on
+    yd_array_wl with the drawn loads: the far-end WK is at least 0.935 VDD at the first
+    read's edge with a 3 ns wake setup, and reads are right from 0.5 ns (doc/wake_setup.md).
+    The crossings run (doc/crossings.md) still shows the decoder bench on the first
+    estimate. Open: grow the WK driver, or make the first access after a release wait for
+    the far-end WK; listed in signoff/pending.
 
 ## Crossings
 
