@@ -59,13 +59,20 @@ WIRE_TEXT = {
 }
 
 
-def ports():
+def ports(loads=False):
+    """Ports of the bare array; the view with wire loads adds WKF, the far end of WK."""
     return (
         [f"BL{c}" for c in range(COLS)]
         + [f"BLB{c}" for c in range(COLS)]
         + [f"WL{r}" for r in range(ROWS)]
-        + ["WK", "VDD", "VSS"]
+        + ["WK"]
+        + (["WKF"] if loads else [])
+        + ["VDD", "VSS"]
     )
+
+
+def wk_node(r, c):
+    return "WKF" if (r, c) == (ROWS - 1, COLS - 1) else f"wk{r}_{c}"
 
 
 def cap_ff(kind):
@@ -122,7 +129,8 @@ def header(subckt, loads):
         "* Floor plan: word lines and WK driven from the column-0 end; bitlines sensed and",
         "* precharged at the row-0 end. Port BLc/BLBc = row-0 end of column c's bitlines,",
         "* port WLr = column-0 end of row r's word line, port WK = row-0 end of the WK trunk",
-        "* beside column 0, with a strap along each row.",
+        "* beside column 0, with a strap along each row; port WKF = the far end of WK (row 15,",
+        "* column 15), where the WK detector of the core senses it.",
         f"* Cell pitch of the drawn cell: {PITCH_X:g} um along a row x {PITCH_Y:g} um along a column.",
         "* Loads per cell pitch: one kit metal resistor (corner sheet resistance) and one",
         "* capacitor to VSS (the drawn line's extracted wiring capacitance per cell). Plain",
@@ -139,7 +147,7 @@ def netlist(subckt, half, loads=True):
         "* Cell (r, c): the devices of two yd_half (junction areas included), nets xr<r>c<c>_q,",
         "* xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid as in the extracted layout.",
         "",
-        f".subckt {subckt} " + " ".join(ports()),
+        f".subckt {subckt} " + " ".join(ports(loads)),
     ]
     if not loads:
         for r in range(ROWS):
@@ -165,7 +173,7 @@ def netlist(subckt, half, loads=True):
             node = f"wl{r}_{c}"
             out += segment(f"wl{r}_{c}", prev, node, "WL")
             prev = node
-    # WK: trunk nodes wkt<r> beside column 0, straps wk<r>_<c>
+    # WK: trunk nodes wkt<r> beside column 0, straps wk<r>_<c>; the far end is port WKF
     out.append("* WK trunk beside column 0")
     prev = "WK"
     for r in range(ROWS):
@@ -175,13 +183,13 @@ def netlist(subckt, half, loads=True):
         out.append(f"* row {r} WK strap")
         prev = f"wkt{r}"
         for c in range(COLS):
-            node = f"wk{r}_{c}"
+            node = wk_node(r, c)
             out += segment(f"wk{r}_{c}", prev, node, "WKS")
             prev = node
     for r in range(ROWS):
         for c in range(COLS):
             out.append(f"* cell r{r} c{c}")
-            out += cell_devices(half, r, c, f"bl{c}_{r}", f"blb{c}_{r}", f"wl{r}_{c}", f"wk{r}_{c}")
+            out += cell_devices(half, r, c, f"bl{c}_{r}", f"blb{c}_{r}", f"wl{r}_{c}", wk_node(r, c))
     out += [f".ends {subckt}", ""]
     return "\n".join(out)
 

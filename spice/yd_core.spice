@@ -1,11 +1,14 @@
 * yellow-doze core periphery
+.include build/xschem/yd_wk_det.spice
 .subckt yd_core CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WK VDD VSS
++ WK WKF VDD VSS
 * sleep/wake sequencer: latches transparent while CLK is low
-Xseq CLK SLEEP LL RST_N wake fast acc_en READY VDD VSS yd_seq
+Xseq CLK SLEEP LL RST_N wk_rdy wake fast acc_en READY VDD VSS yd_seq
+* WK detector at the far end of the WK trunk
+Xdet WKF wk_rdy VDD VSS yd_wk_det
 * input flip-flops, clock generation, row and column decode, SAE chain, WK driver
 Xdec CLK CEN WEN A5 A4 A3 A2 A1 A0 acc_en fast wake
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {yd_wk_det: WK_RDY when the far end of WK is up} -120 -300 0 0 0.4 0.4 {}
+T {MP1 lvt 2.0/0.35 against MN1, MN2 0.42/0.3 in series:
+switching point 0.54 VDD (sf, -40 C) to 0.76 VDD
+(fs, 125 C), so WK_RDY follows the last part of
+the far end's rise; gates only, on the WK trunk} -420 -220 0 0 0.22 0.22 {}
+T {MP2 1.0/0.15, MN3 0.5/0.15:
+one kit-cell input as load} 250 -220 0 0 0.22 0.22 {}
+N -80 0 -20 0 {lab=WKF}
+N -20 -100 -20 0 {lab=WKF}
+N -20 0 -20 80 {lab=WKF}
+N 20 -70 20 -50 {lab=det_n}
+N 20 -50 20 -30 {lab=det_n}
+N 20 -50 180 -50 {lab=det_n}
+N 20 30 20 50 {lab=det_mid}
+N 180 -100 180 -50 {lab=det_n}
+N 180 -50 180 0 {lab=det_n}
+N 220 -70 220 -50 {lab=WK_RDY}
+N 220 -50 220 -30 {lab=WK_RDY}
+N 220 -50 300 -50 {lab=WK_RDY}
+N 20 -160 20 -130 {lab=VDD}
+N 20 -160 220 -160 {lab=VDD}
+N 220 -160 220 -130 {lab=VDD}
+N 20 110 20 140 {lab=VSS}
+N 20 140 220 140 {lab=VSS}
+N 220 30 220 140 {lab=VSS}
+C {devices/iopin.sym} -80 0 0 1 {name=p1 lab=WKF}
+C {devices/iopin.sym} 300 -50 0 0 {name=p2 lab=WK_RDY}
+C {devices/iopin.sym} 120 -160 0 0 {name=p3 lab=VDD}
+C {devices/iopin.sym} 120 140 0 0 {name=p4 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1 L=0.35 W=2.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.3 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 80 0 0 {name=MN2 L=0.3 W=0.42 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP2 L=0.15 W=1.0 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=MN3 L=0.15 W=0.5 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -100 0 1 {name=l1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l3 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 220 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l5 sig_type=std_logic lab=VSS}
