@@ -122,6 +122,13 @@ def wk_fraction(name, edge):
             f"let {name} = {name}_v/v(vdd)[0]", echo(name)]
 
 
+def fast_tap(name, edge):
+    """FAST at a rising clock edge, as a fraction of VDD: the sense tap that edge's read uses
+    (the sequencer holds FAST through the high phase)."""
+    return [f"meas tran {name}_v find v({CORE}.fast) when v(clk)=half rise=1 td={ns(edge - 0.3)}",
+            f"let {name} = {name}_v/v(vdd)[0]", echo(name)]
+
+
 def power_lines(start, stop):
     """Average supply power of the macro over a window of whole cycles."""
     return [f"meas tran iavg avg i(VDD) from={ns(start)} to={ns(stop)}",
@@ -421,15 +428,17 @@ def power_bench():
 
 
 def wake_bench():
-    """Standby with all 256 bits preloaded (checkerboard), then two releases, each followed
-    by a fast read at the next rising edge of a 50 MHz clock: one with SLEEP falling 3 ns
-    before that edge (the wake setup of the datasheet), one with SLEEP falling in the high
-    phase before it, when the sequencer's latches hold until the falling edge. Every storage
-    node is checked at the end."""
+    """Standby with all 256 bits preloaded (checkerboard), then three releases, each followed
+    by a fast read at the next rising edge of a 50 MHz clock: SLEEP falling 3 ns before that
+    edge (the wake setup of the datasheet), in the high phase before it (the sequencer's
+    latches hold until the falling edge), and 1 ns before it, when the far end of WK is
+    still rising and the read must be timed with the long tap. Every storage node is
+    checked at the end."""
     pat = checkerboard()
     s = Seq("wake: sleep release to the first correct fast-mode read, with retention", macro="yd_macro_wl",
             preload=pat)
     setup = 3.0
+    late = 1.0
     high_release = SLOW["high"] + SLOW["low"] - 5.0
     s.add(Cycle("idle", **SLOW),
           Cycle("read", 62, pat[62], **SLOW),                       # Q = 1111 before standby
@@ -438,13 +447,17 @@ def wake_bench():
           Cycle("read", 63, pat[63], mode_at=setup, **SLOW),        # release in the low phase, Q falls
           Cycle("read", 62, pat[62], **SLOW),
           Cycle("idle", sleep=1, **SLOW),                           # standby again
-          Cycle("read", 63, pat[63], mode_at=high_release, **SLOW))  # release 5 ns into the high phase
+          Cycle("read", 63, pat[63], mode_at=high_release, **SLOW),  # release 5 ns into the high phase
+          Cycle("idle", sleep=1, **SLOW),                           # standby again
+          Cycle("read", 62, pat[62], mode_at=late, **SLOW))         # release late in the low phase, Q rises
     edges, tend = s.edges()
     s.save += [f"v({cell_node(r, c, n)})" for r in range(16) for c in range(16) for n in ("q", "qb")]
-    s.save += ["v(sleep)", f"v({WK_FAR})"]
+    s.save += ["v(sleep)", f"v({WK_FAR})", f"v({CORE}.fast)"]
     s.extra_meas += release_lines("t_wake_read_ns", edges[4] - setup - 1, edges[4], pat[63], edges[5])
-    s.extra_meas += wk_fraction("wk_far_frac", edges[4])
-    s.extra_meas += wk_fraction("wk_far_frac_high", edges[7])
+    s.extra_meas += release_lines("t_wake_late_ns", edges[9] - late - 1, edges[9], pat[62], tend)
+    for name, k in (("", 4), ("_high", 7), ("_late", 9)):
+        s.extra_meas += wk_fraction(f"wk_far_frac{name}", edges[k])
+        s.extra_meas += fast_tap(f"fast_tap{name}", edges[k])
     cells = {(r, c): (r + c) % 2 for r in range(16) for c in range(16)}
     s.extra_meas += retention_lines(cells, tend - 0.2)
     return s

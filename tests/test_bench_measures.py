@@ -223,11 +223,13 @@ def test_power_fails_without_its_supply(tmp_path):
 
 
 # ---- t_wake_read_ns, the WK fractions and bits_retained
-def wake_standin(s, delays=None, wk=None, cells=None, drop_cell=None):
+def wake_standin(s, delays=None, wk=None, cells=None, drop_cell=None, fast=None):
     edges, tend = s.edges()
     extra = []
     if wk is not None:
         extra.append(pwl("wkfar", g.WK_FAR, wk))
+    if fast is not None:
+        extra.append(pwl("fast", f"{g.CORE}.fast", fast))
     for (r, c), bit in (cells or {}).items():
         for node, level in (("q", bit), ("qb", 1 - bit)):
             path = g.cell_node(r, c, node)
@@ -244,12 +246,22 @@ def all_cells():
 
 def wk_ramp(s):
     """Far-end WK rising slowly after each release: at the first read's edge it stands
-    at (3 + 0.05) / 5 of VDD, at the second read's edge at 0.95 of VDD."""
+    at (3 + 0.05) / 5 of VDD, at the second read's edge at 0.95 of VDD, at the third's at
+    (1 + 0.05) / 5 of VDD."""
     edges, _ = s.edges()
     return [(0.0, VDD), (edges[2], VDD), (edges[2] + 0.1, 0.0), (edges[4] - 3.0, 0.0),
             (edges[4] + 2.0, VDD), (edges[6], VDD), (edges[6] + 0.1, 0.0),
             (edges[7] + CLK_HALF - 1.0, 0.95 * VDD - 1.0 * 0.01), (edges[7] + CLK_HALF, 0.95 * VDD),
-            (edges[7] + 5.0, VDD)]
+            (edges[7] + 5.0, VDD), (edges[8], VDD), (edges[8] + 0.1, 0.0), (edges[9] - 1.0, 0.0),
+            (edges[9] + 4.0, VDD)]
+
+
+def fast_steps(s):
+    """FAST after each release: VDD at the first and second reads' edges, 0 at the third's."""
+    edges, _ = s.edges()
+    return [(0.0, 0.0), (edges[4] - 1.0, 0.0), (edges[4] - 0.9, VDD), (edges[6], VDD),
+            (edges[6] + 0.1, 0.0), (edges[7] - 0.5, 0.0), (edges[7] - 0.4, VDD), (edges[8], VDD),
+            (edges[8] + 0.1, 0.0)]
 
 
 @pytest.mark.parametrize("slow_bit", [0, 3])
@@ -260,7 +272,7 @@ def test_wake_read_is_the_last_bit_after_sleep_falls(tmp_path, slow_bit):
     out = run(wake_standin(s, delays, wk=wk_ramp(s), cells=all_cells()), tmp_path)
     # SLEEP crosses at 3 ns - CLK_HALF before the clock does
     assert figure(out, "t_wake_read_ns") == pytest.approx(3.0 + 2.4, abs=0.01)
-    assert figure(out, "bits_correct") == 16
+    assert figure(out, "bits_correct") == 20
 
 
 def test_wake_read_fails_when_a_bit_never_moves(tmp_path):
@@ -272,9 +284,25 @@ def test_wake_read_fails_when_a_bit_never_moves(tmp_path):
 
 def test_wk_fraction_at_each_first_read(tmp_path):
     s = g.wake_bench()
-    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells()), tmp_path)
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s)), tmp_path)
     assert figure(out, "wk_far_frac") == pytest.approx(3.05 / 5.0, abs=0.005)
     assert figure(out, "wk_far_frac_high") == pytest.approx(0.95, abs=0.005)
+    assert figure(out, "wk_far_frac_late") == pytest.approx(1.05 / 5.0, abs=0.005)
+
+
+def test_fast_tap_at_each_first_read(tmp_path):
+    s = g.wake_bench()
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s)), tmp_path)
+    assert figure(out, "fast_tap") == pytest.approx(1.0, abs=0.01)
+    assert figure(out, "fast_tap_high") == pytest.approx(1.0, abs=0.01)
+    assert figure(out, "fast_tap_late") == pytest.approx(0.0, abs=0.01)
+
+
+def test_late_release_read_is_the_last_bit_after_sleep_falls(tmp_path):
+    s = g.wake_bench()
+    delays = {(9, b): 2.0 + 0.3 * b for b in range(4)}
+    out = run(wake_standin(s, delays, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s)), tmp_path)
+    assert figure(out, "t_wake_late_ns") == pytest.approx(1.0 + 2.9, abs=0.01)
 
 
 def test_wk_fraction_fails_without_the_far_end(tmp_path):

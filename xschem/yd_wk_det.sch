@@ -16,7 +16,8 @@ N -20 -100 -20 0 {lab=WKF}
 N -20 0 -20 80 {lab=WKF}
 N 20 -70 20 -50 {lab=det_n}
 N 20 -50 20 -30 {lab=det_n}
-N 20 -50 180 -50 {lab=det_n}
+N 20 -50 100 -50 {lab=det_n}
+N 100 -50 180 -50 {lab=det_n}
 N 20 30 20 50 {lab=det_mid}
 N 180 -100 180 -50 {lab=det_n}
 N 180 -50 180 0 {lab=det_n}
@@ -43,3 +44,4 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 80 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 220 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 -50 0 0 {name=l6 sig_type=std_logic lab=det_n}

@@ -6,8 +6,9 @@
 *           pitch and extracted wiring) with 2 access NMOS
 *           0.6/0.25 per segment (32 gates), drain and source at VSS (full channel
 *           capacitance: the larger of the two states)
-*   WK    : 16 segments (a row's 138 um metal 1 strap each: 75 ohm, 33 fF, the drawn
-*           array's extracted WK wiring over 16 rows) with 16 sleep NMOS 0.42/0.15 each (256)
+*   WK    : a metal 2 trunk (0.5 ohm, 0.18 fF a row) feeding 16 row straps side by side
+*           (138 um of metal 1 each: 75 ohm, 33 fF, the drawn array's extracted WK wiring),
+*           each in 4 segments with 16 sleep NMOS 0.42/0.15 (256 in all)
 *   PRE_N : 16 segments (2.7 ohm, 0.6 fF) with 3 PMOS 1.0/0.15 each (two precharge and one
 *           equaliser per pair), plus 4 sense-amp equalisers of 3 x 0.5/0.15 and 4 fF of wire
 *   CSRBk : 4 segments (15 um: 13.5 ohm, 3 fF) with 8 PMOS read pass gates 1.0/0.15
@@ -122,30 +123,70 @@ X14 n13 n14 VSS ld_wlseg
 X15 n14 n15 VSS ld_wlseg
 X16 n15 FAR VSS ld_wlseg
 .ends
-* one WK segment: a row's 48 um strap and its 16 sleep NMOS 0.42/0.15, drawn as one NMOS of
-* W = 16 x 0.42 (the same gate area) with the 16 devices' junction areas
+* one row's WK strap (138 um of metal 1: 75 ohm, 33 fF) in 4 segments, each with 4 sleep
+* NMOS 0.42/0.15 drawn as one NMOS of W = 4 x 0.42 with the 4 devices' junction areas
 .subckt ld_wkseg A B VSS
-R1 A B 75
-C1 B VSS 33f
-XS1 VSS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.72 ad=1.949 as=1.949 pd=22.7 ps=22.7
+R1 A B 18.75
+C1 B VSS 8.25f
+XS1 VSS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=5.68 ps=5.68
 .ends
-.subckt ld_wk IN FAR VSS
-X1 IN n1 VSS ld_wkseg
+.subckt ld_wkrow A B VSS
+X1 A n1 VSS ld_wkseg
 X2 n1 n2 VSS ld_wkseg
 X3 n2 n3 VSS ld_wkseg
-X4 n3 n4 VSS ld_wkseg
-X5 n4 n5 VSS ld_wkseg
-X6 n5 n6 VSS ld_wkseg
-X7 n6 n7 VSS ld_wkseg
-X8 n7 n8 VSS ld_wkseg
-X9 n8 n9 VSS ld_wkseg
-X10 n9 n10 VSS ld_wkseg
-X11 n10 n11 VSS ld_wkseg
-X12 n11 n12 VSS ld_wkseg
-X13 n12 n13 VSS ld_wkseg
-X14 n13 n14 VSS ld_wkseg
-X15 n14 n15 VSS ld_wkseg
-X16 n15 FAR VSS ld_wkseg
+X4 n3 B VSS ld_wkseg
+.ends
+* WK trunk beside column 0 (metal 2, 2.1 um a row: 0.5 ohm, 0.18 fF) feeding the 16 row
+* straps side by side; FAR is the column-15 end of row 15's strap
+.subckt ld_wk IN FAR VSS
+Rt0 IN t0 0.5
+Ct0 t0 VSS 0.18f
+Rt1 t0 t1 0.5
+Ct1 t1 VSS 0.18f
+Rt2 t1 t2 0.5
+Ct2 t2 VSS 0.18f
+Rt3 t2 t3 0.5
+Ct3 t3 VSS 0.18f
+Rt4 t3 t4 0.5
+Ct4 t4 VSS 0.18f
+Rt5 t4 t5 0.5
+Ct5 t5 VSS 0.18f
+Rt6 t5 t6 0.5
+Ct6 t6 VSS 0.18f
+Rt7 t6 t7 0.5
+Ct7 t7 VSS 0.18f
+Rt8 t7 t8 0.5
+Ct8 t8 VSS 0.18f
+Rt9 t8 t9 0.5
+Ct9 t9 VSS 0.18f
+Rt10 t9 t10 0.5
+Ct10 t10 VSS 0.18f
+Rt11 t10 t11 0.5
+Ct11 t11 VSS 0.18f
+Rt12 t11 t12 0.5
+Ct12 t12 VSS 0.18f
+Rt13 t12 t13 0.5
+Ct13 t13 VSS 0.18f
+Rt14 t13 t14 0.5
+Ct14 t14 VSS 0.18f
+Rt15 t14 t15 0.5
+Ct15 t15 VSS 0.18f
+Xr0 t0 e0 VSS ld_wkrow
+Xr1 t1 e1 VSS ld_wkrow
+Xr2 t2 e2 VSS ld_wkrow
+Xr3 t3 e3 VSS ld_wkrow
+Xr4 t4 e4 VSS ld_wkrow
+Xr5 t5 e5 VSS ld_wkrow
+Xr6 t6 e6 VSS ld_wkrow
+Xr7 t7 e7 VSS ld_wkrow
+Xr8 t8 e8 VSS ld_wkrow
+Xr9 t9 e9 VSS ld_wkrow
+Xr10 t10 e10 VSS ld_wkrow
+Xr11 t11 e11 VSS ld_wkrow
+Xr12 t12 e12 VSS ld_wkrow
+Xr13 t13 e13 VSS ld_wkrow
+Xr14 t14 e14 VSS ld_wkrow
+Xr15 t15 FAR VSS ld_wkrow
 .ends
 * one PRE_N segment: one column pair's 3 um of wire, 2 precharge PMOS and 1 equaliser 1.0/0.15,
 * drawn as one PMOS of W = 3 x 1.0

@@ -30,13 +30,14 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 | block | file that signoff reads | ports |
 |---|---|---|
 | yd_cell | build/xschem/yd_cell.spice (netlisted from xschem/yd_cell.sch) | BL BLB WL WK VDD VSS |
-| yd_array, yd_array_wl | build/spice/yd_array.spice, build/spice/yd_array_wl.spice (typed out by scripts/gen_array.py); the layout build/layout/yd_array.mag (drawn by layout/yd_array.tcl), whose extraction stands in for yd_array in the rows on the extracted array | BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS |
+| yd_array, yd_array_wl | build/spice/yd_array.spice, build/spice/yd_array_wl.spice (typed out by scripts/gen_array.py); the layout build/layout/yd_array.mag (drawn by layout/yd_array.tcl), whose extraction stands in for yd_array in the rows on the extracted array | BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (yd_array_wl adds WKF, the far end of WK, before VDD) |
 | yd_decoder | spice/yd_decoder.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK CEN WEN A5 A4 A3 A2 A1 A0 ACC_EN FAST WAKE WL0..WL15 WK PRE_N SAE CSRB0..CSRB3 CSW0..CSW3 VDD VSS |
 | yd_precharge | spice/yd_precharge.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | BL0..BL15 BLB0..BLB15 PRE_N VDD VSS |
 | yd_write | spice/yd_write.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK D3 D2 D1 D0 CSW0..CSW3 CSRB0..CSRB3 BL0..BL15 BLB0..BLB15 SBL0..SBL3 SBLB0..SBLB3 VDD VSS |
 | yd_sense | spice/yd_sense.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | SAE PRE_N SBL0..SBL3 SBLB0..SBLB3 Q0..Q3 VDD VSS |
-| yd_seq | build/spice/yd_seq.spice (synthesised) | CLK SLEEP LL RST_N WAKE FAST ACC_EN READY VDD VSS |
-| yd_core | spice/yd_core.spice | CLK CEN WEN A5..A0 D3..D0 Q3..Q0 SLEEP LL RST_N READY BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS |
+| yd_seq | build/spice/yd_seq.spice (synthesised) | CLK SLEEP LL RST_N WK_RDY WAKE FAST ACC_EN READY VDD VSS |
+| yd_wk_det | build/xschem/yd_wk_det.spice (netlisted from xschem/yd_wk_det.sch, included by yd_core) | WKF WK_RDY VDD VSS |
+| yd_core | spice/yd_core.spice | CLK CEN WEN A5..A0 D3..D0 Q3..Q0 SLEEP LL RST_N READY BL0..BL15 BLB0..BLB15 WL0..WL15 WK WKF VDD VSS |
 | yd_macro, yd_macro_wl | spice/yd_macro.spice, spice/yd_macro_wl.spice | CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY VDD VSS |
 
 ## Control signals (all full-swing, VDD domain)
@@ -50,6 +51,7 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 | CSWk | decoder | write (write mux) | active high: NMOS write pass of mux position k = WLEN & WR_q & (A1..A0 == k) |
 | SAE | decoder | sense | WLEN & tap(WLEN) & RD_q; the tap is the fast one if FAST, else the long one; every stage of the delay chain is gated by WLEN so that each tap falls within a few gate delays of WLEN, whatever the low time |
 | WK | decoder (driver) | array | sleep NMOS gates: follows WAKE; high = sleep devices on (fast mode) |
+| WK_RDY | yd_wk_det | yd_seq | the far end of WK (WKF) is above the detector's switching point, 0.54 to 0.76 VDD over the corners |
 | WAKE, FAST, ACC_EN, READY | yd_seq | decoder, pin | see the sequencer below |
 
 ## Cycle
@@ -74,7 +76,11 @@ up) and never during an access. RST_N clears it asynchronously.
 | RST_N = 0 | 0 | 0 | 0 |
 | 1, x (standby) | 0 | 0 | 0 |
 | 0, 1 (low-leakage) | 0 | 0 | 1 |
-| 0, 0 (fast) | 1 | 1 | 1 |
+| 0, 0 (fast) | 1 | WK_RDY | 1 |
 
-Wake setup: SLEEP must fall, and WK must settle (far end above 0.9 VDD), before the
-rising edge of the first fast read; the datasheet gives that time.
+FAST waits for WK_RDY, the detector at the far end of the WK trunk, so the order of wake
+and the first fast access is the circuit's own. A read launched at an edge before the
+detector has reported is timed with the long tap, which reads right whatever the state of
+WK, and the next low phase raises FAST. A release at least the wake setup time before an
+edge (WK far end above 0.9 VDD) gives a fast read at that edge; a later release gives a
+correct read with the low-leakage access time.
