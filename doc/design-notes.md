@@ -197,6 +197,16 @@ first crossings run one row could not be judged.
     The crossings run of commit e792d25 (doc/crossings.md) judged the row at every
     crossing on 5 samples: largest offset 21.6 mV at ss_cold_rclow (sample 4).
 
+## Schematics drawn with wires
+
+30. **A wire end on another wire joined two nets in the redrawn half-cell.** The first
+    wired yd_half netlisted with OUT on the gates (XMP IN IN VDD VDD), because the OUT wire
+    was split where it crossed the IN gate wire, and xschem joins a wire end that lies on
+    another wire. Fix: wires that cross are drawn unbroken through the crossing;
+    tests/test_leaf_schematics.py compares every drawn leaf with the netlists from before
+    the redraw (devices, sizes, junction parameters, and nets up to the renaming of
+    internal ones).
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot

@@ -1,0 +1,172 @@
+# yellow-doze datasheet
+
+yellow-doze is a synchronous single-port SRAM hard macro of 64 words by 4 bits in SKY130
+(sky130A, 1.8 V devices). You can run it from 1.62 to 1.98 V over -40 to 125 C. Its cells
+are sleepy-stack 10T cells, 16 rows by 16 columns with a 4:1 column mux, and the macro has
+two operating modes. In fast mode the sleep devices of every cell are on and reads are
+short. In low-leakage mode they are off, the off pull-down of each cell becomes a two-high
+stack that leaks far less, and reads are timed with a longer sense-enable tap. Standby
+blocks every access and keeps the array in its low-leakage state. All figures are
+untrimmed.
+
+![yd_cell schematic](img/yd_cell_schematic.png)
+
+The cell (xschem/yd_cell.sch) is two half-cells. Each half has a high-threshold pull-up P,
+the pull-down pair Na over Nb gated by the opposite storage node, the sleep device S
+across Nb (gate WK) and the access device A. Q, on the BL side, holds the bit.
+
+![yd_sa_slice schematic](img/yd_sa_slice_schematic.png)
+
+Each bit is sensed by a cross-coupled latch on the selected bitline pair with its own
+precharge (xschem/yd_sa_slice.sch). SAE-qualified NAND gates set or reset an SR output
+latch, which drives Q through a sized inverter. Both pictures are exported from xschem.
+
+## Pins
+
+The port order of `yd_macro` is the order of this table.
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock; inputs are taken on the rising edge, an access runs in the high phase |
+| CEN | input | chip enable, active low |
+| WEN | input | write enable, active low (high reads) |
+| A5..A0 | input | word address; A5..A2 select the row, A1..A0 the mux position |
+| D3..D0 | input | write data |
+| Q3..Q0 | output | read data, held until the next read |
+| SLEEP | input | standby request, active high |
+| LL | input | low-leakage mode when high, fast mode when low |
+| RST_N | input | asynchronous reset of the sleep/wake sequencer, active low |
+| READY | output | high when accesses are accepted |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+Each Q pin is characterised with a load of four sky130_fd_sc_hd__inv_2 inputs.
+
+## Operation
+
+SLEEP and LL are read by latches that are transparent while CLK is low, so a change takes
+effect in the next low phase and never during an access.
+
+| RST_N | SLEEP | LL | state | sleep devices (WK) | sense-enable tap | READY | accesses |
+|---|---|---|---|---|---|---|---|
+| 1 | 0 | 0 | fast mode | on | fast, once WK is up | 1 | read and write |
+| 1 | 0 | 1 | low-leakage mode | off | long | 1 | read and write |
+| 1 | 1 | x | standby | off | none | 0 | blocked |
+| 0 | x | x | reset | off | none | 0 | blocked |
+
+An access is taken on a rising edge of CLK with CEN low and READY high. A read drives Q
+before CLK falls. A write leaves Q unchanged. In standby and during reset the bitlines stay
+precharged and the stored data is retained. Note that neither reset nor standby sets Q.
+After power-up Q holds no defined value until the first read has completed.
+
+## Timing
+
+```
+            rising edge                          falling edge
+               |<------------- high time -------->|<-- low time -->|
+ CLK     ______/``````````````````````````````````\________________/````
+ A, D,   ==X=====================================================X=====
+ CEN, WEN  |<- hold    (inputs of the next cycle may change after the hold time)
+ Q       ==========================X====================================
+               |<-- access time -->|
+ SLEEP   ````````\___________________________________________________
+                 |<- wake setup ->| rising edge of the first fast read
+```
+
+| parameter | value | source |
+|---|---|---|
+| input hold after CLK rises | 0.1 ns or less | every bench launches the next inputs 0.1 ns after the edge, at every corner with mismatch |
+| input setup before CLK rises | 6.4 ns exercised | inputs are stable from 0.1 ns after one edge to the next edge; the shortest cycle run is b2b's (5 ns high, 1.5 ns low), and a shorter setup was not simulated |
+| high time, fast mode | 5 ns exercised, 3.2 ns derived | see below |
+| high time, low-leakage mode | 5 ns exercised, 4.1 ns derived | see below |
+| low time | 1.5 ns | b2b bench: back-to-back low-leakage reads of opposite data, 24 of 24 bits at every corner |
+| access time, fast mode | 3.151 ns at most | results table, access_fast |
+| access time, low-leakage mode | 4.020 ns at most | results table, access_lowleak |
+| wake setup, SLEEP falling to the first fast read | 3 ns | see below |
+
+Every read must finish while CLK is high, because the output latch is set only through
+gates qualified by SAE, and SAE falls with CLK. The read bench prints the sense margin,
+the time from SAE rising to CLK falling in a 5 ns high phase. Its least value over the five
+corners is 2.39 ns in fast mode and 1.53 ns in low-leakage mode, both at ss_cold (.ci/run
+of commit fc5826a), so SAE rises 2.61 ns and 3.47 ns after CLK. The output latch and the
+Q driver then switch within the access time, 3.151 ns and 4.020 ns at ss_cold. The derived
+least high time is that access time rounded up to 0.1 ns. It is not simulated. Only a 5 ns
+high phase has been run, so use 5 ns unless you repeat the read bench with a shorter one.
+
+### Wake
+
+When SLEEP falls in a low phase, the sequencer raises WAKE and the WK driver turns the
+sleep devices of all 256 cells on. A detector at the far end of the WK trunk reports when
+WK is up, and the sequencer grants the fast sense-enable tap only in the low phase after
+that report. An access launched before the far end of WK is up is timed with the long tap,
+so it reads right at low-leakage timing. Give SLEEP at least 3 ns before the rising edge
+of the first fast read to have that read at fast-mode timing. In the wake setup sweep
+(doc/wake_setup.md, commit 6a64254) far-end WK reached 0.9 VDD at that edge with a 3 ns
+setup at every corner, but only with 2 ns at tt, ff_hot and fs_hot, and every read was
+right from a 0.5 ns setup on. That sweep ran before the WK detector was added and has not
+been repeated since. The whole-macro rows wake_to_read and wake_wk_far below use the
+3 ns setup.
+
+## Results
+
+Every row of the yellow-doze specification and of the project, at every corner of the
+sign-off run. The source column names the netlist of the array that the row simulates:
+the capacitance-only extraction of the drawn array, the array schematic with wire loads
+estimated from the drawn cell, or the cell schematic. No row comes from the model yet.
+
+| corner | process | VDD (V) | temperature (C) |
+|---|---|---|---|
+| tt | tt | 1.80 | 27 |
+| ss_cold | ss | 1.62 | -40 |
+| ff_hot | ff | 1.98 | 125 |
+| sf_cold | sf | 1.62 | -40 |
+| fs_hot | fs | 1.98 | 125 |
+
+<!-- datasheet_table begin -->
+Generated by scripts/datasheet_table.tcl from build/signoff/yellow_doze and build/signoff/yd_array (.ci/run of commit fc5826a in a clean clone with an empty HOME, the run of the README's results); do not edit.
+
+| row | limit | source | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |
+|---|---|---|---|---|---|---|---|---|
+| access_fast (ns) | at most 5 | extraction | 1.958 | 3.151 | 1.488 | 2.65 | 1.781 | met |
+| access_lowleak (ns) | at most 10 | extraction | 2.469 | 4.02 | 1.82 | 3.294 | 2.248 | met |
+| checkerboard (bits) | at least 256 | schematic with wire loads | 256 | 256 | 256 | 256 | 256 | met |
+| read_snm (mV), vdd=1.62 / vdd=1.98 | at least 90 | cell schematic | 303.7 / 339.5 | 319.6 / 387.3 | 264.4 / 290 | 268.6 / 323.7 | 311 / 344.7 | met |
+| standby_reduction (%) | at least 30 | extraction |  |  | 74.45 |  |  | met |
+| wake_to_read (ns) | at most 10 | schematic with wire loads | 4.993 | 6.186 | 4.54 | 5.677 | 4.835 | met |
+| wake_retention (bits) | at least 256 | schematic with wire loads | 256 | 256 | 256 | 256 | 256 | met |
+| power_50mhz (mW) | at most 0.5 | schematic with wire loads | 0.1596 |  |  |  |  | met |
+| function_typical (bits) | at least 64 | schematic with wire loads | 64 |  |  |  |  | met |
+| function_mismatch (bits), sample 1 / sample 2 | at least 64 | schematic with wire loads | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 | 64 / 64 | met |
+| model_agreement |  | model against extraction |  |  |  |  |  | pending |
+| logic_bench |  | model |  |  |  |  |  | pending |
+| logic_reset |  | RTL |  |  |  |  |  | pending |
+| flow_violations |  | routed sequencer |  |  |  |  |  | pending |
+| flow_slack_slow |  | routed sequencer |  |  |  |  |  | pending |
+| flow_slack_fast |  | routed sequencer |  |  |  |  |  | pending |
+| b2b_reads (bits) | at least 24 | schematic with wire loads | 24 | 24 | 24 | 24 | 24 | met |
+| modes_bits (bits) | at least 12 | schematic with wire loads | 12 | 12 | 12 | 12 | 12 | met |
+| modes_q_hold (bits) | at most 0 | schematic with wire loads | 0 | 0 | 0 | 0 | 0 | met |
+| wake_reads (bits) | at least 16 | schematic with wire loads | 16 | 16 | 16 | 16 | 16 | met |
+| wake_wk_far (VDD) | at least 0.9 | schematic with wire loads | 0.9949 | 0.9387 | 0.9988 | 0.9354 | 0.9986 | met |
+| wake_wk_far_high (VDD) | at least 0.9 | schematic with wire loads | 1 | 1 | 1 | 1 | 1 | met |
+| standby_reduction_stretch (%) | at least 45 (stretch) | extraction |  |  | 74.45 |  |  | printed |
+| array_standby_reduction (%) | at least 30 | extraction, array alone |  |  | 74.61 |  |  | met |
+<!-- datasheet_table end -->
+
+To write the table again after a sign-off run, run
+`tclsh scripts/datasheet_table.tcl --run "RUN"`, where RUN names the run and its commit.
+
+## Curves
+
+![Read butterfly at tt, 1.62 V](img/snm_butterfly_tt_1v62.png)
+
+The read butterfly of one mismatch sample at tt and 1.62 V (`signoff sim
+signoff/yellow_doze.toml snm --corner tt`, sample 1, schematic, cell as committed in
+d992ca3). The margin is nearly the same in both modes because the access device, not the
+stack, sets it.
+
+![yd_cell layout](img/yd_cell_layout.png)
+
+![yd_array layout](img/yd_array_layout.png)
+
+The drawn cell measures 8.6 um by 2.1 um, and the 16 by 16 array 5073 um^2 (drawn by
+layout/yd_array.tcl, pictures by `scripts/plot_figures.py layout`).
