@@ -1,0 +1,179 @@
+// yd_macro real-number model
+`timescale 1ns / 1ps
+
+module yd_macro_model (
+    input  logic       CLK, CEN, WEN,
+    input  logic [5:0] A,
+    input  logic [3:0] D,
+    output logic [3:0] Q,
+    input  logic       SLEEP, LL, RST_N,
+    output logic       READY
+);
+    import yd_params::*;
+
+    localparam int WORDS = 64;
+    localparam int CELLS = 256;
+
+    // sequencer, as synthesised
+    logic wake, fast, acc_en, wk_rdy;
+
+    yd_seq u_seq (
+        .CLK(CLK), .SLEEP(SLEEP), .LL(LL), .RST_N(RST_N), .WK_RDY(wk_rdy),
+        .WAKE(wake), .FAST(fast), .ACC_EN(acc_en), .READY(READY)
+    );
+
+    // WK trunk: the driver charges the wiring and sleep gates as one RC
+    real wk_far_v = 0.0;
+    real wk_start_v = 0.0;
+    real wk_target_v = 0.0;
+    realtime wk_edge_ns = 0.0;
+
+    function automatic real wk_at(input realtime t_ns);
+        real elapsed;
+        elapsed = t_ns - wk_edge_ns - T_WK_DRV_NS;
+        if (elapsed <= 0.0)
+            return wk_start_v;
+        return wk_target_v + (wk_start_v - wk_target_v) * $exp(-elapsed / TAU_WK_NS);
+    endfunction
+
+    logic wk_moving = 1'b0;
+
+    always @(wake) begin
+        wk_start_v = wk_far_v;
+        wk_target_v = (wake === 1'b1) ? VDD_V : 0.0;
+        wk_edge_ns = $realtime;
+        wk_moving = 1'b1;
+    end
+
+    // Step the far end every 20 ps while it moves, so the detector fires at its own crossing.
+    always begin
+        wait (wk_moving);
+        #0.02;
+        wk_far_v = wk_at($realtime);
+        if (wk_far_v - wk_target_v < 1e-4 && wk_target_v - wk_far_v < 1e-4) begin
+            wk_far_v = wk_target_v;
+            wk_moving = 1'b0;
+        end
+    end
+
+    assign wk_rdy = (wk_far_v > V_WK_TRIP_V);
+
+    // storage and last access
+    logic [3:0] mem [WORDS];
+    logic [3:0] q_next;
+
+    real     t_sae_ns, t_wl_ns, split_mv, i_cell_ua, t_resolve_ns, t_out_ns;
+    real     t_access_ns = 0.0;
+    real     i_standby_na;
+    real     energy_pj = 0.0;
+    logic    fast_tap;
+    logic    sense_fail;
+    logic    sae_missed;
+    int      reads = 0;
+    int      writes = 0;
+    realtime t_edge_ns;
+    realtime t_fall_ns = 0.0;
+
+    initial begin
+        Q = 4'bxxxx;
+        sense_fail = 1'b0;
+        sae_missed = 1'b0;
+        fast_tap = 1'b0;
+    end
+
+    // standby current of the array
+    always @* begin
+        i_standby_na = CELLS * (I_LEAK_SLEEP_NA
+                       + (I_LEAK_RELEASED_NA - I_LEAK_SLEEP_NA) * wk_far_v / VDD_V);
+    end
+
+    // take the clock's falling edge
+    always @(negedge CLK) t_fall_ns = $realtime;
+
+    // access at the rising edge
+    always @(posedge CLK) begin
+        logic [5:0] addr;
+        logic [3:0] data;
+        logic       cen_q, wen_q, taken;
+
+        addr = A;
+        data = D;
+        cen_q = CEN;
+        wen_q = WEN;
+        taken = (acc_en === 1'b1) && (cen_q === 1'b0);
+        t_edge_ns = $realtime;
+
+        if (taken && wen_q === 1'b0) begin
+            mem[addr] = data;
+            writes = writes + 1;
+            energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * (C_BL_FF + C_SENSE_FF) * VDD_V * VDD_V * 1e-3;
+        end else if (taken && wen_q === 1'b1) begin
+            read_word(addr);
+        end
+    end
+
+    task automatic read_word(input logic [5:0] addr);
+        real c_total_ff, t_split_ns, v_split_v;
+        logic [3:0] q_old;
+
+        reads = reads + 1;
+        fast_tap = fast;
+
+        // clock to word line and sense enable
+        t_wl_ns = T_CLK_WLEN_NS + T_WLEN_WL_NS;
+        t_sae_ns = T_CLK_WLEN_NS + (fast_tap ? T_TAP_FAST_NS : T_TAP_LONG_NS);
+
+        // bitline split at SAE: the cell current of the mode that WK sets, on bitline and sense node
+        i_cell_ua = I_CELL_LL_UA + (I_CELL_FAST_UA - I_CELL_LL_UA) * wk_far_v / VDD_V;
+        c_total_ff = C_BL_FF + C_SENSE_FF;
+        t_split_ns = t_sae_ns - t_wl_ns + 0.5 * T_WL_RISE_NS;
+        if (t_split_ns < 0.0)
+            t_split_ns = 0.0;
+        v_split_v = i_cell_ua * t_split_ns / c_total_ff;
+        if (v_split_v > VDD_V)
+            v_split_v = VDD_V;
+        split_mv = 1000.0 * v_split_v;
+
+        // latch resolution grows with the log of the missing split
+        if (split_mv > 0.0)
+            t_resolve_ns = T_RESOLVE_REF_NS + TAU_SA_NS * $ln(V_SPLIT_REF_MV / split_mv);
+        else
+            t_resolve_ns = T_RESOLVE_REF_NS + 10.0;
+        if (t_resolve_ns < 0.0)
+            t_resolve_ns = 0.0;
+
+        // output stage of the slower edge among the bits that switch
+        q_old = Q;
+        q_next = mem[addr];
+        t_out_ns = 0.0;
+        for (int b = 0; b < 4; b++) begin
+            if (q_next[b] !== q_old[b])
+                t_out_ns = (q_next[b] === 1'b1) ? ((T_OUT_RISE_NS > t_out_ns) ? T_OUT_RISE_NS : t_out_ns)
+                                                 : ((T_OUT_FALL_NS > t_out_ns) ? T_OUT_FALL_NS : t_out_ns);
+        end
+        if (t_out_ns == 0.0)
+            t_out_ns = (T_OUT_RISE_NS > T_OUT_FALL_NS) ? T_OUT_RISE_NS : T_OUT_FALL_NS;
+
+        t_access_ns = t_sae_ns + t_resolve_ns + t_out_ns;
+        sense_fail = (split_mv < V_OFFSET_BUDGET_MV);
+        energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * c_total_ff * v_split_v * VDD_V * 1e-3;
+
+        fork
+            drive_q(t_edge_ns, t_sae_ns, t_sae_ns + t_resolve_ns, t_access_ns, q_next, sense_fail);
+        join_none
+    endtask
+
+    // Q moves at the access time. If CLK falls before the latch has resolved, SAE falls with
+    // it, the output latch is never set and Q holds.
+    task automatic drive_q(input realtime t_edge, input real t_sae, input real t_decide,
+                           input real t_access, input logic [3:0] word, input logic fail);
+        #(t_decide);
+        if (t_fall_ns > t_edge) begin
+            sae_missed = 1'b1;
+        end else begin
+            sae_missed = 1'b0;
+            #(t_access - t_decide);
+            Q = fail ? 4'bxxxx : word;
+        end
+    endtask
+endmodule
