@@ -80,3 +80,12 @@ CROSSING_JOBS ?= 4
 .PHONY: crossings
 crossings: all
 	tclsh scripts/crossings.tcl --macro-jobs $(CROSSING_MACRO_JOBS) --jobs $(CROSSING_JOBS)
+
+# The sequencer's testbench and reset test in Icarus, on the RTL and the synthesised netlist.
+.PHONY: logic seq-flow
+logic: seq
+	tclsh verif/run_logic.tcl
+
+# The sequencer through the stock OpenROAD flow in build/flow, timed at the slow and fast corners.
+seq-flow: seq
+	tclsh flow/yd_seq_flow.tcl
