@@ -1,0 +1,134 @@
+# yellow-doze sequencer
+
+The sequencer yd_seq (rtl/yd_seq.sv) turns the SLEEP, LL and RST_N pins into the three
+controls of the periphery. Its state is held by three latches that are transparent while
+CLK is low, so a pin change reaches the decoder only when no word line, sense enable or
+write drive is up. RST_N clears the latches asynchronously. Yosys maps it to the kit's
+sky130_fd_sc_hd cells (flow/synth.tcl), and every transistor-level bench of the macro
+simulates that netlist.
+
+| port | direction | meaning |
+|---|---|---|
+| CLK | in | macro clock; the latches are open while it is low |
+| SLEEP | in | standby request |
+| LL | in | low-leakage mode when 1, fast mode when 0 |
+| RST_N | in | asynchronous reset, active low |
+| WK_RDY | in | far end of the WK trunk is up (yd_wk_det) |
+| WAKE | out | sleep gates on, to the WK driver |
+| FAST | out | fast sense-enable tap |
+| ACC_EN | out | accesses are taken |
+| READY | out | pin copy of ACC_EN |
+
+| RST_N, SLEEP, LL | WAKE | FAST | ACC_EN = READY |
+|---|---|---|---|
+| 0, x, x | 0 | 0 | 0 |
+| 1, 1, x (standby) | 0 | 0 | 0 |
+| 1, 0, 1 (low-leakage) | 0 | 0 | 1 |
+| 1, 0, 0 (fast) | 1 | WK_RDY | 1 |
+
+FAST waits for WK_RDY. An access launched before the detector reports is timed with the
+long tap, which reads correctly whatever the state of WK.
+
+## Testbench
+
+verif/yd_macro_tb.sv drives the macro model (model/yd_macro.sv, module yd_macro_model),
+which holds the sequencer and models the WK trunk and its detector. The clock runs at the
+macro's fastest rate (10 ns, 50% duty). CEN, WEN, A and D are launched 0.1 ns after each
+rising edge, and SLEEP, LL and RST_N change at chosen or random times in either phase.
+The bench checks the following on every cycle:
+
+- WAKE, FAST and ACC_EN at each rising edge and late in each low phase match the table
+  above for the pins as the latches saw them, and READY equals ACC_EN.
+- WAKE, FAST and ACC_EN change only while CLK is low, except when RST_N clears them.
+- FAST is never high unless WAKE and WK_RDY are both high.
+- Writes land in a reference memory only when the access is taken, and Q just before each
+  falling edge shows the word of the last taken read. Writes under SLEEP or reset must
+  leave the memory as it was, and Q must hold through them.
+
+The stimulus covers every ordered pair of (RST_N, SLEEP, LL) states with the change in
+each phase, accesses under SLEEP and reset, a release from SLEEP at every 0.5 ns of the
+cycle followed by reads, mode changes at every 0.5 ns of the cycle, and 600 random cycles
+from a fixed-seed xorshift sequence. The same bench is run twice: on rtl/yd_seq.sv and on
+the synthesised netlist build/seq/yd_seq.v with the kit's functional cell models
+(`-DFUNCTIONAL -DUNIT_DELAY=`).
+
+## Reset test
+
+verif/yd_reset_tb.sv holds the sequencer alone and the model. For each of the 243
+combinations of 0, 1 and unknown on CLK, SLEEP, LL, WK_RDY and the model's other inputs,
+it first makes the latches unknown, then asserts RST_N and counts every output of the
+sequencer, the model's READY and the four bits of Q that are not 0 or 1. It then holds
+RST_N low and steps through every combination again. A sequencer output that reset leaves
+at 1 counts as a failure of the logic bench.
+
+## Running the benches
+
+`make logic` (or `tclsh verif/run_logic.tcl` after `make seq`) compiles and runs both
+benches on both sequencers with Icarus, shows the first misses of each run, and prints
+`failures`, `checks` and `reset_unknowns` with the figures of each run. It fails when a
+compile or a simulation fails, a figure is missing or garbled, or a run made no checks.
+signoff runs it as the command bench `logic`.
+
+## Place and route
+
+flow/yd_seq_flow.tcl runs the stock OpenROAD flow (platform sky130hd) on the synthesised
+netlist in build/flow, with flow/config.mk and the constraints in flow/yd_seq.sdc. It
+then times the routed design with the extracted parasitics, one Liberty corner at a time,
+and prints the router's violations, the antenna violations, and the worst setup and hold
+slack at each corner. Run it with `make seq-flow`. It takes about a minute on two cores,
+and two runs gave identical databases at every step.
+
+| corner | Liberty | use |
+|---|---|---|
+| slow | sky130_fd_sc_hd__ss_n40C_1v60 | setup and hold |
+| fast | sky130_fd_sc_hd__ff_n40C_1v95 | setup and hold |
+
+The clock has a 10 ns period, 0.1 ns uncertainty and a 5% derate on every delay in both
+directions. The latch enable is CLK itself, so STA checks each latch input against the
+rising edge that closes it and lets a late input borrow time from the path behind the
+latch.
+
+| port | constraint |
+|---|---|
+| SLEEP, LL, RST_N | input, 0.1 to 3.0 ns after the rising edge, from a buf_2 |
+| WK_RDY | input, 0.3 to 3.7 ns after the falling edge |
+| ACC_EN | output, settled by the rising edge |
+| READY | output, settled 1.0 ns before the rising edge, 30 fF |
+| WAKE | output, settled 2.5 ns before the rising edge |
+| FAST | output, settled 0.5 ns after the rising edge |
+
+WK_RDY is the slowest input. At the slow corner WAKE leaves about 2.0 ns after the falling
+edge, the far end of WK crosses the detector's threshold (at most 0.76 VDD) in 62% of its
+time to 0.9 VDD (up to 2.34 ns), and the detector adds about 0.2 ns. FAST only selects
+the tap, which the decoder first uses 0.94 ns after the rising edge at ff_hot (0.61 ns to
+WLEN, 0.33 ns to the fast tap, from the decoder block bench), so FAST may settle just
+after the rising edge.
+
+## Planted fault
+
+tests/faults/fast_without_wk_rdy.patch removes WK_RDY from the FAST latch, so FAST rises
+with WAKE. signoff plants it in a copy, remakes the netlist (`make seq`) and expects the
+row logic_bench to fail. Applied with `patch -p1` to a copy of commit c7b8e29 and run
+with `make seq` and `tclsh verif/run_logic.tcl`, the bench printed `failures = 254` (127
+on each sequencer). Each run lists its first 40 misses, and all 80 were FAST high while
+WK_RDY was low.
+
+## Results
+
+| figure | value | run |
+|---|---|---|
+| logic.failures | 0 of 29,518 checks | `signoff sim signoff/yellow_doze.toml logic --corner tt --out DIR`, commit 9e03662 |
+| logic.reset_unknowns | 3,888 (every one a bit of the model's Q) | same run |
+| flow.violations | 0 (router 0, antenna 0) | `signoff sim signoff/yellow_doze.toml flow --corner tt --out DIR`, commit c7b8e29 |
+| flow.slack_slow_ns | 0.000 setup, 0.768 hold | same run |
+| flow.slack_fast_ns | 0.000 setup, 0.268 hold | same run |
+
+The setup figure is 0.000 at both corners because the FAST latch borrows time for WK_RDY,
+and STA gives a borrowing latch zero slack. The borrowed time is charged to the FAST
+output, which keeps 0.06 ns at the slow corner and 1.22 ns at the fast corner
+(build/flow/sta_slow.log and sta_fast.log). The worst hold is the removal check of RST_N
+at the fast corner.
+
+The reset test is not met. The model holds Q unknown until its first read, because it
+gives the output latch no power-up or reset state. Every output of the sequencer, on the
+RTL and on the netlist, is known after reset.
