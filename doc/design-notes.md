@@ -203,3 +203,11 @@ first crossings run one row could not be judged.
   gives 11.2 uA for a decoder against 47 nA for the asleep array and its bitlines
   (149 + 16 nA released). The specification's row is the array's current; a low-leakage
   product would also want the periphery's supply gated in standby, which this macro does not have.
+- **FAST can settle just after the rising edge**: WK_RDY reaches the FAST latch while it
+  is open, so a late WK_RDY passes through it. With WK_RDY 3.7 ns after the falling edge,
+  the routed sequencer's FAST settles 10.34 ns after the previous rising edge at the slow
+  corner (ss_n40C_1v60, 5% derate), 0.34 ns into the high phase, where the cycle's
+  description has it change only while CLK is low. The decoder reads FAST first at the
+  fast tap, 0.94 ns after the rising edge at ff_hot, so the flow's constraints require
+  FAST 0.5 ns after the edge and the path keeps 0.06 ns (`signoff sim
+  signoff/yellow_doze.toml flow --corner tt`, commit c7b8e29).
