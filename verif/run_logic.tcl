@@ -50,12 +50,13 @@ proc total_figures {work} {
     foreach variant {rtl gate} {
         set bench [read_summary [file join $work ${variant}_bench.log] {checks failures} checks]
         set reset [read_summary [file join $work ${variant}_reset.log] \
-            {reset_checks reset_unknowns reset_wrong} reset_checks]
+            {reset_checks reset_unknowns reset_q_unknowns reset_wrong} reset_checks]
         dict set figures ${variant}_checks [dict get $bench checks]
         dict set figures ${variant}_failures [dict get $bench failures]
         dict set figures ${variant}_reset_checks [dict get $reset reset_checks]
         dict set figures ${variant}_reset_unknowns [dict get $reset reset_unknowns]
         dict set figures ${variant}_reset_wrong [dict get $reset reset_wrong]
+        dict set figures ${variant}_reset_q_unknowns [dict get $reset reset_q_unknowns]
         dict incr totals checks [expr {[dict get $bench checks] + [dict get $reset reset_checks]}]
         dict incr totals failures [expr {[dict get $bench failures] + [dict get $reset reset_wrong]}]
         dict incr totals reset_unknowns [dict get $reset reset_unknowns]

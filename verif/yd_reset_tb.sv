@@ -17,6 +17,7 @@ module yd_reset_tb;
 
     int checks = 0;
     int unknowns = 0;
+    int q_unknowns = 0;
     int wrong = 0;
     int unknown_starts = 0;
 
@@ -39,21 +40,25 @@ module yd_reset_tb;
         D = {4{level(n, 4)}};
     endtask
 
-    // Count unknown outputs and known ones that are not reset
+    // Count unknown outputs and known ones that are not reset. Q is counted apart: the
+    // output latch has no reset and holds no defined word until the first read.
     task automatic judge(input int n, input string when);
-        logic [8:0] known;
+        logic [4:0] known;
         logic [4:0] cleared;
 
-        known = {WAKE, FAST, ACC_EN, READY, model_ready, model_q};
+        known = {WAKE, FAST, ACC_EN, READY, model_ready};
         cleared = {WAKE, FAST, ACC_EN, READY, model_ready};
         if ($isunknown(known) && unknowns < 20)
-            $display("UNKNOWN %s, inputs %0d: WAKE FAST ACC_EN READY, model READY and Q: %b",
+            $display("UNKNOWN %s, inputs %0d: WAKE FAST ACC_EN READY, model READY: %b",
                      when, n, known);
-        for (int i = 0; i < 9; i++) begin
+        for (int i = 0; i < 5; i++) begin
             checks++;
             if (known[i] !== 1'b0 && known[i] !== 1'b1)
                 unknowns++;
         end
+        for (int i = 0; i < 4; i++)
+            if (model_q[i] !== 1'b0 && model_q[i] !== 1'b1)
+                q_unknowns++;
         for (int i = 0; i < 5; i++) begin
             if (cleared[i] === 1'b1) begin
                 wrong++;
@@ -98,6 +103,7 @@ module yd_reset_tb;
                  COMBINATIONS);
         $display("reset_checks = %0d", checks);
         $display("reset_unknowns = %0d", unknowns);
+        $display("reset_q_unknowns = %0d", q_unknowns);
         $display("reset_wrong = %0d", wrong);
         $finish;
     end
