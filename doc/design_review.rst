@@ -220,8 +220,13 @@ Review of the first cut
      - The leaf schematics are grids of device symbols joined by labels, so the cell and
        the sense amplifier cannot be read at a glance.
      - low
-     - Not fixed yet: the drawn schematics come with the datasheet (signoff/pending).
-     - none yet
+     - Every leaf cell is drawn in xschem with wires (the 10T cell from two half-cells
+       whose symbol shows P, A, Na over Nb and S; sense amplifier, precharge, write
+       column and driver, word-line driver, delay stage, WK driver and detector), each
+       size with its reason beside it; the periphery's schematic generator was removed.
+     - tests/test_leaf_schematics.py (devices and nets of each netlist against those
+       before the redraw); LVS of the array and the read bench at tt unchanged; the cell
+       and the sense amplifier exported into the datasheet.
    * - F9
      - In a fresh clone, ``make test`` stopped with "No module named pytest", because
        only .ci/run made the Python environment.
@@ -234,7 +239,11 @@ Review of the first cut
        WK at 0.9 VDD takes 1.73 to 2.34 ns in the decoder block bench, against its 1.5 ns
        budget.
      - medium
-     - Not fixed yet: the WK driver is to be grown, or the first access after a release
-       made to wait for the far-end WK (signoff/pending, design note 29).
-     - Decoder block bench at the five corners with the drawn WK load; the whole-macro
-       wake rows hold (far-end WK at least 0.935 VDD with a 3 ns wake setup).
+     - The bench's WK load follows the drawn topology (a trunk feeding the row straps),
+       the WK driver was grown to 16/6.0 um, and a detector at the far end of WK makes
+       the sequencer time any read launched before WK is up with the long tap (design
+       notes 31 and 32).
+     - Decoder block bench at the five corners: 0.56 to 0.94 ns. Wake bench with releases
+       3 ns before the edge, in the high phase and 1 ns before the edge: every read right
+       at ss_cold and sf_cold, far-end WK 0.30 to 0.37 VDD and FAST low at the late
+       release.

@@ -167,8 +167,7 @@ the schematic unless said.
     yd_array_wl with the drawn loads: the far-end WK is at least 0.935 VDD at the first
     read's edge with a 3 ns wake setup, and reads are right from 0.5 ns (doc/wake_setup.md).
     The crossings run (doc/crossings.md) still shows the decoder bench on the first
-    estimate. Open: grow the WK driver, or make the first access after a release wait for
-    the far-end WK; listed in signoff/pending.
+    estimate. Fixed by notes 31 and 32.
 
 ## Crossings
 
@@ -196,6 +195,32 @@ first crossings run one row could not be judged.
     printed in mV, since the nominal run's sub-millivolt systematic offset is a real value.
     The crossings run of commit e792d25 (doc/crossings.md) judged the row at every
     crossing on 5 samples: largest offset 21.6 mV at ss_cold_rclow (sample 4).
+
+## Wake ordering
+
+31. **The decoder bench strung the 16 WK row straps in series.** Its WK load was a chain of
+    16 segments of 75 ohm and 33 fF, one per row, so the far end sat behind 1.2 kohm,
+    while the drawn array feeds every row strap from a metal 2 trunk of 0.5 ohm a row.
+    With the load drawn as a trunk feeding the straps side by side, the first WK driver
+    took 1.75 ns at ss_cold and 1.77 ns at sf_cold to 0.9 VDD (`signoff sim
+    benches/blocks/blocks.toml decoder`, commit 11699d0 with the bench of 367aca8), still
+    over the 1.5 ns budget: the driver itself was short. Fix: the bench's load follows
+    the drawn topology, and the WK driver's last stage grew from 8.0/4.0 to 16/6.0 um
+    (its first stage from 2.0/1.0 to 4.0/2.0 um). WAKE to far-end WK at 0.9 VDD is now
+    0.56 to 0.94 ns over the five corners (ss_cold 0.94 ns, sf_cold 0.94 ns; commit 367aca8).
+
+32. **The order of wake and the first fast read rested on the user's wake setup.** The
+    sequencer raised WAKE and FAST together, so a release late in the low phase launched
+    a fast-tap read while WK was still rising. Such a read was right at every corner (the
+    fast and low-leakage read currents differ by about 6%), but nothing in the circuit
+    ordered it. Fix: a detector at the far end of the WK trunk (yd_wk_det, switching
+    point 0.54 to 0.76 VDD from a two-high NMOS stack under an lvt PMOS) gives WK_RDY, and
+    the sequencer's FAST latch waits for it, so a read launched before the far end is up
+    is timed with the long tap. The wake bench now releases 3 ns before the edge, in the
+    high phase, and 1 ns before the edge. At ss_cold the late release meets the edge with
+    the far end at 0.30 VDD, FAST low, and the read is right 5.01 ns after SLEEP falls
+    (0.37 VDD and 4.31 ns at sf_cold); the 3 ns release reads with the fast tap and the
+    far end at 0.999 VDD (`signoff sim signoff/yellow_doze.toml wake`, commit 367aca8).
 
 ## Schematics drawn with wires
 
