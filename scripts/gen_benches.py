@@ -504,9 +504,10 @@ def wake_setup_bench():
           Cycle("idle", sleep=1, **SLOW),                                # standby
           Cycle("read", 63, 0x0, mode_at="wake_setup_ns", **SLOW))       # release, Q falls
     edges, tend = s.edges()
-    s.save += ["v(sleep)", f"v({WK_FAR})"]
+    s.save += ["v(sleep)", f"v({WK_FAR})", f"v({CORE}.fast)"]
     s.extra_meas += release_lines("t_wake_read_ns", edges[2] + 0.5, edges[3], 0x0, tend)
     s.extra_meas += wk_fraction("wk_far_frac", edges[3])
+    s.extra_meas += fast_tap("fast_tap", edges[3])
     return s
 
 

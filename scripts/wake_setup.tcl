@@ -38,7 +38,8 @@ if {![file isdirectory $runs]} {
     puts stderr "wake-setup: $runs is missing, so no figure was read"
     exit 1
 }
-set names {wake_setup_reads bits_correct wake_setup_time t_wake_read_ns wake_setup_wk wk_far_frac}
+set names {wake_setup_reads bits_correct wake_setup_time t_wake_read_ns wake_setup_wk wk_far_frac
+    wake_setup_tap fast_tap}
 foreach corner $corners {
     foreach setup $setups {
         set setup [expr {double($setup)}]
@@ -78,6 +79,14 @@ foreach corner $corners {
     }
 }
 foreach corner $corners {
+    set least_fast($corner) ""
+    foreach setup [lsort -real -decreasing $setups] {
+        set tap [cell wake_setup_tap $corner $setup]
+        if {$tap eq "" || $tap < 0.5} break
+        set least_fast($corner) $setup
+    }
+}
+foreach corner $corners {
     set least($corner) ""
     foreach setup [lsort -real -decreasing $setups] {
         set bits [cell wake_setup_reads $corner $setup]
@@ -98,9 +107,10 @@ puts $channel "[llength $corners] corners by [llength $setups] setups in $minute
 puts $channel ""
 puts $channel "The wake setup is the time by which SLEEP falls at the pin before the rising edge of"
 puts $channel "the first fast read (50 MHz clock, 10 ns high and 10 ns low). Each entry gives the bits"
-puts $channel "read right of 4, the time from SLEEP falling to the last Q bit, and the far-end WK at"
-puts $channel "that rising edge as a fraction of VDD. A dash is a figure that the run did not print,\
-because its measure found nothing (for example SLEEP crossing half VDD after the edge)."
+puts $channel "read right of 4, the time from SLEEP falling to the last Q bit, the far-end WK at"
+puts $channel "that rising edge as a fraction of VDD, and the sense tap of that read: fast once the WK"
+puts $channel "detector has reported before the edge, else long. A dash is a figure that the run did not\
+print, because its measure found nothing (for example SLEEP crossing half VDD after the edge)."
 puts $channel ""
 puts $channel "| wake setup (ns) | [join $corners { | }] |"
 puts $channel "|---[string repeat {|---} [llength $corners]]|"
@@ -113,17 +123,20 @@ foreach setup $setups {
         set text [expr {$bits eq "" ? "-" : [format %.0f $bits]}]
         append text ", " [expr {$time eq "" ? "-" : [format "%.2f ns" $time]}]
         append text ", WK " [expr {$wk eq "" ? "-" : [format %.2f $wk]}]
+        set tap [cell wake_setup_tap $corner $setup]
+        append text ", " [expr {$tap eq "" ? "-" : ($tap >= 0.5 ? "fast tap" : "long tap")}]
         append row " $text |"
     }
     puts $channel $row
 }
 puts $channel ""
-puts $channel "| corner | least wake setup that reads right (ns) | least wake setup with far-end WK at 0.9 VDD or more (ns) |"
-puts $channel "|---|---|---|"
+puts $channel "| corner | least wake setup that reads right (ns) | least wake setup read with the fast tap (ns) | least wake setup with far-end WK at 0.9 VDD or more (ns) |"
+puts $channel "|---|---|---|---|"
 foreach corner $corners {
     set text [expr {$least($corner) eq "" ? "none in this sweep" : $least($corner)}]
+    set text_fast [expr {$least_fast($corner) eq "" ? "none in this sweep" : $least_fast($corner)}]
     set text_wk [expr {$least_wk($corner) eq "" ? "none in this sweep" : $least_wk($corner)}]
-    puts $channel "| $corner | $text | $text_wk |"
+    puts $channel "| $corner | $text | $text_fast | $text_wk |"
 }
 close $channel
 puts "wake-setup: wrote $result"

@@ -23,11 +23,13 @@ def report(tmp_path, runs, corners="tt,ss_cold", setups="0.5,1,2"):
     return done, result
 
 
-def rows(corner, setup, bits, time="5.0", wk="0.99"):
+def rows(corner, setup, bits, time="5.0", wk="0.99", tap=None):
     text = f"bits_correct = {bits}\nq_hold_errors = 0\n"
     if time is not None:
         text += f"t_wake_read_ns = {time}\n"
     text += f"wk_far_frac = {wk}\n"
+    if tap is not None:
+        text += f"fast_tap = {tap}\n"
     return {f"{corner}_wake_setup_ns_{float(setup)}": text}
 
 
@@ -53,8 +55,22 @@ def test_least_setup_is_the_smallest_with_every_larger_one_right(tmp_path):
     assert least(text, "tt") == "0.5"
     assert least(text, "ss_cold") == "2"
     assert "| 1 |" in text and "0, -, WK 0.99" in text
-    # WK reaches 0.9 VDD only from 1 ns at tt
-    assert text.count("| tt | 0.5 | 1 |") == 1
+    # WK reaches 0.9 VDD only from 1 ns at tt; no run printed its tap
+    assert text.count("| tt | 0.5 | none in this sweep | 1 |") == 1
+
+
+def test_least_setup_read_with_the_fast_tap(tmp_path):
+    data = runs(rows("tt", 0.5, 4, wk="0.3", tap="1.2e-07"), rows("tt", 1.0, 4, tap="0.999"),
+                rows("tt", 2.0, 4, tap="1"),
+                # ss_cold: fast at 0.5 but long at 1, so only 2 counts
+                rows("ss_cold", 0.5, 4, tap="1"), rows("ss_cold", 1.0, 4, tap="0.01"),
+                rows("ss_cold", 2.0, 4, tap="1"))
+    done, result = report(tmp_path, data)
+    assert done.returncode == 0, done.stderr
+    text = result.read_text()
+    assert text.count("| tt | 0.5 | 1 | 1 |") == 1
+    assert text.count("| ss_cold | 0.5 | 2 | 0.5 |") == 1
+    assert "4, 5.00 ns, WK 0.3, long tap" in text and "4, 5.00 ns, WK 0.99, fast tap" in text
 
 
 def test_no_setup_reads_right(tmp_path):
