@@ -81,7 +81,7 @@ After power-up Q holds no defined value until the first read has completed.
 | low time | 1.5 ns | b2b bench: back-to-back low-leakage reads of opposite data, 24 of 24 bits at every corner |
 | access time, fast mode | 3.151 ns at most | results table, access_fast |
 | access time, low-leakage mode | 4.020 ns at most | results table, access_lowleak |
-| wake setup, SLEEP falling to the first fast read | 3 ns | see below |
+| wake setup, SLEEP falling to a first read at fast-mode timing | 3 ns | see below; any setup from 0.25 ns reads right |
 
 Every read must finish while CLK is high, because the output latch is set only through
 gates qualified by SAE, and SAE falls with CLK. The read bench prints the sense margin,
@@ -96,15 +96,21 @@ high phase has been run, so use 5 ns unless you repeat the read bench with a sho
 
 When SLEEP falls in a low phase, the sequencer raises WAKE and the WK driver turns the
 sleep devices of all 256 cells on. A detector at the far end of the WK trunk reports when
-WK is up, and the sequencer grants the fast sense-enable tap only in the low phase after
-that report. An access launched before the far end of WK is up is timed with the long tap,
-so it reads right at low-leakage timing. Give SLEEP at least 3 ns before the rising edge
-of the first fast read to have that read at fast-mode timing. In the wake setup sweep
-(doc/wake_setup.md, commit 6a64254) far-end WK reached 0.9 VDD at that edge with a 3 ns
-setup at every corner, but only with 2 ns at tt, ff_hot and fs_hot, and every read was
-right from a 0.5 ns setup on. That sweep ran before the WK detector was added and has not
-been repeated since. The whole-macro rows wake_to_read and wake_wk_far below use the
-3 ns setup.
+WK is up, and the sequencer raises FAST, the fast sense-enable tap, in the low phase in
+which that report arrives. An access launched before the report is timed with the long
+tap, so it reads right with the low-leakage access time. Give SLEEP at least 3 ns before
+the rising edge of the first read to have that read at fast-mode timing at every corner
+(1.5 ns is enough at tt, ff_hot and fs_hot). With a shorter wake setup the read is still
+right. In the wake setup sweep (doc/wake_setup.md, commit d436ca5) every first read was
+right at every corner from a 0.25 ns setup on, and the far end of WK stood at 0.96 VDD or
+more at the edge of every read that used the fast tap. A release in the high phase takes
+effect at the next falling edge, so the read at the edge after it is fast.
+
+| wake setup before the first read | first read | source |
+|---|---|---|
+| 3 ns or more | fast-mode timing, WK far end 1.0 VDD | wake bench (release 3 ns before the edge) and the sweep, every corner |
+| 1.5 ns to 3 ns | fast-mode timing at tt, ff_hot and fs_hot, low-leakage timing at ss_cold and sf_cold | sweep |
+| 0.25 ns to 1.5 ns | right, low-leakage timing | wake bench (release 1 ns before the edge) and the sweep, every corner |
 
 ## Results
 

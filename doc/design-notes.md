@@ -221,6 +221,11 @@ first crossings run one row could not be judged.
     the far end at 0.30 VDD, FAST low, and the read is right 5.01 ns after SLEEP falls
     (0.37 VDD and 4.31 ns at sf_cold); the 3 ns release reads with the fast tap and the
     far end at 0.999 VDD (`signoff sim signoff/yellow_doze.toml wake`, commit 367aca8).
+    The wake setup sweep before this change (commit 6a64254) read none of the 4 bits at
+    sf_cold with a 0.25 ns setup; its cause was not examined before the runs were
+    overwritten. The sweep after it (doc/wake_setup.md, commit d436ca5) reads every bit
+    right at every corner and setup, with the long tap wherever the detector had not
+    reported by the edge.
 
 ## Schematics drawn with wires
 
