@@ -28,8 +28,8 @@ set sources {
     function_typical {schematic with wire loads}
     function_mismatch {schematic with wire loads}
     model_agreement {model against extraction}
-    logic_bench {model}
-    logic_reset {RTL}
+    logic_bench {model around the sequencer, RTL and gate-level}
+    logic_reset {sequencer, RTL and gate-level, and the model}
     flow_violations {routed sequencer}
     flow_slack_slow {routed sequencer}
     flow_slack_fast {routed sequencer}
