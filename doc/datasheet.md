@@ -163,6 +163,42 @@ To write the table again after a sign-off run, run
 
 ## Curves
 
+![Access time against supply and temperature](img/access_supply_temperature.png)
+
+Access time of the worst word (row 15, mux position 3) at tt in both modes, against the
+supply at 27 C and against temperature at 1.8 V (read bench on the array with estimated
+wire loads: `signoff sim benches/datasheet.toml read_wl --corner tt --at vdd=1.62,1.8,1.98`
+on commit d436ca5 and `--at temp=-40,27,85,125` on commit 5e062fe, after `make read-wl`).
+The access time falls by 30% from 1.62 to 1.98 V and moves by less than 2% over the
+temperature range at 1.8 V, because the lower threshold voltage at 125 C makes up for the
+lower mobility. The slowest corner is therefore cold and at low supply (ss_cold, 3.15 ns
+in fast mode on the extraction).
+
+| VDD (V), 27 C | fast (ns) | low-leakage (ns) | temperature (C), 1.8 V | fast (ns) | low-leakage (ns) |
+|---|---|---|---|---|---|
+| 1.62 | 2.409 | 3.045 | -40 | 1.946 | 2.457 |
+| 1.80 | 1.960 | 2.469 | 27 | 1.960 | 2.469 |
+| 1.98 | 1.679 | 2.106 | 85 | 1.974 | 2.469 |
+| | | | 125 | 1.981 | 2.448 |
+
+![Array standby current against temperature](img/standby_temperature.png)
+
+Standby current of the array alone (cell supply, word lines low, bitlines precharged,
+checkerboard stored), asleep and released, at tt and 1.8 V and at ff and 1.98 V
+(`signoff sim benches/datasheet.toml array_standby --corner tt --at temp=-40,27,85,125`
+on commit c302432, and `--corner ff_hot` on commit 7c9721a; bare array schematic, which
+gives the same standby current as its extraction within 20%, doc/layout.md). Below
+about 30 C the array draws about 2 to 3 nA in either state, and sleep saves little. The
+saving grows with temperature: at 125 C sleep cuts the array's current from 51.5 to
+22.1 nA at tt and from 149 to 30.6 nA at ff, 1.98 V.
+
+| temperature (C) | tt asleep (nA) | tt released (nA) | ff, 1.98 V asleep (nA) | ff, 1.98 V released (nA) |
+|---|---|---|---|---|
+| -40 | 1.84 | 1.84 | 2.74 | 2.74 |
+| 27 | 1.89 | 2.10 | 2.84 | 4.10 |
+| 85 | 2.96 | 9.30 | 4.96 | 31.4 |
+| 125 | 22.1 | 51.5 | 30.6 | 149.1 |
+
 ![Read butterfly at tt, 1.62 V](img/snm_butterfly_tt_1v62.png)
 
 The read butterfly of one mismatch sample at tt and 1.62 V (`signoff sim
