@@ -80,3 +80,12 @@ CROSSING_JOBS ?= 4
 .PHONY: crossings
 crossings: all
 	tclsh scripts/crossings.tcl --macro-jobs $(CROSSING_MACRO_JOBS) --jobs $(CROSSING_JOBS)
+
+# Records of the real-number model, outside CI: a march test and 10,000 random cycles in
+# Icarus on one corner's parameters each; they write doc/model_records.md.
+MODEL_CORNERS ?= tt
+.PHONY: model-march model-random
+model-march:
+	tclsh scripts/model_records.tcl march $(MODEL_CORNERS)
+model-random:
+	tclsh scripts/model_records.tcl random $(MODEL_CORNERS)

@@ -106,7 +106,7 @@ module yd_macro_model (
         if (taken && wen_q === 1'b0) begin
             mem[addr] = data;
             writes = writes + 1;
-            energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * (C_BL_FF + C_SENSE_FF) * VDD_V * VDD_V * 1e-3;
+            energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * (C_BL_FF + C_PERIPH_FF) * VDD_V * VDD_V * 1e-3;
         end else if (taken && wen_q === 1'b1) begin
             read_word(addr);
         end
@@ -123,15 +123,14 @@ module yd_macro_model (
         t_wl_ns = T_CLK_WLEN_NS + T_WLEN_WL_NS;
         t_sae_ns = T_CLK_WLEN_NS + (fast_tap ? T_TAP_FAST_NS : T_TAP_LONG_NS);
 
-        // bitline split at SAE: the cell current of the mode that WK sets, on bitline and sense node
+        // Bitline split at SAE: the cell current of the mode that WK sets, on the bitline and its
+        // periphery. The split saturates toward VDD as the access device leaves saturation.
         i_cell_ua = I_CELL_LL_UA + (I_CELL_FAST_UA - I_CELL_LL_UA) * wk_far_v / VDD_V;
-        c_total_ff = C_BL_FF + C_SENSE_FF;
-        t_split_ns = t_sae_ns - t_wl_ns + 0.5 * T_WL_RISE_NS;
+        c_total_ff = C_BL_FF + C_PERIPH_FF;
+        t_split_ns = t_sae_ns - t_wl_ns;
         if (t_split_ns < 0.0)
             t_split_ns = 0.0;
-        v_split_v = i_cell_ua * t_split_ns / c_total_ff;
-        if (v_split_v > VDD_V)
-            v_split_v = VDD_V;
+        v_split_v = VDD_V * (1.0 - $exp(-i_cell_ua * t_split_ns / (c_total_ff * VDD_V)));
         split_mv = 1000.0 * v_split_v;
 
         // latch resolution grows with the log of the missing split

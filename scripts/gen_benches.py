@@ -506,6 +506,22 @@ def read_wl_bench():
     return s
 
 
+def model_read_bench():
+    """The fast read of the worst word (row 15, position 3) after a read of its complement,
+    the transistor figure that the model bench compares with the model's access time."""
+    s = Seq("model_read: fast-mode read access of the worst word (row 15, mux position 3) after its complement",
+            macro="yd_macro", preload={62: 0xF, 63: 0x0})
+    s.add(Cycle("read", 62, 0xF, counted=False, **FAST),   # Q = 1111, any tap
+          Cycle("read", 63, 0x0, measure="fast", **FAST))  # Q falls: fast, 0
+    edges, tend = s.edges()
+    s.save += [f"v({CORE}.sbl3)", f"v({CORE}.sblb3)"]
+    s.extra_meas += [f"meas tran sbl_sae find v({CORE}.sbl3) when v({CORE}.sae)=half rise=1 td={ns(edges[1])}",
+                     f"meas tran sblb_sae find v({CORE}.sblb3) when v({CORE}.sae)=half rise=1 td={ns(edges[1])}",
+                     "let split_mv = 1000*(sblb_sae - sbl_sae)",
+                     echo("split_mv")]
+    return s
+
+
 class Standby:
     """Two arrays, each with its own precharge and decoder and its own supplies: one with
     sleep asserted (WAKE = 0, so WK low), one with sleep released (WAKE = 1, WK high).
@@ -574,7 +590,7 @@ BENCHES = {"standby": Standby, "b2b": b2b_bench, "read": read_bench, "checker": 
            "power": power_bench, "wake": wake_bench, "modes": modes_bench}
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
-SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench}
+SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "model_read": model_read_bench}
 
 
 def main():

@@ -8,7 +8,6 @@ package yd_params;
     // decoder
     localparam real T_CLK_WLEN_NS = 0.55;
     localparam real T_WLEN_WL_NS = 0.25;
-    localparam real T_WL_RISE_NS = 0.15;
     localparam real T_TAP_FAST_NS = 0.55;
     localparam real T_TAP_LONG_NS = 1.15;
     localparam real T_WK_DRV_NS = 0.1;
@@ -25,7 +24,7 @@ package yd_params;
     localparam real C_BL_FF = 24.0;
 
     // sense amplifier and output stage
-    localparam real C_SENSE_FF = 8.0;
+    localparam real C_PERIPH_FF = 11.0;
     localparam real V_SPLIT_REF_MV = 200.0;
     localparam real T_RESOLVE_REF_NS = 0.25;
     localparam real TAU_SA_NS = 0.05;

@@ -40,7 +40,7 @@ module yd_char_tb;
         cycle(1'b0, 1'b1, 6'd63, 4'd0);
         #1.0;
 
-        $display("model_q = %b", Q);
+        $display("model_q: %b", Q);
         $display("model_fast_tap = %0d", dut.fast_tap);
         $display("model_wk_far_v = %.4f", dut.wk_far_v);
         $display("model_split_mv = %.2f", dut.split_mv);

@@ -1,0 +1,381 @@
+#!/usr/bin/env tclsh
+# yd_macro model characterisation
+
+package require Tcl 8.6
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable kit_cells $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+    variable options "klu trtol=1 bypass=1"
+}
+
+proc model::say {text} {
+    puts "model_char: $text"
+    flush stdout
+}
+
+# Read every "name = number" line; a line of that form whose value is no number is an error.
+proc model::figures {text} {
+    set found [dict create]
+    foreach line [split $text "\n"] {
+        if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s+=\s+(\S*)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value]} {
+            error "figure $name has no number: '$line'"
+        }
+        dict set found $name $value
+    }
+    return $found
+}
+
+# Pick the named figures, failing on any that is missing.
+proc model::need {found names where} {
+    set out [dict create]
+    foreach name $names {
+        if {![dict exists $found $name]} {
+            error "$where printed no $name"
+        }
+        dict set out $name [dict get $found $name]
+    }
+    return $out
+}
+
+# Fit t = t_ref + tau * ln(v_ref / v) by least squares over the split points.
+proc model::fit_resolution {splits times v_ref} {
+    set n [llength $splits]
+    if {$n < 2 || $n != [llength $times]} {
+        error "a resolution fit needs two or more splits with one time each"
+    }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach v $splits t $times {
+        if {$v <= 0} {
+            error "split $v mV is not positive"
+        }
+        set x [expr {log(double($v_ref) / $v)}]
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $t}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $t}]
+    }
+    set det [expr {$n * $sxx - $sx * $sx}]
+    if {abs($det) < 1e-12} {
+        error "the splits of a resolution fit must differ"
+    }
+    set tau [expr {($n * $sxy - $sx * $sy) / $det}]
+    set t_ref [expr {($sy - $tau * $sx) / $n}]
+    return [list $t_ref $tau]
+}
+
+# Fit the far end of WK as a delayed RC rise: 50% and 90% crossings after WAKE.
+proc model::fit_wk {t50 t90} {
+    if {$t90 <= $t50} {
+        error "WK reached 90% ($t90 ns) no later than 50% ($t50 ns)"
+    }
+    set tau [expr {($t90 - $t50) / log(5.0)}]
+    set delay [expr {$t50 - $tau * log(2.0)}]
+    return [list $delay $tau]
+}
+
+proc model::access_err_pct {t_model t_xtor} {
+    if {$t_xtor <= 0 || $t_model <= 0} {
+        error "access times must be positive: model $t_model ns, transistors $t_xtor ns"
+    }
+    return [expr {100.0 * abs($t_model - $t_xtor) / $t_xtor}]
+}
+
+proc model::mean {values} {
+    set sum 0.0
+    foreach v $values {
+        set sum [expr {$sum + $v}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc model::max {values} {
+    set top [lindex $values 0]
+    foreach v $values {
+        if {$v > $top} {
+            set top $v
+        }
+    }
+    return $top
+}
+
+proc model::read_file {path} {
+    set f [open $path r]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+proc model::write_file {path text} {
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+# Copy the kit's standard cells that the decks use and the netlist lacks.
+proc model::kit_cells_for {texts defined_text} {
+    variable kit_cells
+    set wanted [dict create]
+    foreach text $texts {
+        foreach {-> path} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
+            if {[file exists $path]} {
+                lappend texts [read_file $path]
+            }
+        }
+    }
+    foreach text $texts {
+        foreach name [regexp -all -inline {sky130_fd_sc_hd__[A-Za-z0-9_]+} $text] {
+            dict set wanted $name 1
+        }
+    }
+    set kit [read_file $kit_cells]
+    set out ""
+    foreach name [lsort [dict keys $wanted]] {
+        if {[regexp -line "^\\.subckt $name " $defined_text]} {
+            continue
+        }
+        set start [string first ".subckt $name " $kit]
+        if {$start < 0} {
+            error "the kit has no cell $name"
+        }
+        set stop [string first ".ends" $kit $start]
+        set body [string range $kit $start [expr {$stop + 4}]]
+        append out $body "\n"
+    }
+    return $out
+}
+
+# The array's storage nodes preloaded with the physical checkerboard.
+proc model::checkerboard_ic {prefix} {
+    set lines {}
+    for {set r 0} {$r < 16} {incr r} {
+        for {set c 0} {$c < 16} {incr c} {
+            set base "$prefix.xr${r}c${c}"
+            if {($r + $c) % 2} {
+                lappend lines ".ic v(${base}_q)={vdd} v(${base}_qb)=0 v(${base}_x2_mid)=0"
+            } else {
+                lappend lines ".ic v(${base}_q)=0 v(${base}_qb)={vdd} v(${base}_x1_mid)=0"
+            }
+        }
+    }
+    return [join $lines "\n"]
+}
+
+# Run one deck in ngspice from the project's root; any error voids the run.
+proc model::spice {name deck_text} {
+    variable root
+    set dir $::env(SIGNOFF_DIR)
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    write_file $deck $deck_text
+    say "ngspice $name.sp"
+    set start [clock milliseconds]
+    set failed [catch {exec -ignorestderr ngspice -b $deck > $log 2>@1} message]
+    set text [read_file $log]
+    say [format "%s.sp done in %.1f s" $name [expr {([clock milliseconds] - $start) / 1000.0}]]
+    if {$failed} {
+        error "ngspice stopped on $name.sp: $message (log $log)"
+    }
+    foreach line [split $text "\n"] {
+        if {[regexp {^\s*Error|failed!|Simulation interrupted|singular matrix|Timestep too small} $line]} {
+            error "ngspice reported '$line' in $name.sp (log $log)"
+        }
+    }
+    return [figures $text]
+}
+
+# Deck head: title, the corner's models, the blocks as signoff gives them, the kit cells.
+proc model::head {title bodies extra_includes} {
+    variable options
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set dir $::env(SIGNOFF_DIR)
+    set kit_file [file join $dir kit_cells.spice]
+    set defined [read_file $netlist]
+    foreach inc $extra_includes {
+        append defined [read_file $inc]
+    }
+    write_file $kit_file [kit_cells_for $bodies $defined]
+    set text "* $title\n.include $header\n.include $netlist\n.include $kit_file\n"
+    foreach inc $extra_includes {
+        append text ".include $inc\n"
+    }
+    if {![regexp -nocase {\.option[s]?[^\n]*klu} [read_file $header]]} {
+        append text ".options $options\n"
+    }
+    return $text
+}
+
+# A committed deck without its title line.
+proc model::body {path} {
+    set lines [split [read_file $path] "\n"]
+    return [join [lrange $lines 1 end] "\n"]
+}
+
+proc model::write_params {path params} {
+    set text "// yd_params: $::env(SIGNOFF_CORNER)\n"
+    append text "// Generated by scripts/model_char.tcl from the block simulations of one corner.\n"
+    append text "package yd_params;\n"
+    append text "    localparam string CORNER = \"$::env(SIGNOFF_CORNER)\";\n"
+    dict for {name value} $params {
+        append text [format "    localparam real %s = %.6g;\n" $name $value]
+    }
+    append text "endpackage\n"
+    write_file $path $text
+}
+
+proc model::characterise {} {
+    variable root
+    set dir $::env(SIGNOFF_DIR)
+    set vdd $::env(SIGNOFF_VDD)
+    say "corner $::env(SIGNOFF_CORNER), VDD $vdd V, $::env(SIGNOFF_TEMP) C, in $dir"
+
+    # cell: read current in each mode, standby current, WK detector
+    set wk_det [file join $root build/xschem/yd_wk_det.spice]
+    set b [body [file join $root model/char/cell.sp]]
+    set cell [need [spice cell "[head {model cell} [list $b] [list $wk_det]]$b"] \
+        {i_cell_fast_ua i_cell_ll_ua q_read_fast_v q_read_ll_v i_leak_sleep_na i_leak_released_na v_wk_trip_v} cell.sp]
+    if {[dict get $cell q_read_fast_v] > $vdd / 2 || [dict get $cell q_read_ll_v] > $vdd / 2} {
+        error "the cell flipped while it was read: [dict get $cell q_read_fast_v] V, [dict get $cell q_read_ll_v] V"
+    }
+
+    # bitline periphery and sense amplifier
+    set includes [list [file join $root spice/yd_precharge.spice] [file join $root spice/yd_write.spice]]
+    set b [body [file join $root model/char/sense.sp]]
+    set names {c_periph_ff}
+    for {set k 0} {$k < 4} {incr k} {
+        lappend names t_resolve_rise_ns_$k t_out_rise_ns_$k t_resolve_fall_ns_$k t_out_fall_ns_$k
+    }
+    set sense [need [spice sense "[head {model sense} [list $b] {}]$b"] $names sense.sp]
+    if {![regexp {\.param v_split0=(\S+) v_split1=(\S+) v_split2=(\S+) v_split3=(\S+)} $b -> s0 s1 s2 s3]} {
+        error "model/char/sense.sp sets no splits"
+    }
+    set splits_mv [lmap v [list $s0 $s1 $s2 $s3] {expr {1000.0 * $v}}]
+
+    # decoder on its loads, and the array's bitline
+    set b [body [file join $root model/char/decoder.sp]]
+    set b [string map [list "\n.control\n" "\n[checkerboard_ic xarr]\n\n.control\n"] $b]
+    set dec [need [spice decoder "[head {model decoder} [list $b] {}]$b"] \
+        {c_bl_ff t_wk50_ns t_wk90_ns t_clk_wlen_ns t_wlen_wl_ns t_tap_fast_ns t_tap_long_ns e_periph_pj} decoder.sp]
+
+    # transistor figure: the extracted array's fast read of the worst word
+    exec python3 [file join $root scripts/gen_benches.py] --out $dir model_read >@stdout
+    set b [string map [list {$ROOT} $root] [body [file join $dir model_read.sp]]]
+    set xtor [need [spice macro "[head {model macro read} [list $b] {}]$b"] {t_fast_ns split_mv bits_correct} model_read.sp]
+
+    # parameters of the model
+    set resolve {}
+    foreach k {0 1 2 3} {
+        lappend resolve [max [list [dict get $sense t_resolve_rise_ns_$k] [dict get $sense t_resolve_fall_ns_$k]]]
+    }
+    set v_ref [lindex $splits_mv 2]
+    lassign [fit_resolution $splits_mv $resolve $v_ref] t_ref tau_sa
+    lassign [fit_wk [dict get $dec t_wk50_ns] [dict get $dec t_wk90_ns]] t_wk_drv tau_wk
+    set params [dict create \
+        VDD_V $vdd \
+        T_CLK_WLEN_NS [dict get $dec t_clk_wlen_ns] \
+        T_WLEN_WL_NS [dict get $dec t_wlen_wl_ns] \
+        T_TAP_FAST_NS [dict get $dec t_tap_fast_ns] \
+        T_TAP_LONG_NS [dict get $dec t_tap_long_ns] \
+        T_WK_DRV_NS $t_wk_drv \
+        TAU_WK_NS $tau_wk \
+        E_PERIPH_PJ [dict get $dec e_periph_pj] \
+        I_CELL_FAST_UA [dict get $cell i_cell_fast_ua] \
+        I_CELL_LL_UA [dict get $cell i_cell_ll_ua] \
+        I_LEAK_SLEEP_NA [dict get $cell i_leak_sleep_na] \
+        I_LEAK_RELEASED_NA [dict get $cell i_leak_released_na] \
+        C_BL_FF [dict get $dec c_bl_ff] \
+        C_PERIPH_FF [dict get $sense c_periph_ff] \
+        V_SPLIT_REF_MV $v_ref \
+        T_RESOLVE_REF_NS $t_ref \
+        TAU_SA_NS $tau_sa \
+        T_OUT_RISE_NS [mean [lmap k {0 1 2 3} {dict get $sense t_out_rise_ns_$k}]] \
+        T_OUT_FALL_NS [mean [lmap k {0 1 2 3} {dict get $sense t_out_fall_ns_$k}]] \
+        V_OFFSET_BUDGET_MV 120.0 \
+        V_WK_TRIP_V [dict get $cell v_wk_trip_v]]
+    set params_file [file join $dir yd_params.sv]
+    write_params $params_file $params
+    say "wrote $params_file"
+
+    # model in Icarus, the same read
+    set sim [file join $dir yd_char.vvp]
+    exec iverilog -g2012 -o $sim $params_file [file join $root rtl/yd_seq.sv] \
+        [file join $root model/yd_macro.sv] [file join $root model/tb/yd_char_tb.sv] 2>@stderr
+    set vvp_text [exec vvp -n $sim 2>@stderr]
+    write_file [file join $dir yd_char.log] $vvp_text
+    set sv [need [figures $vvp_text] {model_t_access_ns model_split_mv model_fast_tap model_sense_fail} yd_char_tb]
+
+    # figures, then the checks that void them
+    set t_model [dict get $sv model_t_access_ns]
+    set t_xtor [dict get $xtor t_fast_ns]
+    puts [format "t_model_ns = %.4f" $t_model]
+    puts [format "t_xtor_ns = %.4f" $t_xtor]
+    puts [format "split_model_mv = %.1f" [dict get $sv model_split_mv]]
+    puts [format "split_xtor_mv = %.1f" [dict get $xtor split_mv]]
+    dict for {name value} $params {
+        puts [format "%s = %.6g" [string tolower $name] $value]
+    }
+    if {[dict get $xtor bits_correct] != 4} {
+        error "the transistor read returned [dict get $xtor bits_correct] of 4 bits right"
+    }
+    if {[dict get $sv model_fast_tap] != 1} {
+        error "the model's read did not use the fast tap"
+    }
+    if {[dict get $sv model_sense_fail] != 0 || ![regexp -line {^model_q: 0000$} $vvp_text]} {
+        error "the model's read of the worst word did not return 0000"
+    }
+    set err [access_err_pct $t_model $t_xtor]
+    puts [format "access_err_pct = %.3f" $err]
+}
+
+# Subcommands for the tests, else the characterisation of the corner in SIGNOFF_CORNER.
+proc model::main {argv} {
+    set command [lindex $argv 0]
+    set args [lrange $argv 1 end]
+    switch -- $command {
+        figures {
+            lassign $args path
+            set found [need [figures [read_file $path]] [lrange $args 1 end] $path]
+            dict for {name value} $found {
+                puts "$name = $value"
+            }
+        }
+        fit {
+            lassign $args v_ref
+            set splits {}
+            set times {}
+            foreach {v t} [lrange $args 1 end] {
+                lappend splits $v
+                lappend times $t
+            }
+            lassign [fit_resolution $splits $times $v_ref] t_ref tau
+            puts [format "t_resolve_ref_ns = %.6g" $t_ref]
+            puts [format "tau_sa_ns = %.6g" $tau]
+        }
+        wk {
+            lassign [fit_wk {*}$args] delay tau
+            puts [format "t_wk_drv_ns = %.6g" $delay]
+            puts [format "tau_wk_ns = %.6g" $tau]
+        }
+        error {
+            puts [format "access_err_pct = %.3f" [access_err_pct {*}$args]]
+        }
+        worst {
+            puts [format "worst = %.6g" [max $args]]
+        }
+        "" {
+            characterise
+        }
+        default {
+            error "unknown subcommand $command"
+        }
+    }
+}
+
+if {[catch {model::main $argv} message]} {
+    puts stderr "model_char: $message"
+    exit 1
+}

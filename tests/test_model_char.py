@@ -1,0 +1,233 @@
+"""Tests of the model bench's own measurements (scripts/model_char.tcl) and of the model's
+access time against hand-worked answers."""
+import math
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "model_char.tcl"
+CASES = ROOT / "tests" / "cases"
+
+
+def tcl(*args):
+    print("tclsh model_char.tcl", *args)
+    done = subprocess.run(["tclsh", str(SCRIPT), *map(str, args)], capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout + done.stderr
+
+
+def value(out, name):
+    m = re.search(rf"^{name} = (\S+)$", out, re.M)
+    assert m, f"{name} missing from:\n{out}"
+    return float(m.group(1))
+
+
+# ---- figures read from a run's log
+def test_figures_are_read_by_name(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: x\nt_fast_ns = 1.958\nsplit_mv = 1234.5\nnoise line = here\n")
+    rc, out = tcl("figures", log, "t_fast_ns", "split_mv")
+    assert rc == 0, out
+    assert value(out, "t_fast_ns") == 1.958
+    assert value(out, "split_mv") == 1234.5
+
+
+def test_a_missing_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("t_fast_ns = 1.958\n")
+    rc, out = tcl("figures", log, "t_fast_ns", "split_mv")
+    assert rc != 0 and "split_mv" in out
+
+
+def test_an_empty_or_garbled_figure_fails(tmp_path):
+    for text in ("t_fast_ns = \n", "t_fast_ns = 1.9.5\n", "t_fast_ns = nan(ind)\n"):
+        log = tmp_path / "run.log"
+        log.write_text(text)
+        rc, out = tcl("figures", log, "t_fast_ns")
+        assert rc != 0, f"accepted {text!r}: {out}"
+
+
+def test_a_missing_log_fails(tmp_path):
+    rc, out = tcl("figures", tmp_path / "none.log", "t_fast_ns")
+    assert rc != 0
+
+
+# ---- sense-amplifier resolution fit
+def resolution(t_ref, tau, v_ref, splits):
+    return [t_ref + tau * math.log(v_ref / v) for v in splits]
+
+
+def test_resolution_fit_returns_a_known_latch():
+    splits = [100, 200, 400, 800]
+    times = resolution(0.157, 0.027, 400, splits)
+    rc, out = tcl("fit", 400, *[x for p in zip(splits, times) for x in p])
+    assert rc == 0, out
+    assert abs(value(out, "t_resolve_ref_ns") - 0.157) < 1e-4
+    assert abs(value(out, "tau_sa_ns") - 0.027) < 1e-4
+
+
+def test_resolution_fit_keeps_the_sign_and_order_of_points():
+    # a latch that gets slower with more split has a negative tau; points in any order
+    splits = [800, 100, 400, 200]
+    times = resolution(0.2, -0.01, 400, splits)
+    rc, out = tcl("fit", 400, *[x for p in zip(splits, times) for x in p])
+    assert rc == 0, out
+    assert abs(value(out, "tau_sa_ns") + 0.01) < 1e-5
+
+
+def test_resolution_fit_refuses_bad_points():
+    assert tcl("fit", 400, 100, 0.2, 100, 0.3)[0] != 0        # equal splits
+    assert tcl("fit", 400, 0, 0.2, 100, 0.3)[0] != 0          # zero split
+    assert tcl("fit", 400, 100, 0.2)[0] != 0                  # one point
+    assert tcl("fit", 400, 100, 0.2, 200)[0] != 0             # a split without its time
+
+
+def test_worst_resolution_is_the_larger_in_either_order():
+    assert value(tcl("worst", 0.19, 0.21)[1], "worst") == 0.21
+    assert value(tcl("worst", 0.21, 0.19)[1], "worst") == 0.21
+
+
+# ---- WK trunk fit
+def test_wk_fit_returns_a_known_rc():
+    delay, tau = 0.1, 0.5
+    t50 = delay + tau * math.log(2)
+    t90 = delay + tau * math.log(10)
+    rc, out = tcl("wk", t50, t90)
+    assert rc == 0, out
+    assert abs(value(out, "t_wk_drv_ns") - delay) < 1e-5
+    assert abs(value(out, "tau_wk_ns") - tau) < 1e-5
+
+
+def test_wk_fit_refuses_swapped_crossings():
+    t50, t90 = 0.447, 1.251
+    assert tcl("wk", t90, t50)[0] != 0
+
+
+# ---- model against transistors
+def test_error_is_relative_to_the_transistors_either_side():
+    assert abs(value(tcl("error", 2.2, 2.0)[1], "access_err_pct") - 10.0) < 1e-3
+    assert abs(value(tcl("error", 1.8, 2.0)[1], "access_err_pct") - 10.0) < 1e-3
+    # relative to the transistor figure, not the model's
+    assert abs(value(tcl("error", 2.0, 1.6)[1], "access_err_pct") - 25.0) < 1e-3
+
+
+def test_error_refuses_missing_or_zero_times():
+    assert tcl("error", 2.0)[0] != 0
+    assert tcl("error", 2.0, 0)[0] != 0
+    assert tcl("error", "abc", 2.0)[0] != 0
+
+
+# ---- the model's own access time, from a parameter set worked by hand
+KNOWN = dict(VDD_V=1.8, T_CLK_WLEN_NS=0.8, T_WLEN_WL_NS=0.3, T_TAP_FAST_NS=0.8, T_TAP_LONG_NS=1.4,
+             T_WK_DRV_NS=0.1, TAU_WK_NS=0.3, E_PERIPH_PJ=1.0, I_CELL_FAST_UA=100.0, I_CELL_LL_UA=90.0,
+             I_LEAK_SLEEP_NA=0.01, I_LEAK_RELEASED_NA=0.02, C_BL_FF=20.0, C_PERIPH_FF=10.0,
+             V_SPLIT_REF_MV=400.0, T_RESOLVE_REF_NS=0.15, TAU_SA_NS=0.03, T_OUT_RISE_NS=0.18,
+             T_OUT_FALL_NS=0.22, V_OFFSET_BUDGET_MV=120.0, V_WK_TRIP_V=1.2)
+
+
+def run_model(tmp_path, params):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH: the model cannot run"
+    pkg = tmp_path / "yd_params.sv"
+    body = "".join(f"    localparam real {k} = {v};\n" for k, v in params.items())
+    pkg.write_text(f'package yd_params;\n    localparam string CORNER = "test";\n{body}endpackage\n')
+    sim = tmp_path / "char.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(pkg), str(ROOT / "rtl/yd_seq.sv"),
+                    str(ROOT / "model/yd_macro.sv"), str(ROOT / "model/tb/yd_char_tb.sv")], check=True)
+    out = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True, check=True).stdout
+    print(out)
+    return out
+
+
+def hand_access(p):
+    t_split = p["T_TAP_FAST_NS"] - p["T_WLEN_WL_NS"]
+    c = p["C_BL_FF"] + p["C_PERIPH_FF"]
+    split = 1000 * p["VDD_V"] * (1 - math.exp(-p["I_CELL_FAST_UA"] * t_split / (c * p["VDD_V"])))
+    resolve = p["T_RESOLVE_REF_NS"] + p["TAU_SA_NS"] * math.log(p["V_SPLIT_REF_MV"] / split)
+    # the read of word 63 after word 62 turns every bit from 1 to 0: the falling output edge
+    return split, p["T_CLK_WLEN_NS"] + p["T_TAP_FAST_NS"] + resolve + p["T_OUT_FALL_NS"]
+
+
+def test_model_access_is_the_sum_of_its_stages(tmp_path):
+    split, access = hand_access(KNOWN)
+    out = run_model(tmp_path, KNOWN)
+    assert abs(value(out, "model_split_mv") - split) < 0.05
+    assert abs(value(out, "model_t_access_ns") - access) < 1e-3
+    assert re.search(r"^model_q: 0000$", out, re.M)
+
+
+def test_model_takes_the_falling_edge_whichever_output_edge_is_slower(tmp_path):
+    swapped = dict(KNOWN, T_OUT_RISE_NS=0.22, T_OUT_FALL_NS=0.18)
+    _, access = hand_access(swapped)
+    out = run_model(tmp_path, swapped)
+    assert abs(value(out, "model_t_access_ns") - access) < 1e-3
+
+
+def test_model_reads_x_when_the_split_is_below_the_offset_budget(tmp_path):
+    weak = dict(KNOWN, I_CELL_FAST_UA=2.0, I_CELL_LL_UA=2.0)
+    out = run_model(tmp_path, weak)
+    assert value(out, "model_split_mv") < 120
+    assert value(out, "model_sense_fail") == 1
+    assert re.search(r"^model_q: xxxx$", out, re.M)
+
+
+def test_model_without_parameters_does_not_build(tmp_path):
+    params = dict(KNOWN)
+    del params["C_BL_FF"]
+    with pytest.raises(subprocess.CalledProcessError):
+        run_model(tmp_path, params)
+
+
+# ---- the records' own checks
+def run_tb(tmp_path, params, tb):
+    pkg = tmp_path / "yd_params.sv"
+    body = "".join(f"    localparam real {k} = {v};\n" for k, v in params.items())
+    pkg.write_text(f'package yd_params;\n    localparam string CORNER = "test";\n{body}endpackage\n')
+    sim = tmp_path / f"{tb}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(pkg), str(ROOT / "rtl/yd_seq.sv"),
+                    str(ROOT / "model/yd_macro.sv"), str(ROOT / f"model/tb/{tb}.sv")], check=True)
+    args = ["vvp", "-n", str(sim)] + (["+cycles=2000"] if tb == "yd_random_tb" else [])
+    out = subprocess.run(args, capture_output=True, text=True, check=True).stdout
+    print(out[-600:])
+    return out
+
+
+def test_march_passes_a_working_model_and_fails_every_read_of_a_weak_cell(tmp_path):
+    out = run_tb(tmp_path, KNOWN, "yd_march_tb")
+    assert value(out, "reads") == 1280 and value(out, "failures") == 0
+    weak = dict(KNOWN, I_CELL_FAST_UA=2.0, I_CELL_LL_UA=2.0)
+    out = run_tb(tmp_path, weak, "yd_march_tb")
+    assert value(out, "failures") == 1280
+
+
+def test_march_finds_a_low_leakage_read_cut_off_by_the_falling_edge(tmp_path):
+    # a long tap past the 5 ns high phase: fast reads pass, every low-leakage read misses
+    late = dict(KNOWN, T_TAP_LONG_NS=4.5)
+    out = run_tb(tmp_path, late, "yd_march_tb")
+    assert 0 < value(out, "failures") <= 640
+
+
+def test_random_cycles_pass_a_working_model_and_fail_a_weak_cell(tmp_path):
+    out = run_tb(tmp_path, KNOWN, "yd_random_tb")
+    assert value(out, "cycles") == 2000 and value(out, "failures") == 0
+    assert value(out, "blocked") > 0 and value(out, "mode_changes") > 0 and value(out, "ready_errors") == 0
+    weak = dict(KNOWN, I_CELL_FAST_UA=2.0, I_CELL_LL_UA=2.0)
+    out = run_tb(tmp_path, weak, "yd_random_tb")
+    assert value(out, "failures") > 0
+
+
+# ---- the transistor read that the model is compared with
+def test_model_read_deck_reads_the_complement_then_the_worst_word(tmp_path):
+    subprocess.run(["python3", str(ROOT / "scripts/gen_benches.py"), "--out", str(tmp_path), "model_read"], check=True)
+    deck = (tmp_path / "model_read.sp").read_text()
+    print(deck[:300])
+    assert deck.startswith("* model_read:")
+    assert "X1 clk cen wen a5 a4 a3 a2 a1 a0 d3 d2 d1 d0 q3 q2 q1 q0 sleep ll rst_n ready vdd 0 yd_macro\n" in deck
+    # word 62 (1111) then word 63 (0000): Q falls on every bit in the measured read
+    assert "let t_fast_ns = " in deck and "t_lowleak_ns" not in deck
+    assert deck.count("when v(q0)=half fall=1") == 1
+    assert "v(x1.xarr.xr15c15_q)=0" in deck
+    assert "let split_mv = 1000*(sblb_sae - sbl_sae)" in deck

@@ -1,0 +1,147 @@
+"""Tests of the model bench's deck measurements (model/char/*.sp), run in ngspice with PWL
+stand-ins in place of the blocks, and read back by scripts/model_char.tcl as the bench
+reads them."""
+import pathlib
+import shutil
+import subprocess
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "scripts" / "model_char.tcl"
+VDD = 1.8
+
+
+def control(deck):
+    text = (ROOT / "model" / "char" / deck).read_text()
+    return text[text.index(".control"):text.index(".endc") + len(".endc")]
+
+
+def step(node, t_ns, rise=True, edge=0.02):
+    """A PWL level stepping between the rails at t_ns (50% crossing at t_ns)."""
+    a, b = (0, VDD) if rise else (VDD, 0)
+    return f"V{node.replace('.', '_')} {node} 0 PWL(0 {a} {t_ns - edge:.4f}n {a} {t_ns + edge:.4f}n {b})"
+
+
+def pulses(node, times, rise=True, edge=0.02):
+    """A level that crosses VDD/2 in the given direction at each time and returns 0.5 ns later."""
+    a, b = (0, VDD) if rise else (VDD, 0)
+    points = ["0", str(a)]
+    for t in times:
+        points += [f"{t - edge:.4f}n", str(a), f"{t + edge:.4f}n", str(b),
+                   f"{t + 0.5 - edge:.4f}n", str(b), f"{t + 0.5 + edge:.4f}n", str(a)]
+    return f"V{node.replace('.', '_')} {node} 0 PWL({' '.join(points)})"
+
+
+def run(tmp_path, lines, deck):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH: the deck tests cannot run"
+    path = tmp_path / "standin.sp"
+    path.write_text("* stand-in\n" + "\n".join(lines) + "\n" + control(deck) + "\n.end\n")
+    print(f"running ngspice on {path}")
+    done = subprocess.run([ngspice, "-b", str(path)], capture_output=True, text=True, timeout=120, cwd=tmp_path)
+    log = tmp_path / "standin.log"
+    log.write_text(done.stdout + done.stderr)
+    return log
+
+
+def read(log, *names):
+    done = subprocess.run(["tclsh", str(SCRIPT), "figures", str(log), *names], capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    if done.returncode:
+        return None
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in done.stdout.splitlines()}
+
+
+# ---- decoder.sp
+def decoder_standins(second_sae=True):
+    lines = ["vdd vdd 0 1.8", "rload vdd 0 18k",
+             "Vbl bl15 0 PWL(0 1.8 0.2n 1.8 0.7n 1.4)",
+             step("wake", 0.85), "Vwk wk 0 PWL(0 0 0.85n 0 1.45n 0.9 2.25n 1.62 3n 1.8)",
+             pulses("clk", [2.55, 8.55]), pulses("xdec.wlen", [3.35, 9.37]),
+             pulses("wl15", [3.70]), "Vwl2 wl15b 0 0",
+             pulses("sae", [4.20, 10.77] if second_sae else [4.20])]
+    return lines
+
+
+DECODER = ["c_bl_ff", "t_wk50_ns", "t_wk90_ns", "t_clk_wlen_ns", "t_wlen_wl_ns", "t_tap_fast_ns",
+           "t_tap_long_ns", "e_periph_pj"]
+
+
+def test_decoder_measures_known_delays(tmp_path):
+    f = read(run(tmp_path, decoder_standins(), "decoder.sp"), *DECODER)
+    assert f is not None
+    assert abs(f["c_bl_ff"] - 12.5) < 0.05           # 5 fC over a 0.4 V fall
+    assert abs(f["t_wk50_ns"] - 0.6) < 0.005
+    assert abs(f["t_wk90_ns"] - 1.4) < 0.005
+    assert abs(f["t_clk_wlen_ns"] - 0.80) < 0.005
+    assert abs(f["t_wlen_wl_ns"] - 0.35) < 0.005
+    assert abs(f["t_tap_fast_ns"] - 0.85) < 0.005
+    assert abs(f["t_tap_long_ns"] - 1.40) < 0.005
+    assert abs(f["e_periph_pj"] - 1.08) < 0.005      # 100 uA for 6 ns at 1.8 V
+
+
+def test_decoder_without_the_long_tap_fails(tmp_path):
+    assert read(run(tmp_path, decoder_standins(second_sae=False), "decoder.sp"), *DECODER) is None
+
+
+# ---- sense.sp
+def sense_standins(with_q=True):
+    lines = ["Vdd vdd 0 1.8", "Vbl bl15 0 PWL(0 1.8 0.2n 1.8 0.7n 1.5)", step("sae", 1.0)]
+    for k in range(4):
+        lines.append(step(f"xsr.xs{k}.setn", 1.0 + 0.10 * (k + 1), rise=False))
+        lines.append(step(f"xsf.xs{k}.rstn", 1.0 + 0.15 * (k + 1), rise=False))
+        if with_q:
+            lines.append(step(f"qr{k}", 1.0 + 0.10 * (k + 1) + 0.20))
+            lines.append(step(f"qf{k}", 1.0 + 0.15 * (k + 1) + 0.25, rise=False))
+    return lines
+
+
+def sense_names():
+    names = ["c_periph_ff"]
+    for k in range(4):
+        names += [f"t_resolve_rise_ns_{k}", f"t_out_rise_ns_{k}", f"t_resolve_fall_ns_{k}", f"t_out_fall_ns_{k}"]
+    return names
+
+
+def test_sense_measures_known_resolution_and_output_delays(tmp_path):
+    f = read(run(tmp_path, sense_standins(), "sense.sp"), *sense_names())
+    assert f is not None
+    assert abs(f["c_periph_ff"] - 5 / 0.3) < 0.05
+    for k in range(4):
+        assert abs(f[f"t_resolve_rise_ns_{k}"] - 0.10 * (k + 1)) < 0.003
+        assert abs(f[f"t_resolve_fall_ns_{k}"] - 0.15 * (k + 1)) < 0.003
+        assert abs(f[f"t_out_rise_ns_{k}"] - 0.20) < 0.003
+        assert abs(f[f"t_out_fall_ns_{k}"] - 0.25) < 0.003
+
+
+def test_sense_without_an_output_edge_fails(tmp_path):
+    assert read(run(tmp_path, sense_standins(with_q=False), "sense.sp"), *sense_names()) is None
+
+
+# ---- cell.sp
+def cell_standins(trip=True):
+    lines = ["vblf blf 0 1.8", "rblf blf 0 12k", "vbll bll 0 1.8", "rbll bll 0 15k",
+             "vbs bs 0 1.8", "rbs bs 0 360G", "vdds vdds 0 1.8", "rdds vdds 0 360G",
+             "vbr br 0 1.8", "rbr br 0 180G", "vddr vddr 0 1.8", "rddr vddr 0 180G",
+             "vddw vddw 0 1.8", "vqf xcf.q 0 0.2", "vql xcl.q 0 0.3",
+             "vwkf wkf 0 PWL(0 0 1u 1.8)"]
+    lines.append("vrdy rdy 0 PWL(0 0 0.666u 0 0.6674u 1.8)" if trip else "vrdy rdy 0 0")
+    return lines
+
+
+CELL = ["i_cell_fast_ua", "i_cell_ll_ua", "q_read_fast_v", "q_read_ll_v", "i_leak_sleep_na",
+        "i_leak_released_na", "v_wk_trip_v"]
+
+
+def test_cell_measures_known_currents(tmp_path):
+    f = read(run(tmp_path, cell_standins(), "cell.sp"), *CELL)
+    assert f is not None
+    assert abs(f["i_cell_fast_ua"] - 150.0) < 0.01
+    assert abs(f["i_cell_ll_ua"] - 120.0) < 0.01
+    assert abs(f["q_read_fast_v"] - 0.2) < 1e-6
+    assert abs(f["i_leak_sleep_na"] - 0.010) < 1e-5   # 5 pA on the bitline and 5 pA on the supply
+    assert abs(f["i_leak_released_na"] - 0.020) < 1e-5
+    assert abs(f["v_wk_trip_v"] - 1.2) < 0.002
+
+
+def test_cell_without_a_detector_edge_fails(tmp_path):
+    assert read(run(tmp_path, cell_standins(trip=False), "cell.sp"), *CELL) is None

@@ -1,0 +1,127 @@
+# yellow-doze real-number model
+
+model/yd_macro.sv holds `yd_macro_model`, a SystemVerilog model of the whole macro with
+the pins of yd_macro (buses in place of the single address, data and output pins, no
+supplies). It instantiates the sequencer's own RTL (rtl/yd_seq.sv), so standby, mode
+changes and the wait for the WK detector behave as in the synthesised netlist. The
+storage is a 64-word array, and every analog stage is a real computed from parameters
+that the model bench characterises at one corner.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| CLK | in | clock; an access starts at the rising edge |
+| CEN, WEN | in | chip and write enable, active low, taken at the rising edge |
+| A[5:0] | in | address, A[5:2] row, A[1:0] mux position |
+| D[3:0] | in | write data |
+| Q[3:0] | out | read data, held until the next read senses; unknown until the first read |
+| SLEEP, LL | in | standby request and low-leakage mode, taken by the sequencer while CLK is low |
+| RST_N | in | asynchronous reset of the sequencer |
+| READY | out | accesses are taken (ACC_EN) |
+
+## Read access
+
+An access is taken when ACC_EN is high at the rising edge and CEN is low, otherwise it is
+ignored. A read of word `a` is timed from the rising edge as the sum of its stages:
+
+    t_WL     = T_CLK_WLEN + T_WLEN_WL
+    t_SAE    = T_CLK_WLEN + T_TAP          (T_TAP_FAST if FAST, else T_TAP_LONG)
+    I_cell   = I_CELL_LL + (I_CELL_FAST - I_CELL_LL) * V_WK / VDD
+    V_split  = VDD * (1 - exp(-I_cell * (t_SAE - t_WL) / ((C_BL + C_PERIPH) * VDD)))
+    t_res    = T_RESOLVE_REF + TAU_SA * ln(V_SPLIT_REF / V_split)
+    t_access = t_SAE + t_res + t_out        (T_OUT_FALL or T_OUT_RISE, the slower of the bits that switch)
+
+V_WK is the far end of WK when the word line rises, so a read under a half-risen WK gets a
+cell current between the two modes. The split starts at the cell current over the bitline
+and periphery capacitance and saturates toward VDD. Q takes the stored word at
+`t_access`. Q goes unknown when the split is below the sense amplifier's offset budget of
+120 mV (8 sigma of its 15 mV offset), so a broken block shows up as X in a testbench. If
+CLK falls before `t_SAE + t_res`, SAE falls with it, the output latch is never set and Q
+holds its old word. A write stores D at the rising edge and leaves Q as it is.
+
+## Wake, standby and energy
+
+WAKE from the sequencer drives the WK trunk, modelled as a delayed RC rise or fall of the
+far end:
+
+    V_WK(t) = V_target + (V_start - V_target) * exp(-(t - t_WAKE - T_WK_DRV) / TAU_WK)
+
+The far end is stepped every 20 ps while it moves, and WK_RDY (the sequencer's input) is
+high while it is above the detector's switching point V_WK_TRIP. The standby current of
+the array follows the same far-end voltage:
+
+    I_standby = 256 * (I_LEAK_SLEEP + (I_LEAK_RELEASED - I_LEAK_SLEEP) * V_WK / VDD)
+
+Each access adds its energy to `energy_pj`: E_PERIPH_PJ plus the restore of four
+bitline pairs (the split for a read, the full swing for a write).
+
+## Signals a testbench can read
+
+| name | unit | meaning |
+|---|---|---|
+| t_access_ns | ns | access time of the last read |
+| t_sae_ns, t_wl_ns, t_resolve_ns, t_out_ns | ns | its stages |
+| split_mv | mV | bitline split at SAE of the last read |
+| i_cell_ua | uA | cell current of the last read |
+| fast_tap | | the last read used the fast tap |
+| sense_fail | | the last read's split was below the offset budget |
+| sae_missed | | CLK fell before the last read resolved |
+| wk_far_v | V | far end of WK |
+| wk_rdy, wake, fast, acc_en | | the sequencer's signals |
+| i_standby_na | nA | array standby current |
+| energy_pj | pJ | energy of every access so far |
+| reads, writes | | accesses taken |
+| mem | | the stored words (a testbench may preload them) |
+
+## Parameters
+
+The parameters are a package, `yd_params`, one file a corner in model/params. Each was
+written by scripts/model_char.tcl from the block simulations listed here, at the corner
+of its name. Compile one of them ahead of the model, for example:
+
+    iverilog -g2012 model/params/tt.sv rtl/yd_seq.sv model/yd_macro.sv your_tb.sv
+
+| parameter | unit | block simulation (deck in model/char) |
+|---|---|---|
+| VDD_V | V | the corner's supply |
+| T_CLK_WLEN_NS | ns | decoder.sp: yd_decoder driving the extracted yd_array, yd_precharge, yd_write and yd_sense; CLK 50% to WLEN 50% |
+| T_WLEN_WL_NS | ns | decoder.sp: WLEN 50% to WL15 50% on the extracted array |
+| T_TAP_FAST_NS, T_TAP_LONG_NS | ns | decoder.sp: WLEN 50% to SAE 50%, FAST high and low |
+| T_WK_DRV_NS, TAU_WK_NS | ns | decoder.sp: WAKE 50% to WK at 50% and 90% on the extracted array, fitted as a delayed RC |
+| E_PERIPH_PJ | pJ | decoder.sp: charge from the periphery's supply over one read cycle, times VDD |
+| I_CELL_FAST_UA, I_CELL_LL_UA | uA | cell.sp: yd_cell holding 0, word line and bitlines at VDD, WK high and low |
+| I_LEAK_SLEEP_NA, I_LEAK_RELEASED_NA | nA | cell.sp: yd_cell supply and bitline current after 0.8 us, word line low, WK low and high |
+| V_WK_TRIP_V | V | cell.sp: yd_wk_det, far end swept slowly, WK_RDY crossing VDD/2 |
+| C_BL_FF | fF | decoder.sp: 10 uA for 0.5 ns drawn from BL15 of the extracted array |
+| C_PERIPH_FF | fF | sense.sp: the same on BL15 of yd_precharge, yd_write (mux open) and yd_sense |
+| V_SPLIT_REF_MV, T_RESOLVE_REF_NS, TAU_SA_NS | mV, ns | sense.sp: yd_sense isolated from the bitlines by yd_write's mux, splits of 100, 200, 400 and 800 mV set on its nodes, SAE 50% to SETN or RSTN 50% (the slower), fitted against ln(split) |
+| T_OUT_RISE_NS, T_OUT_FALL_NS | ns | sense.sp: SETN or RSTN 50% to Q 50%, Q loaded with four sky130_fd_sc_hd__inv_2, mean over the splits |
+| V_OFFSET_BUDGET_MV | mV | the design's split budget, 8 sigma of the 15 mV offset (periph_offset block bench) |
+
+## The model bench
+
+`model` in signoff/yellow_doze.toml is a command bench. It runs
+`tclsh scripts/model_char.tcl` once for each corner, which simulates cell.sp, sense.sp
+and decoder.sp on the blocks that signoff supplies (the array as its capacitance-only
+extraction), writes the corner's yd_params.sv, runs the model's read in Icarus
+(model/tb/yd_char_tb.sv) and the extracted macro's read (the model_read deck of
+scripts/gen_benches.py: word 62, then the worst word 63 in fast mode). It prints the
+parameters, both access times, both splits and access_err_pct, the model's error
+relative to the transistors, which the specification's model agreement row holds to 15%.
+The bench exits non-zero when a simulation fails, a figure is missing, a read returns a
+wrong word or the model's read does not take the fast tap. Run it at one corner with:
+
+    signoff sim signoff/yellow_doze.toml model --corner tt --out /tmp/model_tt
+
+## Results
+
+RESULTS
+
+## Records
+
+`make model-march` and `make model-random` run a March C- over every word in both modes
+and 10,000 random cycles with mode changes, standby periods and accesses under SLEEP,
+each against a reference memory, on the parameters of the corners in MODEL_CORNERS
+(tt by default). They keep their logs in model/records and write
+[doc/model_records.md](model_records.md).
