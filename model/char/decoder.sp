@@ -7,7 +7,7 @@ vdrv vdrv 0 {vdd}
 
 * inputs through kit buffers, 100 ps edges: read of word 63 (row 15, position 3) at 2.5 ns
 * with the fast tap and at 8.5 ns with the long tap; WAKE rises at 0.8 ns
-vclk clk_s 0 PWL(0 0 2.5n 0 2.6n {vdd} 6.5n {vdd} 6.6n 0 8.5n 0 8.6n {vdd} 12.5n {vdd} 12.6n 0)
+vclk clk_s 0 PWL(0 0 2.5n 0 2.6n {vdd} 6.5n {vdd} 6.6n 0 8.5n 0 8.6n {vdd} 13.5n {vdd} 13.6n 0)
 vwake wake_s 0 PWL(0 0 0.8n 0 0.9n {vdd})
 vfast fast_s 0 PWL(0 {vdd} 7n {vdd} 7.1n 0)
 vlo lo_s 0 0
@@ -49,7 +49,7 @@ ibl bl15 0 PULSE(0 10u 0.2n 1p 1p 0.5n 100n)
 .control
 set num_threads=1
 save v(vdd) v(clk) v(wake) v(wk) v(bl15) v(wl15) v(sae) v(xdec.wlen) i(vdd)
-tran 10p 12n 0 100p
+tran 10p 14n 0 100p
 let half = v(vdd)[0]/2
 let vd = v(vdd)[0]
 meas tran vb0 find v(bl15) at=0.2n

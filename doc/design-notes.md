@@ -197,6 +197,20 @@ first crossings run one row could not be judged.
     The crossings run of commit e792d25 (doc/crossings.md) judged the row at every
     crossing on 5 samples: largest offset 21.6 mV at ss_cold_rclow (sample 4).
 
+## Model
+
+30. **A characterisation deck of the model bench took 528 s of CPU at tt.** The decoder
+    on the extracted array (about 3,300 transistors, 18 ns with a 50 ps largest step) was
+    run with a header that carried no solver options, so ngspice used its default sparse
+    solver. Fix: scripts/model_char.tcl adds the configuration's options (KLU, trtol=1,
+    bypass) when signoff's header lacks them, and the deck runs 14 ns with a 100 ps largest
+    step: 70 to 92 s in the model bench at tt.
+31. **The model bench's macro read stopped on "unknown subckt sky130_fd_sc_hd__clkinv_1".**
+    For a command bench signoff's netlist holds the listed blocks and the kit cells they
+    use, but not the cells of the synthesised sequencer or the bench's own drivers. Fix:
+    the script copies every kit cell that a deck or a file it includes names, and that the
+    netlist lacks, from the kit's sky130_fd_sc_hd.spice.
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
