@@ -113,7 +113,7 @@ module yd_macro_model (
     end
 
     task automatic read_word(input logic [5:0] addr);
-        real c_total_ff, t_split_ns, v_split_v;
+        real c_total_ff, t_split_ns, v_split_v, t_edge_out_ns;
         logic [3:0] q_old;
 
         reads = reads + 1;
@@ -137,6 +137,7 @@ module yd_macro_model (
         if (split_mv > 0.0)
             t_resolve_ns = T_RESOLVE_REF_NS + TAU_SA_NS * $ln(V_SPLIT_REF_MV / split_mv);
         else
+            // A zero split never resolves: the decision is put past any high phase.
             t_resolve_ns = T_RESOLVE_REF_NS + 10.0;
         if (t_resolve_ns < 0.0)
             t_resolve_ns = 0.0;
@@ -146,9 +147,11 @@ module yd_macro_model (
         q_next = mem[addr];
         t_out_ns = 0.0;
         for (int b = 0; b < 4; b++) begin
-            if (q_next[b] !== q_old[b])
-                t_out_ns = (q_next[b] === 1'b1) ? ((T_OUT_RISE_NS > t_out_ns) ? T_OUT_RISE_NS : t_out_ns)
-                                                 : ((T_OUT_FALL_NS > t_out_ns) ? T_OUT_FALL_NS : t_out_ns);
+            if (q_next[b] !== q_old[b]) begin
+                t_edge_out_ns = (q_next[b] === 1'b1) ? T_OUT_RISE_NS : T_OUT_FALL_NS;
+                if (t_edge_out_ns > t_out_ns)
+                    t_out_ns = t_edge_out_ns;
+            end
         end
         if (t_out_ns == 0.0)
             t_out_ns = (T_OUT_RISE_NS > T_OUT_FALL_NS) ? T_OUT_RISE_NS : T_OUT_FALL_NS;
@@ -158,14 +161,14 @@ module yd_macro_model (
         energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * c_total_ff * v_split_v * VDD_V * 1e-3;
 
         fork
-            drive_q(t_edge_ns, t_sae_ns, t_sae_ns + t_resolve_ns, t_access_ns, q_next, sense_fail);
+            drive_q(t_edge_ns, t_sae_ns + t_resolve_ns, t_access_ns, q_next, sense_fail);
         join_none
     endtask
 
     // Q moves at the access time. If CLK falls before the latch has resolved, SAE falls with
     // it, the output latch is never set and Q holds.
-    task automatic drive_q(input realtime t_edge, input real t_sae, input real t_decide,
-                           input real t_access, input logic [3:0] word, input logic fail);
+    task automatic drive_q(input realtime t_edge, input real t_decide, input real t_access,
+                           input logic [3:0] word, input logic fail);
         #(t_decide);
         if (t_fall_ns > t_edge) begin
             sae_missed = 1'b1;

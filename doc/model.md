@@ -32,7 +32,7 @@ ignored. A read of word `a` is timed from the rising edge as the sum of its stag
     t_res    = T_RESOLVE_REF + TAU_SA * ln(V_SPLIT_REF / V_split)
     t_access = t_SAE + t_res + t_out        (T_OUT_FALL or T_OUT_RISE, the slower of the bits that switch)
 
-V_WK is the far end of WK when the word line rises, so a read under a half-risen WK gets a
+V_WK is the far end of WK at the rising edge, so a read under a half-risen WK gets a
 cell current between the two modes. The split starts at the cell current over the bitline
 and periphery capacitance and saturates toward VDD. Q takes the stored word at
 `t_access`. Q goes unknown when the split is below the sense amplifier's offset budget of
