@@ -231,3 +231,10 @@ def test_model_read_deck_reads_the_complement_then_the_worst_word(tmp_path):
     assert deck.count("when v(q0)=half fall=1") == 1
     assert "v(x1.xarr.xr15c15_q)=0" in deck
     assert "let split_mv = 1000*(sblb_sae - sbl_sae)" in deck
+
+
+def test_records_refuse_a_corner_without_parameters():
+    done = subprocess.run(["tclsh", str(ROOT / "scripts/model_records.tcl"), "march", "nocorner"],
+                          capture_output=True, text=True, timeout=60)
+    print(done.stdout + done.stderr)
+    assert done.returncode != 0 and "nocorner" in done.stderr
