@@ -54,6 +54,9 @@ proc run_record {test corner} {
     exec iverilog -g2012 -o $sim $params [file join $root rtl/yd_seq.sv] \
         [file join $root model/yd_macro.sv] [file join $root model/tb/yd_${test}_tb.sv] 2>@stderr
     set out [exec vvp -n $sim 2>@stderr]
+
+    # drop the simulator's closing line, which names the testbench by its path
+    set out [join [lsearch -all -inline -not -regexp [split $out "\n"] {\$finish called}] "\n"]
     set text "command: make model-$test MODEL_CORNERS=$corner\ncommit: [commit]\n$out\n"
     write_file [file join $records ${test}_$corner.log] $text
     set found [figures $out]
