@@ -14,11 +14,11 @@ mode. A read that returns anything but the word written last is a failure.
 
 | corner | reads | writes | failures | fast access, max (ns) | low-leakage access, max (ns) | commit |
 |---|---|---|---|---|---|---|
-| tt | 1280 | 1280 | 0 | 1.9493 | 2.4589 | bb138b7 |
-| ss_cold | 1280 | 1280 | 0 | 3.1686 | 3.9897 | bb138b7 |
-| ff_hot | 1280 | 1280 | 0 | 1.4849 | 1.8660 | bb138b7 |
-| sf_cold | 1280 | 1280 | 0 | 2.6246 | 3.2698 | bb138b7 |
-| fs_hot | 1280 | 1280 | 0 | 1.8138 | 2.2935 | bb138b7 |
+| tt | 1280 | 1280 | 0 | 1.9493 | 2.4589 | becdede |
+| ss_cold | 1280 | 1280 | 0 | 3.1686 | 3.9897 | becdede with uncommitted changes to the model |
+| ff_hot | 1280 | 1280 | 0 | 1.4849 | 1.8660 | becdede with uncommitted changes to the model |
+| sf_cold | 1280 | 1280 | 0 | 2.6246 | 3.2698 | becdede with uncommitted changes to the model |
+| fs_hot | 1280 | 1280 | 0 | 1.8138 | 2.2935 | becdede with uncommitted changes to the model |
 
 ## Random cycles
 
@@ -29,8 +29,8 @@ word read, held through writes, idle and blocked cycles), and READY against SLEE
 
 | corner | cycles | reads | writes | blocked | mode changes | standby periods | READY errors | failures | fast access, max (ns) | low-leakage access, max (ns) | commit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.9493 | 2.4589 | bb138b7 |
-| ss_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 3.1686 | 3.9897 | bb138b7 |
-| ff_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.4849 | 1.8660 | bb138b7 |
-| sf_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 2.6247 | 3.2698 | bb138b7 |
-| fs_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.8138 | 2.2935 | bb138b7 |
+| tt | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.9493 | 2.4589 | becdede with uncommitted changes to the model |
+| ss_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 3.1686 | 3.9897 | becdede with uncommitted changes to the model |
+| ff_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.4849 | 1.8660 | becdede with uncommitted changes to the model |
+| sf_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 2.6247 | 3.2698 | becdede with uncommitted changes to the model |
+| fs_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.8138 | 2.2935 | becdede with uncommitted changes to the model |
