@@ -89,3 +89,12 @@ logic: seq
 # The sequencer through the stock OpenROAD flow in build/flow, timed at the slow and fast corners.
 seq-flow: seq
 	tclsh flow/yd_seq_flow.tcl
+
+# Records of the real-number model, outside CI: a march test and 10,000 random cycles in
+# Icarus on one corner's parameters each; they write doc/model_records.md.
+MODEL_CORNERS ?= tt
+.PHONY: model-march model-random
+model-march:
+	tclsh scripts/model_records.tcl march $(MODEL_CORNERS)
+model-random:
+	tclsh scripts/model_records.tcl random $(MODEL_CORNERS)

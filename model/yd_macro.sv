@@ -106,14 +106,14 @@ module yd_macro_model (
         if (taken && wen_q === 1'b0) begin
             mem[addr] = data;
             writes = writes + 1;
-            energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * (C_BL_FF + C_SENSE_FF) * VDD_V * VDD_V * 1e-3;
+            energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * (C_BL_FF + C_PERIPH_FF) * VDD_V * VDD_V * 1e-3;
         end else if (taken && wen_q === 1'b1) begin
             read_word(addr);
         end
     end
 
     task automatic read_word(input logic [5:0] addr);
-        real c_total_ff, t_split_ns, v_split_v;
+        real c_total_ff, t_split_ns, v_split_v, t_edge_out_ns;
         logic [3:0] q_old;
 
         reads = reads + 1;
@@ -123,21 +123,21 @@ module yd_macro_model (
         t_wl_ns = T_CLK_WLEN_NS + T_WLEN_WL_NS;
         t_sae_ns = T_CLK_WLEN_NS + (fast_tap ? T_TAP_FAST_NS : T_TAP_LONG_NS);
 
-        // bitline split at SAE: the cell current of the mode that WK sets, on bitline and sense node
+        // Bitline split at SAE: the cell current of the mode that WK sets, on the bitline and its
+        // periphery. The split saturates toward VDD as the access device leaves saturation.
         i_cell_ua = I_CELL_LL_UA + (I_CELL_FAST_UA - I_CELL_LL_UA) * wk_far_v / VDD_V;
-        c_total_ff = C_BL_FF + C_SENSE_FF;
-        t_split_ns = t_sae_ns - t_wl_ns + 0.5 * T_WL_RISE_NS;
+        c_total_ff = C_BL_FF + C_PERIPH_FF;
+        t_split_ns = t_sae_ns - t_wl_ns;
         if (t_split_ns < 0.0)
             t_split_ns = 0.0;
-        v_split_v = i_cell_ua * t_split_ns / c_total_ff;
-        if (v_split_v > VDD_V)
-            v_split_v = VDD_V;
+        v_split_v = VDD_V * (1.0 - $exp(-i_cell_ua * t_split_ns / (c_total_ff * VDD_V)));
         split_mv = 1000.0 * v_split_v;
 
         // latch resolution grows with the log of the missing split
         if (split_mv > 0.0)
             t_resolve_ns = T_RESOLVE_REF_NS + TAU_SA_NS * $ln(V_SPLIT_REF_MV / split_mv);
         else
+            // A zero split never resolves: the decision is put past any high phase.
             t_resolve_ns = T_RESOLVE_REF_NS + 10.0;
         if (t_resolve_ns < 0.0)
             t_resolve_ns = 0.0;
@@ -147,9 +147,11 @@ module yd_macro_model (
         q_next = mem[addr];
         t_out_ns = 0.0;
         for (int b = 0; b < 4; b++) begin
-            if (q_next[b] !== q_old[b])
-                t_out_ns = (q_next[b] === 1'b1) ? ((T_OUT_RISE_NS > t_out_ns) ? T_OUT_RISE_NS : t_out_ns)
-                                                 : ((T_OUT_FALL_NS > t_out_ns) ? T_OUT_FALL_NS : t_out_ns);
+            if (q_next[b] !== q_old[b]) begin
+                t_edge_out_ns = (q_next[b] === 1'b1) ? T_OUT_RISE_NS : T_OUT_FALL_NS;
+                if (t_edge_out_ns > t_out_ns)
+                    t_out_ns = t_edge_out_ns;
+            end
         end
         if (t_out_ns == 0.0)
             t_out_ns = (T_OUT_RISE_NS > T_OUT_FALL_NS) ? T_OUT_RISE_NS : T_OUT_FALL_NS;
@@ -159,14 +161,14 @@ module yd_macro_model (
         energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * c_total_ff * v_split_v * VDD_V * 1e-3;
 
         fork
-            drive_q(t_edge_ns, t_sae_ns, t_sae_ns + t_resolve_ns, t_access_ns, q_next, sense_fail);
+            drive_q(t_edge_ns, t_sae_ns + t_resolve_ns, t_access_ns, q_next, sense_fail);
         join_none
     endtask
 
     // Q moves at the access time. If CLK falls before the latch has resolved, SAE falls with
     // it, the output latch is never set and Q holds.
-    task automatic drive_q(input realtime t_edge, input real t_sae, input real t_decide,
-                           input real t_access, input logic [3:0] word, input logic fail);
+    task automatic drive_q(input realtime t_edge, input real t_decide, input real t_access,
+                           input logic [3:0] word, input logic fail);
         #(t_decide);
         if (t_fall_ns > t_edge) begin
             sae_missed = 1'b1;

@@ -196,6 +196,16 @@ first crossings run one row could not be judged.
     The crossings run of commit e792d25 (doc/crossings.md) judged the row at every
     crossing on 5 samples: largest offset 21.6 mV at ss_cold_rclow (sample 4).
 
+## Schematics drawn with wires
+
+30. **A wire end on another wire joined two nets in the redrawn half-cell.** The first
+    wired yd_half netlisted with OUT on the gates (XMP IN IN VDD VDD), because the OUT wire
+    was split where it crossed the IN gate wire, and xschem joins a wire end that lies on
+    another wire. Fix: wires that cross are drawn unbroken through the crossing;
+    tests/test_leaf_schematics.py compares every drawn leaf with the netlists from before
+    the redraw (devices, sizes, junction parameters, and nets up to the renaming of
+    internal ones).
+
 ## Wake ordering
 
 31. **The decoder bench strung the 16 WK row straps in series.** Its WK load was a chain of
@@ -227,15 +237,20 @@ first crossings run one row could not be judged.
     right at every corner and setup, with the long tap wherever the detector had not
     reported by the edge.
 
-## Schematics drawn with wires
+## Model
 
-30. **A wire end on another wire joined two nets in the redrawn half-cell.** The first
-    wired yd_half netlisted with OUT on the gates (XMP IN IN VDD VDD), because the OUT wire
-    was split where it crossed the IN gate wire, and xschem joins a wire end that lies on
-    another wire. Fix: wires that cross are drawn unbroken through the crossing;
-    tests/test_leaf_schematics.py compares every drawn leaf with the netlists from before
-    the redraw (devices, sizes, junction parameters, and nets up to the renaming of
-    internal ones).
+33. **A characterisation deck of the model bench took 528 s of CPU at tt.** The decoder
+    on the extracted array (about 3,300 transistors, 18 ns with a 50 ps largest step) was
+    run with a header that carried no solver options, so ngspice used its default sparse
+    solver. Fix: scripts/model_char.tcl adds the configuration's options (KLU, trtol=1,
+    bypass) when signoff's header lacks them, and the deck runs 14 ns with a 100 ps largest
+    step: 70 to 92 s in the model bench at tt.
+
+34. **The model bench's macro read stopped on "unknown subckt sky130_fd_sc_hd__clkinv_1".**
+    For a command bench signoff's netlist holds the listed blocks and the kit cells they
+    use, but not the cells of the synthesised sequencer or the bench's own drivers. Fix:
+    the script copies every kit cell that a deck or a file it includes names, and that the
+    netlist lacks, from the kit's sky130_fd_sc_hd.spice.
 
 ## Observations that are not failures
 

@@ -1,0 +1,178 @@
+# yellow-doze real-number model
+
+model/yd_macro.sv holds `yd_macro_model`, a SystemVerilog model of the whole macro with
+the pins of yd_macro (buses in place of the single address, data and output pins, no
+supplies). It instantiates the sequencer's own RTL (rtl/yd_seq.sv), so standby, mode
+changes and the wait for the WK detector behave as in the synthesised netlist. The
+storage is a 64-word array, and every analog stage is a real computed from parameters
+that the model bench characterises at one corner.
+
+## Ports
+
+| port | direction | meaning |
+|---|---|---|
+| CLK | in | clock; an access starts at the rising edge |
+| CEN, WEN | in | chip and write enable, active low, taken at the rising edge |
+| A[5:0] | in | address, A[5:2] row, A[1:0] mux position |
+| D[3:0] | in | write data |
+| Q[3:0] | out | read data, held until the next read senses; unknown until the first read |
+| SLEEP, LL | in | standby request and low-leakage mode, taken by the sequencer while CLK is low |
+| RST_N | in | asynchronous reset of the sequencer |
+| READY | out | accesses are taken (ACC_EN) |
+
+## Read access
+
+An access is taken when ACC_EN is high at the rising edge and CEN is low, otherwise it is
+ignored. A read of word `a` is timed from the rising edge as the sum of its stages:
+
+    t_WL     = T_CLK_WLEN + T_WLEN_WL
+    t_SAE    = T_CLK_WLEN + T_TAP          (T_TAP_FAST if FAST, else T_TAP_LONG)
+    I_cell   = I_CELL_LL + (I_CELL_FAST - I_CELL_LL) * V_WK / VDD
+    V_split  = VDD * (1 - exp(-I_cell * (t_SAE - t_WL) / ((C_BL + C_PERIPH) * VDD)))
+    t_res    = T_RESOLVE_REF + TAU_SA * ln(V_SPLIT_REF / V_split)
+    t_access = t_SAE + t_res + t_out        (T_OUT_FALL or T_OUT_RISE, the slower of the bits that switch)
+
+V_WK is the far end of WK at the rising edge, so a read under a half-risen WK gets a
+cell current between the two modes. The split starts at the cell current over the bitline
+and periphery capacitance and saturates toward VDD. Q takes the stored word at
+`t_access`. Q goes unknown when the split is below the sense amplifier's offset budget of
+120 mV (8 sigma of its 15 mV offset), so a broken block shows up as X in a testbench. If
+CLK falls before `t_SAE + t_res`, SAE falls with it, the output latch is never set and Q
+holds its old word. A write stores D at the rising edge and leaves Q as it is.
+
+## Wake, standby and energy
+
+WAKE from the sequencer drives the WK trunk, modelled as a delayed RC rise or fall of the
+far end:
+
+    V_WK(t) = V_target + (V_start - V_target) * exp(-(t - t_WAKE - T_WK_DRV) / TAU_WK)
+
+The far end is stepped every 20 ps while it moves, and WK_RDY (the sequencer's input) is
+high while it is above the detector's switching point V_WK_TRIP. The standby current of
+the array follows the same far-end voltage:
+
+    I_standby = 256 * (I_LEAK_SLEEP + (I_LEAK_RELEASED - I_LEAK_SLEEP) * V_WK / VDD)
+
+Each access adds its energy to `energy_pj`: E_PERIPH_PJ plus the restore of four
+bitline pairs (the split for a read, the full swing for a write).
+
+## Signals a testbench can read
+
+| name | unit | meaning |
+|---|---|---|
+| t_access_ns | ns | access time of the last read |
+| t_sae_ns, t_wl_ns, t_resolve_ns, t_out_ns | ns | its stages |
+| split_mv | mV | bitline split at SAE of the last read |
+| i_cell_ua | uA | cell current of the last read |
+| fast_tap | | the last read used the fast tap |
+| sense_fail | | the last read's split was below the offset budget |
+| sae_missed | | CLK fell before the last read resolved |
+| wk_far_v | V | far end of WK |
+| wk_rdy, wake, fast, acc_en | | the sequencer's signals |
+| i_standby_na | nA | array standby current |
+| energy_pj | pJ | energy of every access so far |
+| reads, writes | | accesses taken |
+| mem | | the stored words (a testbench may preload them) |
+
+## Parameters
+
+The parameters are a package, `yd_params`, one file a corner in model/params. Each was
+written by scripts/model_char.tcl from the block simulations listed here, at the corner
+of its name. Compile one of them ahead of the model, for example:
+
+    iverilog -g2012 model/params/tt.sv rtl/yd_seq.sv model/yd_macro.sv your_tb.sv
+
+| parameter | unit | block simulation (deck in model/char) |
+|---|---|---|
+| VDD_V | V | the corner's supply |
+| T_CLK_WLEN_NS | ns | decoder.sp: yd_decoder driving the extracted yd_array, yd_precharge, yd_write and yd_sense; CLK 50% to WLEN 50% |
+| T_WLEN_WL_NS | ns | decoder.sp: WLEN 50% to WL15 50% on the extracted array |
+| T_TAP_FAST_NS, T_TAP_LONG_NS | ns | decoder.sp: WLEN 50% to SAE 50%, FAST high and low |
+| T_WK_DRV_NS, TAU_WK_NS | ns | decoder.sp: WAKE 50% to WK at 50% and 90% on the extracted array, fitted as a delayed RC |
+| E_PERIPH_PJ | pJ | decoder.sp: charge from the periphery's supply over one read cycle, times VDD |
+| I_CELL_FAST_UA, I_CELL_LL_UA | uA | cell.sp: yd_cell holding 0, word line and bitlines at VDD, WK high and low |
+| I_LEAK_SLEEP_NA, I_LEAK_RELEASED_NA | nA | cell.sp: yd_cell supply and bitline current after 0.8 us, word line low, WK low and high |
+| V_WK_TRIP_V | V | cell.sp: yd_wk_det, far end swept slowly, WK_RDY crossing VDD/2 |
+| C_BL_FF | fF | decoder.sp: 10 uA for 0.5 ns drawn from BL15 of the extracted array |
+| C_PERIPH_FF | fF | sense.sp: the same on BL15 of yd_precharge, yd_write (mux open) and yd_sense |
+| V_SPLIT_REF_MV, T_RESOLVE_REF_NS, TAU_SA_NS | mV, ns | sense.sp: yd_sense isolated from the bitlines by yd_write's mux, splits of 100, 200, 400 and 800 mV set on its nodes, SAE 50% to SETN or RSTN 50% (the slower), fitted against ln(split) |
+| T_OUT_RISE_NS, T_OUT_FALL_NS | ns | sense.sp: SETN or RSTN 50% to Q 50%, Q loaded with four sky130_fd_sc_hd__inv_2, mean over the splits |
+| V_OFFSET_BUDGET_MV | mV | the design's split budget, 8 sigma of the 15 mV offset (periph_offset block bench) |
+
+## The model bench
+
+`model` in signoff/yellow_doze.toml is a command bench. It runs
+`tclsh scripts/model_char.tcl` once for each corner, which simulates cell.sp, sense.sp
+and decoder.sp on the blocks that signoff supplies (the array as its capacitance-only
+extraction), writes the corner's yd_params.sv, runs the model's read in Icarus
+(model/tb/yd_char_tb.sv) and the extracted macro's read (the model_read deck of
+scripts/gen_benches.py: word 62, then the worst word 63 in fast mode). It prints the
+parameters, both access times, both splits and access_err_pct, the model's error
+relative to the transistors, which the specification's model agreement row holds to 15%.
+The bench exits non-zero when a simulation fails, a figure is missing, a read returns a
+wrong word or the model's read does not take the fast tap. Run it at one corner with:
+
+    signoff sim signoff/yellow_doze.toml model --corner tt --out /tmp/model_tt
+
+## Results
+
+Each figure below is from `signoff sim signoff/yellow_doze.toml model --corner C` on
+commit 1b55e8a, one run a corner; the parameters that those runs wrote are the files in
+model/params. The transistor access is the extracted array's, clock to Q 50%, worst of
+the four bits of word 63.
+
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| model access (ns) | 1.949 | 3.169 | 1.483 | 2.625 | 1.814 |
+| transistor access (ns) | 1.962 | 3.159 | 1.492 | 2.642 | 1.788 |
+| access_err_pct (limit 15) | 0.655 | 0.312 | 0.656 | 0.660 | 1.457 |
+| split at SAE, model (mV) | 1448 | 1446 | 1455 | 1468 | 1453 |
+| split at SAE, transistors (mV) | 804 | 582 | 972 | 528 | 992 |
+| CPU time of the run (s) | 157 | 167 | 135 | 341 | 158 |
+
+The parameters behind them:
+
+| parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| T_CLK_WLEN_NS | 0.809 | 1.324 | 0.625 | 1.086 | 0.751 |
+| T_WLEN_WL_NS | 0.349 | 0.564 | 0.277 | 0.473 | 0.322 |
+| T_TAP_FAST_NS | 0.815 | 1.304 | 0.626 | 1.032 | 0.783 |
+| T_TAP_LONG_NS | 1.330 | 2.128 | 1.013 | 1.680 | 1.269 |
+| I_CELL_FAST_UA | 150.5 | 116.1 | 177.5 | 147.8 | 143.2 |
+| I_CELL_LL_UA | 141.7 | 109.5 | 166.9 | 139.0 | 134.8 |
+| C_BL_FF | 12.66 | 13.31 | 12.00 | 11.79 | 13.45 |
+| C_PERIPH_FF | 11.24 | 10.48 | 11.55 | 9.79 | 11.73 |
+| T_RESOLVE_REF_NS (400 mV) | 0.154 | 0.257 | 0.105 | 0.220 | 0.136 |
+| TAU_SA_NS | 0.0277 | 0.0305 | 0.0230 | 0.0256 | 0.0276 |
+| T_OUT_RISE_NS | 0.202 | 0.297 | 0.158 | 0.286 | 0.176 |
+| T_OUT_FALL_NS | 0.207 | 0.323 | 0.156 | 0.319 | 0.181 |
+| T_WK_DRV_NS | 0.253 | 0.412 | 0.216 | 0.404 | 0.200 |
+| TAU_WK_NS | 0.516 | 0.709 | 0.445 | 0.735 | 0.442 |
+| V_WK_TRIP_V | 1.160 | 0.961 | 1.382 | 0.885 | 1.460 |
+| I_LEAK_SLEEP_NA | 0.0111 | 0.0087 | 0.183 | 0.0086 | 0.117 |
+| I_LEAK_RELEASED_NA | 0.0120 | 0.0088 | 0.646 | 0.0086 | 0.159 |
+| E_PERIPH_PJ | 2.96 | 2.14 | 3.92 | 2.51 | 3.30 |
+
+The access time is set by the clock chain, the tap and the sense amplifier. Note that
+the model's split is well above the transistors' (1.45 V against 0.53 to 0.99 V). The
+model applies the full cell current from the word line's 50% point and lets the sense
+nodes follow the bitline through an ideal read mux; which of these gives most of the
+difference was not simulated. The resolution depends on the log of the split, so the
+error this leaves in the access time is at most about 30 ps (ss_cold). A split near the
+120 mV budget, where the model's answer matters most, is not reached at any corner.
+
+The records in doc/model_records.md give low-leakage accesses of 2.459, 3.990, 1.866,
+3.270 and 2.294 ns at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot). The read
+bench's extracted figures in the README's results table (.ci/run of commit fc5826a) are
+2.469, 4.020, 1.820, 3.294 and 2.248 ns, so the long tap agrees within 2.6% as well,
+though no row holds it. At ff_hot the model's array standby current is 47 nA asleep and
+165 nA released (256 cells of the cell deck, 0.8 us after the preload), against 41.7 and
+163 nA of array and bitline current in the standby bench.
+
+## Records
+
+`make model-march` and `make model-random` run a March C- over every word in both modes
+and 10,000 random cycles with mode changes, standby periods and accesses under SLEEP,
+each against a reference memory, on the parameters of the corners in MODEL_CORNERS
+(tt by default). They keep their logs in model/records and write
+[doc/model_records.md](model_records.md).
