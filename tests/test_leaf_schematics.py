@@ -17,8 +17,8 @@ CASES = ROOT / "tests" / "cases" / "leaf_netlists.spice"
 XSCHEMRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
 CELLS = ["yd_half", "yd_cell", "yd_pre_col", "yd_wr_col", "yd_wr_drv", "yd_sa_slice", "yd_dec_wldrv", "yd_dec_dly2"]
 
-# Internal nets named in benches, .ic lines and the typed-out array
-KEPT = {"yd_half": {"MID"}, "yd_cell": {"Q", "QB"}, "yd_sa_slice": {"QI", "QBI"}}
+# Internal nets that benches and the model bench probe by name
+KEPT = {"yd_half": {"MID"}, "yd_cell": {"Q", "QB"}, "yd_sa_slice": {"QI", "QBI", "SETN", "RSTN"}}
 
 
 def parse(text):

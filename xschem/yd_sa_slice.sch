@@ -249,3 +249,5 @@ C {devices/lab_pin.sym} 860 160 0 0 {name=l39 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 860 510 0 0 {name=l40 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 1460 -140 0 0 {name=l41 sig_type=std_logic lab=QBI}
 C {devices/lab_wire.sym} 1460 280 0 0 {name=l42 sig_type=std_logic lab=QI}
+C {devices/lab_pin.sym} 1260 -170 0 0 {name=l90 sig_type=std_logic lab=RSTN}
+C {devices/lab_pin.sym} 1260 250 0 0 {name=l91 sig_type=std_logic lab=SETN}
