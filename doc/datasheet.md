@@ -115,9 +115,11 @@ effect at the next falling edge, so the read at the edge after it is fast.
 ## Results
 
 Every row of the yellow-doze specification and of the project, at every corner of the
-sign-off run. The source column names the netlist of the array that the row simulates:
-the capacitance-only extraction of the drawn array, the array schematic with wire loads
-estimated from the drawn cell, or the cell schematic. No row comes from the model yet.
+sign-off run. The source column names what the row simulates: the capacitance-only
+extraction of the drawn array, the array schematic with wire loads estimated from the
+drawn cell, the cell schematic, the real-number model (its access time against the
+extraction's, and the sequencer's testbench around it), or the sequencer's RTL, its
+synthesised netlist and its routed layout.
 
 | corner | process | VDD (V) | temperature (C) |
 |---|---|---|---|
