@@ -1,11 +1,15 @@
 yellow-doze design review
 =========================
 
-The design was reviewed three times: the block architecture before any circuit existed
+The design was reviewed four times: the block architecture before any circuit existed
 (R1 to R8, by reading, with estimates from the kit's model parameters), the same
-architecture again for cases the first round left out (S1 to S3, by reading), and the
+architecture again for cases the first round left out (S1 to S3, by reading), the
 first cut of the whole macro on the schematic (F1 to F10: netlists, benches and
-measurement scripts read, the read, b2b and pattern benches run at six crossings). Each
+measurement scripts read, the read, b2b and pattern benches run at six crossings), and
+the change that made the order of wake and the first fast read the circuit's own (W1 to
+W5: the sequencer, the WK detector and driver, the flow constraints and the wake benches
+read; the detector and the synthesised sequencer driving the decoder's tap multiplexer
+and SAE gate simulated alone at the corners, no whole-macro run). Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with its result.
 
@@ -247,3 +251,60 @@ Review of the first cut
        3 ns before the edge, in the high phase and 1 ns before the edge: every read right
        at ss_cold and sf_cold, far-end WK 0.30 to 0.37 VDD and FAST low at the late
        release.
+
+Review of the wake ordering
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 28 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - W1
+     - SLEEP falling about 0.31 ns before the rising edge at ss_cold leaves the ACC_EN
+       latch undecided: ACC_EN rises up to 4.7 ns after the edge, so READY and the
+       access it gates are undefined for that cycle. The datasheet called any wake setup
+       from 0.25 ns safe, from a sweep whose steps cannot land in so narrow a window.
+     - medium
+     - The datasheet asks for SLEEP and LL to change in the high phase or at least 1 ns
+       before the rising edge, and no longer calls shorter setups safe. A synchroniser
+       on SLEEP and LL was not added.
+     - Review deck of the synthesised sequencer at ss_cold (bisection on the release
+       time). Whether a write in that cycle corrupts a word was not simulated.
+   * - W2
+     - A release in the low phase can bring WK_RDY to the FAST latch as it closes: FAST
+       settled up to 4.6 ns after the rising edge at ss_cold, against the flow's
+       constraint of 0.5 ns, which assumes SLEEP and LL change in the high phase.
+     - low
+     - Stated in doc/sequencer.md and the constraints. In every case of the review FAST
+       settled monotonically and SAE rose at or between the two taps, never before the
+       fast tap, so such a read is timed between the two modes.
+     - Review deck: the sequencer, the decoder's tap multiplexer and SAE gate, at ss_cold
+       and ff_hot (latest FAST 0.26 ns after the edge at ff_hot).
+   * - W3
+     - The wake benches read FAST at the rising edge, but FAST may rise just after it, so
+       a read can be listed with the long tap when it used the fast one.
+     - medium
+     - Not changed in the benches yet: the datasheet says so and points to the access
+       times, which tell the two taps apart. No row judges the tap.
+     - doc/wake_setup.md (commit d436ca5): every read listed with the long tap has an
+       access time of the long tap.
+   * - W4
+     - The review read the row wake_wk_far_high as a stretch row judged at ff_hot alone.
+     - none
+     - No fault: the row gates at every corner with a limit of 0.9 VDD
+       (signoff/yellow_doze.toml); the stretch row above it in the file is
+       standby_reduction_stretch.
+     - The results table gives it at the five corners.
+   * - W5
+     - The detector's switching point at fs_hot is 0.79 VDD, not the 0.76 VDD written.
+     - low
+     - The range is now 0.53 to 0.79 VDD wherever it is stated; the 3.7 ns bound on
+       WK_RDY in the constraints still covers it with the grown WK driver (2.8 ns).
+     - Review DC sweeps of yd_wk_det at the five corners: tt 0.649, ss_cold 0.607,
+       ff_hot 0.690, sf_cold 0.530, fs_hot 0.786 VDD. With WKF low the detector draws
+       leakage only (0.72 uA at fs_hot, 0.27 uA at ff_hot).

@@ -21,8 +21,9 @@ set_input_delay -clock CLK -min 0.1 $system_inputs
 
 # WK_RDY follows WAKE through the WK driver, the trunk and the detector. WAKE leaves up to
 # 2.0 ns after the falling edge at the slow corner, the far end crosses the detector's
-# threshold (at most 0.76 VDD) in 62% of its 0.9 VDD time of up to 2.34 ns, and the
-# detector adds 0.2 ns.
+# threshold (at most 0.79 VDD) in 68% of its 0.9 VDD time of up to 0.94 ns, and the
+# detector adds 0.2 ns: 2.8 ns, bounded at 3.7 ns. A release in the low phase is not
+# covered: WK_RDY can then reach the FAST latch as it closes (doc/sequencer.md).
 set_input_delay -clock CLK -clock_fall -max 3.7 [get_ports WK_RDY]
 set_input_delay -clock CLK -clock_fall -min 0.3 [get_ports WK_RDY]
 

@@ -6,7 +6,7 @@ S {}
 E {}
 T {yd_wk_det: WK_RDY when the far end of WK is up} -120 -300 0 0 0.4 0.4 {}
 T {MP1 lvt 2.0/0.35 against MN1, MN2 0.42/0.3 in series:
-switching point 0.54 VDD (sf, -40 C) to 0.76 VDD
+switching point 0.53 VDD (sf, -40 C) to 0.79 VDD
 (fs, 125 C), so WK_RDY follows the last part of
 the far end's rise; gates only, on the WK trunk} -420 -220 0 0 0.22 0.22 {}
 T {MP2 1.0/0.15, MN3 0.5/0.15:

@@ -81,7 +81,8 @@ After power-up Q holds no defined value until the first read has completed.
 | low time | 1.5 ns | b2b bench: back-to-back low-leakage reads of opposite data, 24 of 24 bits at every corner |
 | access time, fast mode | 3.151 ns at most | results table, access_fast |
 | access time, low-leakage mode | 4.020 ns at most | results table, access_lowleak |
-| wake setup, SLEEP falling to a first read at fast-mode timing | 3 ns | see below; any setup from 0.25 ns reads right |
+| SLEEP and LL setup before CLK rises | 1 ns, or change them in the high phase | see below |
+| wake setup, SLEEP falling to a first read at fast-mode timing | 3 ns | see below |
 
 Every read must finish while CLK is high, because the output latch is set only through
 gates qualified by SAE, and SAE falls with CLK. The read bench prints the sense margin,
@@ -100,17 +101,28 @@ WK is up, and the sequencer raises FAST, the fast sense-enable tap, in the low p
 which that report arrives. An access launched before the report is timed with the long
 tap, so it reads right with the low-leakage access time. Give SLEEP at least 3 ns before
 the rising edge of the first read to have that read at fast-mode timing at every corner
-(1.5 ns is enough at tt, ff_hot and fs_hot). With a shorter wake setup the read is still
-right. In the wake setup sweep (doc/wake_setup.md, commit d436ca5) every first read was
-right at every corner from a 0.25 ns setup on, and the far end of WK stood at 0.96 VDD or
-more at the edge of every read that used the fast tap. A release in the high phase takes
-effect at the next falling edge, so the read at the edge after it is fast.
+(1.5 ns is enough at tt, ff_hot and fs_hot). With a shorter wake setup, down to the 1 ns
+setup of SLEEP and LL, the read is still right and takes up to the low-leakage access
+time. A release in the high phase takes effect at the next falling edge, so the read at
+the edge after it is fast.
+
+SLEEP and LL are taken by latches that close at the rising edge. A change that arrives
+within a fraction of a picosecond of that edge can leave a latch undecided for most of
+the high phase (about 0.3 ns before the edge at ss_cold, found in a review of this
+design with a deck of the synthesised sequencer), so READY and the access it gates would
+be undefined for that cycle. Change SLEEP and LL either in the high phase or at least
+1 ns before the rising edge. The wake setup sweep (doc/wake_setup.md, commit d436ca5)
+read every first read right at every corner from a 0.25 ns setup on, but with steps of
+0.25 to 0.5 ns it cannot land in that narrow window, so it does not show those short
+setups safe. Its sense-tap column reads FAST at the rising edge, and FAST may still rise
+just after it, so a read listed with the long tap may have used the fast one; the access
+times in that table tell which.
 
 | wake setup before the first read | first read | source |
 |---|---|---|
 | 3 ns or more | fast-mode timing, WK far end 1.0 VDD | wake bench (release 3 ns before the edge) and the sweep, every corner |
 | 1.5 ns to 3 ns | fast-mode timing at tt, ff_hot and fs_hot, low-leakage timing at ss_cold and sf_cold | sweep |
-| 0.25 ns to 1.5 ns | right, low-leakage timing | wake bench (release 1 ns before the edge) and the sweep, every corner |
+| 1 ns to 1.5 ns | right, low-leakage timing | wake bench (release 1 ns before the edge) and the sweep, every corner |
 
 ## Results
 

@@ -224,7 +224,7 @@ first crossings run one row could not be judged.
     a fast-tap read while WK was still rising. Such a read was right at every corner (the
     fast and low-leakage read currents differ by about 6%), but nothing in the circuit
     ordered it. Fix: a detector at the far end of the WK trunk (yd_wk_det, switching
-    point 0.54 to 0.76 VDD from a two-high NMOS stack under an lvt PMOS) gives WK_RDY, and
+    point 0.53 to 0.79 VDD from a two-high NMOS stack under an lvt PMOS) gives WK_RDY, and
     the sequencer's FAST latch waits for it, so a read launched before the far end is up
     is timed with the long tap. The wake bench now releases 3 ns before the edge, in the
     high phase, and 1 ns before the edge. At ss_cold the late release meets the edge with

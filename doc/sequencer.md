@@ -100,13 +100,24 @@ latch.
 | FAST | output, settled 0.5 ns after the rising edge |
 
 WK_RDY is the slowest input. At the slow corner WAKE leaves about 2.0 ns after the falling
-edge, the far end of WK crosses the detector's threshold (at most 0.76 VDD) in 62% of its
-time to 0.9 VDD, and the detector adds about 0.2 ns. The 3.7 ns bound was set with the
-first WK driver (2.34 ns to 0.9 VDD) and is kept, although the grown driver takes at most
-0.94 ns (decoder block bench at the five corners). FAST only selects
-the tap, which the decoder first uses 0.94 ns after the rising edge at ff_hot (0.61 ns to
-WLEN, 0.33 ns to the fast tap, from the decoder block bench), so FAST may settle just
-after the rising edge.
+edge, the far end of WK crosses the detector's threshold (at most 0.79 VDD) in 68% of its
+time to 0.9 VDD (at most 0.94 ns with the grown WK driver, decoder block bench at the five
+corners), and the detector adds about 0.2 ns, 2.8 ns in all, which the 3.7 ns bound
+covers. FAST only selects the tap, which the decoder first uses 0.94 ns after the rising
+edge at ff_hot (0.61 ns to WLEN, 0.33 ns to the fast tap, from the decoder block bench),
+so FAST may settle just after the rising edge.
+
+These input delays describe SLEEP and LL changing in the high phase. A release in the low
+phase raises WAKE at once, and WK_RDY can then reach the FAST latch just as CLK closes it.
+The latch may then take most of the high phase to settle: in a review of this design, a
+deck of the synthesised sequencer driving the decoder's tap multiplexer and SAE gate at
+ss_cold (tap and WLEN times from the model's parameters) gave FAST settling up to 4.6 ns
+after the rising edge as WK_RDY neared the balance point. In every case FAST settled
+monotonically and SAE rose at the fast tap, at the long tap or between them, never
+earlier than the fast tap and with a clean edge, so such a read is timed between the two
+modes. The same holds for SLEEP near the rising edge, where the ACC_EN latch can settle
+late. The datasheet therefore asks for SLEEP and LL to change either in the high phase or
+at least 1 ns before the rising edge.
 
 ## Planted fault
 
