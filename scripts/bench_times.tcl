@@ -4,7 +4,8 @@
 #   tclsh scripts/bench_times.tcl build/signoff/yellow_doze
 #
 # A run's wall time is from signoff writing its deck (run.sp) to ngspice's last line in
-# run.log. Macro cycles are the rising edges of the CLK source of a deck that places the
+# run.log; a command bench's, from its command line (command.log.cmd) to the last line
+# of command.log. Macro cycles are the rising edges of the CLK source of a deck that places the
 # whole macro; other decks (block and cell benches) print a dash.
 
 if {[llength $argv] != 1} {
@@ -34,8 +35,9 @@ proc clock_edges {deck} {
     return $edges
 }
 
-# Find every run folder: spec/BENCH/RUN/run.sp
-set runs [lsort [glob -nocomplain -directory $root -type f spec/*/*/run.sp]]
+# Find every run folder: spec/BENCH/RUN/run.sp, or command.log.cmd for a command bench
+set runs [lsort [concat [glob -nocomplain -directory $root -type f spec/*/*/run.sp] \
+    [glob -nocomplain -directory $root -type f spec/*/*/command.log.cmd]]]
 if {[llength $runs] == 0} {
     puts stderr "bench-times: no run found under $root/spec"
     exit 1
@@ -48,14 +50,15 @@ foreach deck $runs {
     set folder [file dirname $deck]
     set run [file tail $folder]
     set bench [file tail [file dirname $folder]]
-    set log [file join $folder run.log]
+    set command [expr {[file tail $deck] eq "command.log.cmd"}]
+    set log [file join $folder [expr {$command ? "command.log" : "run.log"}]]
     if {![file exists $log]} {
         puts [format "%-14s %-34s %8s" $bench $run "no log"]
         incr missing
         continue
     }
     set wall [expr {[file mtime $log] - [file mtime $deck]}]
-    set cycles [clock_edges $deck]
+    set cycles [expr {$command ? "" : [clock_edges $deck]}]
     set per [expr {$cycles eq "" || $cycles == 0 ? "-" : [format %.1f [expr {double($wall) / $cycles}]]}]
     puts [format "%-14s %-34s %8d %7s %9s" $bench $run $wall [expr {$cycles eq "" ? "-" : $cycles}] $per]
     dict incr total $bench $wall

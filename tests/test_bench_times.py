@@ -47,6 +47,35 @@ def test_wall_time_and_macro_cycles(tmp_path):
     assert "240 s" in done.stdout and "150 s" in done.stdout
 
 
+def make_command_run(root, bench, run, seconds, log=True):
+    folder = root / "spec" / bench / run
+    folder.mkdir(parents=True)
+    (folder / "command.log.cmd").write_text("cd . && tclsh scripts/model_char.tcl\n")
+    os.utime(folder / "command.log.cmd", (2000, 2000))
+    if log:
+        (folder / "command.log").write_text("model.access_err_pct = 1\n")
+        os.utime(folder / "command.log", (2000 + seconds, 2000 + seconds))
+
+
+def test_command_bench_wall_time(tmp_path):
+    make_run(tmp_path, "read", "tt", MACRO_DECK, 90)
+    make_command_run(tmp_path, "model", "tt", 170)
+    make_command_run(tmp_path, "model", "ss_cold", 230)
+    done = times(tmp_path)
+    assert done.returncode == 0, done.stderr
+    lines = {tuple(line.split()[:2]): line.split() for line in done.stdout.splitlines() if line.strip()}
+    assert lines[("model", "tt")][2:] == ["170", "-", "-"]
+    assert lines[("model", "ss_cold")][2:] == ["230", "-", "-"]
+    assert "400 s" in done.stdout and "230 s" in done.stdout
+
+
+def test_a_command_run_without_log_fails(tmp_path):
+    make_command_run(tmp_path, "model", "tt", 0, log=False)
+    done = times(tmp_path)
+    assert done.returncode != 0
+    assert "no log" in done.stdout
+
+
 def test_a_run_without_log_fails(tmp_path):
     make_run(tmp_path, "read", "tt", MACRO_DECK, 90)
     make_run(tmp_path, "read", "ff_hot", MACRO_DECK, 0, log=False)

@@ -116,45 +116,46 @@ wrong word or the model's read does not take the fast tap. Run it at one corner 
 
 ## Results
 
-Each figure below is from `signoff sim signoff/yellow_doze.toml model --corner C` on
-commit 1b55e8a, one run a corner; the parameters that those runs wrote are the files in
-model/params. The transistor access is the extracted array's, clock to Q 50%, worst of
-the four bits of word 63.
+Each figure below is from the model bench in the .ci/run of commit a4c8e0e (a clean
+clone with an empty HOME, on 8 cores, `signoff run signoff/yellow_doze.toml`), one run a
+corner; the parameters that those runs wrote are the files in model/params. The
+transistor access is the extracted array's, clock to Q 50%, worst of the four bits of
+word 63.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| model access (ns) | 1.949 | 3.169 | 1.483 | 2.625 | 1.814 |
-| transistor access (ns) | 1.962 | 3.159 | 1.492 | 2.642 | 1.788 |
-| access_err_pct (limit 15) | 0.655 | 0.312 | 0.656 | 0.660 | 1.457 |
-| split at SAE, model (mV) | 1448 | 1446 | 1455 | 1468 | 1453 |
-| split at SAE, transistors (mV) | 804 | 582 | 972 | 528 | 992 |
-| CPU time of the run (s) | 157 | 167 | 135 | 341 | 158 |
+| model access (ns) | 1.946 | 3.169 | 1.483 | 2.631 | 1.818 |
+| transistor access (ns) | 1.962 | 3.154 | 1.493 | 2.636 | 1.786 |
+| access_err_pct (limit 15) | 0.834 | 0.468 | 0.670 | 0.181 | 1.803 |
+| split at SAE, model (mV) | 1442 | 1446 | 1458 | 1471 | 1457 |
+| split at SAE, transistors (mV) | 805 | 576 | 968 | 540 | 991 |
+| wall time of the run (s) | 144 | 141 | 157 | 254 | 153 |
 
 The parameters behind them:
 
 | parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| T_CLK_WLEN_NS | 0.809 | 1.324 | 0.625 | 1.086 | 0.751 |
-| T_WLEN_WL_NS | 0.349 | 0.564 | 0.277 | 0.473 | 0.322 |
-| T_TAP_FAST_NS | 0.815 | 1.304 | 0.626 | 1.032 | 0.783 |
-| T_TAP_LONG_NS | 1.330 | 2.128 | 1.013 | 1.680 | 1.269 |
+| T_CLK_WLEN_NS | 0.810 | 1.324 | 0.624 | 1.085 | 0.753 |
+| T_WLEN_WL_NS | 0.350 | 0.564 | 0.278 | 0.476 | 0.322 |
+| T_TAP_FAST_NS | 0.812 | 1.304 | 0.628 | 1.040 | 0.785 |
+| T_TAP_LONG_NS | 1.330 | 2.129 | 1.004 | 1.677 | 1.269 |
 | I_CELL_FAST_UA | 150.5 | 116.1 | 177.5 | 147.8 | 143.2 |
 | I_CELL_LL_UA | 141.7 | 109.5 | 166.9 | 139.0 | 134.8 |
-| C_BL_FF | 12.66 | 13.31 | 12.00 | 11.79 | 13.45 |
+| C_BL_FF | 12.66 | 13.32 | 12.00 | 11.79 | 13.45 |
 | C_PERIPH_FF | 11.24 | 10.48 | 11.55 | 9.79 | 11.73 |
 | T_RESOLVE_REF_NS (400 mV) | 0.154 | 0.257 | 0.105 | 0.220 | 0.136 |
 | TAU_SA_NS | 0.0277 | 0.0305 | 0.0230 | 0.0256 | 0.0276 |
 | T_OUT_RISE_NS | 0.202 | 0.297 | 0.158 | 0.286 | 0.176 |
 | T_OUT_FALL_NS | 0.207 | 0.323 | 0.156 | 0.319 | 0.181 |
-| T_WK_DRV_NS | 0.253 | 0.412 | 0.216 | 0.404 | 0.200 |
-| TAU_WK_NS | 0.516 | 0.709 | 0.445 | 0.735 | 0.442 |
+| T_WK_DRV_NS | 0.165 | 0.259 | 0.142 | 0.250 | 0.139 |
+| TAU_WK_NS | 0.261 | 0.360 | 0.226 | 0.373 | 0.224 |
 | V_WK_TRIP_V | 1.160 | 0.961 | 1.382 | 0.885 | 1.460 |
 | I_LEAK_SLEEP_NA | 0.0111 | 0.0087 | 0.183 | 0.0086 | 0.117 |
 | I_LEAK_RELEASED_NA | 0.0120 | 0.0088 | 0.646 | 0.0086 | 0.159 |
-| E_PERIPH_PJ | 2.96 | 2.14 | 3.92 | 2.51 | 3.30 |
+| E_PERIPH_PJ | 2.79 | 1.65 | 3.90 | 2.02 | 3.33 |
 
 The access time is set by the clock chain, the tap and the sense amplifier. Note that
-the model's split is well above the transistors' (1.45 V against 0.53 to 0.99 V). The
+the model's split is well above the transistors' (1.44 V against 0.54 to 0.99 V). The
 model applies the full cell current from the word line's 50% point and lets the sense
 nodes follow the bitline through an ideal read mux; which of these gives most of the
 difference was not simulated. The resolution depends on the log of the split, so the
@@ -163,8 +164,8 @@ error this leaves in the access time is at most about 30 ps (ss_cold). A split n
 
 The records in doc/model_records.md give low-leakage accesses of 2.459, 3.990, 1.866,
 3.270 and 2.294 ns at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot). The read
-bench's extracted figures in the README's results table (.ci/run of commit fc5826a) are
-2.469, 4.020, 1.820, 3.294 and 2.248 ns, so the long tap agrees within 2.6% as well,
+bench's extracted figures in the .ci/run of commit fc5826a were 2.469, 4.020, 1.820, 3.294
+and 2.248 ns, so the long tap agrees within 2.6% as well,
 though no row holds it. At ff_hot the model's array standby current is 47 nA asleep and
 165 nA released (256 cells of the cell deck, 0.8 us after the preload), against 41.7 and
 163 nA of array and bitline current in the standby bench.
