@@ -33,7 +33,9 @@ proc figures {text} {
 proc commit {} {
     global root
     set hash [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no -- model rtl scripts/model_records.tcl] ne ""} {
+    # The records' own logs under model/records are written by this run: leave them out
+    set sources [list model rtl scripts/model_records.tcl :(exclude)model/records]
+    if {[exec git -C $root status --porcelain --untracked-files=no -- {*}$sources] ne ""} {
         append hash " with uncommitted changes to the model"
     }
     return $hash
