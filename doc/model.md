@@ -162,11 +162,10 @@ difference was not simulated. The resolution depends on the log of the split, so
 error this leaves in the access time is at most about 30 ps (ss_cold). A split near the
 120 mV budget, where the model's answer matters most, is not reached at any corner.
 
-The records in doc/model_records.md give low-leakage accesses of 2.459, 3.990, 1.866,
-3.270 and 2.294 ns at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot). The read
-bench's extracted figures in the .ci/run of commit fc5826a were 2.469, 4.020, 1.820, 3.294
-and 2.248 ns, so the long tap agrees within 2.6% as well,
-though no row holds it. At ff_hot the model's array standby current is 47 nA asleep and
+The records in doc/model_records.md give low-leakage accesses of 2.460, 3.990, 1.856,
+3.266 and 2.296 ns at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot). The read
+bench's extracted figures in the same CI run are 2.481, 3.990, 1.824, 3.300 and 2.250 ns,
+so the long tap agrees within 2.1% as well, though no row holds it. At ff_hot the model's array standby current is 47 nA asleep and
 165 nA released (256 cells of the cell deck, 0.8 us after the preload), against 41.7 and
 163 nA of array and bitline current in the standby bench.
 

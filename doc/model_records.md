@@ -14,11 +14,11 @@ mode. A read that returns anything but the word written last is a failure.
 
 | corner | reads | writes | failures | fast access, max (ns) | low-leakage access, max (ns) | commit |
 |---|---|---|---|---|---|---|
-| tt | 1280 | 1280 | 0 | 1.9493 | 2.4589 | becdede |
-| ss_cold | 1280 | 1280 | 0 | 3.1686 | 3.9897 | becdede with uncommitted changes to the model |
-| ff_hot | 1280 | 1280 | 0 | 1.4849 | 1.8660 | becdede with uncommitted changes to the model |
-| sf_cold | 1280 | 1280 | 0 | 2.6246 | 3.2698 | becdede with uncommitted changes to the model |
-| fs_hot | 1280 | 1280 | 0 | 1.8138 | 2.2935 | becdede with uncommitted changes to the model |
+| tt | 1280 | 1280 | 0 | 1.9459 | 2.4595 | ef6be03 |
+| ss_cold | 1280 | 1280 | 0 | 3.1686 | 3.9903 | ef6be03 |
+| ff_hot | 1280 | 1280 | 0 | 1.4852 | 1.8559 | ef6be03 |
+| sf_cold | 1280 | 1280 | 0 | 2.6315 | 3.2663 | ef6be03 |
+| fs_hot | 1280 | 1280 | 0 | 1.8182 | 2.2955 | ef6be03 |
 
 ## Random cycles
 
@@ -29,8 +29,8 @@ word read, held through writes, idle and blocked cycles), and READY against SLEE
 
 | corner | cycles | reads | writes | blocked | mode changes | standby periods | READY errors | failures | fast access, max (ns) | low-leakage access, max (ns) | commit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.9493 | 2.4589 | becdede with uncommitted changes to the model |
-| ss_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 3.1686 | 3.9897 | becdede with uncommitted changes to the model |
-| ff_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.4849 | 1.8660 | becdede with uncommitted changes to the model |
-| sf_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 2.6247 | 3.2698 | becdede with uncommitted changes to the model |
-| fs_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.8138 | 2.2935 | becdede with uncommitted changes to the model |
+| tt | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.9459 | 2.4595 | ef6be03 |
+| ss_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 3.1686 | 3.9903 | ef6be03 |
+| ff_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.4852 | 1.8559 | ef6be03 |
+| sf_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 2.6315 | 3.2663 | ef6be03 |
+| fs_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.8182 | 2.2955 | ef6be03 |
