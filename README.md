@@ -98,7 +98,10 @@ OpenSTA gives a borrowing latch zero slack; the borrowed time leaves the FAST ou
 configurations ended SIGNOFF PASS (signoff/yellow_doze.toml and signoff/yd_array.toml),
 with the planted faults caught: the swapped read mux and the fast tap taken from the
 clock chain (access_fast), the drawn array's row 0 off the WK trunk (LVS) and FAST granted
-without WK_RDY (logic_bench). `make test` passed 193 tests.
+without WK_RDY (logic_bench). `make test` passed 193 tests. A second clean-clone .ci/run,
+of commit 34d9020 (later documents, the model's parameter files from the first run, bench
+times of the command benches), gave every figure of the table unchanged, both
+configurations SIGNOFF PASS and 195 tests passed, in 3801 s.
 
 ## Set up and run
 
