@@ -7,7 +7,7 @@ architecture again for cases the first round left out (S1 to S3, by reading), th
 first cut of the whole macro on the schematic (F1 to F10: netlists, benches and
 measurement scripts read, the read, b2b and pattern benches run at six crossings), and
 the change that made the order of wake and the first fast read the circuit's own (W1 to
-W5: the sequencer, the WK detector and driver, the flow constraints and the wake benches
+W6: the sequencer, the WK detector and driver, the flow constraints and the wake benches
 read; the detector and the synthesised sequencer driving the decoder's tap multiplexer
 and SAE gate simulated alone at the corners, no whole-macro run). Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or
@@ -308,3 +308,14 @@ Review of the wake ordering
      - Review DC sweeps of yd_wk_det at the five corners: tt 0.649, ss_cold 0.607,
        ff_hot 0.690, sf_cold 0.530, fs_hot 0.786 VDD. With WKF low the detector draws
        leakage only (0.72 uA at fs_hot, 0.27 uA at ff_hot).
+   * - W6
+     - The detector sits at the far end of the WK trunk, but no schematic carries the
+       wire that returns WK_RDY from there to the sequencer beside the decoder (about
+       140 um along the array and 34 um across it, some 20 fF and 150 ohm of metal 2).
+     - low
+     - Not mended: its load on the detector's output inverter (MP2 1.0/0.15, MN3
+       0.5/0.15) would delay WK_RDY by tens of picoseconds and so only make FAST later,
+       which the 3.7 ns bound on WK_RDY in the flow's constraints covers (2.8 ns
+       estimated). The wire is to be added to yd_core with the next change to the
+       circuits, and the wake rows run again.
+     - None yet; the estimate is from the drawn pitch (8.6 by 2.1 um) and no run.

@@ -298,6 +298,13 @@ def test_fast_tap_at_each_first_read(tmp_path):
     assert figure(out, "fast_tap_late") == pytest.approx(0.0, abs=0.01)
 
 
+def test_fast_tap_fails_without_fast(tmp_path):
+    s = g.wake_bench()
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells()), tmp_path)
+    assert figure(out, "fast_tap") is None and figure(out, "fast_tap_late") is None
+    assert failed(out)
+
+
 def test_late_release_read_is_the_last_bit_after_sleep_falls(tmp_path):
     s = g.wake_bench()
     delays = {(9, b): 2.0 + 0.3 * b for b in range(4)}

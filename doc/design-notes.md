@@ -252,6 +252,15 @@ first crossings run one row could not be judged.
     the script copies every kit cell that a deck or a file it includes names, and that the
     netlist lacks, from the kit's sky130_fd_sc_hd.spice.
 
+35. **The model bench stopped on the redrawn sense amplifier.** After the leaf
+    schematics were redrawn with wires, the model bench's sense deck failed at tt and
+    ss_cold with "no such vector as v(xsr.xs0.setn)" (`signoff sim signoff/yellow_doze.toml
+    model`, on the merge of the redrawn schematics with the model, 2026-12-25). Cause: the
+    redraw kept net labels only on ports, supplies and the internal nets that the benches
+    of the time probed, and SETN and RSTN, which the new deck probes, became auto-named.
+    Fix: yd_sa_slice names SETN and RSTN again, and tests/test_leaf_schematics.py keeps
+    them among the named nets; the model bench then met its row at tt (0.834%).
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
