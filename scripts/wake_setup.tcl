@@ -70,29 +70,21 @@ proc cell {name corner setup} {
     if {[info exists figure($key)]} { return $figure($key) }
     return ""
 }
-foreach corner $corners {
-    set least_wk($corner) ""
+# Least setup from which every larger one holds: the figure is at least low (and at most high)
+proc least_setup {name corner setups low {high ""}} {
+    upvar figure figure
+    set least ""
     foreach setup [lsort -real -decreasing $setups] {
-        set wk [cell wake_setup_wk $corner $setup]
-        if {$wk eq "" || $wk < 0.9} break
-        set least_wk($corner) $setup
+        set value [cell $name $corner $setup]
+        if {$value eq "" || $value < $low || ($high ne "" && $value > $high)} break
+        set least $setup
     }
+    return $least
 }
 foreach corner $corners {
-    set least_fast($corner) ""
-    foreach setup [lsort -real -decreasing $setups] {
-        set tap [cell wake_setup_tap $corner $setup]
-        if {$tap eq "" || $tap < 0.5} break
-        set least_fast($corner) $setup
-    }
-}
-foreach corner $corners {
-    set least($corner) ""
-    foreach setup [lsort -real -decreasing $setups] {
-        set bits [cell wake_setup_reads $corner $setup]
-        if {$bits eq "" || $bits != 4} break
-        set least($corner) $setup
-    }
+    set least_wk($corner) [least_setup wake_setup_wk $corner $setups 0.9]
+    set least_fast($corner) [least_setup wake_setup_tap $corner $setups 0.5]
+    set least($corner) [least_setup wake_setup_reads $corner $setups 4 4]
 }
 
 # Write the results

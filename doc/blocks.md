@@ -51,7 +51,7 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 | CSWk | decoder | write (write mux) | active high: NMOS write pass of mux position k = WLEN & WR_q & (A1..A0 == k) |
 | SAE | decoder | sense | WLEN & tap(WLEN) & RD_q; the tap is the fast one if FAST, else the long one; every stage of the delay chain is gated by WLEN so that each tap falls within a few gate delays of WLEN, whatever the low time |
 | WK | decoder (driver) | array | sleep NMOS gates: follows WAKE; high = sleep devices on (fast mode) |
-| WK_RDY | yd_wk_det | yd_seq | the far end of WK (WKF) is above the detector's switching point, 0.53 to 0.79 VDD over the corners |
+| WK_RDY | yd_wk_det | yd_seq | the far end of WK (WKF) is above the detector's switching point, 0.53 to 0.79 VDD over the corners (DC sweeps of the design review, case W5) |
 | WAKE, FAST, ACC_EN, READY | yd_seq | decoder, pin | see the sequencer below |
 
 ## Cycle
