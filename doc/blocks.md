@@ -84,3 +84,80 @@ detector has reported is timed with the long tap, which reads right whatever the
 WK, and the next low phase raises FAST. A release at least the wake setup time before an
 edge (WK far end above 0.9 VDD) gives a fast read at that edge; a later release gives a
 correct read with the low-leakage access time.
+
+## Gated standby (plan)
+
+Every standby (SLEEP latched high, or RST_N low) switches the periphery off with a header,
+so that the macro's standby current is the array's, the sequencer's and the leakage of what
+must stay powered. The pins do not change. The macro has two supply domains and a third
+group of circuits that is powered only while the header is closed.
+
+| domain | holds | in standby |
+|---|---|---|
+| VDD, always on | yd_array; yd_precharge (its PMOS sources); in each sense slice the precharge and equaliser, the cross-coupled pair and its tail, the set and reset NANDs, the SR output latch and the Q driver; yd_seq; yd_iso (clamps and the CSRB gates); yd_pwr (header, its gate driver, the rail detector) | on |
+| VDDP, switched | yd_decoder whole (input flip-flops, clock chain, predecode, word-line drivers, SAE chain, column decode, PRE_N driver, WK driver); yd_write's D flip-flops and write drivers; the two detect inverters of each sense slice | off, header open |
+| VDDP-powered detector | yd_wk_det (WK_RDY held low by an always-on NMOS while ISO is high) | off |
+
+The sense slice's cross-coupled pair stays on VDD because its nodes are SBL and SBLB,
+which the slice's own precharge holds at VDD through standby. A pair on VDDP would leak
+from those precharged nodes back into VDDP, and an unpowered slice precharge would leave
+a drain-source voltage across the read mux from the precharged bitlines (review G3).
+
+### Header and rail detector (yd_pwr)
+
+- Header: pfet_01v8_hvt between VDD and VDDP, gate PWR_G, driven from the sequencer's PWR_N
+  through an always-on buffer. Sized for an active drop that costs at most 3% of fast access
+  at ss_cold and for the restore. PWR_N = 1 opens the header (off).
+- Rail detector: a NOR of VDDP and PWR_N on VDD, then an inverter. With PWR_N high its
+  output node is held low and its pull-up stack is off, so it draws leakage only in
+  standby. RAIL_RDY rises when VDDP passes the NOR's switching point (skewed high) while
+  the header is closed.
+
+### Isolation and clamps (yd_iso, always on)
+
+| net | held in standby | by |
+|---|---|---|
+| WL0..WL15 | low | NMOS clamp, gate ISO |
+| WK | low | NMOS clamp, gate ISO |
+| PRE_N | low (bitlines and sense nodes precharged) | NMOS clamp, gate ISO |
+| SAE | low (sense tail off, SETN and RSTN high) | NMOS clamp, gate ISO |
+| CSW0..CSW3 | low (write mux off) | NMOS clamp, gate ISO |
+| CSRB0..CSRB3 | high (read mux off) | last gate always on: CSRBk = NAND4(WLEN, RDCOLk, SAEN, ISO_N), the VDDP side drives its inputs only |
+| WK_RDY | low | NMOS pull-down, gate ISO |
+| SETN, RSTN (in each slice) | high | their NANDs are always on and gated by SAE, which is clamped low |
+
+No always-on device holds a VDDP driver's output high (review G1): the only high-held nets
+are driven by always-on gates. The decoder's column decode gives RDCOLk = RD & (A1..A0 = k)
+on VDDP, so the CSRB gate keeps one gate between WLEN and the read mux.
+
+### Sequencer
+
+yd_seq gains the input RAIL_RDY and the outputs ISO and PWR_N. Its latches stay
+transparent while CLK is low; RAIL_RDY enters no latch.
+
+| signal | function |
+|---|---|
+| stby (latch) | SLEEP, latched while CLK is low; set by RST_N low |
+| ACC_EN = READY | not stby (latched, as now) |
+| PWR_N | stby |
+| ISO | stby or not RAIL_RDY |
+| WAKE | (latched not SLEEP and not LL) and RAIL_RDY |
+| FAST | latched not SLEEP and not LL and WK_RDY, as now |
+
+Reset values: PWR_N = 1, ISO = 1, WAKE = FAST = ACC_EN = READY = 0.
+
+- Entry: the latch takes SLEEP in a low phase; ACC_EN, READY and WAKE fall, ISO rises and
+  PWR_N rises at once at the sequencer. The clamps act within a gate delay, the header
+  opens after its buffer, and VDDP then sags through the periphery's leakage over tens of
+  nanoseconds, so every clamped net is held before its driver loses its supply.
+- Exit: the latch takes SLEEP low; PWR_N falls (ACC_EN and READY rise), the header closes,
+  VDDP rises, RAIL_RDY rises, then ISO falls and WAKE rises; FAST waits for WK_RDY as now.
+- The first access after a release needs the rail up and ISO low at its rising edge, so
+  the datasheet's SLEEP setup before that edge covers the worst release-to-RAIL_RDY time
+  with margin. RAIL_RDY itself never reaches a latch or the access gate, so a late rail
+  cannot make a runt WLEN (review G2).
+- WK changes only between accesses: the decoder passes WAKE to the WK driver through a
+  latch transparent while PRE_N is low, which is after every word line of the last access
+  has fallen (review B4).
+- Q is held by the slice's always-on SR latch, so Q keeps its last read value through
+  standby and wake.
