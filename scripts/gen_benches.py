@@ -537,13 +537,17 @@ def model_read_bench():
 
 
 class Standby:
-    """Two arrays, each with its own precharge and decoder and its own supplies: one with
-    sleep asserted (WAKE = 0, so WK low), one with sleep released (WAKE = 1, WK high).
-    Both in standby otherwise: ACC_EN = 0 (word lines low), CLK low (bitlines precharged),
-    checkerboard data preloaded with .ic, mid nodes of the conducting stacks at 0; the
-    current is averaged late in the transient, after the floating mid nodes have settled.
-    The array's standby current is its cell supply plus the bitline supply (the precharge
-    devices feed only the bitline leakage into the array); the decoder's is printed apart."""
+    """Two arrays, each with its own precharge and its own supplies: one with sleep asserted
+    (WK low), one with sleep released (WK high). Both in standby otherwise: word lines low
+    and PRE_N low (bitlines precharged), held by kit buffers as the clamps of the gated
+    periphery hold them. The deck starts from stated initial conditions (uic) and reaches
+    standby by a short transient: checkerboard data, bitlines at VDD, the mid node of each
+    conducting stack at 0, and the mid node of each off stack at 0 where the sleep device
+    holds it (released) or at mid_off (asleep). mid_off is 93 mV, the off stack's mid node in
+    the operating point of one yd_cell at ff_hot (WK low), so the array starts near its
+    leakage balance; the current is averaged late in the transient. The array's standby current
+    is its cell supply plus the bitline supply (the precharge devices feed only the bitline
+    leakage into the array)."""
 
     T_END = 400.0
     T_AVG = 100.0
@@ -551,8 +555,9 @@ class Standby:
     def deck(self, generator_note):
         L = ["* standby: array standby supply current, sleep asserted against sleep released",
              f"* {generator_note}",
+             ".param mid_off=0.093",
              "VDDB vddb 0 {vdd}",
-             "* static inputs through kit buffers: CLK low, CEN and WEN high, A = 0, ACC_EN and FAST low",
+             "* word lines, PRE_N and WK through kit buffers: lo holds WL, PRE_N and the asleep WK",
              "Vlo lo_s 0 0",
              "Vhi hi_s 0 {vdd}",
              "Xblo lo_s 0 0 vddb vddb lo sky130_fd_sc_hd__buf_2",
@@ -561,38 +566,34 @@ class Standby:
             state = "sleep asserted" if tag == "s" else "sleep released"
             bl = " ".join(f"bl{tag}{i}" for i in range(16))
             blb = " ".join(f"blb{tag}{i}" for i in range(16))
-            wl = " ".join(f"wl{tag}{i}" for i in range(16))
-            L += ["", f"* ---- {state}: own supplies for the array, the precharge and the decoder",
-                  f"VA{tag} va{tag} 0 {{vdd}}", f"VP{tag} vp{tag} 0 {{vdd}}", f"VD{tag} vd{tag} 0 {{vdd}}",
-                  f"Xdec{tag} lo hi hi lo lo lo lo lo lo lo lo {wake}",
-                  f"+ {wl}",
-                  f"+ wk{tag} pre{tag} sae{tag} csrb{tag}0 csrb{tag}1 csrb{tag}2 csrb{tag}3 "
-                  f"csw{tag}0 csw{tag}1 csw{tag}2 csw{tag}3 vd{tag} 0 yd_decoder",
-                  f"Xpre{tag} {bl}", f"+ {blb}", f"+ pre{tag} vp{tag} 0 yd_precharge",
-                  f"Xarr{tag} {bl}", f"+ {blb}", f"+ {wl}", f"+ wk{tag} va{tag} 0 yd_array"]
+            wl = " ".join("lo" for i in range(16))
+            L += ["", f"* ---- {state}: own supplies for the array and the precharge",
+                  f"VA{tag} va{tag} 0 {{vdd}}", f"VP{tag} vp{tag} 0 {{vdd}}",
+                  f"Xpre{tag} {bl}", f"+ {blb}", f"+ lo vp{tag} 0 yd_precharge",
+                  f"Xarr{tag} {bl}", f"+ {blb}", f"+ {wl}", f"+ {wake} va{tag} 0 yd_array"]
+            L.append(".ic " + " ".join(f"v(bl{tag}{i})={{vdd}} v(blb{tag}{i})={{vdd}}" for i in range(8)))
+            L.append(".ic " + " ".join(f"v(bl{tag}{i})={{vdd}} v(blb{tag}{i})={{vdd}}" for i in range(8, 16)))
             for r in range(16):
                 for c in range(16):
                     bit = (r + c) % 2
                     base = f"xarr{tag}.xr{r}c{c}"
+                    on, off = ("x2", "x1") if bit else ("x1", "x2")
                     L.append(f".ic v({base}_q)={'{vdd}' if bit else '0'} v({base}_qb)={'0' if bit else '{vdd}'} "
-                             f"v({base}_{'x2' if bit else 'x1'}_mid)=0")
+                             f"v({base}_{on}_mid)=0 v({base}_{off}_mid)={'{mid_off}' if tag == 's' else '0'}")
         t0 = self.T_END - self.T_AVG
         L += ["", ".control", "set num_threads=1",
-              "save i(VAs) i(VPs) i(VDs) i(VAr) i(VPr) i(VDr) v(wks) v(wkr) v(pres) v(wls15)",
-              # static after the operating point: a largest step of 10 ns lets the steps grow
-              f"tran 1n {self.T_END:g}n 0 10n"]
-        for v in ("VAs", "VPs", "VDs", "VAr", "VPr", "VDr"):
+              "save i(VAs) i(VPs) i(VAr) i(VPr) v(lo) v(hi) v(xarrs.xr15c15_x2_mid)",
+              # static after the first nanoseconds: a largest step of 10 ns lets the steps grow
+              f"tran 0.1n {self.T_END:g}n 0 10n uic"]
+        for v in ("VAs", "VPs", "VAr", "VPr"):
             L.append(f"meas tran i_{v.lower()} avg i({v}) from={t0:g}n to={self.T_END:g}n")
         L += ["let i_array_sleep_na = -i_vas*1e9", "let i_bitline_sleep_na = -i_vps*1e9",
-              "let i_decoder_sleep_na = -i_vds*1e9",
               "let i_array_released_na = -i_var*1e9", "let i_bitline_released_na = -i_vpr*1e9",
-              "let i_decoder_released_na = -i_vdr*1e9",
               "let reduction_pct = 100*(1 - (i_vas + i_vps)/(i_var + i_vpr))",
-              f"meas tran wk_sleep_v find v(wks) at={self.T_END:g}n",
-              f"meas tran wk_released_v find v(wkr) at={self.T_END:g}n"]
-        for f in ("i_array_sleep_na", "i_bitline_sleep_na", "i_decoder_sleep_na", "i_array_released_na",
-                  "i_bitline_released_na", "i_decoder_released_na", "wk_sleep_v", "wk_released_v",
-                  "reduction_pct"):
+              f"meas tran wk_sleep_v find v(lo) at={self.T_END:g}n",
+              f"meas tran wk_released_v find v(hi) at={self.T_END:g}n"]
+        for f in ("i_array_sleep_na", "i_bitline_sleep_na", "i_array_released_na",
+                  "i_bitline_released_na", "wk_sleep_v", "wk_released_v", "reduction_pct"):
             L.append(f'echo "{f} = $&{f}"')
         L += [".endc", ".end"]
         return "\n".join(L) + "\n"
