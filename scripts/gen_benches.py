@@ -187,6 +187,7 @@ class Seq:
         self.preload = preload or {}   # addr -> data of the words preloaded with .ic
         self.extra_meas = []           # lines added to the control block after the checks
         self.save = []
+        self.max_step = 0.5            # ns, largest time step of the transient
 
     def add(self, *cycles):
         self.cycles.extend(cycles)
@@ -288,7 +289,7 @@ class Seq:
         edges, tend = self.edges()
         saves = ["v(clk)", "v(vdd)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", f"v({CORE}.sae)"] + self.save
         return ([".control", "set num_threads=1", "save " + " ".join(saves),
-                 f"tran 100p {ns(tend)} 0 0.5n"]
+                 f"tran 100p {ns(tend)} 0 {self.max_step:g}n"]
                 + self.measures() + [".endc"])
 
     def measures(self):
@@ -536,6 +537,56 @@ def model_read_bench():
     return s
 
 
+WAKE_SETUP = 4.5   # ns, the datasheet's SLEEP setup before the first access after a release
+
+
+def gated_bench():
+    """The whole macro's supply current awake with the clock stopped, then in gated standby
+    (SLEEP high, CLK low, inputs static) once the entry has settled, then in standby with the
+    clock running at 50 MHz; a release at the datasheet's SLEEP setup follows. Q is set by a
+    read before the standby and must hold through standby and wake. Extracted array."""
+    data = 0x5
+    s = Seq("gated: whole-macro supply current awake and in gated standby, Q held through standby and wake",
+            macro="yd_macro", preload={62: data, 63: 0xF ^ data})
+    awake_low = 200.0
+    standby_low = 400.0
+    s.add(Cycle("idle", **SLOW),
+          Cycle("read", 62, data, counted=False, high=5.0, low=awake_low),     # Q = 0101, then clock stopped
+          Cycle("idle", sleep=1, mode_at=50.0, high=5.0, low=standby_low),     # standby, clock stopped
+          *[Cycle("idle", sleep=1, **SLOW) for _ in range(5)],                 # standby, clock running
+          Cycle("idle", mode_at=WAKE_SETUP, **SLOW),                           # release at the setup
+          Cycle("idle", **SLOW))
+    s.max_step = 2.0
+    edges, tend = s.edges()
+    awake = (edges[1] + 5.0 + 50.0, edges[1] + 5.0 + 150.0)
+    standby = (edges[2] + 5.0 + standby_low - 100.0, edges[3] - 0.5)
+    clocked = (edges[3], edges[7])
+    release = edges[8] - WAKE_SETUP
+    s.save += ["v(sleep)", "i(VDD)", f"v({CORE}.vddp)", f"v({CORE}.rail_rdy)", f"v({CORE}.iso)"]
+    s.extra_meas += [
+        f"meas tran i_awake avg i(VDD) from={ns(awake[0])} to={ns(awake[1])}",
+        f"meas tran i_standby avg i(VDD) from={ns(standby[0])} to={ns(standby[1])}",
+        f"meas tran i_clocked avg i(VDD) from={ns(clocked[0])} to={ns(clocked[1])}",
+        f"meas tran vddp_standby_v max v({CORE}.vddp) from={ns(standby[0])} to={ns(standby[1])}",
+        f"meas tran vddp_awake_v min v({CORE}.vddp) from={ns(awake[0])} to={ns(awake[1])}",
+        "let i_awake_ua = -i_awake*1e6",
+        "let i_standby_ua = -i_standby*1e6",
+        "let i_clocked_ua = -i_clocked*1e6",
+        "let awake_over_standby = i_awake/i_standby",
+        f"meas tran t_release when v(sleep)=half fall=1 td={ns(release - 1.0)}",
+        f"meas tran t_rail when v({CORE}.rail_rdy)=half rise=1 td={ns(release - 1.0)}",
+        "let rail_restore_ns = (t_rail - t_release)*1e9",
+        f"meas tran i_wake_peak min i(VDD) from={ns(release)} to={ns(release + 5.0)}",
+        "let wake_peak_ma = -i_wake_peak*1e3",
+        "let q_hold_bits = 0"]
+    for b in range(4):
+        s.extra_meas += check_bit(f"qh{b}", f"q{b}", tend - CHECK_BEFORE, (data >> b) & 1, "q_hold_bits")
+    for f in ("i_awake_ua", "i_standby_ua", "i_clocked_ua", "awake_over_standby", "vddp_standby_v",
+              "vddp_awake_v", "rail_restore_ns", "wake_peak_ma", "q_hold_bits"):
+        s.extra_meas.append(echo(f))
+    return s
+
+
 class Standby:
     """Two arrays, each with its own precharge and its own supplies: one with sleep asserted
     (WK low), one with sleep released (WK high). Both in standby otherwise: word lines low
@@ -601,7 +652,7 @@ class Standby:
 
 
 
-BENCHES = {"standby": Standby, "b2b": b2b_bench, "read": read_bench, "checker": checker_bench, "pattern": pattern_bench,
+BENCHES = {"standby": Standby, "gated": gated_bench, "b2b": b2b_bench, "read": read_bench, "checker": checker_bench, "pattern": pattern_bench,
            "power": power_bench, "wake": wake_bench, "modes": modes_bench}
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed

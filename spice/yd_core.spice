@@ -1,27 +1,34 @@
 * yellow-doze core periphery
 .include build/xschem/yd_wk_det.spice
+.include build/xschem/yd_pwr.spice
+.include spice/yd_iso.spice
 .subckt yd_core CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WK WKF VDD VSS
 * sleep/wake sequencer: latches transparent while CLK is low
-Xseq CLK SLEEP LL RST_N wk_rdy wake fast acc_en READY VDD VSS yd_seq
-* WK detector at the far end of the WK trunk
-Xdet WKF wk_rdy VDD VSS yd_wk_det
-* input flip-flops, clock generation, row and column decode, SAE chain, WK driver
-Xdec CLK CEN WEN A5 A4 A3 A2 A1 A0 acc_en fast wake
+Xseq CLK SLEEP LL RST_N wk_rdy rail_rdy wake fast acc_en READY iso pwr_n VDD VSS yd_seq
+* header of the switched rail vddp, its gate driver and the rail detector
+Xpwr pwr_n vddp rail_rdy VDD VSS yd_pwr
+* clamps of the switched drivers' outputs while iso is high
+Xiso iso iso_n WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ WK pre_n sae csw0 csw1 csw2 csw3 wk_rdy VDD VSS yd_iso
+* WK detector at the far end of the WK trunk, powered only while the header is closed
+Xdet WKF wk_rdy vddp VSS yd_wk_det
+* input flip-flops, clock generation, row and column decode, SAE chain, WK driver (vddp)
+Xdec CLK CEN WEN A5 A4 A3 A2 A1 A0 acc_en fast wake iso_n
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WK pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 VDD VSS yd_decoder
-* bitline precharge and equaliser at the row-0 end
++ WK pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 VDD vddp VSS yd_decoder
+* bitline precharge and equaliser at the row-0 end (VDD)
 Xpre BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + pre_n VDD VSS yd_precharge
-* D flip-flops, write drivers, NMOS write mux onto the bitlines, PMOS read mux onto the sense nodes
+* D flip-flops and write drivers (vddp), NMOS write mux onto the bitlines, PMOS read mux onto the sense nodes
 Xwr CLK D3 D2 D1 D0 csw0 csw1 csw2 csw3 csrb0 csrb1 csrb2 csrb3
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 VDD VSS yd_write
-* latch sense amplifiers, output latches and Q drivers
-Xsa sae pre_n sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 Q0 Q1 Q2 Q3 VDD VSS yd_sense
++ sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 VDD vddp VSS yd_write
+* latch sense amplifiers, output latches and Q drivers (VDD; detect inverters on vddp)
+Xsa sae pre_n sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 Q0 Q1 Q2 Q3 VDD vddp VSS yd_sense
 .ends yd_core

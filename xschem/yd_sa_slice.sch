@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {yd_sa_slice: sense amplifier of one bit} -40 -560 0 0 0.4 0.4 {}
-T {Latch on SBL/SBLB with its own precharge, SAE-qualified set and reset, NAND SR output latch, Q driver} -40 -510 0 0 0.25 0.25 {}
+T {Latch on SBL/SBLB with its own precharge, SAE-qualified set and reset, NAND SR output latch, Q driver; only the detect inverters are on VDDP} -40 -510 0 0 0.25 0.25 {}
 T {MP1, MP2 0.84/0.3: latch PMOS, restore
 the high side; long L for matching} -40 200 0 0 0.2 0.2 {}
 T {MPP1, MPP2 0.84/0.15: SA node precharge,
@@ -20,18 +20,26 @@ resolution} 380 160 0 0 0.2 0.2 {}
 T {MPI1, MPI2 0.42/0.15, MNI1, MNI2 0.84/0.15:
 detect inverters; the weak PMOS puts the
 threshold below VDD/2, so the common-mode
-dip at SAE does not trip them} 820 -470 0 0 0.2 0.2 {}
+dip at SAE does not trip them. On the switched
+VDDP: in standby SBL, SBLB stay precharged,
+so the NMOS holds each output low} 820 -470 0 0 0.2 0.2 {}
 T {MPR1, MPR2, MPS1, MPS2 0.42/0.15; stacks
 MNR1, MNR2, MNS1, MNS2 0.84/0.15, twice the
 width for the series pair: RSTN and SETN
 stay high (inactive) whenever SAE is low} 1080 -470 0 0 0.2 0.2 {}
-T {MPL1-MPL4 0.42/0.15, MNL1-MNL4 0.84/0.15:
-NAND SR output latch, holds Q through
-writes and precharge} 1400 -470 0 0 0.2 0.2 {}
-T {MPQ 2.0/0.15: four inv_2 inputs (about
-18 fF) plus a pin, about 0.1 ns edges.
-MNQ 1.0/0.15: half the PMOS width for
-equal edges} 1820 -470 0 0 0.2 0.2 {}
+T {MPL1, MPL3 hvt 0.64/0.15, MPL2, MPL4 hvt
+0.42/0.15, MNL1-MNL4 0.84/0.15: NAND SR output
+latch, holds Q through writes, precharge and
+standby. High-threshold PMOS, because the latch
+is always on and one side leaks with VDD across
+it (a standard 0.42 um PMOS leaks about 42 nA at
+ff_hot); the set and reset ones wider for speed} 1400 -470 0 0 0.2 0.2 {}
+T {MPQ hvt 3.0/0.15: four inv_2 inputs (about
+18 fF) plus a pin, about 0.1 ns edges; high
+threshold because it is off with Q low through
+standby (a standard 2 um PMOS leaks about 280 nA
+at ff_hot), wider for the same drive.
+MNQ 1.0/0.15: equal edges} 1820 -470 0 0 0.2 0.2 {}
 N -40 -400 40 -400 {lab=PRE_N}
 N 40 -400 330 -400 {lab=PRE_N}
 N 330 -400 620 -400 {lab=PRE_N}
@@ -119,7 +127,6 @@ N 1100 -260 1260 -260 {lab=VDD}
 N 1260 -260 1400 -260 {lab=VDD}
 N 1400 -260 1560 -260 {lab=VDD}
 N 1560 -260 1760 -260 {lab=VDD}
-N 920 -260 920 -230 {lab=VDD}
 N 1100 -260 1100 -230 {lab=VDD}
 N 1260 -260 1260 -230 {lab=VDD}
 N 1400 -260 1400 -230 {lab=VDD}
@@ -159,7 +166,6 @@ N 920 160 1100 160 {lab=VDD}
 N 1100 160 1260 160 {lab=VDD}
 N 1260 160 1400 160 {lab=VDD}
 N 1400 160 1560 160 {lab=VDD}
-N 920 160 920 190 {lab=VDD}
 N 1100 160 1100 190 {lab=VDD}
 N 1260 160 1260 190 {lab=VDD}
 N 1400 160 1400 190 {lab=VDD}
@@ -177,6 +183,7 @@ C {devices/iopin.sym} 720 -110 0 0 {name=p4 lab=SBLB}
 C {devices/iopin.sym} 1880 -140 0 0 {name=p5 lab=Q}
 C {devices/iopin.sym} -40 -320 0 1 {name=p6 lab=VDD}
 C {devices/iopin.sym} -40 130 0 1 {name=p7 lab=VSS}
+C {devices/iopin.sym} -40 -460 0 1 {name=p8 lab=VDDP}
 C {sky130_fd_pr/nfet_01v8.sym} 180 -20 0 0 {name=MN1 W=1.5 L=0.3 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 480 -20 0 1 {name=MN2 W=1.5 L=0.3 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 180 -260 0 0 {name=MP1 W=0.84 L=0.3 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -197,15 +204,15 @@ C {sky130_fd_pr/pfet_01v8.sym} 1280 -200 0 1 {name=MPR1 W=0.42 L=0.15 nf=1 mult=
 C {sky130_fd_pr/pfet_01v8.sym} 1080 -200 0 0 {name=MPR2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1080 -80 0 0 {name=MNR1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 20 0 1 {name=MNR2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 220 0 0 {name=MPL1 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 220 0 1 {name=MPL2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1380 220 0 0 {name=MPL1 W=0.64 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1580 220 0 1 {name=MPL2 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 340 0 0 {name=MNL1 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 440 0 1 {name=MNL2 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1380 -200 0 0 {name=MPL3 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 -200 0 1 {name=MPL4 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1380 -200 0 0 {name=MPL3 W=0.64 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1580 -200 0 1 {name=MPL4 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1380 -80 0 0 {name=MNL3 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 20 0 1 {name=MNL4 W=0.84 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1740 -200 0 0 {name=MPQ W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1740 -200 0 0 {name=MPQ W=3.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1740 -80 0 0 {name=MNQ W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -260 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 460 -260 0 0 {name=l2 sig_type=std_logic lab=VDD}
@@ -215,9 +222,11 @@ C {devices/lab_pin.sym} 330 -200 3 0 {name=l5 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 200 -20 0 1 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 460 -20 0 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 330 70 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 -200 0 1 {name=l9 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 -200 0 1 {name=l9 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 920 -230 0 1 {name=l92 sig_type=std_logic lab=VDDP}
 C {devices/lab_pin.sym} 920 -80 0 1 {name=l10 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 920 220 0 1 {name=l11 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 920 220 0 1 {name=l11 sig_type=std_logic lab=VDDP}
+C {devices/lab_pin.sym} 920 190 0 1 {name=l93 sig_type=std_logic lab=VDDP}
 C {devices/lab_pin.sym} 920 340 0 1 {name=l12 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1100 -200 0 1 {name=l13 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1260 -200 0 0 {name=l14 sig_type=std_logic lab=VDD}
