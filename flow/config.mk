@@ -18,7 +18,16 @@ export DIE_AREA  = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 export PLACE_DENSITY = 0.5
 
-# Repair
-export HOLD_SLACK_MARGIN  = 0.1
-export SETUP_SLACK_MARGIN = 0.1
-export TNS_END_PERCENT    = 100
+# Keep the netlist as synthesised. The flow adds no port buffers, places without timing
+# (which would first remove the output buffers), builds no clock tree on CLK and repairs
+# neither setup nor hold after CTS or global routing. The floorplan's setup repair runs
+# in every flow; its margin of a whole period ends it before it moves a cell. Antenna
+# diodes are not inserted: the final antenna check still counts every violation.
+export DONT_BUFFER_PORTS             = 1
+export GPL_TIMING_DRIVEN             = 0
+export PRE_CTS_TCL                   = $(YD_ROOT)/flow/yd_seq_cts.tcl
+export SKIP_CTS_REPAIR_TIMING        = 1
+export SKIP_INCREMENTAL_REPAIR       = 1
+export SKIP_ANTENNA_REPAIR           = 1
+export SKIP_ANTENNA_REPAIR_POST_DRT  = 1
+export SETUP_SLACK_MARGIN            = -10.0

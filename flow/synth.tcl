@@ -11,6 +11,8 @@ file mkdir build/seq
 yosys read_liberty -lib $lib
 yosys read_verilog -sv rtl/yd_seq.sv
 yosys hierarchy -check -top yd_seq
+# reset_n gets its delay cell while the RTL's assignment is still a connection
+yosys insbuf -buf sky130_fd_sc_hd__dlygate4sd3_1 A X w:reset_n
 yosys proc
 yosys opt
 # bit-blast to fine cells, then the latches onto the kit's latch cells
@@ -18,7 +20,9 @@ yosys techmap
 yosys opt
 yosys dfflegalize -cell {$_DLATCH_N_} 01 -cell {$_DLATCH_NN0_} 01
 yosys dfflibmap -liberty $lib
-yosys abc -liberty $lib
+# nor3b_1 rises through three stacked PMOS, 0.62 ns into one latch input at the slow
+# corner, which WK_RDY cannot afford on its way to FAST
+yosys abc -liberty $lib -dont_use sky130_fd_sc_hd__nor3b_1
 yosys opt_clean
 # every output port gets a driver cell of its own (ports that share a net get a buffer)
 yosys insbuf -buf sky130_fd_sc_hd__buf_2 A X

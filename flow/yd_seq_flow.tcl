@@ -22,7 +22,8 @@ proc read_text {path} {
 
 # Return the figures of a finished run as a dict. The route log gives the detailed
 # router's last violation count and the antenna check's count; each corner's report is
-# the one that sta_script writes. Anything missing or unreadable raises an error.
+# the one that sta_script writes. A corner's slack is the least of its setup, hold and
+# SLEEP setup figures. Anything missing or unreadable raises an error.
 proc read_figures {route_log reports} {
     set text [read_text $route_log]
     set counts [regexp -all -inline {Number of violations = (\d+)\.} $text]
@@ -54,7 +55,7 @@ proc read_figures {route_log reports} {
             }
             dict set values $name $value
         }
-        foreach name {setup_ns hold_ns slew_violations cap_violations fanout_violations pulse_violations unconstrained} {
+        foreach name {setup_ns hold_ns sleep_setup_margin_ns slew_violations cap_violations fanout_violations pulse_violations unconstrained} {
             if {![dict exists $values $name]} {
                 error "no $name in $path"
             }
@@ -62,7 +63,7 @@ proc read_figures {route_log reports} {
                 error "$name in $path is not a number: [dict get $values $name]"
             }
         }
-        foreach name {setup_ns hold_ns} {
+        foreach name {setup_ns hold_ns sleep_setup_margin_ns} {
             if {abs([dict get $values $name]) > 1e3} {
                 error "$name in $path is [dict get $values $name]: no path was timed"
             }
@@ -75,10 +76,138 @@ proc read_figures {route_log reports} {
         }
         dict set figures setup_${corner}_ns [dict get $values setup_ns]
         dict set figures hold_${corner}_ns [dict get $values hold_ns]
-        dict set figures slack_${corner}_ns [format %.3f \
-            [expr {min([dict get $values setup_ns], [dict get $values hold_ns])}]]
+        dict set figures sleep_setup_margin_${corner}_ns [dict get $values sleep_setup_margin_ns]
+        dict set figures slack_${corner}_ns [format %.3f [expr {min([dict get $values setup_ns], \
+            [dict get $values hold_ns], [dict get $values sleep_setup_margin_ns])}]]
     }
     dict set figures violations $violations
+    return $figures
+}
+
+# Physical-only cells that the flow places and no bench simulates, by kind
+set physical_kinds {
+    fill  {sky130_fd_sc_hd__fill_*}
+    tap   {sky130_fd_sc_hd__tapvpwrvgnd_*}
+    decap {sky130_fd_sc_hd__decap_* sky130_ef_sc_hd__decap_*}
+}
+
+proc physical_kind {cell} {
+    foreach {kind patterns} $::physical_kinds {
+        foreach pattern $patterns {
+            if {[string match $pattern $cell]} {
+                return $kind
+            }
+        }
+    }
+    return ""
+}
+
+# Return the cells of a synthesised Verilog netlist as a dict: instance to a list of its
+# cell type and a dict of pin to net.
+proc read_verilog_cells {path} {
+    set text [regsub -all {/\*.*?\*/} [read_text $path] {}]
+    set cells [dict create]
+    foreach {-> cell name body} [regexp -all -inline {(sky130_\w+)\s+(\S+)\s*\(([^;]*)\);} $text] {
+        set pins [dict create]
+        foreach {-> pin net} [regexp -all -inline {\.(\w+)\(\s*([^\s)]+)\s*\)} $body] {
+            dict set pins $pin $net
+        }
+        dict set cells $name [list $cell $pins]
+    }
+    if {[dict size $cells] == 0} {
+        error "no cell in $path"
+    }
+    return $cells
+}
+
+# Return the cells of a routed DEF in the same form, pins from its NETS section
+proc read_def_cells {path} {
+    set text [read_text $path]
+    if {![regexp {\nCOMPONENTS \d+ ;(.*?)\nEND COMPONENTS} $text -> components]
+        || ![regexp {\nNETS \d+ ;(.*?)\nEND NETS} $text -> nets]} {
+        error "no COMPONENTS or NETS section in $path"
+    }
+    set types [dict create]
+    set pins [dict create]
+    foreach statement [split $components ";"] {
+        if {[regexp {^\s*-\s+(\S+)\s+(\S+)} $statement -> name cell]} {
+            dict set types $name $cell
+            dict set pins $name [dict create]
+        }
+    }
+    foreach statement [split $nets ";"] {
+        if {![regexp {^\s*-\s+(\S+)([^+]*)} $statement -> net connections]} {
+            continue
+        }
+        foreach {-> name pin} [regexp -all -inline {\(\s*(\S+)\s+(\S+)\s*\)} $connections] {
+            if {$name eq "PIN"} {
+                continue
+            }
+            if {![dict exists $types $name]} {
+                error "net $net in $path names an unknown instance $name"
+            }
+            if {[dict exists $pins $name $pin]} {
+                error "pin $name/$pin is on two nets in $path"
+            }
+            dict set pins $name $pin $net
+        }
+    }
+    set cells [dict create]
+    dict for {name cell} $types {
+        dict set cells $name [list $cell [dict get $pins $name]]
+    }
+    return $cells
+}
+
+# Compare the routed cells with the simulated ones: every logic cell must be there with
+# the same type and the same net on each pin. Physical-only cells are counted by kind.
+proc compare_netlists {simulated_path routed_path} {
+    set simulated [read_verilog_cells $simulated_path]
+    set routed [read_def_cells $routed_path]
+    set differences {}
+    set logic 0
+    set kinds [dict create]
+    foreach {kind patterns} $::physical_kinds {
+        dict set kinds $kind 0
+    }
+    dict for {name entry} $routed {
+        lassign $entry cell pins
+        set kind [physical_kind $cell]
+        if {$kind ne ""} {
+            dict incr kinds $kind
+            continue
+        }
+        incr logic
+        if {![dict exists $simulated $name]} {
+            lappend differences "$name ($cell) is routed but not simulated"
+            continue
+        }
+        lassign [dict get $simulated $name] simulated_cell simulated_pins
+        if {$cell ne $simulated_cell} {
+            lappend differences "$name is $cell routed, $simulated_cell simulated"
+            continue
+        }
+        foreach pin [lsort -unique [concat [dict keys $pins] [dict keys $simulated_pins]]] {
+            set net [expr {[dict exists $pins $pin] ? [dict get $pins $pin] : "nothing"}]
+            set simulated_net [expr {[dict exists $simulated_pins $pin] ? [dict get $simulated_pins $pin] : "nothing"}]
+            if {$net ne $simulated_net} {
+                lappend differences "$name/$pin is on $net routed, $simulated_net simulated"
+            }
+        }
+    }
+    dict for {name entry} $simulated {
+        if {![dict exists $routed $name]} {
+            lappend differences "$name ([lindex $entry 0]) is simulated but not routed"
+        }
+    }
+    foreach line $differences {
+        puts "yd_seq_flow: netlist difference: $line"
+    }
+    set figures [dict create simulated_cells [dict size $simulated] routed_logic_cells $logic]
+    dict for {kind count} $kinds {
+        dict set figures routed_${kind}_cells $count
+    }
+    dict set figures netlist_differences [llength $differences]
     return $figures
 }
 
@@ -111,10 +240,41 @@ set pulse [regexp -all {VIOLATED} [sta::redirect_string_end]]
 sta::redirect_string_begin
 check_setup -verbose -unconstrained_endpoints
 set unconstrained [llength [regexp -all -inline -line {^\s+\S+\s*$} [sta::redirect_string_end]]]
+set setup [expr {[sta::worst_slack_cmd max] * 1e9}]
+set hold [expr {[sta::worst_slack_cmd min] * 1e9}]
+
+# Time SLEEP and LL arriving at the datasheet's setup, 1 ns before the rising edge. Each
+# latch then borrows from its closing edge; the margin is the borrow it has left, negative
+# when the input misses the closing edge.
+set_input_delay -clock CLK -max [expr {[get_property [get_clocks CLK] period] - 1.0}] \
+    [get_ports {SLEEP LL}]
+set sleep_margin 1e30
+set checked 0
+foreach latch [all_registers -level_sensitive -data_pins] {
+    set pin [get_full_name $latch]
+    sta::redirect_string_begin
+    report_checks -path_delay max -from [get_ports {SLEEP LL}] -to [get_pins $pin] -digits 3
+    set report [sta::redirect_string_end]
+    if {[string match "*No paths found*" $report]} {
+        continue
+    }
+    puts "SLEEP and LL 1 ns before the rising edge, to $pin"
+    puts $report
+    incr checked
+    if {![regexp {max time borrow\s+(-?[0-9.]+)} $report -> most]
+        || ![regexp {actual time borrow\s+(-?[0-9.]+)} $report -> actual]} {
+        error "no time borrowing reported for $pin"
+    }
+    set sleep_margin [expr {min($sleep_margin, $most - $actual)}]
+}
+if {$checked == 0} {
+    error "no latch input is timed from SLEEP or LL"
+}
 
 set channel [open @REPORT@ w]
-puts $channel "setup_ns = [format %.3f [expr {[sta::worst_slack_cmd max] * 1e9}]]"
-puts $channel "hold_ns = [format %.3f [expr {[sta::worst_slack_cmd min] * 1e9}]]"
+puts $channel "setup_ns = [format %.3f $setup]"
+puts $channel "hold_ns = [format %.3f $hold]"
+puts $channel "sleep_setup_margin_ns = [format %.3f $sleep_margin]"
 puts $channel "slew_violations = [sta::max_slew_violation_count]"
 puts $channel "cap_violations = [sta::max_capacitance_violation_count]"
 puts $channel "fanout_violations = [sta::max_fanout_violation_count]"
@@ -124,10 +284,18 @@ close $channel
 }]
 }
 
-# Read back a finished run (used by the tests)
+# Read back a finished run, or compare two netlists (used by the tests)
 if {[lindex $argv 0] eq "--report"} {
     lassign [lrange $argv 1 end] route_log slow_report fast_report
     if {[catch {read_figures $route_log [list slow $slow_report fast $fast_report]} figures]} {
+        fail $figures
+    }
+    print_figures $figures
+    exit 0
+}
+if {[lindex $argv 0] eq "--compare"} {
+    lassign [lrange $argv 1 end] simulated routed
+    if {[catch {compare_netlists $simulated $routed} figures]} {
         fail $figures
     }
     print_figures $figures
@@ -187,8 +355,13 @@ foreach corner $corners {
     lappend reports $corner $report
 }
 
+# Compare the routed cells with the simulated netlist
+if {[catch {compare_netlists $netlist [file join $results 6_final.def]} netlist_figures]} {
+    fail $netlist_figures
+}
+
 # Print the figures
 if {[catch {read_figures [file join $logs 5_2_route.log] $reports} figures]} {
     fail $figures
 }
-print_figures $figures
+print_figures [dict merge $netlist_figures $figures]

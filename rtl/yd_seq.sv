@@ -14,6 +14,11 @@ module yd_seq (
     logic wake_q;
     logic fast_q;
 
+    // RST_N reaches the latches through a delay cell that synthesis puts on reset_n
+    // (flow/synth.tcl), so a release just after the rising edge meets their removal time.
+    logic reset_n;
+    assign reset_n = RST_N;
+
     // State latches are open only while CLK is low, when no word line, sense enable or
     // write drive is up, so a pin change never reaches an access under way.
     //
@@ -21,7 +26,7 @@ module yd_seq (
     // launched before the detector reports is timed with the long tap, which reads right
     // whatever the state of WK; FAST then rises in the next low phase.
     always_latch begin
-        if (!RST_N) begin
+        if (!reset_n) begin
             acc_q  = 1'b0;
             wake_q = 1'b0;
             fast_q = 1'b0;

@@ -37,6 +37,8 @@ def test_known_answer():
     assert figures["slack_slow_ns"] == pytest.approx(0.412)
     assert figures["slack_fast_ns"] == pytest.approx(0.268)
     assert figures["setup_fast_ns"] == pytest.approx(1.5)
+    assert figures["sleep_setup_margin_slow_ns"] == pytest.approx(0.521)
+    assert figures["sleep_setup_margin_fast_ns"] == pytest.approx(0.675)
 
 
 def test_corners_are_not_swapped(tmp_path):
@@ -60,6 +62,16 @@ def test_negative_slack_is_kept(tmp_path):
     assert figures["slack_fast_ns"] == pytest.approx(-0.031)
 
 
+def test_sleep_setup_margin_counts_in_the_slack(tmp_path):
+    folder = copy_cases(tmp_path)
+    path = folder / "sta_slow.rpt"
+    path.write_text(path.read_text().replace("sleep_setup_margin_ns = 0.521", "sleep_setup_margin_ns = -0.113"))
+    code, figures = read(folder)
+    assert code == 0
+    assert figures["slack_slow_ns"] == pytest.approx(-0.113)
+    assert figures["slack_fast_ns"] == pytest.approx(0.268)
+
+
 @pytest.mark.parametrize("name", ["5_2_route.log", "sta_slow.rpt", "sta_fast.rpt"])
 def test_missing_report_fails(tmp_path, name):
     folder = copy_cases(tmp_path)
@@ -74,6 +86,8 @@ def test_missing_report_fails(tmp_path, name):
     ("hold_ns = 0.768", "hold slack 0.768"),
     ("setup_ns = 0.412", ""),
     ("setup_ns = 0.412", "setup_ns = 1e+30"),
+    ("sleep_setup_margin_ns = 0.521", ""),
+    ("sleep_setup_margin_ns = 0.521", "sleep_setup_margin_ns = 1e+30"),
     ("unconstrained = 0", "unconstrained = 2"),
 ])
 def test_garbled_timing_report_fails(tmp_path, old, new):
