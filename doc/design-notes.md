@@ -261,6 +261,20 @@ first crossings run one row could not be judged.
     Fix: yd_sa_slice names SETN and RSTN again, and tests/test_leaf_schematics.py keeps
     them among the named nets; the model bench then met its row at tt (0.834%).
 
+## Sequencer and its flow
+
+36. **The routed sequencer was not the simulated one.** The stock flow added a clock tree,
+    a dummy clock load, port buffers, three 1.1 ns hold buffers on RST_N and upsized
+    cells: 21 logic cells routed against the 10 that every bench simulates. Timed at the
+    slow corner, the routed netlist missed the datasheet's 1 ns SLEEP setup by up to
+    1.13 ns. Cause: the flow's default repair steps, which make the layout meet timing
+    with cells no bench has seen. Fix: flow/config.mk turns off each of those steps with
+    the stock flow's own settings (doc/sequencer.md), the reset's delay cell and the
+    FAST gate's larger size come from synthesis, and the flow compares the routed cells
+    with the simulated ones (tests/test_flow_netlist.py). `make seq-flow` at commit
+    02933be gave 0 differences, 0 violations, slack 0.000 at both corners and a SLEEP
+    setup margin of 0.068 ns at the slow corner.
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
@@ -269,9 +283,9 @@ first crossings run one row could not be judged.
   product would also want the periphery's supply gated in standby, which this macro does not have.
 - **FAST can settle just after the rising edge**: WK_RDY reaches the FAST latch while it
   is open, so a late WK_RDY passes through it. With WK_RDY 3.7 ns after the falling edge,
-  the routed sequencer's FAST settles 10.34 ns after the previous rising edge at the slow
-  corner (ss_n40C_1v60, 5% derate), 0.34 ns into the high phase, where the cycle's
+  the routed sequencer's FAST settles 10.21 ns after the previous rising edge at the slow
+  corner (ss_n40C_1v60, 5% derate), 0.21 ns into the high phase, where the cycle's
   description has it change only while CLK is low. The decoder reads FAST first at the
   fast tap, 0.94 ns after the rising edge at ff_hot, so the flow's constraints require
-  FAST 0.5 ns after the edge and the path keeps 0.06 ns (`signoff sim
-  signoff/yellow_doze.toml flow --corner tt`, commit c7b8e29).
+  FAST 0.5 ns after the edge and the path keeps 0.19 ns (`make seq-flow`, commit
+  02933be).

@@ -77,8 +77,38 @@ flow/yd_seq_flow.tcl runs the stock OpenROAD flow (platform sky130hd) on the syn
 netlist in build/flow, with flow/config.mk and the constraints in flow/yd_seq.sdc. It
 then times the routed design with the extracted parasitics, one Liberty corner at a time,
 and prints the router's violations, the antenna violations, and the worst setup and hold
-slack at each corner. Run it with `make seq-flow`. It takes about a minute on two cores,
-and two runs gave identical databases at every step.
+slack at each corner. Run it with `make seq-flow`. It takes about a minute on two cores.
+
+The flow routes exactly the netlist that the benches simulate. flow/config.mk sets the
+stock flow's own switches for that:
+
+| setting | what the stock flow would do otherwise |
+|---|---|
+| DONT_BUFFER_PORTS = 1 | a buffer on every input and output port |
+| GPL_TIMING_DRIVEN = 0 | remove the synthesised output buffers before timing-driven placement |
+| PRE_CTS_TCL = flow/yd_seq_cts.tcl (`set_cts_config -skip_nets CLK`) | a clock tree and a dummy load on CLK |
+| SKIP_CTS_REPAIR_TIMING = 1 | upsizing and hold buffers after CTS |
+| SKIP_INCREMENTAL_REPAIR = 1 | repair of design rules and timing after global routing |
+| SKIP_ANTENNA_REPAIR = 1, SKIP_ANTENNA_REPAIR_POST_DRT = 1 | antenna diodes |
+| SETUP_SLACK_MARGIN = -10.0 | the floorplan's setup repair, which every flow runs, would size cells on a path within its margin |
+
+The final antenna check still runs and its violations count in the figures. The
+placement step's repair_design has no switch. It found nothing to repair, and the
+comparison below would show any cell it changed.
+
+After routing, the script compares the routed design (6_final.def) with
+build/seq/yd_seq.v: every logic cell must be there under the same name, of the same type
+and with the same net on each pin. Fill, tap and decap cells are counted by kind and
+simulated by no bench. It prints `simulated_cells`, `routed_logic_cells`, the counts of
+each kind and `netlist_differences`, and lists every difference.
+tests/test_flow_netlist.py checks the comparison on small netlists in tests/cases/flow and
+then on the build, and fails when build/flow holds no routed design.
+
+Two fixes that the stock flow used to make in the layout alone are now in the synthesised
+netlist, so the benches simulate them. RST_N reaches the latches through a
+sky130_fd_sc_hd__dlygate4sd3_1, so a release 0.1 ns after the rising edge meets the
+latches' removal time. The FAST gate is a nor3b_2: the nor3b_1 rose through its three
+stacked PMOS in 0.62 ns at the slow corner and left FAST 0.22 ns late.
 
 | corner | Liberty | use |
 |---|---|---|
@@ -119,6 +149,12 @@ modes. The same holds for SLEEP near the rising edge, where the ACC_EN latch can
 late. The datasheet therefore asks for SLEEP and LL to change either in the high phase or
 at least 1 ns before the rising edge.
 
+The script checks that setup on the routed design at each corner. It times SLEEP and LL
+arriving 1 ns before the rising edge and prints, as `sleep_setup_margin_<corner>_ns`, the
+least time borrow that any latch fed by them has left before its closing edge. The figure
+counts in the corner's slack. The outputs behind the latches then settle after the rising
+edge, as the paragraph above describes, and are not judged in that check.
+
 ## Planted fault
 
 tests/faults/fast_without_wk_rdy.patch removes WK_RDY from the FAST latch, so FAST rises
@@ -134,15 +170,17 @@ WK_RDY was low.
 |---|---|---|
 | logic.failures | 0 of 25,630 checks | `signoff sim signoff/yellow_doze.toml logic --corner tt --out DIR`, commit 330717c |
 | logic.reset_unknowns | 0 (Q apart: 1,944 unknown bits on each sequencer, none judged) | same run |
-| flow.violations | 0 (router 0, antenna 0) | `signoff sim signoff/yellow_doze.toml flow --corner tt --out DIR`, commit c7b8e29 |
-| flow.slack_slow_ns | 0.000 setup, 0.768 hold | same run |
-| flow.slack_fast_ns | 0.000 setup, 0.268 hold | same run |
+| flow.violations | 0 (router 0, antenna 0) | `make seq-flow` (tclsh flow/yd_seq_flow.tcl), commit 02933be |
+| flow.netlist_differences | 0 (11 routed logic cells, 11 simulated; 188 fill and 16 tap cells) | same run |
+| flow.slack_slow_ns | 0.000 setup, 0.290 hold, 0.068 SLEEP setup margin | same run |
+| flow.slack_fast_ns | 0.000 setup, 0.090 hold, 0.675 SLEEP setup margin | same run |
 
 The setup figure is 0.000 at both corners because the FAST latch borrows time for WK_RDY,
 and STA gives a borrowing latch zero slack. The borrowed time is charged to the FAST
-output, which keeps 0.06 ns at the slow corner and 1.22 ns at the fast corner
-(build/flow/sta_slow.log and sta_fast.log). The worst hold is the removal check of RST_N
-at the fast corner.
+output, which keeps 0.19 ns at the slow corner and 1.27 ns at the fast corner
+(build/flow/sta_slow.log and sta_fast.log). The worst hold is that of LL at the WAKE and
+FAST latches. The least SLEEP setup margin is the FAST latch's at the slow corner: SLEEP
+may arrive 0.93 ns before the rising edge there, against the datasheet's 1 ns.
 
 Every output of the sequencer, on the RTL and on the netlist, and the model's READY are
 known after every reset.
