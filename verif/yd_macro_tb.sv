@@ -119,6 +119,25 @@ module yd_macro_tb;
                   $sformatf("FAST high with WAKE %b and WK_RDY %b", wake, wk_rdy));
     end
 
+    // FAST follows a wake within FAST_CYCLES rising edges while fast mode holds
+    // (doc/sequencer.md): the detector reports within a cycle, and the FAST latch takes
+    // WK_RDY in the low phase where it arrives or in the next one.
+    localparam int FAST_CYCLES = 2;
+    int waiting_for_fast = 0;
+    int longest_wait = 0;
+    always @(posedge CLK) begin
+        if (wake === 1'b1) begin
+            waiting_for_fast = (fast === 1'b1) ? 0 : waiting_for_fast + 1;
+            if (waiting_for_fast > longest_wait)
+                longest_wait = waiting_for_fast;
+            check(waiting_for_fast <= FAST_CYCLES,
+                  $sformatf("FAST still low %0d rising edges after WAKE rose (WK_RDY %b)",
+                            waiting_for_fast, wk_rdy));
+        end else begin
+            waiting_for_fast = 0;
+        end
+    end
+
     // Outputs follow the pins while the latches are open and nothing is moving
     always @(negedge CLK) begin
         #(HALF - 0.3);
@@ -269,6 +288,7 @@ module yd_macro_tb;
 
         idle(2);
         $display("yd_macro_tb: %0d cycles", cycles);
+        $display("yd_macro_tb: FAST rose by the rising edge %0d after WAKE at the latest", longest_wait);
         $display("checks = %0d", checks);
         $display("failures = %0d", failures);
         $finish;
