@@ -275,6 +275,13 @@ first crossings run one row could not be judged.
     02933be gave 0 differences, 0 violations, slack 0.000 at both corners and a SLEEP
     setup margin of 0.068 ns at the slow corner.
 
+37. **The logic bench passed with a detector that never reports.** With the WK
+    detector's trip out of reach, WK_RDY never rose, FAST never followed a wake, and the
+    bench gave 0 failures: it judged FAST only against WK_RDY. Cause: no check required
+    FAST to come at all. Fix: the bench requires FAST by the second rising edge after
+    WAKE rose (doc/sequencer.md), and tests/faults/wk_rdy_stuck_low.patch, planted by
+    tests/test_logic_liveness.py, keeps that case as a test that must fail.
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot

@@ -41,6 +41,14 @@ The bench checks the following on every cycle:
   above for the pins as the latches saw them, and READY equals ACC_EN.
 - WAKE, FAST and ACC_EN change only while CLK is low, except when RST_N clears them.
 - FAST is never high unless WAKE and WK_RDY are both high.
+- FAST follows a wake: while WAKE is high, FAST must be high by the second rising edge
+  after WAKE rose. WK_RDY follows WAKE within 3.7 ns at the slow corner (the bound in
+  flow/yd_seq.sdc), less than a cycle. If WAKE rises in a low phase, WK_RDY arrives in
+  that low phase or in the high phase after it, and the FAST latch takes it in the same
+  low phase or at the next falling edge. FAST is therefore high by the second rising
+  edge. A detector that never reports fails this check alone, since every other check
+  judges FAST against WK_RDY. The bench prints the latest edge at which FAST rose (1 on
+  the model's tt parameters).
 - Writes land in a reference memory only when the access is taken, and Q just before each
   falling edge shows the word of the last taken read. Writes under SLEEP or reset must
   leave the memory as it was, and Q must hold through them.
@@ -163,6 +171,13 @@ row logic_bench to fail. Applied with `patch -p1` to a copy of commit c7b8e29 an
 with `make seq` and `tclsh verif/run_logic.tcl`, the bench printed `failures = 254` (127
 on each sequencer). Each run lists its first 40 misses, and all 80 were FAST high while
 WK_RDY was low.
+
+tests/faults/wk_rdy_stuck_low.patch raises the model's WK detector trip above VDD, so
+WK_RDY never rises. tests/test_logic_liveness.py plants it in a copy of the tree, runs
+`make seq` and the logic bench there, and requires failures on both sequencers, each of
+them a FAST that did not follow WAKE. Run on commit 391b3a8, the bench printed
+`failures = 1086` (543 on each sequencer). With the limit of two rising edges raised out
+of reach in the same copy, it printed `failures = 0`: no other check finds that fault.
 
 ## Results
 
