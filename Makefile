@@ -36,7 +36,7 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(SCH)
 
 # The sequencer: Yosys to the kit's standard cells, then their transistors by name.
 KITSPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-SEQ_PORTS := CLK SLEEP LL RST_N WK_RDY WAKE FAST ACC_EN READY VDD VSS
+SEQ_PORTS := CLK SLEEP LL RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS
 seq: build/spice/yd_seq.spice
 build/seq/yd_seq.json: rtl/yd_seq.sv flow/synth.tcl
 	@mkdir -p build/seq

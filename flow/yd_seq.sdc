@@ -9,8 +9,8 @@ set_clock_transition 0.1 [get_clocks CLK]
 
 # Drivers and loads
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
-set_load 0.010 [get_ports {WAKE FAST ACC_EN}]
-set_load 0.030 [get_ports READY]
+set_load 0.010 [get_ports {WAKE FAST ACC_EN PWR_N}]
+set_load 0.030 [get_ports {READY ISO}]
 set_max_transition 1.5 [current_design]
 
 # SLEEP, LL and RST_N are launched by the system's flip-flops on the rising edge. The early
@@ -27,9 +27,16 @@ set_input_delay -clock CLK -min 0.1 $system_inputs
 set_input_delay -clock CLK -clock_fall -max 3.7 [get_ports WK_RDY]
 set_input_delay -clock CLK -clock_fall -min 0.3 [get_ports WK_RDY]
 
-# ACC_EN must settle before the rising edge, where the decoder gates the access, and READY
-# leaves the system's flip-flops 1.0 ns of setup. WAKE leaves the WK trunk 2.5 ns to settle.
-set_output_delay -clock CLK -max 0.0 [get_ports ACC_EN]
+# RAIL_RDY comes from the rail detector, asynchronous to CLK, and reaches only ISO and
+# WAKE, through one gate each and no latch. It is a false path: STA does not time it
+# against CLK, and the flow bounds no delay on it. The SLEEP setup before the first access
+# must cover the rail's restore and that gate (doc/sequencer.md).
+set_false_path -from [get_ports RAIL_RDY]
+
+# ACC_EN must settle before the rising edge, where the decoder gates the access, and so
+# must ISO and PWR_N, which enter standby with it. READY leaves the system's flip-flops
+# 1.0 ns of setup. WAKE leaves the WK trunk 2.5 ns to settle.
+set_output_delay -clock CLK -max 0.0 [get_ports {ACC_EN ISO PWR_N}]
 set_output_delay -clock CLK -max 1.0 [get_ports READY]
 set_output_delay -clock CLK -max 2.5 [get_ports WAKE]
 

@@ -15,12 +15,33 @@ module yd_macro_model (
     localparam int CELLS = 256;
 
     // sequencer, as synthesised
-    logic wake, fast, acc_en, wk_rdy;
+    logic wake, fast, acc_en, wk_rdy, iso, pwr_n;
+    logic rail_rdy = 1'b0;
 
     yd_seq u_seq (
         .CLK(CLK), .SLEEP(SLEEP), .LL(LL), .RST_N(RST_N), .WK_RDY(wk_rdy),
-        .WAKE(wake), .FAST(fast), .ACC_EN(acc_en), .READY(READY)
+        .RAIL_RDY(rail_rdy), .WAKE(wake), .FAST(fast), .ACC_EN(acc_en), .READY(READY),
+        .ISO(iso), .PWR_N(pwr_n)
     );
+
+    // Switched rail: RAIL_RDY rises T_RAIL_NS after PWR_N falls (header closed, VDDP up)
+    // and falls at once when PWR_N rises, since PWR_N holds the detector's output low.
+    int rail_request = 0;
+
+    always @(pwr_n) begin
+        rail_request++;
+        rail_rdy = 1'b0;
+        if (pwr_n === 1'b0)
+            fork
+                raise_rail(rail_request);
+            join_none
+    end
+
+    task automatic raise_rail(input int request);
+        #(T_RAIL_NS);
+        if (request == rail_request)
+            rail_rdy = 1'b1;
+    endtask
 
     // WK trunk: the driver charges the wiring and sleep gates as one RC
     real wk_far_v = 0.0;
@@ -56,7 +77,8 @@ module yd_macro_model (
         end
     end
 
-    assign wk_rdy = (wk_far_v > V_WK_TRIP_V);
+    // detector on VDDP, held low while ISO is high
+    assign wk_rdy = (iso === 1'b0) && (wk_far_v > V_WK_TRIP_V);
 
     // storage and last access
     logic [3:0] mem [WORDS];

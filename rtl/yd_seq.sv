@@ -5,12 +5,15 @@ module yd_seq (
     input  logic LL,
     input  logic RST_N,
     input  logic WK_RDY,
+    input  logic RAIL_RDY,
     output logic WAKE,
     output logic FAST,
     output logic ACC_EN,
-    output logic READY
+    output logic READY,
+    output logic ISO,
+    output logic PWR_N
 );
-    logic acc_q;
+    logic stby_q;
     logic wake_q;
     logic fast_q;
 
@@ -27,18 +30,23 @@ module yd_seq (
     // whatever the state of WK; FAST then rises in the next low phase.
     always_latch begin
         if (!reset_n) begin
-            acc_q  = 1'b0;
+            stby_q = 1'b1;
             wake_q = 1'b0;
             fast_q = 1'b0;
         end else if (!CLK) begin
-            acc_q  = !SLEEP;
+            stby_q = SLEEP;
             wake_q = !SLEEP && !LL;
             fast_q = !SLEEP && !LL && WK_RDY;
         end
     end
 
-    assign ACC_EN = acc_q;
-    assign READY  = acc_q;
-    assign WAKE   = wake_q;
+    // Standby opens the header and isolates the switched periphery at once. Leaving it,
+    // isolation and WAKE wait for RAIL_RDY, which enters no latch, so a late rail never
+    // reaches an access.
+    assign ACC_EN = !stby_q;
+    assign READY  = !stby_q;
+    assign PWR_N  = stby_q;
+    assign ISO    = stby_q || !RAIL_RDY;
+    assign WAKE   = wake_q && RAIL_RDY;
     assign FAST   = fast_q;
 endmodule

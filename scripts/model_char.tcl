@@ -273,6 +273,8 @@ proc model::characterise {} {
     }
     set v_ref [lindex $splits_mv 2]
     lassign [fit_resolution $splits_mv $resolve $v_ref] t_ref tau_sa
+    # The rail's restore is a stated value until yd_pwr has a circuit to simulate
+    set t_rail_stated 2.0
     lassign [fit_wk [dict get $dec t_wk50_ns] [dict get $dec t_wk90_ns]] t_wk_drv tau_wk
     set params [dict create \
         VDD_V $vdd \
@@ -295,7 +297,8 @@ proc model::characterise {} {
         T_OUT_RISE_NS [mean [lmap k {0 1 2 3} {dict get $sense t_out_rise_ns_$k}]] \
         T_OUT_FALL_NS [mean [lmap k {0 1 2 3} {dict get $sense t_out_fall_ns_$k}]] \
         V_OFFSET_BUDGET_MV 120.0 \
-        V_WK_TRIP_V [dict get $cell v_wk_trip_v]]
+        V_WK_TRIP_V [dict get $cell v_wk_trip_v] \
+        T_RAIL_NS $t_rail_stated]
     set params_file [file join $dir yd_params.sv]
     write_params $params_file $params
     say "wrote $params_file"

@@ -25,6 +25,9 @@ module yd_macro_tb;
     wire fast = dut.fast;
     wire acc_en = dut.acc_en;
     wire wk_rdy = dut.wk_rdy;
+    wire rail_rdy = dut.rail_rdy;
+    wire iso = dut.iso;
+    wire pwr_n = dut.pwr_n;
 
     int checks = 0;
     int failures = 0;
@@ -55,13 +58,20 @@ module yd_macro_tb;
     bit         q_known = 0;
 
     // Sequencer state expected from the pins as the latches last saw them
-    function automatic logic [2:0] expected_state(input logic rst_n, sleep, ll, wk_ready);
+    function automatic logic [2:0] expected_state(input logic rst_n, sleep, ll, wk_ready, rail_ready);
         // {WAKE, FAST, ACC_EN}
         if (rst_n !== 1'b1 || sleep !== 1'b0)
             return 3'b000;
         if (ll === 1'b1)
             return 3'b001;
-        return {1'b1, wk_ready === 1'b1, 1'b1};
+        return {rail_ready === 1'b1, wk_ready === 1'b1, 1'b1};
+    endfunction
+
+    // {ISO, PWR_N} expected from the same pins and the rail
+    function automatic logic [1:0] expected_power(input logic rst_n, sleep, rail_ready);
+        if (rst_n !== 1'b1 || sleep !== 1'b0)
+            return 2'b11;
+        return {rail_ready !== 1'b1, 1'b0};
     endfunction
 
     // Clock, 50% duty
@@ -75,10 +85,13 @@ module yd_macro_tb;
         bit         taken;
 
         cycles++;
-        state_at_edge = expected_state(RST_N, SLEEP, LL, wk_rdy);
+        state_at_edge = expected_state(RST_N, SLEEP, LL, wk_rdy, rail_rdy);
         check({wake, fast, acc_en} === state_at_edge,
-              $sformatf("state %b at the rising edge, expected %b (RST_N %b SLEEP %b LL %b WK_RDY %b)",
-                        {wake, fast, acc_en}, state_at_edge, RST_N, SLEEP, LL, wk_rdy));
+              $sformatf("state %b at the rising edge, expected %b (RST_N %b SLEEP %b LL %b WK_RDY %b RAIL_RDY %b)",
+                        {wake, fast, acc_en}, state_at_edge, RST_N, SLEEP, LL, wk_rdy, rail_rdy));
+        check({iso, pwr_n} === expected_power(RST_N, SLEEP, rail_rdy),
+              $sformatf("ISO, PWR_N %b at the rising edge, expected %b", {iso, pwr_n},
+                        expected_power(RST_N, SLEEP, rail_rdy)));
         check(READY === acc_en, "READY differs from ACC_EN");
 
         address = A;
@@ -104,12 +117,38 @@ module yd_macro_tb;
             check(Q === q_expected, $sformatf("Q %b, expected %b", Q, q_expected));
     end
 
-    // Sequencer outputs change only while CLK is low, except when reset clears them
-    always @(wake or fast or acc_en) begin
+    // Latched outputs change only while CLK is low, except when reset sets them
+    always @(fast or acc_en or pwr_n) begin
         if (CLK === 1'b1)
-            check(RST_N === 1'b0 && {wake, fast, acc_en} === 3'b000,
-                  $sformatf("sequencer outputs moved to %b while CLK was high", {wake, fast, acc_en}));
+            check(RST_N === 1'b0 && {fast, acc_en, pwr_n} === 3'b001,
+                  $sformatf("FAST, ACC_EN, PWR_N moved to %b while CLK was high", {fast, acc_en, pwr_n}));
     end
+
+    // WAKE and ISO also follow RAIL_RDY, which may arrive in either phase
+    realtime rail_edge_ns = -1.0;
+    always @(rail_rdy) rail_edge_ns = $realtime;
+
+    always @(wake or iso) begin
+        realtime moved_ns;
+        moved_ns = $realtime;
+        if (CLK === 1'b1 && RST_N !== 1'b0) begin
+            #0.0005;
+            check(rail_edge_ns == moved_ns,
+                  $sformatf("WAKE, ISO moved to %b while CLK was high, not with RAIL_RDY", {wake, iso}));
+        end
+    end
+
+    // Power order: isolation covers an open header, WAKE stays low under isolation and
+    // rises only on the rail, and ACC_EN is the inverse of PWR_N (the stby latch)
+    always @(iso or pwr_n or wake or acc_en or rail_rdy) begin
+        #0.001;
+        check(!(pwr_n === 1'b1 && iso !== 1'b1), "PWR_N high with ISO not high");
+        check(!(iso === 1'b1 && wake !== 1'b0), "WAKE not low while ISO is high");
+        check(acc_en === !pwr_n, $sformatf("ACC_EN %b with PWR_N %b", acc_en, pwr_n));
+    end
+
+    always @(posedge wake)
+        check(rail_rdy === 1'b1, "WAKE rose while RAIL_RDY was low");
 
     // FAST is granted only with WAKE and with WK up at the far end
     always @(fast or wake or wk_rdy) begin
@@ -119,9 +158,10 @@ module yd_macro_tb;
                   $sformatf("FAST high with WAKE %b and WK_RDY %b", wake, wk_rdy));
     end
 
-    // FAST follows a wake within FAST_CYCLES rising edges while fast mode holds
-    // (doc/sequencer.md): the detector reports within a cycle, and the FAST latch takes
-    // WK_RDY in the low phase where it arrives or in the next one.
+    // FAST follows a wake within FAST_CYCLES rising edges while fast mode holds, counted
+    // from the rise of WAKE, which comes with RAIL_RDY (doc/sequencer.md): the detector
+    // reports within a cycle, and the FAST latch takes WK_RDY in the low phase where it
+    // arrives or in the next one.
     localparam int FAST_CYCLES = 2;
     int waiting_for_fast = 0;
     int longest_wait = 0;
@@ -142,9 +182,9 @@ module yd_macro_tb;
     always @(negedge CLK) begin
         #(HALF - 0.3);
         if (CLK === 1'b0)
-            check({wake, fast, acc_en} === expected_state(RST_N, SLEEP, LL, wk_rdy),
+            check({wake, fast, acc_en} === expected_state(RST_N, SLEEP, LL, wk_rdy, rail_rdy),
                   $sformatf("state %b late in the low phase, expected %b",
-                            {wake, fast, acc_en}, expected_state(RST_N, SLEEP, LL, wk_rdy)));
+                            {wake, fast, acc_en}, expected_state(RST_N, SLEEP, LL, wk_rdy, rail_rdy)));
     end
 
     // Drive one access, launched just after the rising edge

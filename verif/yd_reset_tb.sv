@@ -2,15 +2,16 @@
 `timescale 1ns / 1ps
 
 module yd_reset_tb;
-    logic       CLK, SLEEP, LL, RST_N, WK_RDY;
+    logic       CLK, SLEEP, LL, RST_N, WK_RDY, RAIL_RDY;
     logic       CEN, WEN;
     logic [5:0] A;
     logic [3:0] D;
-    logic       WAKE, FAST, ACC_EN, READY;
+    logic       WAKE, FAST, ACC_EN, READY, ISO, PWR_N;
     logic [3:0] model_q;
     logic       model_ready;
 
-    yd_seq seq (.CLK, .SLEEP, .LL, .RST_N, .WK_RDY, .WAKE, .FAST, .ACC_EN, .READY);
+    yd_seq seq (.CLK, .SLEEP, .LL, .RST_N, .WK_RDY, .RAIL_RDY, .WAKE, .FAST, .ACC_EN, .READY,
+                .ISO, .PWR_N);
 
     yd_macro_model macro (.CLK, .CEN, .WEN, .A, .D, .Q(model_q), .SLEEP, .LL, .RST_N,
                           .READY(model_ready));
@@ -34,24 +35,26 @@ module yd_reset_tb;
         SLEEP = level(n, 1);
         LL = level(n, 2);
         WK_RDY = level(n, 3);
-        CEN = level(n, 4);
-        WEN = level(n, 4);
-        A = {6{level(n, 4)}};
-        D = {4{level(n, 4)}};
+        RAIL_RDY = level(n, 4);
+        CEN = level(n, 5);
+        WEN = level(n, 5);
+        A = {6{level(n, 5)}};
+        D = {4{level(n, 5)}};
     endtask
 
-    // Count unknown outputs and known ones that are not reset. Q is counted apart: the
-    // output latch has no reset and holds no defined word until the first read.
-    task automatic judge(input int n, input string when);
-        logic [4:0] known;
-        logic [4:0] cleared;
+    // Count unknown outputs and known ones that are not at their reset value: 0 for
+    // WAKE, FAST, ACC_EN and READY, 1 for ISO and PWR_N. Q is counted apart: the output
+    // latch has no reset and holds no defined word until the first read.
+    localparam logic [6:0] RESET_VALUES = 7'b0000110;
 
-        known = {WAKE, FAST, ACC_EN, READY, model_ready};
-        cleared = {WAKE, FAST, ACC_EN, READY, model_ready};
+    task automatic judge(input int n, input string when);
+        logic [6:0] known;
+
+        known = {WAKE, FAST, ACC_EN, READY, ISO, PWR_N, model_ready};
         if ($isunknown(known) && unknowns < 20)
-            $display("UNKNOWN %s, inputs %0d: WAKE FAST ACC_EN READY, model READY: %b",
+            $display("UNKNOWN %s, inputs %0d: WAKE FAST ACC_EN READY ISO PWR_N, model READY: %b",
                      when, n, known);
-        for (int i = 0; i < 5; i++) begin
+        for (int i = 0; i < 7; i++) begin
             checks++;
             if (known[i] !== 1'b0 && known[i] !== 1'b1)
                 unknowns++;
@@ -59,17 +62,17 @@ module yd_reset_tb;
         for (int i = 0; i < 4; i++)
             if (model_q[i] !== 1'b0 && model_q[i] !== 1'b1)
                 q_unknowns++;
-        for (int i = 0; i < 5; i++) begin
-            if (cleared[i] === 1'b1) begin
+        for (int i = 0; i < 7; i++) begin
+            if (known[i] === !RESET_VALUES[i]) begin
                 wrong++;
                 if (wrong <= 20)
-                    $display("NOT RESET %s, inputs %0d: WAKE FAST ACC_EN READY, model READY: %b",
-                             when, n, cleared);
+                    $display("NOT RESET %s, inputs %0d: WAKE FAST ACC_EN READY ISO PWR_N, model READY: %b",
+                             when, n, known);
             end
         end
     endtask
 
-    localparam int COMBINATIONS = 3 ** 5;
+    localparam int COMBINATIONS = 3 ** 6;
 
     initial begin
         // Reset from an unknown state under every combination
@@ -79,7 +82,7 @@ module yd_reset_tb;
             apply(COMBINATIONS - 1);
             CLK = 1'b0;
             #5;
-            if ({WAKE, FAST, ACC_EN} === 3'bxxx)
+            if ({WAKE, FAST, ACC_EN, PWR_N} === 4'bxxxx)
                 unknown_starts++;
             RST_N = 1'bx;
             #1;

@@ -23,4 +23,5 @@ package yd_params;
     localparam real T_OUT_FALL_NS = 0.206795;
     localparam real V_OFFSET_BUDGET_MV = 120;
     localparam real V_WK_TRIP_V = 1.15963;
+    localparam real T_RAIL_NS = 2;
 endpackage
