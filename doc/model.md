@@ -48,7 +48,16 @@ far end:
     V_WK(t) = V_target + (V_start - V_target) * exp(-(t - t_WAKE - T_WK_DRV) / TAU_WK)
 
 The far end is stepped every 20 ps while it moves, and WK_RDY (the sequencer's input) is
-high while it is above the detector's switching point V_WK_TRIP. The standby current of
+high while it is above the detector's switching point V_WK_TRIP and ISO is low (the
+detector is on the switched supply VDDP and ISO holds its output low).
+
+The switched supply is modelled as a delay alone. RAIL_RDY rises T_RAIL_NS after PWR_N
+falls, unless PWR_N rises again first, and falls as soon as PWR_N rises:
+
+    RAIL_RDY(t) = 1 if PWR_N has been 0 since t - T_RAIL, else 0
+
+An access taken while RAIL_RDY is low is performed as if the periphery were powered; the
+model does not yet flag it. The standby current of
 the array follows the same far-end voltage:
 
     I_standby = 256 * (I_LEAK_SLEEP + (I_LEAK_RELEASED - I_LEAK_SLEEP) * V_WK / VDD)
@@ -68,7 +77,8 @@ bitline pairs (the split for a read, the full swing for a write).
 | sense_fail | | the last read's split was below the offset budget |
 | sae_missed | | CLK fell before the last read resolved |
 | wk_far_v | V | far end of WK |
-| wk_rdy, wake, fast, acc_en | | the sequencer's signals |
+| wk_rdy, wake, fast, acc_en, iso, pwr_n | | the sequencer's signals |
+| rail_rdy | | the switched supply is up |
 | i_standby_na | nA | array standby current |
 | energy_pj | pJ | energy of every access so far |
 | reads, writes | | accesses taken |
@@ -78,7 +88,8 @@ bitline pairs (the split for a read, the full swing for a write).
 
 The parameters are a package, `yd_params`, one file a corner in model/params. Each was
 written by scripts/model_char.tcl from the block simulations listed here, at the corner
-of its name. Compile one of them ahead of the model, for example:
+of its name. T_RAIL_NS came later: its line was added to each committed file as
+scripts/model_char.tcl now writes it, without a new run of the model bench. Compile one of them ahead of the model, for example:
 
     iverilog -g2012 model/params/tt.sv rtl/yd_seq.sv model/yd_macro.sv your_tb.sv
 
@@ -98,6 +109,7 @@ of its name. Compile one of them ahead of the model, for example:
 | V_SPLIT_REF_MV, T_RESOLVE_REF_NS, TAU_SA_NS | mV, ns | sense.sp: yd_sense isolated from the bitlines by yd_write's mux, splits of 100, 200, 400 and 800 mV set on its nodes, SAE 50% to SETN or RSTN 50% (the slower), fitted against ln(split) |
 | T_OUT_RISE_NS, T_OUT_FALL_NS | ns | sense.sp: SETN or RSTN 50% to Q 50%, Q loaded with four sky130_fd_sc_hd__inv_2, mean over the splits |
 | V_OFFSET_BUDGET_MV | mV | the design's split budget, 8 sigma of the 15 mV offset (periph_offset block bench) |
+| T_RAIL_NS | ns | not characterised: a stated 2.0 ns at every corner, from PWR_N falling to RAIL_RDY rising, until yd_pwr (header and rail detector) has a circuit that a deck can simulate |
 
 ## The model bench
 

@@ -1,11 +1,13 @@
 # yellow-doze sequencer
 
-The sequencer yd_seq (rtl/yd_seq.sv) turns the SLEEP, LL and RST_N pins into the three
-controls of the periphery. Its state is held by three latches that are transparent while
-CLK is low, so a pin change reaches the decoder only when no word line, sense enable or
-write drive is up. RST_N clears the latches asynchronously. Yosys maps it to the kit's
+The sequencer yd_seq (rtl/yd_seq.sv) turns the SLEEP, LL and RST_N pins into the controls
+of the periphery and of its switched supply. Its state is held by three latches that are
+transparent while CLK is low, so a pin change reaches the decoder only when no word line,
+sense enable or write drive is up. RST_N sets or clears the latches asynchronously.
+RAIL_RDY, from the rail detector, enters no latch. Yosys maps the sequencer to the kit's
 sky130_fd_sc_hd cells (flow/synth.tcl), and every transistor-level bench of the macro
-simulates that netlist.
+simulates that netlist. The synthesised subcircuit's ports are, in order, `CLK SLEEP LL
+RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS`.
 
 | port | direction | meaning |
 |---|---|---|
@@ -14,20 +16,54 @@ simulates that netlist.
 | LL | in | low-leakage mode when 1, fast mode when 0 |
 | RST_N | in | asynchronous reset, active low |
 | WK_RDY | in | far end of the WK trunk is up (yd_wk_det) |
+| RAIL_RDY | in | the switched supply VDDP is up (rail detector in yd_pwr) |
 | WAKE | out | sleep gates on, to the WK driver |
 | FAST | out | fast sense-enable tap |
 | ACC_EN | out | accesses are taken |
 | READY | out | pin copy of ACC_EN |
+| ISO | out | isolation clamps on, to yd_iso |
+| PWR_N | out | header open (VDDP off), to yd_pwr |
 
-| RST_N, SLEEP, LL | WAKE | FAST | ACC_EN = READY |
-|---|---|---|---|
-| 0, x, x | 0 | 0 | 0 |
-| 1, 1, x (standby) | 0 | 0 | 0 |
-| 1, 0, 1 (low-leakage) | 0 | 0 | 1 |
-| 1, 0, 0 (fast) | 1 | WK_RDY | 1 |
+| signal | function |
+|---|---|
+| stby (latch) | SLEEP, taken while CLK is low; set while RST_N is low |
+| wake (latch) | not SLEEP and not LL, taken while CLK is low; cleared while RST_N is low |
+| fast (latch) | not SLEEP and not LL and WK_RDY, taken while CLK is low; cleared while RST_N is low |
+| ACC_EN = READY | not stby |
+| PWR_N | stby |
+| ISO | stby or not RAIL_RDY |
+| WAKE | wake and RAIL_RDY |
+| FAST | fast |
+
+| RST_N, SLEEP, LL | PWR_N | ISO | WAKE | FAST | ACC_EN = READY |
+|---|---|---|---|---|---|
+| 0, x, x | 1 | 1 | 0 | 0 | 0 |
+| 1, 1, x (standby) | 1 | 1 | 0 | 0 | 0 |
+| 1, 0, 1 (low-leakage) | 0 | not RAIL_RDY | 0 | 0 | 1 |
+| 1, 0, 0 (fast) | 0 | not RAIL_RDY | RAIL_RDY | WK_RDY | 1 |
 
 FAST waits for WK_RDY. An access launched before the detector reports is timed with the
-long tap, which reads correctly whatever the state of WK.
+long tap, which reads correctly whatever the state of WK. The WK detector is on VDDP and
+ISO holds WK_RDY low, so FAST also waits for the rail.
+
+RST_N reaches the latches through a delay cell that synthesis puts on the net reset_n, so
+a release 0.1 ns after the rising edge meets the latches' removal time (see Place and
+route).
+
+### Entry and exit order
+
+Entering standby, the stby latch takes SLEEP in a low phase. ACC_EN, READY and WAKE fall,
+and ISO and PWR_N rise, all in that low phase and within a gate of each other. The clamps
+hold every isolated net before the header opens and VDDP sags. PWR_N high holds the rail
+detector's output low, so RAIL_RDY falls at once.
+
+Leaving standby, the stby latch takes SLEEP low. PWR_N falls, and ACC_EN and READY rise,
+in that low phase. The header closes, VDDP rises, and the rail detector raises RAIL_RDY.
+ISO then falls and, in fast mode, WAKE rises, whatever the phase of CLK. FAST follows
+once WK_RDY reports. The first access after a release needs RAIL_RDY up at its rising
+edge, so the SLEEP setup before that edge must cover the release-to-RAIL_RDY time. yd_pwr
+has no circuit yet, so that time is not known. The model uses a stated 2.0 ns
+(doc/model.md) and the datasheet's SLEEP setup does not yet include it.
 
 ## Testbench
 
@@ -38,11 +74,17 @@ rising edge, and SLEEP, LL and RST_N change at chosen or random times in either 
 The bench checks the following on every cycle:
 
 - WAKE, FAST and ACC_EN at each rising edge and late in each low phase match the table
-  above for the pins as the latches saw them, and READY equals ACC_EN.
-- WAKE, FAST and ACC_EN change only while CLK is low, except when RST_N clears them.
+  above for the pins as the latches saw them and for RAIL_RDY, and READY equals ACC_EN.
+  ISO and PWR_N at each rising edge match it too.
+- FAST, ACC_EN and PWR_N change only while CLK is low, except when RST_N sets the
+  latches. WAKE and ISO change only while CLK is low or together with RAIL_RDY.
+- The power order holds at every change: ISO is high whenever PWR_N is high, WAKE is low
+  whenever ISO is high, WAKE never rises while RAIL_RDY is low, and ACC_EN is always the
+  inverse of PWR_N, so ACC_EN falls with stby.
 - FAST is never high unless WAKE and WK_RDY are both high.
 - FAST follows a wake: while WAKE is high, FAST must be high by the second rising edge
-  after WAKE rose. WK_RDY follows WAKE within 3.7 ns at the slow corner (the bound in
+  after WAKE rose. In fast mode WAKE rises with RAIL_RDY, so the count starts at the rail
+  (or at the falling edge that takes the release, if the rail is already up). WK_RDY follows WAKE within 3.7 ns at the slow corner (the bound in
   flow/yd_seq.sdc), less than a cycle. If WAKE rises in a low phase, WK_RDY arrives in
   that low phase or in the high phase after it, and the FAST latch takes it in the same
   low phase or at the next falling edge. FAST is therefore high by the second rising
@@ -53,6 +95,12 @@ The bench checks the following on every cycle:
   falling edge shows the word of the last taken read. Writes under SLEEP or reset must
   leave the memory as it was, and Q must hold through them.
 
+The model's switched rail raises RAIL_RDY T_RAIL_NS after PWR_N falls and drops it at
+once when PWR_N rises (doc/model.md). The bench does not judge an access taken while
+RAIL_RDY is still low: the model performs it as before, and the circuit would not. Such an
+access follows a release less than T_RAIL_NS before the rising edge, which the release
+sweep below makes.
+
 The stimulus covers every ordered pair of (RST_N, SLEEP, LL) states with the change in
 each phase, accesses under SLEEP and reset, a release from SLEEP at every 0.5 ns of the
 cycle followed by reads, mode changes at every 0.5 ns of the cycle, and 600 random cycles
@@ -62,12 +110,13 @@ the synthesised netlist build/seq/yd_seq.v with the kit's functional cell models
 
 ## Reset test
 
-verif/yd_reset_tb.sv holds the sequencer alone and the model. For each of the 243
-combinations of 0, 1 and unknown on CLK, SLEEP, LL, WK_RDY and the model's other inputs,
-it first makes the latches unknown, then asserts RST_N and counts every output of the
-sequencer and the model's READY that is not 0 or 1 (reset_unknowns). It then holds RST_N
-low and steps through every combination again. A sequencer output that reset leaves at 1
-counts as a failure of the logic bench. Q is counted apart (reset_q_unknowns) and judged by
+verif/yd_reset_tb.sv holds the sequencer alone and the model. For each of the 729
+combinations of 0, 1 and unknown on CLK, SLEEP, LL, WK_RDY, RAIL_RDY and the model's
+other inputs, it first makes the latches unknown, then asserts RST_N and counts every
+output of the sequencer and the model's READY that is not 0 or 1 (reset_unknowns). It
+then holds RST_N low and steps through every combination again. A sequencer output that
+reset leaves at the wrong value counts as a failure of the logic bench: WAKE, FAST,
+ACC_EN and READY must be 0, ISO and PWR_N must be 1. Q is counted apart (reset_q_unknowns) and judged by
 no row: the output latch has no reset, so Q holds no defined word until the first read
 after power-up, as the datasheet states, and the logic bench checks Q after every read.
 
@@ -132,9 +181,10 @@ latch.
 |---|---|
 | SLEEP, LL, RST_N | input, 0.1 to 3.0 ns after the rising edge, from a buf_2 |
 | WK_RDY | input, 0.3 to 3.7 ns after the falling edge |
-| ACC_EN | output, settled by the rising edge |
+| RAIL_RDY | asynchronous to CLK: a false path, not timed |
+| ACC_EN, ISO, PWR_N | output, settled by the rising edge (ISO 30 fF) |
 | READY | output, settled 1.0 ns before the rising edge, 30 fF |
-| WAKE | output, settled 2.5 ns before the rising edge |
+| WAKE | output, settled 2.5 ns before the rising edge (from the latch; from RAIL_RDY not timed) |
 | FAST | output, settled 0.5 ns after the rising edge |
 
 WK_RDY is the slowest input. At the slow corner WAKE leaves about 2.0 ns after the falling
@@ -176,26 +226,30 @@ tests/faults/wk_rdy_stuck_low.patch raises the model's WK detector trip above VD
 WK_RDY never rises. tests/test_logic_liveness.py plants it in a copy of the tree, runs
 `make seq` and the logic bench there, and requires failures on both sequencers, each of
 them a FAST that did not follow WAKE. Run on commit 391b3a8, the bench printed
-`failures = 1086` (543 on each sequencer). With the limit of two rising edges raised out
-of reach in the same copy, it printed `failures = 0`: no other check finds that fault.
+`failures = 1086` (543 on each sequencer), and on commit 18f60d8, with the gated-standby
+ports, `failures = 1064` (532 on each). With the limit of two rising edges raised out of
+reach in the same copy, both commits gave `failures = 0`: no other check finds that
+fault. On commit 18f60d8, tests/faults/fast_without_wk_rdy.patch gave `failures = 502`.
 
 ## Results
 
 | figure | value | run |
 |---|---|---|
-| logic.failures | 0 of 25,630 checks | `signoff sim signoff/yellow_doze.toml logic --corner tt --out DIR`, commit 330717c |
-| logic.reset_unknowns | 0 (Q apart: 1,944 unknown bits on each sequencer, none judged) | same run |
-| flow.violations | 0 (router 0, antenna 0) | `make seq-flow` (tclsh flow/yd_seq_flow.tcl), commit 02933be |
-| flow.netlist_differences | 0 (11 routed logic cells, 11 simulated; 188 fill and 16 tap cells) | same run |
-| flow.slack_slow_ns | 0.000 setup, 0.290 hold, 0.068 SLEEP setup margin | same run |
-| flow.slack_fast_ns | 0.000 setup, 0.090 hold, 0.675 SLEEP setup margin | same run |
+| logic.failures | 0 of 50,697 checks | `make logic` (tclsh verif/run_logic.tcl), commit 18f60d8 |
+| logic.reset_unknowns | 0 (Q apart: 5,832 unknown bits on each sequencer, none judged) | same run |
+| flow.violations | 0 (router 0, antenna 0) | `make seq-flow` (tclsh flow/yd_seq_flow.tcl), commit 18f60d8 |
+| flow.netlist_differences | 0 (13 routed logic cells, 13 simulated; 180 fill and 16 tap cells) | same run |
+| flow.slack_slow_ns | 0.000 setup, 0.276 hold, 0.102 SLEEP setup margin | same run |
+| flow.slack_fast_ns | 0.000 setup, 0.086 hold, 0.684 SLEEP setup margin | same run |
 
 The setup figure is 0.000 at both corners because the FAST latch borrows time for WK_RDY,
 and STA gives a borrowing latch zero slack. The borrowed time is charged to the FAST
-output, which keeps 0.19 ns at the slow corner and 1.27 ns at the fast corner
+output, which keeps 0.22 ns at the slow corner and 1.28 ns at the fast corner
 (build/flow/sta_slow.log and sta_fast.log). The worst hold is that of LL at the WAKE and
 FAST latches. The least SLEEP setup margin is the FAST latch's at the slow corner: SLEEP
-may arrive 0.93 ns before the rising edge there, against the datasheet's 1 ns.
+may arrive 0.90 ns before the rising edge there, against the datasheet's 1 ns. The
+figures of the sequencer before the gated-standby ports (commit 02933be) were 11 cells,
+0.290 and 0.090 ns of hold and 0.068 and 0.675 ns of SLEEP setup margin.
 
 Every output of the sequencer, on the RTL and on the netlist, and the model's READY are
 known after every reset.
