@@ -5,14 +5,22 @@ module yd_seq (
     input  logic LL,
     input  logic RST_N,
     input  logic WK_RDY,
+    input  logic RAIL_RDY,
     output logic WAKE,
     output logic FAST,
     output logic ACC_EN,
-    output logic READY
+    output logic READY,
+    output logic ISO,
+    output logic PWR_N
 );
-    logic acc_q;
+    logic stby_q;
     logic wake_q;
     logic fast_q;
+
+    // RST_N reaches the latches through a delay cell that synthesis puts on reset_n
+    // (flow/synth.tcl), so a release just after the rising edge meets their removal time.
+    logic reset_n;
+    assign reset_n = RST_N;
 
     // State latches are open only while CLK is low, when no word line, sense enable or
     // write drive is up, so a pin change never reaches an access under way.
@@ -21,19 +29,24 @@ module yd_seq (
     // launched before the detector reports is timed with the long tap, which reads right
     // whatever the state of WK; FAST then rises in the next low phase.
     always_latch begin
-        if (!RST_N) begin
-            acc_q  = 1'b0;
+        if (!reset_n) begin
+            stby_q = 1'b1;
             wake_q = 1'b0;
             fast_q = 1'b0;
         end else if (!CLK) begin
-            acc_q  = !SLEEP;
+            stby_q = SLEEP;
             wake_q = !SLEEP && !LL;
             fast_q = !SLEEP && !LL && WK_RDY;
         end
     end
 
-    assign ACC_EN = acc_q;
-    assign READY  = acc_q;
-    assign WAKE   = wake_q;
+    // Standby opens the header and isolates the switched periphery at once. Leaving it,
+    // isolation and WAKE wait for RAIL_RDY, which enters no latch, so a late rail never
+    // reaches an access.
+    assign ACC_EN = !stby_q;
+    assign READY  = !stby_q;
+    assign PWR_N  = stby_q;
+    assign ISO    = stby_q || !RAIL_RDY;
+    assign WAKE   = wake_q && RAIL_RDY;
     assign FAST   = fast_q;
 endmodule
