@@ -14,6 +14,7 @@ module yd_seq (
     output logic PWR_N
 );
     logic stby_q;
+    logic acc_q;
     logic wake_q;
     logic fast_q;
 
@@ -25,26 +26,31 @@ module yd_seq (
     // State latches are open only while CLK is low, when no word line, sense enable or
     // write drive is up, so a pin change never reaches an access under way.
     //
+    // The access enable also waits for RAIL_RDY, so an edge that comes before the switched
+    // rail is up takes no access and READY stays low. RAIL_RDY can reach this latch near its
+    // closing edge only when SLEEP fell later than the datasheet's setup.
+    //
     // FAST also waits for WK_RDY, the detector at the far end of the WK trunk. An access
     // launched before the detector reports is timed with the long tap, which reads right
     // whatever the state of WK; FAST then rises in the next low phase.
     always_latch begin
         if (!reset_n) begin
             stby_q = 1'b1;
+            acc_q  = 1'b0;
             wake_q = 1'b0;
             fast_q = 1'b0;
         end else if (!CLK) begin
             stby_q = SLEEP;
+            acc_q  = !SLEEP && RAIL_RDY;
             wake_q = !SLEEP && !LL;
             fast_q = !SLEEP && !LL && WK_RDY;
         end
     end
 
     // Standby opens the header and isolates the switched periphery at once. Leaving it,
-    // isolation and WAKE wait for RAIL_RDY, which enters no latch, so a late rail never
-    // reaches an access.
-    assign ACC_EN = !stby_q;
-    assign READY  = !stby_q;
+    // isolation, WAKE and the access enable wait for RAIL_RDY.
+    assign ACC_EN = acc_q;
+    assign READY  = acc_q;
     assign PWR_N  = stby_q;
     assign ISO    = stby_q || !RAIL_RDY;
     assign WAKE   = wake_q && RAIL_RDY;

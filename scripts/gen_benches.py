@@ -164,7 +164,7 @@ def retention_lines(cells, at):
 class Cycle:
     def __init__(self, op="idle", addr=0, data=0, high=5.0, low=5.0, sleep=0, ll=0,
                  measure=None, mode_at=None, counted=True):
-        self.op = op            # "read", "write", "idle" or "blocked" (CEN low in standby: must be ignored)
+        self.op = op            # "read", "write", "idle", "blocked" (a read in standby: must be ignored) or "blocked_write" (a write that must be ignored)
         self.addr = addr
         self.data = data        # write data, or expected read data
         self.high = high        # ns
@@ -211,16 +211,16 @@ class Seq:
 
         def level(c, p):
             if p == "cen":
-                return 0 if c.op in ("read", "write", "blocked") else 1
+                return 0 if c.op in ("read", "write", "blocked", "blocked_write") else 1
             if p == "wen":
-                return 0 if c.op == "write" else 1
+                return 0 if c.op in ("write", "blocked_write") else 1
             if p == "sleep":
                 return c.sleep
             if p == "ll":
                 return c.ll
             if p[0] == "a":
                 return (c.addr >> int(p[1])) & 1
-            return (c.data >> int(p[1])) & 1 if c.op == "write" else 0
+            return (c.data >> int(p[1])) & 1 if c.op in ("write", "blocked_write") else 0
 
         for p in pins:
             wave[p].append((0.0, level(first, p)))
@@ -324,7 +324,7 @@ class Seq:
                     lines, bits = q_crossings(f"qx{k}", c.data, e, nxt)
                     C += lines
                     acc.setdefault(c.measure, []).extend(f"({q} - cr{k})*1e9" for q in bits)
-            elif c.op == "write" and last_q is not None:
+            elif c.op in ("write", "blocked_write") and last_q is not None:
                 for b in range(4):
                     C += check_bit(f"h{k}q{b}", f"q{b}", tchk, (last_q >> b) & 1, "q_held")
                 held += 4
@@ -357,6 +357,7 @@ def pwl_source(name, pts):
 FAST = dict(high=5.0, low=3.0)          # 125 MHz: 5 ns high, 3 ns low
 LLREAD = dict(high=5.0, low=3.0)        # low-leakage read: 5 ns high (long tap about 3.5 ns after CLK at ss_cold)
 SLOW = dict(high=10.0, low=10.0)        # 50 MHz
+WAKE_SETUP = 4.5                        # ns, the datasheet's SLEEP setup before the first access after a release
 
 
 def checkerboard():
@@ -428,37 +429,61 @@ def power_bench():
     return s
 
 
+def rail_lead(name, edge):
+    """RAIL_RDY's lead on a rising clock edge (ns): the rail detector's rise after a release
+    to the edge's crossing at the pins."""
+    return [f"meas tran {name}_rail when v({CORE}.rail_rdy)=half rise=1 td={ns(edge - 19.0)} to={ns(edge + 10.0)}",
+            clock_edge(f"{name}_clk", edge),
+            f"let {name} = ({name}_clk - {name}_rail)*1e9", echo(name)]
+
+
 def wake_bench():
-    """Standby with all 256 bits preloaded (checkerboard), then three releases, each followed
-    by a fast read at the next rising edge of a 50 MHz clock: SLEEP falling 3 ns before that
-    edge (the wake setup of the datasheet), in the high phase before it (the sequencer's
-    latches hold until the falling edge), and 1 ns before it, when the far end of WK is
-    still rising and the read must be timed with the long tap. Every storage node is
-    checked at the end."""
+    """Gated standby with all 256 bits preloaded (checkerboard), entered from a fast read and
+    held 200 ns with the clock stopped, so the switched rail has collapsed; then three
+    releases at 50 MHz. SLEEP falls at the datasheet's setup before a fast read; in the high
+    phase before a read (the sequencer's latches hold until the falling edge); and 1 ns
+    before an edge at which a write of the complement is presented: the rail is not up by
+    that edge, so the write must be ignored, and the read at the next edge must be right.
+    Every storage node is checked at the end."""
     pat = checkerboard()
-    s = Seq("wake: sleep release to the first correct fast-mode read, with retention", macro="yd_macro_wl",
-            preload=pat)
-    setup = 3.0
+    s = Seq("wake: sleep release from gated standby to the first correct fast-mode read, with retention",
+            macro="yd_macro_wl", preload=pat)
     late = 1.0
     high_release = SLOW["high"] + SLOW["low"] - 5.0
     s.add(Cycle("idle", **SLOW),
           Cycle("read", 62, pat[62], **SLOW),                       # Q = 1111 before standby
-          Cycle("idle", sleep=1, **SLOW),                           # standby
+          Cycle("idle", sleep=1, high=10.0, low=200.0),             # standby, clock stopped
           Cycle("blocked", 63, 0, sleep=1, **SLOW),                 # CEN low in standby: ignored
-          Cycle("read", 63, pat[63], mode_at=setup, **SLOW),        # release in the low phase, Q falls
+          Cycle("read", 63, pat[63], mode_at=WAKE_SETUP, **SLOW),   # release at the setup, Q falls
           Cycle("read", 62, pat[62], **SLOW),
           Cycle("idle", sleep=1, **SLOW),                           # standby again
           Cycle("read", 63, pat[63], mode_at=high_release, **SLOW),  # release 5 ns into the high phase
           Cycle("idle", sleep=1, **SLOW),                           # standby again
-          Cycle("read", 62, pat[62], mode_at=late, **SLOW))         # release late in the low phase, Q rises
+          Cycle("blocked_write", 62, 0xF ^ pat[62], mode_at=late, **SLOW),  # rail not up: ignored
+          Cycle("read", 62, pat[62], **SLOW))                       # Q rises
     edges, tend = s.edges()
     s.save += [f"v({cell_node(r, c, n)})" for r in range(16) for c in range(16) for n in ("q", "qb")]
-    s.save += ["v(sleep)", f"v({WK_FAR})", f"v({CORE}.fast)"]
-    s.extra_meas += release_lines("t_wake_read_ns", edges[4] - setup - 1, edges[4], pat[63], edges[5])
-    s.extra_meas += release_lines("t_wake_late_ns", edges[9] - late - 1, edges[9], pat[62], tend)
-    for name, k in (("", 4), ("_high", 7), ("_late", 9)):
+    s.save += ["v(sleep)", f"v({WK_FAR})", f"v({CORE}.fast)", f"v({CORE}.rail_rdy)", f"v({CORE}.vddp)", "i(VDD)"]
+    s.save += [f"v(x1.wl{r})" for r in range(16)]
+    s.extra_meas += release_lines("t_wake_read_ns", edges[4] - WAKE_SETUP - 1, edges[4], pat[63], edges[5])
+    for name, k in (("", 4), ("_high", 7), ("_late", 10)):
         s.extra_meas += wk_fraction(f"wk_far_frac{name}", edges[k])
         s.extra_meas += fast_tap(f"fast_tap{name}", edges[k])
+    s.extra_meas += rail_lead("rail_lead_ns", edges[4])
+    s.extra_meas += rail_lead("rail_lead_high_ns", edges[7])
+    for name, k, before in (("", 4, WAKE_SETUP), ("_high", 7, high_release),
+                            ("_late", 9, late)):
+        t = edges[k] - before
+        s.extra_meas += [f"meas tran vddp_release{name}_v find v({CORE}.vddp) at={ns(t)}", echo(f"vddp_release{name}_v"),
+                         f"meas tran t_rel{name} when v(sleep)=half fall=1 td={ns(t - 1.0)}",
+                         f"meas tran t_rail{name} when v({CORE}.rail_rdy)=half rise=1 td={ns(t - 1.0)}",
+                         f"let rail_restore{name}_ns = (t_rail{name} - t_rel{name})*1e9", echo(f"rail_restore{name}_ns"),
+                         f"meas tran i_peak{name} min i(VDD) from={ns(t)} to={ns(t + 5.0)}",
+                         f"let wake_peak{name}_ma = -i_peak{name}*1e3", echo(f"wake_peak{name}_ma")]
+    wl = [f"wlb{r}" for r in range(16)]
+    s.extra_meas += [f"meas tran wlb{r} max v(x1.wl{r}) from={ns(edges[9])} to={ns(edges[10] - 0.5)}" for r in range(16)]
+    s.extra_meas += pick("wl_blocked", wl, "max")
+    s.extra_meas += ["let wl_blocked_frac = wl_blocked/v(vdd)[0]", echo("wl_blocked_frac")]
     cells = {(r, c): (r + c) % 2 for r in range(16) for c in range(16)}
     s.extra_meas += retention_lines(cells, tend - 0.2)
     return s
@@ -536,8 +561,6 @@ def model_read_bench():
                      echo("split_mv")]
     return s
 
-
-WAKE_SETUP = 4.5   # ns, the datasheet's SLEEP setup before the first access after a release
 
 
 def gated_bench():

@@ -15,7 +15,11 @@ Xpwr pwr_n vddp rail_rdy VDD VSS yd_pwr
 Xiso iso iso_n WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WK pre_n sae csw0 csw1 csw2 csw3 wk_rdy VDD VSS yd_iso
 * WK detector at the far end of the WK trunk, powered only while the header is closed
-Xdet WKF wk_rdy vddp VSS yd_wk_det
+Xdet WKF wk_rdy_far vddp VSS yd_wk_det
+* WK_RDY's return to the sequencer: metal 2 along the array and across it (140 + 34 um)
+Rrdy wk_rdy_far wk_rdy sky130_fd_pr__res_generic_m2 w=0.14 l=174
+Crdy1 wk_rdy_far VSS 10f
+Crdy2 wk_rdy VSS 10f
 * input flip-flops, clock generation, row and column decode, SAE chain, WK driver (vddp)
 Xdec CLK CEN WEN A5 A4 A3 A2 A1 A0 acc_en fast wake iso_n
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15

@@ -63,8 +63,8 @@ module yd_macro_tb;
         if (rst_n !== 1'b1 || sleep !== 1'b0)
             return 3'b000;
         if (ll === 1'b1)
-            return 3'b001;
-        return {rail_ready === 1'b1, wk_ready === 1'b1, 1'b1};
+            return {2'b00, rail_ready === 1'b1};
+        return {rail_ready === 1'b1, wk_ready === 1'b1, rail_ready === 1'b1};
     endfunction
 
     // {ISO, PWR_N} expected from the same pins and the rail
@@ -139,12 +139,13 @@ module yd_macro_tb;
     end
 
     // Power order: isolation covers an open header, WAKE stays low under isolation and
-    // rises only on the rail, and ACC_EN is the inverse of PWR_N (the stby latch)
+    // rises only on the rail, and ACC_EN is high only with the header closed and ISO low
     always @(iso or pwr_n or wake or acc_en or rail_rdy) begin
         #0.001;
         check(!(pwr_n === 1'b1 && iso !== 1'b1), "PWR_N high with ISO not high");
         check(!(iso === 1'b1 && wake !== 1'b0), "WAKE not low while ISO is high");
-        check(acc_en === !pwr_n, $sformatf("ACC_EN %b with PWR_N %b", acc_en, pwr_n));
+        check(!(acc_en === 1'b1 && (pwr_n !== 1'b0 || iso !== 1'b0)),
+              $sformatf("ACC_EN %b with PWR_N %b and ISO %b", acc_en, pwr_n, iso));
     end
 
     always @(posedge wake)
