@@ -138,6 +138,15 @@ rect metal1 4.14 0.68 4.46 1.0
 rect via1 4.17 0.71 4.43 0.97
 rect metal2 4.16 -0.2 4.44 2.3
 
+# VSS strap in metal 3, tapped in each half-cell
+# The metal 1 rail alone is 0.23 um wide; the wider metal 3 above it carries a row's read
+# current to the trunks, down through one via stack between the bitline and VDD.
+pair metal1 2.39 -0.13 2.81 0.13
+pair via1 2.47 -0.13 2.73 0.13
+pair metal2 2.36 -0.185 2.84 0.185
+pair via2 2.46 -0.14 2.74 0.14
+rect metal3 -0.2 -0.4 8.8 0.4
+
 # Inner nets named as in the schematic
 name_net Q locali 2.4 1.7
 name_net QB locali 6.2 1.0
@@ -213,11 +222,13 @@ for {set r 0} {$r < $rows} {incr r} {
 }
 
 # WK trunk beside column 0, one via to each row strap
-set trunk_left -2.6
-set trunk_right -2.1
+# The VSS trunk runs between this trunk and column 0, so BL0 sees no more of WK than BLB0.
+set trunk_left -4.3
+set trunk_right -3.8
 for {set r 0} {$r < $rows} {incr r} {
     lassign [row_span $r 0.27 0.5] y1 y2
     rect metal1 $trunk_left $y1 -0.2 $y2
+    rect metal1 [expr {$array_width + 0.2}] $y1 [expr {$array_width + 1.2}] $y2
     set mid [expr {($y1 + $y2) / 2.0}]
     rect metal1 $trunk_left [expr {$mid - 0.16}] [expr {$trunk_left + 0.5}] [expr {$mid + 0.16}]
     rect via1 [expr {$trunk_left + 0.12}] [expr {$mid - 0.13}] [expr {$trunk_left + 0.38}] [expr {$mid + 0.13}]
@@ -234,16 +245,44 @@ for {set c 0} {$c < $cols} {incr c} {
 }
 pin VDD metal1 [expr {3 + 2 * $cols + $rows - 1}] 0 $rail_bottom $array_width $rail_top
 
-# VSS trunk beside column 15, one via to each VSS row
-set vss_left [expr {$array_width + 1.0}]
-set vss_right [expr {$array_width + 1.5}]
-for {set r 0} {$r <= $rows} {incr r 2} {
-    set y [expr {$r * $height}]
-    rect metal1 [expr {$array_width + 0.2}] [expr {$y - 0.115}] $vss_right [expr {$y + 0.115}]
-    rect metal1 $vss_left [expr {$y - 0.16}] $vss_right [expr {$y + 0.16}]
-    rect via1 [expr {$vss_left + 0.12}] [expr {$y - 0.13}] [expr {$vss_left + 0.38}] [expr {$y + 0.13}]
+# VSS trunks on both sides, vias to each VSS row
+# The pads are only a via high, to keep the spacing to the WK straps beside them. Each
+# trunk stands 1.42 um from the outer bitline, the spacing of two bitlines of neighbouring
+# columns, and the WK straps run on under the right trunk: BL and BLB of the outer columns
+# then see the same WK strap beside them as those inside the array.
+set join_bottom -3.6
+set join_top -1.6
+set vss_trunks [list -2.11 -0.71 [expr {$array_width + 0.71}] [expr {$array_width + 2.11}]]
+foreach {left right} $vss_trunks {
+    if {$left < 0} {
+        lassign [list $left -0.2] x1 x2
+    } else {
+        lassign [list [expr {$array_width + 0.2}] $right] x1 x2
+    }
+    for {set r 0} {$r <= $rows} {incr r 2} {
+        set y [expr {$r * $height}]
+        rect metal1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+        rect metal1 $left [expr {$y - 0.13}] $right [expr {$y + 0.13}]
+        rect via1 [expr {$left + 0.12}] [expr {$y - 0.13}] [expr {$right - 0.12}] [expr {$y + 0.13}]
+    }
+    for {set r 0} {$r <= $rows} {incr r 2} {
+        set y [expr {$r * $height}]
+        if {$left < 0} {
+            rect metal3 $left [expr {$y - 0.4}] -0.2 [expr {$y + 0.4}]
+        } else {
+            rect metal3 [expr {$array_width + 0.2}] [expr {$y - 0.4}] $right [expr {$y + 0.4}]
+        }
+        rect via2 [expr {$left + 0.12}] [expr {$y - 0.14}] [expr {$right - 0.12}] [expr {$y + 0.14}]
+    }
+    rect metal2 $left $join_bottom $right $top
+    rect via1 [expr {$left + 0.12}] [expr {$join_bottom + 0.12}] [expr {$right - 0.12}] [expr {$join_top - 0.12}]
 }
-pin VSS metal2 [expr {4 + 2 * $cols + $rows - 1}] $vss_left -0.2 $vss_right $top
+
+# VSS join below the array, pin at its middle
+# Both trunks meet in a metal 1 bar, so that VSS stays one port fed from both sides.
+rect metal1 [lindex $vss_trunks 0] $join_bottom [lindex $vss_trunks 3] $join_top
+set middle [expr {$array_width / 2.0}]
+pin VSS metal1 [expr {4 + 2 * $cols + $rows - 1}] [expr {$middle - 1.0}] $join_bottom [expr {$middle + 1.0}] $join_top
 
 save yd_array
 gds write yd_array
