@@ -109,7 +109,10 @@ rect li 4.215 -0.165 4.385 1.005
 
 # Cross-couple feeds
 # Mirror images must cross once, so the QB feed to the Q-side gates bridges in metal 1
-# while the Q feed to the QB-side gates stays in local interconnect above it.
+# while the Q feed to the QB-side gates stays in local interconnect above it. The bridge
+# drops away from the word-line strap once past the VDD contact, and a metal 1 stub on Q
+# runs beside the strap for about the length of the bridge that remains there, so that Q
+# and QB take the same coupling to WL.
 pair li 3.74 1.13 3.91 1.46
 rect li 2.32 1.235 2.49 1.8
 rect li 2.32 1.63 4.86 1.8
@@ -117,7 +120,12 @@ rect li 4.69 1.46 4.86 1.63
 rect li 6.11 1.235 6.28 1.46
 rect mcon 3.74 1.21 3.91 1.38
 rect mcon 6.11 1.21 6.28 1.38
-rect metal1 3.68 1.18 6.34 1.41
+rect metal1 3.68 1.18 4.83 1.41
+rect metal1 4.6 0.91 4.83 1.41
+rect metal1 4.6 0.91 6.34 1.14
+rect metal1 6.05 0.91 6.34 1.41
+rect mcon 2.32 1.21 2.49 1.38
+rect metal1 2.26 1.18 3.54 1.41
 
 # Row straps in metal 1
 pair mcon -0.085 -0.085 0.085 0.085
