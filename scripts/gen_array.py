@@ -39,16 +39,16 @@ PITCH_Y = 2.1  # um, along a column (bitlines, WK trunk)
 # Wires: (kit resistor model, width um, length um per pitch, capacitance fF per pitch).
 # Widths and metals are the drawn ones. Each capacitance is the sum of every extracted
 # capacitor on that net (to ground and to other nets) in the drawn array (Magic,
-# capacitance only, signoff extract on the layout of commit 70aff98), divided by the
-# cells that the line passes: BL3 6.26 fF over 16 rows, WL15 29.17 fF over 16 columns,
-# WK 528.55 fF less its trunk over 256 cells. The trunk's 0.18 fF per row is its metal 2
+# capacitance only, signoff extract on the layout of commit 9c6e55d), divided by the
+# cells that the line passes: BL3 7.26 fF over 16 rows, WL15 30.37 fF over 16 columns,
+# WK 574.27 fF less its trunk over 256 cells. The trunk's 0.18 fF per row is its metal 2
 # area and edge capacitance (17.5 aF/um^2, 37.76 aF/um in the kit's Magic technology).
 # These are plain capacitors, so they do not follow a corner's cap = high or low: the
 # estimate is the same at every corner.
 WIRES = {
-    "BL": ("sky130_fd_pr__res_generic_m2", 0.28, PITCH_Y, 0.39),
-    "WL": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 1.82),
-    "WKS": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 2.05),
+    "BL": ("sky130_fd_pr__res_generic_m2", 0.28, PITCH_Y, 0.45),
+    "WL": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 1.90),
+    "WKS": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 2.23),
     "WKT": ("sky130_fd_pr__res_generic_m2", 0.50, PITCH_Y, 0.18),
 }
 WIRE_TEXT = {

@@ -2,12 +2,12 @@
 *
 * Run: signoff sim benches/blocks/blocks.toml decoder --corner tt   (also ss_cold, ff_hot)
 * The decoder alone, with every output loaded by a stated estimate of its next stage:
-*   WLr   : 16 RC segments (8.6 um of metal 1 each: 4.7 ohm, 1.82 fF, the drawn cell's
+*   WLr   : 16 RC segments (8.6 um of metal 1 each: 4.7 ohm, 1.90 fF, the drawn cell's
 *           pitch and extracted wiring) with 2 access NMOS
 *           0.6/0.25 per segment (32 gates), drain and source at VSS (full channel
 *           capacitance: the larger of the two states)
 *   WK    : a metal 2 trunk (0.5 ohm, 0.18 fF a row) feeding 16 row straps side by side
-*           (138 um of metal 1 each: 75 ohm, 33 fF, the drawn array's extracted WK wiring),
+*           (138 um of metal 1 each: 75 ohm, 35.7 fF, the drawn array's extracted WK wiring),
 *           each in 4 segments with 16 sleep NMOS 0.42/0.15 (256 in all)
 *   PRE_N : 16 segments (2.7 ohm, 0.6 fF) with 3 PMOS 1.0/0.15 each (two precharge and one
 *           equaliser per pair), plus 4 sense-amp equalisers of 3 x 0.5/0.15 and 4 fF of wire
@@ -98,8 +98,8 @@ Xdut clk cen wen a5 a4 a3 a2 a1 a0 acc_en fast wake
 * one word-line segment: 8.6 um of metal 1 and one cell's two access NMOS 0.6/0.25, drawn as
 * one NMOS of W = 2 x 0.6 (the same gate area; fewer kit instances keep the deck's set-up short)
 * The wire's capacitance is a parameter, so that the PRE_N margin can be swept against the
-* word-line load (--at cwl_seg=...); 1.82 fF is WL15's extracted 29.17 fF over 16 cells.
-.param cwl_seg=1.82f
+* word-line load (--at cwl_seg=...); 1.90 fF is WL15's extracted 30.37 fF over 16 cells.
+.param cwl_seg=1.90f
 .subckt ld_wlseg A B VSS
 R1 A B 4.7
 C1 B VSS {cwl_seg}
@@ -123,11 +123,11 @@ X14 n13 n14 VSS ld_wlseg
 X15 n14 n15 VSS ld_wlseg
 X16 n15 FAR VSS ld_wlseg
 .ends
-* one row's WK strap (138 um of metal 1: 75 ohm, 33 fF) in 4 segments, each with 4 sleep
+* one row's WK strap (138 um of metal 1: 75 ohm, 35.7 fF) in 4 segments, each with 4 sleep
 * NMOS 0.42/0.15 drawn as one NMOS of W = 4 x 0.42 with the 4 devices' junction areas
 .subckt ld_wkseg A B VSS
 R1 A B 18.75
-C1 B VSS 8.25f
+C1 B VSS 8.93f
 XS1 VSS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 ad=0.487 as=0.487 pd=5.68 ps=5.68
 .ends
 .subckt ld_wkrow A B VSS
