@@ -4,8 +4,9 @@
   plot_figures.py butterfly FAST.dat LL.dat OUT.png TITLE
       the read butterfly of both modes from the snm bench's wrdata files (sweep, v(q),
       v(qb)), with each mode's SNM as scripts/snm.py computes it
-  plot_figures.py layout GDS CELL OUT.png WIDTH
-      a picture of one cell of a GDS file in the kit's KLayout colours, WIDTH pixels wide
+  plot_figures.py layout GDS OUT_DIR
+      yd_cell_layout.png, the cell, and yd_array_layout.png, the array's row-0, column-0
+      corner, from the array's GDS in the kit's KLayout colours, labelled, with a scale bar
   plot_figures.py access VDD_RUNS TEMP_RUNS OUT.png
       fast and low-leakage access time against supply and against temperature, from the
       run folders of `signoff sim ... read_wl --at vdd=...` and `--at temp=...`
@@ -131,7 +132,16 @@ def standby(out, *runs):
     print(f"plot_figures: wrote {out}")
 
 
-def layout(gds, cell, out, width):
+# Drawing layers shown in the layout pictures, with the names of the legend
+LAYERS = (("n-well", 64, 20), ("diffusion", 65, 20), ("tap", 65, 44), ("poly", 66, 20), ("licon", 66, 44),
+          ("local interconnect", 67, 20), ("mcon", 67, 44), ("metal 1", 68, 20), ("via1", 68, 44),
+          ("metal 2", 69, 20), ("via2", 69, 44), ("metal 3", 70, 20))
+
+
+def render(gds, cell, box, px_per_um, png):
+    """Draw a box of one cell of a GDS file (x1, y1, x2, y2 in um) with the kit's KLayout
+    colours; return the fill colour of each layer in LAYERS."""
+    import klayout.db as db
     import klayout.lay as lay
 
     properties = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
@@ -139,24 +149,113 @@ def layout(gds, cell, out, width):
     view.load_layout(gds, 0)
     view.load_layer_props(properties)
     view.set_config("text-visible", "false")
-    layout = view.cellview(0).layout()
-    top = layout.cell(cell)
+    view.set_config("grid-visible", "false")
+    top = view.cellview(0).layout().cell(cell)
     if top is None:
         sys.exit(f"plot_figures: no cell {cell} in {gds}")
     view.select_cell(top.cell_index(), 0)
     view.max_hier()
-    view.zoom_fit()
-    box = top.dbbox()
-    width = int(width)
-    height = max(1, int(width * box.height() / box.width()))
-    view.save_image(out, width, height)
-    print(f"plot_figures: wrote {out} ({width} x {height} px, {box.width():.2f} x {box.height():.2f} um)")
+    x1, y1, x2, y2 = box
+    view.zoom_box(db.DBox(x1, y1, x2, y2))
+    view.save_image(png, int((x2 - x1) * px_per_um), int((y2 - y1) * px_per_um))
+    colours = {}
+    wanted = {(layer, datatype): name for name, layer, datatype in LAYERS}
+    node = view.begin_layers()
+    while not node.at_end():
+        current = node.current()
+        name = wanted.get((current.source_layer, current.source_datatype))
+        if name:
+            colours[name] = "#%06x" % (current.fill_color & 0xFFFFFF)
+        node.next()
+    return colours
+
+
+def layout_figure(gds, cell, box, px_per_um, out, size, labels, arrows, scale_um):
+    """A layout picture with net labels beside it, arrows to inner points, a scale bar and a
+    legend of the layers."""
+    import tempfile
+
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.image as mpimg
+    import matplotlib.patches as patches
+    import matplotlib.pyplot as plt
+
+    with tempfile.TemporaryDirectory() as scratch:
+        png = os.path.join(scratch, "layout.png")
+        colours = render(gds, cell, box, px_per_um, png)
+        image = mpimg.imread(png)
+    x1, y1, x2, y2 = box
+    fig, ax = plt.subplots(figsize=size, dpi=100)
+    ax.imshow(image, extent=(x1, x2, y1, y2), interpolation="nearest")
+    ax.set_xlim(x1, x2)
+    ax.set_ylim(y1, y2)
+    ax.set_xticks([])
+    ax.set_yticks([])
+    # Label lines at the picture's edges
+    for text, side, where in labels:
+        if side == "left":
+            ax.annotate(text, (x1, where), xytext=(-4, 0), textcoords="offset points", ha="right", va="center",
+                        fontsize=7, annotation_clip=False)
+        elif side == "right":
+            ax.annotate(text, (x2, where), xytext=(4, 0), textcoords="offset points", ha="left", va="center",
+                        fontsize=7, annotation_clip=False)
+        elif side == "bottom":
+            ax.annotate(text, (where, y1), xytext=(0, -4), textcoords="offset points", ha="center", va="top",
+                        fontsize=7, annotation_clip=False)
+        else:
+            ax.annotate(text, (where, y2), xytext=(0, 4), textcoords="offset points", ha="center", va="bottom",
+                        fontsize=7, annotation_clip=False)
+    # Point at inner features
+    for text, point, place in arrows:
+        ax.annotate(text, point, xytext=place, ha="center", va="center", fontsize=7, color="white",
+                    bbox=dict(boxstyle="round,pad=0.2", fc="black", ec="white", lw=0.6),
+                    arrowprops=dict(arrowstyle="->", color="white", lw=0.9))
+    # Draw the scale bar below the legend's right end
+    bar_y = y1 - 0.3 * (y2 - y1)
+    ax.add_patch(patches.Rectangle((x2 - scale_um, bar_y), scale_um, 0.025 * (y2 - y1), color="black",
+                                   clip_on=False))
+    ax.annotate(f"{scale_um:g} um", (x2 - scale_um, bar_y), xytext=(-4, 0), textcoords="offset points", ha="right",
+                va="bottom", fontsize=7, annotation_clip=False)
+    handles = [patches.Patch(facecolor=colours[name], edgecolor="black", lw=0.4, label=name)
+               for name, _, _ in LAYERS if name in colours]
+    ax.legend(handles=handles, loc="upper center", bbox_to_anchor=(0.5, -0.08), ncol=6, fontsize=6.5,
+              frameon=False, handlelength=1.2, columnspacing=1.0)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plot_figures: wrote {out}")
+
+
+def layout(gds, out_dir):
+    """The cell picture and the picture of the array's row-0, column-0 corner."""
+    cell_box = (-0.45, -0.45, 9.05, 2.55)
+    layout_figure(
+        gds, "yd_cell", cell_box, 90, os.path.join(out_dir, "yd_cell_layout.png"), (7.6, 3.1),
+        [("VSS", "left", 0.0), ("WK", "left", 0.385), ("WL", "left", 1.665), ("VSS", "right", 0.0),
+         ("WK", "right", 0.385), ("WL", "right", 1.665), ("BL", "bottom", 0.85), ("VDD", "bottom", 4.3),
+         ("BLB", "bottom", 7.75)],
+        [("Q", (2.405, 1.0), (1.9, 0.62)), ("QB", (6.195, 1.0), (6.9, 0.62)),
+         ("Q stub", (2.9, 1.295), (2.9, 2.3)), ("QB bridge", (5.5, 1.025), (5.5, 2.3))],
+        1.0)
+    corner_box = (-4.8, -3.9, 26.3, 6.8)
+    layout_figure(
+        gds, "yd_array", corner_box, 40, os.path.join(out_dir, "yd_array_layout.png"), (9.6, 4.3),
+        [("WL0", "left", 1.665), ("WL1", "left", 2.535), ("WL2", "left", 5.865), ("VSS join", "left", -2.6),
+         ("row 0", "right", 1.05), ("row 1", "right", 3.15), ("row 2", "right", 5.25), ("VSS rail", "right", 0.0),
+         ("VSS rail", "right", 4.2), ("bitline contacts", "right", 2.1), ("WK", "bottom", -4.05),
+         ("VSS", "bottom", -1.41), ("BL0", "top", 0.85), ("BLB0", "top", 7.75), ("BLB1", "top", 9.45),
+         ("BL1", "top", 16.35), ("BL2", "top", 18.05), ("BLB2", "top", 24.95)],
+        [("substrate tap", (8.6, 4.2), (11.5, -1.0)), ("n-well tap", (12.9, 4.2), (15.5, -1.0)),
+         ("WK trunk", (-4.05, 3.0), (-2.6, 6.2)), ("VSS trunk", (-1.41, 3.5), (2.5, 6.2)),
+         ("VSS join, its middle (x = 68.8 um) the pin", (24.0, -2.6), (10.0, -2.6))],
+        5.0)
 
 
 if __name__ == "__main__":
     if len(sys.argv) == 6 and sys.argv[1] == "butterfly":
         butterfly(*sys.argv[2:])
-    elif len(sys.argv) == 6 and sys.argv[1] == "layout":
+    elif len(sys.argv) == 4 and sys.argv[1] == "layout":
         layout(*sys.argv[2:])
     elif len(sys.argv) == 5 and sys.argv[1] == "access":
         access(*sys.argv[2:])

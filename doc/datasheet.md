@@ -225,5 +225,6 @@ stack, sets it.
 
 ![yd_array layout](img/yd_array_layout.png)
 
-The drawn cell measures 8.6 um by 2.1 um, and the 16 by 16 array 5073 um^2 (drawn by
-layout/yd_array.tcl, pictures by `scripts/plot_figures.py layout`).
+The drawn cell measures 8.6 um by 2.1 um, and the 16 by 16 array with its WK and VSS
+trunks 5530 um^2 (drawn by layout/yd_array.tcl, pictures by `scripts/plot_figures.py
+layout`; the array's picture shows its row-0, column-0 corner).

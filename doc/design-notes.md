@@ -137,6 +137,32 @@ the schematic unless said.
     happen; with `{vdd}` as the value it stops with the syntax error of note 25. The
     array_standby bench therefore checks its preloaded corner cells at the end
     (bits_held).
+36. **BL0 coupled to the WK trunk almost twice as much as BLB0** (1.41 against 0.82 fF,
+    extraction of the layout of commit 68d451d, 44 mV of differential for a WK swing
+    during a read). Cause: nothing stood between the metal 2 WK trunk beside column 0
+    and BL0. A VSS trunk placed between them left BL0 at 0.843 fF, and BL15 at 0.801 fF
+    against 0.822 fF for BLB15: Magic's fringe from a bitline reaches as far as the next
+    metal 2 shape, 1.71 um away at the trunks against 1.42 um between neighbouring
+    columns, and the WK straps ended 0.9 um past BL15. Fix: both VSS trunks stand 1.42 um
+    from the outer bitlines and the WK straps run on under the right trunk; BL0 0.824 fF,
+    every other line 0.822 fF (`tclsh scripts/net_coupling.tcl` on the extraction of
+    commit 9c6e55d).
+37. **The VSS rails dropped up to 51 mV in a full-row read even when fed from both
+    sides.** With a second metal 2 trunk beside column 0 and both trunks joined below
+    row 0, the first vss_drop bench (the same network without metal 3, not committed)
+    gave 31 to 51 mV over the five corners, 51.1 mV at fs_hot against its 50 mV design
+    target, and 105 to 173 mV with the right trunk alone. Cause: the 0.23 um metal 1 rail
+    itself, 5.6 ohm a cell with the kit's narrowing of the drawn width, carried about
+    27 mV of it. Fix: a 0.8 um metal 3 strap over each VSS rail, tapped by a via stack in
+    every half-cell; 10.8 to 17.5 mV (`signoff sim benches/blocks/blocks.toml vss_drop`
+    at the five corners, commit a734bae).
+38. **QB took twice Q's coupling to the word line** (0.374 against 0.174 fF, extraction of
+    the layout of commit 68d451d). Cause: QB's metal 1 bridge ran all its 2.66 um at
+    0.14 um from the word-line strap, while Q's local-interconnect feed lies under the
+    strap. Dropping the bridge to the middle of the cell past the VDD contact gave only
+    0.318 fF, because the bridge must pass over the VDD contact and reach its two
+    contacts beside the strap. Fix: a metal 1 stub on Q beside the strap as well; Q
+    0.308 fF and QB 0.315 fF (extraction of commit 9c6e55d).
 
 ## Extraction back into the decoder
 
