@@ -22,11 +22,12 @@ proc farads {value} {
 # Sum capacitors by unordered net pair
 set channel [open $netlist]
 set count 0
+set sums [dict create]
 while {[gets $channel line] >= 0} {
     if {![regexp -nocase {^c} $line]} { continue }
     lassign $line name a b value
     set key [lsort [list $a $b]]
-    dict incr sums $key 0
+    if {![dict exists $sums $key]} { dict set sums $key 0.0 }
     dict set sums $key [expr {[dict get $sums $key] + [farads $value]}]
     incr count
 }
