@@ -141,9 +141,9 @@ the schematic unless said.
     extraction of the layout of commit 68d451d, 44 mV of differential for a WK swing
     during a read). Cause: nothing stood between the metal 2 WK trunk beside column 0
     and BL0. A VSS trunk placed between them left BL0 at 0.843 fF, and BL15 at 0.801 fF
-    against 0.822 fF for BLB15: Magic's fringe from a bitline reaches as far as the next
-    metal 2 shape, 1.71 um away at the trunks against 1.42 um between neighbouring
-    columns, and the WK straps ended 0.9 um past BL15. Fix: both VSS trunks stand 1.42 um
+    against 0.822 fF for BLB15. In the extraction a bitline's fringe to the strap below
+    grows with the distance to the next metal 2 shape, 1.71 um at the trunks against
+    1.42 um between neighbouring columns, and the WK straps ended 0.9 um past BL15. Fix: both VSS trunks stand 1.42 um
     from the outer bitlines and the WK straps run on under the right trunk; BL0 0.824 fF,
     every other line 0.822 fF (`tclsh scripts/net_coupling.tcl` on the extraction of
     commit 9c6e55d).

@@ -5,8 +5,8 @@
 The cell is painted once by layout/yd_array.tcl (Magic, sky130A; both pictures drawn from
 build/layout/yd_array.gds of commit 9c6e55d by `scripts/plot_figures.py layout
 build/layout/yd_array.gds doc/img`, in the kit's KLayout colours, with a Python that has
-KLayout's module and matplotlib) and measures 8.6 um along the word line by 2.1 um along the bitline, 18.06 um^2
-per bit. Its two halves are mirror images about the cell's centre line: the Q half on the
+KLayout's module and matplotlib) and measures 8.6 um along the word line by 2.1 um along
+the bitline, 18.06 um^2 per bit. Its two halves are mirror images about the cell's centre line: the Q half on the
 left (access to BL) and the QB half on the right (access to BLB). Each half has its access
 device at the outer edge, Na over the split pair of Nb and S in one 2.0 um wide diffusion,
 and the high-threshold pull-up in a p strip shared by both halves across the centre, whose
@@ -23,8 +23,8 @@ bitline and VDD.
 ![yd_array layout](img/yd_array_layout.png)
 
 The picture shows the array's row-0, column-0 corner, three cells by three, with the WK and
-VSS trunks beside column 0 and the VSS join below row 0. Odd columns are flipped left to right and odd rows top to bottom. Neighbouring rows share
-the VSS contacts and the bitline contacts, neighbouring columns share the sleep-gate poly
+VSS trunks beside column 0 and the VSS join below row 0. Odd columns are flipped left to
+right and odd rows top to bottom. Neighbouring rows share the VSS contacts and the bitline contacts, neighbouring columns share the sleep-gate poly
 and its contact, and every column has one n-well stripe. On every VSS row a substrate tap
 sits at each column edge and an n-well tap at each column's centre, tied to the VDD
 contact above it, so there is about one tap of each kind for every two cells. The lines
@@ -51,9 +51,9 @@ layout fault.
 
 In every cell the WK strap passes under both bitlines alike. Beside column 0 the VSS trunk
 now stands between the WK trunk and BL0, and both VSS trunks stand 1.42 um from the outer
-bitline, the spacing of two bitlines of neighbouring columns. Magic's fringe capacitance
-from a bitline reaches as far as the next metal 2 shape, so with the trunks at that
-spacing, and the WK straps running on under the right trunk, the outer bitlines see the
+bitline, the spacing of two bitlines of neighbouring columns. In the extraction a
+bitline's fringe capacitance to the strap below grows with the distance to the next
+metal 2 shape beside it, so with the trunks at that spacing, and the WK straps running on under the right trunk, the outer bitlines see the
 same WK strap beside them as the bitlines inside the array. The coupling of each line to
 WK, summed over every extracted capacitor between the two nets (`signoff extract
 signoff/yd_array.toml`, then `tclsh scripts/net_coupling.tcl build/extracted/yd_array.spice
@@ -135,15 +135,17 @@ table's figures on the layout before (.ci/run of commit a4c8e0e):
 | ss_cold | 3.165 | 3.166 | 3.990 | 3.996 |
 
 The extraction of this layout adds 1.0 fF to each bitline (the metal 3 straps above it),
-1.2 fF to each word line (the Q stub) and 46 fF to WK; access moves by under 0.01 ns.
+1.2 fF to each word line (the Q stub) and 46 fF to WK (10 fF from the trunks and straps
+beside columns 0 and 15, the rest from the metal 3 straps and the lowered bridge). Access
+moves by under 0.01 ns.
 
 ## Extracted against schematic
 
 Wiring capacitance of one line, summed over every extracted capacitor on the net, from
 `signoff extract signoff/yd_array.toml` on the layout of commit 9c6e55d, beside the
 figures of the layout of commit 70aff98 (one VSS trunk, no metal 3). The yd_array_wl loads
-in scripts/gen_array.py are derived from the new figures, one capacitor per cell pitch. The junction and gate capacitance of the cells is in the device models in
-every view.
+in scripts/gen_array.py are derived from the new figures, one capacitor per cell pitch.
+The junction and gate capacitance of the cells is in the device models in every view.
 
 | line | extracted (fF) | yd_array_wl (fF) | extracted, 70aff98 (fF) | estimate before drawing (fF) |
 |---|---|---|---|---|
