@@ -289,7 +289,7 @@ first crossings run one row could not be judged.
 
 ## Sequencer and its flow
 
-36. **The routed sequencer was not the simulated one.** The stock flow added a clock tree,
+39. **The routed sequencer was not the simulated one.** The stock flow added a clock tree,
     a dummy clock load, port buffers, three 1.1 ns hold buffers on RST_N and upsized
     cells: 21 logic cells routed against the 10 that every bench simulates. Timed at the
     slow corner, the routed netlist missed the datasheet's 1 ns SLEEP setup by up to
@@ -301,7 +301,7 @@ first crossings run one row could not be judged.
     02933be gave 0 differences, 0 violations, slack 0.000 at both corners and a SLEEP
     setup margin of 0.068 ns at the slow corner.
 
-37. **The logic bench passed with a detector that never reports.** With the WK
+40. **The logic bench passed with a detector that never reports.** With the WK
     detector's trip out of reach, WK_RDY never rose, FAST never followed a wake, and the
     bench gave 0 failures: it judged FAST only against WK_RDY. Cause: no check required
     FAST to come at all. Fix: the bench requires FAST by the second rising edge after
