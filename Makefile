@@ -74,6 +74,15 @@ build/sweeps/read_wl.sp: scripts/gen_benches.py
 .PHONY: read-wl
 read-wl: all build/sweeps/read_wl.sp
 
+# Access cost of the header's drop, outside CI: the read bench on the array with wire
+# loads at ss_cold, with the header and with VDDP shorted to VDD (doc/datasheet.md)
+build/sweeps/read_noheader.sp: scripts/gen_benches.py
+	$(PYTHON) scripts/gen_benches.py --out build/sweeps read_noheader
+.PHONY: header-cost
+header-cost: all build/sweeps/read_wl.sp build/sweeps/read_noheader.sp
+	signoff sim --out build/sweeps/header_on benches/datasheet.toml read_wl --corner ss_cold
+	signoff sim --out build/sweeps/header_off benches/datasheet.toml read_noheader --corner ss_cold
+
 # Crossings beyond the locked corners, run once outside CI; writes doc/crossings.md.
 CROSSING_MACRO_JOBS ?= 2
 CROSSING_JOBS ?= 4

@@ -188,6 +188,7 @@ class Seq:
         self.extra_meas = []           # lines added to the control block after the checks
         self.save = []
         self.max_step = 0.5            # ns, largest time step of the transient
+        self.preamble = []             # lines ahead of the includes
 
     def add(self, *cycles):
         self.cycles.extend(cycles)
@@ -247,7 +248,7 @@ class Seq:
         edges, tend = self.edges()
         clk, wave, _ = self.stimulus()
         L = [f"* {self.title}",
-             f"* {generator_note}",
+             f"* {generator_note}"] + self.preamble + [
              ".include $ROOT/build/spice/yd_seq.spice",
              ".include $ROOT/spice/yd_core.spice",
              f".include $ROOT/spice/{self.macro}.spice",
@@ -546,6 +547,20 @@ def read_wl_bench():
     return s
 
 
+def read_noheader_bench():
+    """The read bench on the array with wire loads, with the header replaced by a short from
+    VDD to VDDP, for the access cost of the header's drop (make header-cost). ngspice keeps
+    the first definition of a subcircuit, so this yd_pwr stands in for the drawn one."""
+    s = read_wl_bench()
+    s.title = s.title.replace("read_wl:", "read_noheader:", 1) + ", header shorted"
+    s.preamble = ["* yd_pwr without its header: VDDP tied to VDD, RAIL_RDY the inverse of PWR_N",
+                  ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS",
+                  "Rshort VDD VDDP 1m",
+                  "Xrail PWR_N VSS VSS VDD VDD RAIL_RDY sky130_fd_sc_hd__inv_1",
+                  ".ends yd_pwr"]
+    return s
+
+
 def model_read_bench():
     """The fast read of the worst word (row 15, position 3) after a read of its complement,
     the transistor figure that the model bench compares with the model's access time."""
@@ -679,7 +694,7 @@ BENCHES = {"standby": Standby, "gated": gated_bench, "b2b": b2b_bench, "read": r
            "power": power_bench, "wake": wake_bench, "modes": modes_bench}
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
-SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "model_read": model_read_bench}
+SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "read_noheader": read_noheader_bench, "model_read": model_read_bench}
 
 
 def main():

@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {yd_pwr: header of the switched rail VDDP, its gate driver and the rail detector} -120 -420 0 0 0.4 0.4 {}
-T {MPA hvt 1.0/0.15, MNA 0.5/0.15; MPB hvt 4.0/0.15,
-MNB 2.0/0.15: the gate of MH (about 1.5 pF) falls
-in about 1 ns, which bounds the inrush at wake.
+T {MPA hvt 2.0/0.15, MNA 1.0/0.15; MPB hvt 8.0/0.15,
+MNB 4.0/0.15: the gate of MH (about 2 pF) falls in
+about 0.5 ns at ss_cold; a faster edge would raise
+the inrush at wake for little gain in the restore.
 High-threshold PMOS: off and leaking least in standby} -120 -340 0 0 0.22 0.22 {}
 T {MH[49:0] hvt 50 x 20/0.15 (1000 um): active drop at ss_cold
 within the access budget. Fingers of 20 um: the
@@ -21,9 +22,10 @@ MP2 lvt 2.0/0.35 (the least L of the lvt PMOS) against MN1 0.42/1.0: RDX falls
 once VDDP is within about |Vtp| of VDD (about 0.75 VDD).
 MP1, MP3 hvt gated by PWR_N: the pull-up stacks
 are off in standby, so the detector draws
-leakage only. MP4 hvt 1.0/0.15, MN2-MN4 0.42/0.15} 600 -420 0 0 0.22 0.22 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -40 0 0 {name=MPA W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MNA W=0.5 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+leakage only. MP3, MP4 hvt 2.0/0.15 for the
+sequencer inputs on RAIL_RDY, MN2-MN4 0.42/0.15} 600 -420 0 0 0.22 0.22 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -40 0 0 {name=MPA W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 40 0 0 {name=MNA W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -10 20 0 {lab=PWR_NB}
 N 20 0 20 10 {lab=PWR_NB}
 N -20 -40 -20 0 {lab=PWR_N}
@@ -32,8 +34,8 @@ C {devices/lab_pin.sym} 20 -70 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 -40 0 1 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 20 70 0 1 {name=l3 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 40 0 1 {name=l4 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 140 -40 0 0 {name=MPB W=4.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 140 40 0 0 {name=MNB W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 140 -40 0 0 {name=MPB W=8.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 40 0 0 {name=MNB W=4.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 160 -10 160 0 {lab=PWR_G}
 N 160 0 160 10 {lab=PWR_G}
 N 120 -40 120 0 {lab=PWR_NB}
@@ -80,8 +82,8 @@ C {devices/lab_pin.sym} 640 20 0 1 {name=l20 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 50 0 1 {name=l21 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 760 20 0 1 {name=l22 sig_type=std_logic lab=VSS}
 C {devices/lab_wire.sym} 700 -20 0 0 {name=l91 sig_type=std_logic lab=RDX}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 -140 0 0 {name=MP3 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 -60 0 0 {name=MP4 W=1.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 -140 0 0 {name=MP3 W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 920 -60 0 0 {name=MP4 W=2.0 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 20 0 0 {name=MN3 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 20 0 0 {name=MN4 W=0.42 L=0.15 nf=1 mult=1 ad="'W*0.29'" as="'W*0.29'" pd="'2*(W+0.29)'" ps="'2*(W+0.29)'" nrd="'0.29/W'" nrs="'0.29/W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 940 -110 940 -90 {lab=RD2}

@@ -90,9 +90,10 @@ Xbfast fast_s vss vss vdd vdd fast sky130_fd_sc_hd__buf_2
 Xbwake wake_s vss vss vdd vdd wake sky130_fd_sc_hd__buf_2
 
 *---- the block ---------------------------------------------------------------------------
-Xdut clk cen wen a5 a4 a3 a2 a1 a0 acc_en fast wake
+* powered without the header (VDDP on vdd) and never isolated (ISO_N high)
+Xdut clk cen wen a5 a4 a3 a2 a1 a0 acc_en fast wake vdd
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vss yd_decoder
++ wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vdd vss yd_decoder
 
 *---- load estimates (bench only) -----------------------------------------------------------
 * one word-line segment: 8.6 um of metal 1 and one cell's two access NMOS 0.6/0.25, drawn as

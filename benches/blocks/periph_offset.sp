@@ -21,8 +21,8 @@ Vdd vdd 0 {vdd}
 Xwrite CLK D3 D2 D1 D0 CSW0 CSW1 CSW2 CSW3 CSRB0 CSRB1 CSRB2 CSRB3
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ SBL0 SBL1 SBL2 SBL3 SBLB0 SBLB1 SBLB2 SBLB3 vdd 0 yd_write
-Xsense SAE PRE_N SBL0 SBL1 SBL2 SBL3 SBLB0 SBLB1 SBLB2 SBLB3 Q0 Q1 Q2 Q3 vdd 0 yd_sense
++ SBL0 SBL1 SBL2 SBL3 SBLB0 SBLB1 SBLB2 SBLB3 vdd vdd 0 yd_write
+Xsense SAE PRE_N SBL0 SBL1 SBL2 SBL3 SBLB0 SBLB1 SBLB2 SBLB3 Q0 Q1 Q2 Q3 vdd vdd 0 yd_sense
 
 * selected pairs: stimulus through 1 kohm onto 30 fF
 VB0 sb0 0 PWL(0 {vdd} 0.6n {vdd} 1.0n {vdd-0.06+dv0/2})
