@@ -9,7 +9,11 @@ measurement scripts read, the read, b2b and pattern benches run at six crossings
 the change that made the order of wake and the first fast read the circuit's own (W1 to
 W6: the sequencer, the WK detector and driver, the flow constraints and the wake benches
 read; the detector and the synthesised sequencer driving the decoder's tap multiplexer
-and SAE gate simulated alone at the corners, no whole-macro run). Each
+and SAE gate simulated alone at the corners, no whole-macro run), and the gated standby
+before it was built (H1 to H8: the plan in doc/blocks.md, the netlists, the sequencer and
+the benches read; single devices, the sense slice, the synthesised sequencer and the
+header, rail and detector chain simulated alone, no whole-macro run). The findings of the
+review of the built macro (B1 to B9, G1 to G3) close the page with their fixes. Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with its result.
 
@@ -319,3 +323,195 @@ Review of the wake ordering
        estimated). The wire is to be added to yd_core with the next change to the
        circuits, and the wake rows run again.
      - None yet; the estimate is from the drawn pitch (8.6 by 2.1 um) and no run.
+
+Review of the gated standby
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 28 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - H1
+     - A release later than the rail's restore before an edge: READY and ACC_EN rose with
+       the SLEEP latch, so at ss_cold the input flip-flops were clocked on a rail still
+       near 0 V and ISO fell 1 to 1.5 ns into the high phase, releasing WL, CSW, PRE_N and
+       SAE mid-cycle with undefined address and WEN. ISO acted as an access gate.
+     - high
+     - The access enable (and READY) is latched while CLK is low from SLEEP low and
+       RAIL_RDY, so an edge that comes before the rail is up takes no access. The
+       datasheet's SLEEP setup before the first access is 4.5 ns and covers the worst
+       restore; the "1 ns is still right" statement is withdrawn.
+     - Wake bench, release 1 ns before an edge at which a write of the complement is
+       presented: the write is ignored (no word line above 1.6% of VDD), the next read is
+       right and all 256 bits are retained (ss_cold, tt and sf_cold by signoff sim; every
+       corner in the README results run). The logic bench checks that ACC_EN is high only
+       with the header closed and ISO low (0 failures).
+   * - H2
+     - The sense slices' always-on output stage leaked 0.35 to 1.45 uA at ff_hot and up
+       to 3.46 uA at fs_hot (standard-threshold PMOS of the Q driver and SR latch off with
+       VDD across them), over the whole macro's 1.0 uA budget.
+     - high
+     - The SR latch's PMOS and the Q driver's PMOS are pfet_01v8_hvt (MPQ 3.0/0.15,
+       MPL1 and MPL3 0.64/0.15, MPL2 and MPL4 0.42/0.15).
+     - gated bench with Q = 0101 (both states of the output stage): 0.232 uA at ff_hot
+       (signoff sim), every corner in the README results run.
+   * - H3
+     - A clock running through standby is not in the budget: the sequencer's three latches
+       draw 2.6 uA at 100 MHz at ff_hot.
+     - medium
+     - macro_standby is stated with CLK low. The gated bench also prints the standby
+       current with the clock running at 50 MHz (i_clocked_ua), and the datasheet gives
+       both.
+     - gated bench: 1.99 uA at ff_hot with the clock running, 0.23 uA with CLK low
+       (signoff sim).
+   * - H4
+     - The rail sags only through leakage: milliseconds at ss_cold, so no bench would wake
+       from a collapsed rail, and a standby current taken soon after entry would show the
+       periphery running on VDDP's charge.
+     - medium
+     - A discharge NMOS (MD 1.0/0.15, gate PWR_G) pulls VDDP to 0 whenever the header is
+       open, so every standby collapses the rail within nanoseconds. The wake bench holds
+       200 ns of standby before its first release and prints VDDP at each release.
+     - Wake bench: VDDP at the first release 35 uV at ss_cold, 44 uV at tt; the gated
+       bench prints VDDP over its standby window (macro_standby_rail, under 0.2 mV).
+   * - H5
+     - With WAKE waiting for RAIL_RDY, far-end WK at the edge 3 ns after the release drops
+       under 0.9 VDD at ss_cold, and the 1 ns case of wake_reads fails.
+     - medium
+     - The datasheet's SLEEP setup becomes 4.5 ns and the wake bench releases there; the
+       1 ns case now expects its access to be ignored. No limit moves.
+     - Wake bench at ss_cold: WK at 0.94 VDD at the edge, wake_to_read 8.57 ns (first
+       read on the long tap), 20 of 20 bits.
+   * - H6
+     - The header's inrush is printed but not bounded, and the benches' VDD is ideal.
+     - medium
+     - The header's gate falls through a sized driver (MNB 4.0/0.15, about 0.5 ns at
+       ss_cold), which bounds the inrush; the figure is printed by the wake and gated
+       benches and given in the datasheet. A supply with series R and L was not added to
+       the benches.
+     - Peak supply current at a wake from a collapsed rail: 9.1 mA at ff_hot, 3.9 mA at
+       ss_cold (gated bench, signoff sim).
+   * - H7
+     - The header's off current per micrometre grows several times for narrow fingers
+       (fs_hot: 3.5 nA/um at 3 um, 0.06 nA/um at 20 um), and the kit refused one wide
+       device with many fingers.
+     - low
+     - The header is 50 repeated instances of 20 um (1000 um), about 22 nA off at ff_hot
+       and 61 nA at fs_hot.
+     - The whole macro's standby figure contains it (gated bench).
+   * - H8
+     - The wells of the two domains were not stated; an always-on PMOS in a well tied to
+       VDDP would clamp VDDP about a diode below VDD, invisible in the schematic. The
+       comment on fs and sf in the locked limits file has the two skews swapped.
+     - low
+     - doc/blocks.md gives the body of every PMOS by domain (the kit cells on VDDP have
+       their n-well on VDDP; the always-on gates, the slice's always-on PMOS and the header
+       on VDD). In this kit fs is slow NMOS with fast PMOS; the project's documents say so,
+       and the locked file is left as it is.
+     - By reading; the periphery is not drawn yet, so no layout check covers the wells.
+
+Findings of the review of the built macro
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 28 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - B1
+     - The periphery dominated standby: at ff_hot the decoder with its WK driver drew
+       13.8 uA, the write path 0.66 uA, the sense amplifiers 0.25 uA and the sequencer
+       0.22 uA, against 42 nA for the asleep array with its bitlines.
+     - high
+     - Gated standby: the periphery on the switched rail VDDP behind a header, clamps and
+       always-on isolation gates (doc/blocks.md).
+     - gated bench, every corner (macro_standby, macro_standby_rail, standby_q_hold):
+       README results run. By signoff sim: 0.232 uA at ff_hot against 15.8 uA awake with
+       the clock stopped.
+   * - B2
+     - The routed sequencer held 21 cells against the 10 simulated, and missed the 1 ns
+       SLEEP setup at the slow corner.
+     - medium
+     - The flow routes the synthesised netlist with no port buffers, clock tree or repair
+       (doc/sequencer.md); the two timing repairs it needed are in the synthesised netlist.
+     - The flow compares the routed cells with the simulated ones: 0 differences, 13 cells
+       each (make seq-flow); tests/test_flow_netlist.py.
+   * - B3
+     - With WK_RDY never rising the logic bench reported 0 failures.
+     - medium
+     - The bench requires FAST by the second rising edge after WAKE rises in fast mode.
+     - tests/faults/wk_rdy_stuck_low.patch, applied by tests/test_logic_liveness.py, must
+       fail the bench (1064 failures).
+   * - B4
+     - WK fell while a word line was still up (LL rising after a falling edge), and BL0
+       coupled 1.41 fF to the WK trunk against 0.82 fF for BLB0.
+     - medium
+     - The decoder passes WAKE to the WK driver through a latch transparent only while
+       PRE_N is low, after every word line has fallen. A VSS trunk now lies between the WK
+       trunk and BL0.
+     - Extraction: BL0 0.824 fF and BLB0 0.822 fF to WK, every other column 0.822 fF on
+       both sides (doc/layout.md). The read and modes benches run with the latch (README
+       results run).
+   * - B5
+     - The array's VSS came from one side: an estimated 95 to 111 mV at column 0 in a
+       full-row read.
+     - medium
+     - VSS trunks on both sides joined below row 0, and a metal 3 strap over every VSS
+       rail.
+     - benches/blocks/vss_drop.sp (kit metal and via resistors, 16 x 150 uA on row 15):
+       worst 17.5 mV at fs_hot. Read SNM at ff_hot and 1.62 V with 18 mV on the cell's
+       VSS: 262.6 mV against 264.4 mV without (benches/blocks/snm_vss_drop.sp, 30 samples).
+   * - B6
+     - The NMOS-only write mux restores the high bitline only to VDD - Vt.
+     - medium
+     - See doc/datasheet.md, write margin.
+     - make write-margin at ff_hot and fs_hot.
+   * - B7
+     - QB coupled 0.374 fF to the word line against 0.174 fF for Q.
+     - low
+     - The QB bridge drops away from the strap, and a stub on Q runs beside it.
+     - Extraction: Q 0.308 fF, QB 0.315 fF (doc/layout.md).
+   * - B8
+     - Word 29 read in 4.009 ns in low-leakage mode at ss_cold against the 3.990 ns of the
+       results table.
+     - low
+     - make every-word reads every word in both modes at ss_cold (doc/every_word.md).
+     - See doc/every_word.md.
+   * - B9
+     - The model's split ignored the read mux's clip at VDD - Vtp.
+     - low
+     - The model clips the sense node's split at VDD - V_PASS, characterised per corner.
+     - The model bench prints the model's split beside the transistors' (doc/model.md).
+   * - G1
+     - A PMOS clamp to VDD on a net driven from VDDP back-powers VDDP through the driver's
+       own pull-up.
+     - high
+     - No always-on device holds a VDDP driver's output high: the high-held nets (CSRB,
+       SETN, RSTN) come from always-on gates.
+     - tests/faults/saen_held_from_vdd.patch (an always-on PMOS holding SAEN high) must
+       fail macro_standby_rail at every corner (README results run).
+   * - G2
+     - RAIL_RDY arriving at the rising edge could leave the access latch undecided.
+     - high
+     - RAIL_RDY reaches the access latch only through the datasheet's SLEEP setup of
+       4.5 ns, which covers the worst release-to-RAIL_RDY time (1.89 ns at ss_cold); a
+       later release blocks that edge (H1).
+     - wake bench prints RAIL_RDY's lead on the first access edge (wake_rail_lead, at
+       least 0 ns, every corner).
+   * - G3
+     - The WK detector alone drew 0.27 uA at ff_hot and 0.72 uA at fs_hot when powered,
+       and the bitlines could leak through the read mux into an unpowered sense slice.
+     - high
+     - The WK detector is powered from VDDP and the rail detector's pull-ups are off while
+       PWR_N is high; the slice's precharge and cross-coupled pair stay on VDD, so the read
+       mux sees no voltage in standby.
+     - gated bench at fs_hot as well as ff_hot (README results run).

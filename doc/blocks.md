@@ -31,16 +31,18 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 |---|---|---|
 | yd_cell | build/xschem/yd_cell.spice (netlisted from xschem/yd_cell.sch) | BL BLB WL WK VDD VSS |
 | yd_array, yd_array_wl | build/spice/yd_array.spice, build/spice/yd_array_wl.spice (typed out by scripts/gen_array.py); the layout build/layout/yd_array.mag (drawn by layout/yd_array.tcl), whose extraction stands in for yd_array in the rows on the extracted array | BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (yd_array_wl adds WKF, the far end of WK, before VDD) |
-| yd_decoder | spice/yd_decoder.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK CEN WEN A5 A4 A3 A2 A1 A0 ACC_EN FAST WAKE WL0..WL15 WK PRE_N SAE CSRB0..CSRB3 CSW0..CSW3 VDD VSS |
+| yd_decoder | spice/yd_decoder.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK CEN WEN A5 A4 A3 A2 A1 A0 ACC_EN FAST WAKE ISO_N WL0..WL15 WK PRE_N SAE CSRB0..CSRB3 CSW0..CSW3 VDD VDDP VSS |
 | yd_precharge | spice/yd_precharge.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | BL0..BL15 BLB0..BLB15 PRE_N VDD VSS |
-| yd_write | spice/yd_write.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK D3 D2 D1 D0 CSW0..CSW3 CSRB0..CSRB3 BL0..BL15 BLB0..BLB15 SBL0..SBL3 SBLB0..SBLB3 VDD VSS |
-| yd_sense | spice/yd_sense.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | SAE PRE_N SBL0..SBL3 SBLB0..SBLB3 Q0..Q3 VDD VSS |
-| yd_seq | build/spice/yd_seq.spice (synthesised) | CLK SLEEP LL RST_N WK_RDY WAKE FAST ACC_EN READY VDD VSS |
+| yd_write | spice/yd_write.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK D3 D2 D1 D0 CSW0..CSW3 CSRB0..CSRB3 BL0..BL15 BLB0..BLB15 SBL0..SBL3 SBLB0..SBLB3 VDD VDDP VSS |
+| yd_sense | spice/yd_sense.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | SAE PRE_N SBL0..SBL3 SBLB0..SBLB3 Q0..Q3 VDD VDDP VSS |
+| yd_seq | build/spice/yd_seq.spice (synthesised) | CLK SLEEP LL RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS |
 | yd_wk_det | build/xschem/yd_wk_det.spice (netlisted from xschem/yd_wk_det.sch, included by yd_core) | WKF WK_RDY VDD VSS |
+| yd_pwr | build/xschem/yd_pwr.spice (netlisted from xschem/yd_pwr.sch, included by yd_core) | PWR_N VDDP RAIL_RDY VDD VSS |
+| yd_iso | spice/yd_iso.spice (hand-written, included by yd_core; its clamp is xschem/yd_clamp.sch) | ISO ISO_N WL0..WL15 WK PRE_N SAE CSW0..CSW3 WK_RDY VDD VSS |
 | yd_core | spice/yd_core.spice | CLK CEN WEN A5..A0 D3..D0 Q3..Q0 SLEEP LL RST_N READY BL0..BL15 BLB0..BLB15 WL0..WL15 WK WKF VDD VSS |
 | yd_macro, yd_macro_wl | spice/yd_macro.spice, spice/yd_macro_wl.spice | CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY VDD VSS |
 
-## Control signals (all full-swing, VDD domain)
+## Control signals (all full-swing; see Gated standby for the domain of each)
 
 | signal | from | to | meaning |
 |---|---|---|---|
@@ -53,6 +55,8 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 | WK | decoder (driver) | array | sleep NMOS gates: follows WAKE; high = sleep devices on (fast mode) |
 | WK_RDY | yd_wk_det | yd_seq | the far end of WK (WKF) is above the detector's switching point, 0.53 to 0.79 VDD over the corners (DC sweeps of the design review, case W5) |
 | WAKE, FAST, ACC_EN, READY | yd_seq | decoder, pin | see the sequencer below |
+| PWR_N, RAIL_RDY | yd_seq, yd_pwr | yd_pwr, yd_seq | header off when PWR_N is high; RAIL_RDY high once VDDP is up with the header closed |
+| ISO, ISO_N | yd_seq, yd_iso | yd_iso, decoder | clamps on and CSRB forced high while ISO is high |
 
 ## Cycle
 
@@ -78,6 +82,8 @@ up) and never during an access. RST_N clears it asynchronously.
 | 0, 1 (low-leakage) | 0 | 0 | 1 |
 | 0, 0 (fast) | 1 | WK_RDY | 1 |
 
+After a standby, WAKE, ACC_EN and READY also wait for RAIL_RDY (see Gated standby).
+
 FAST waits for WK_RDY, the detector at the far end of the WK trunk, so the order of wake
 and the first fast access is the circuit's own. A read launched at an edge before the
 detector has reported is timed with the long tap, which reads right whatever the state of
@@ -85,17 +91,17 @@ WK, and the next low phase raises FAST. A release at least the wake setup time b
 edge (WK far end above 0.9 VDD) gives a fast read at that edge; a later release gives a
 correct read with the low-leakage access time.
 
-## Gated standby (plan)
+## Gated standby
 
 Every standby (SLEEP latched high, or RST_N low) switches the periphery off with a header,
-so that the macro's standby current is the array's, the sequencer's and the leakage of what
-must stay powered. The pins do not change. The macro has two supply domains and a third
-group of circuits that is powered only while the header is closed.
+so that the macro's standby current is that of the array, the sequencer and the few
+circuits that must stay powered. The pins do not change. The macro has two supply domains
+and a third group of circuits that is powered only while the header is closed.
 
 | domain | holds | in standby |
 |---|---|---|
-| VDD, always on | yd_array; yd_precharge (its PMOS sources); in each sense slice the precharge and equaliser, the cross-coupled pair and its tail, the set and reset NANDs, the SR output latch and the Q driver; yd_seq; yd_iso (clamps and the CSRB gates); yd_pwr (header, its gate driver, the rail detector) | on |
-| VDDP, switched | yd_decoder whole (input flip-flops, clock chain, predecode, word-line drivers, SAE chain, column decode, PRE_N driver, WK driver); yd_write's D flip-flops and write drivers; the two detect inverters of each sense slice | off, header open |
+| VDD, always on | yd_array; yd_precharge (its PMOS sources); in each sense slice the precharge and equaliser, the cross-coupled pair and its tail, the set and reset NANDs, the SR output latch and the Q driver; yd_seq; yd_iso (clamps and ISO_N); the decoder's four CSRB gates; yd_pwr (header, its gate driver, the discharge device, the rail detector) | on |
+| VDDP, switched | the rest of yd_decoder (input flip-flops, clock chain, predecode, word-line drivers, SAE chain, column decode, PRE_N driver, WK latch and driver); yd_write's D flip-flops and write drivers; the two detect inverters of each sense slice | off, header open, VDDP held at 0 |
 | VDDP-powered detector | yd_wk_det (WK_RDY held low by an always-on NMOS while ISO is high) | off |
 
 The sense slice's cross-coupled pair stays on VDD because its nodes are SBL and SBLB,
@@ -103,59 +109,72 @@ which the slice's own precharge holds at VDD through standby. A pair on VDDP wou
 from those precharged nodes back into VDDP, and an unpowered slice precharge would leave
 a drain-source voltage across the read mux from the precharged bitlines (review G3).
 
+Every PMOS has its body on its own domain's supply: the kit cells on VDDP have VPB on VDDP,
+and the always-on gates, the slice's always-on PMOS, the read mux and the header have
+theirs on VDD. When the periphery is drawn, the two domains need separate n-wells (review
+H8). The always-on PMOS that can be off with VDD across them in standby are high-threshold
+devices (the slice's SR latch and Q driver, the kit cells, the header and its driver),
+because a standard PMOS of 2 um leaks about 0.28 uA at ff_hot (review H2).
+
 ### Header and rail detector (yd_pwr)
 
-- Header: pfet_01v8_hvt between VDD and VDDP, gate PWR_G, driven from the sequencer's PWR_N
-  through an always-on buffer. Sized for an active drop that costs at most 3% of fast access
-  at ss_cold and for the restore. PWR_N = 1 opens the header (off).
-- Rail detector: a NOR of VDDP and PWR_N on VDD, then an inverter. With PWR_N high its
-  output node is held low and its pull-up stack is off, so it draws leakage only in
-  standby. RAIL_RDY rises when VDDP passes the NOR's switching point (skewed high) while
-  the header is closed.
+| device | size | purpose |
+|---|---|---|
+| MH | 50 x pfet_01v8_hvt 20/0.15 (1000 um) | header from VDD to VDDP, gate PWR_G |
+| MPA, MNA; MPB, MNB | hvt 2.0, 1.0; hvt 8.0, 4.0 (L 0.15) | PWR_G = buffered PWR_N; PWR_G falls in about 0.5 ns at ss_cold |
+| MD | nfet_01v8 1.0/0.15 | pulls VDDP to 0 while PWR_G is high, so every standby collapses the rail |
+| MP1, MP2, MN1, MN2 | hvt 2.0/0.15, lvt 2.0/0.35, 0.42/1.0, 0.42/0.15 | RDX = NOR(VDDP, PWR_N); RDX falls once VDDP is within about a PMOS threshold of VDD |
+| MP3, MP4, MN3, MN4 | hvt 2.0/0.15, hvt 2.0/0.15, 0.42/0.15, 0.42/0.15 | RAIL_RDY = NOR(RDX, PWR_N) |
 
-### Isolation and clamps (yd_iso, always on)
+With PWR_N high both pull-up stacks of the detector are off and RAIL_RDY is held low, so
+the detector draws leakage only in standby. The header's active drop costs 0.05% of fast
+access and 0.6% of low-leakage access at ss_cold (`make header-cost`, doc/datasheet.md).
+
+### Isolation and clamps
 
 | net | held in standby | by |
 |---|---|---|
-| WL0..WL15 | low | NMOS clamp, gate ISO |
-| WK | low | NMOS clamp, gate ISO |
-| PRE_N | low (bitlines and sense nodes precharged) | NMOS clamp, gate ISO |
-| SAE | low (sense tail off, SETN and RSTN high) | NMOS clamp, gate ISO |
-| CSW0..CSW3 | low (write mux off) | NMOS clamp, gate ISO |
-| CSRB0..CSRB3 | high (read mux off) | last gate always on: CSRBk = NAND4(WLEN, RDCOLk, SAEN, ISO_N), the VDDP side drives its inputs only |
-| WK_RDY | low | NMOS pull-down, gate ISO |
+| WL0..WL15 | low | yd_clamp (NMOS 0.42/0.15, gate ISO) in yd_iso, XCW0..XCW15 |
+| WK | low | yd_clamp XCWK |
+| PRE_N | low (bitlines and sense nodes precharged) | yd_clamp XCPR |
+| SAE | low (sense tails off, SETN and RSTN high) | yd_clamp XCSA |
+| CSW0..CSW3 | low (write mux off) | yd_clamp XCC0..XCC3 |
+| WK_RDY | low | yd_clamp XCRD |
+| CSRB0..CSRB3 | high (read mux off) | the decoder's Xcr0..Xcr3, nand4_2 on VDD: CSRBk = NAND(WLEN, RDCOLk, SAEN, ISO_N) |
 | SETN, RSTN (in each slice) | high | their NANDs are always on and gated by SAE, which is clamped low |
 
 No always-on device holds a VDDP driver's output high (review G1): the only high-held nets
 are driven by always-on gates. The decoder's column decode gives RDCOLk = RD & (A1..A0 = k)
-on VDDP, so the CSRB gate keeps one gate between WLEN and the read mux.
+on VDDP, so the CSRB gate keeps one gate between WLEN and the read mux. ISO_N comes from
+an always-on inverter in yd_iso.
 
 ### Sequencer
 
-yd_seq gains the input RAIL_RDY and the outputs ISO and PWR_N. Its latches stay
-transparent while CLK is low; RAIL_RDY enters no latch.
+yd_seq has the input RAIL_RDY and the outputs ISO and PWR_N (doc/sequencer.md). Its
+latches are transparent while CLK is low.
 
 | signal | function |
 |---|---|
 | stby (latch) | SLEEP, latched while CLK is low; set by RST_N low |
-| ACC_EN = READY | not stby (latched, as now) |
+| ACC_EN = READY (latch) | not SLEEP and RAIL_RDY, latched while CLK is low |
 | PWR_N | stby |
 | ISO | stby or not RAIL_RDY |
 | WAKE | (latched not SLEEP and not LL) and RAIL_RDY |
-| FAST | latched not SLEEP and not LL and WK_RDY, as now |
+| FAST | latched not SLEEP and not LL and WK_RDY |
 
 Reset values: PWR_N = 1, ISO = 1, WAKE = FAST = ACC_EN = READY = 0.
 
-- Entry: the latch takes SLEEP in a low phase; ACC_EN, READY and WAKE fall, ISO rises and
-  PWR_N rises at once at the sequencer. The clamps act within a gate delay, the header
-  opens after its buffer, and VDDP then sags through the periphery's leakage over tens of
-  nanoseconds, so every clamped net is held before its driver loses its supply.
-- Exit: the latch takes SLEEP low; PWR_N falls (ACC_EN and READY rise), the header closes,
-  VDDP rises, RAIL_RDY rises, then ISO falls and WAKE rises; FAST waits for WK_RDY as now.
-- The first access after a release needs the rail up and ISO low at its rising edge, so
-  the datasheet's SLEEP setup before that edge covers the worst release-to-RAIL_RDY time
-  with margin. RAIL_RDY itself never reaches a latch or the access gate, so a late rail
-  cannot make a runt WLEN (review G2).
+- Entry: the latches take SLEEP in a low phase; ACC_EN, READY and WAKE fall, ISO rises and
+  PWR_N rises at once at the sequencer. The clamps act within a gate delay, while the
+  header opens only after its driver and VDDP then falls through MD, so every clamped net
+  is held before its driver loses its supply.
+- Exit: the latches take SLEEP low; PWR_N falls, the header closes, VDDP rises, RAIL_RDY
+  rises, then ISO falls and WAKE rises, and ACC_EN and READY rise if CLK is still low.
+  FAST waits for WK_RDY as before. SLEEP to RAIL_RDY takes at most 1.89 ns (ss_cold).
+- An edge that comes before RAIL_RDY takes no access, because ACC_EN waits for the rail
+  (review H1). The datasheet's SLEEP setup of 4.5 ns before the first access covers the
+  worst restore with margin, so RAIL_RDY does not reach the ACC_EN latch near its closing
+  edge (review G2); the wake bench prints RAIL_RDY's lead on that edge.
 - WK changes only between accesses: the decoder passes WAKE to the WK driver through a
   latch transparent while PRE_N is low, which is after every word line of the last access
   has fallen (review B4).
