@@ -78,6 +78,13 @@ read-wl: all build/sweeps/read_wl.sp
 # loads at ss_cold, with the header and with VDDP shorted to VDD (doc/datasheet.md)
 build/sweeps/read_noheader.sp: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py --out build/sweeps read_noheader
+# The waveforms of a wake from gated standby at tt, outside CI, for the datasheet's figure
+build/sweeps/wake_trace.sp: scripts/gen_benches.py
+	$(PYTHON) scripts/gen_benches.py --out build/sweeps wake_trace
+.PHONY: wake-trace
+wake-trace: all build/sweeps/wake_trace.sp
+	signoff sim --out build/sweeps/wake_trace benches/datasheet.toml wake_trace --corner tt
+
 .PHONY: header-cost
 header-cost: all build/sweeps/read_wl.sp build/sweeps/read_noheader.sp
 	signoff sim --out build/sweeps/header_on benches/datasheet.toml read_wl --corner ss_cold

@@ -498,7 +498,8 @@ Findings of the review of the built macro
      - No always-on device holds a VDDP driver's output high: the high-held nets (CSRB,
        SETN, RSTN) come from always-on gates.
      - tests/faults/saen_held_from_vdd.patch (an always-on PMOS holding SAEN high) must
-       fail macro_standby_rail at every corner (README results run).
+       fail macro_standby: 65.1 uA at tt with VDDP at 66 mV (gated bench, signoff sim);
+       every corner in the README results run.
    * - G2
      - RAIL_RDY arriving at the rising edge could leave the access latch undecided.
      - high

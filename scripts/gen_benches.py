@@ -547,6 +547,25 @@ def read_wl_bench():
     return s
 
 
+def wake_trace_bench():
+    """A release from gated standby at the datasheet's SLEEP setup before a fast read of
+    word 63 after word 62 (Q falls), with the waveforms of the wake written to
+    wake_trace.dat in the run's folder for the datasheet's figure (make wake-trace)."""
+    s = Seq("wake_trace: release from gated standby at the SLEEP setup, waveforms of the wake",
+            macro="yd_macro_wl", preload={62: 0xF, 63: 0x0})
+    s.add(Cycle("idle", **SLOW),
+          Cycle("read", 62, 0xF, counted=False, **SLOW),                 # Q = 1111
+          Cycle("idle", sleep=1, high=10.0, low=100.0),                  # standby, clock stopped
+          Cycle("read", 63, 0x0, mode_at=WAKE_SETUP, **SLOW))            # release, Q falls
+    edges, tend = s.edges()
+    trace = ["v(clk)", "v(sleep)", f"v({CORE}.xpwr.pwr_g)", f"v({CORE}.vddp)", f"v({CORE}.rail_rdy)",
+             f"v({CORE}.iso)", f"v({WK_FAR})", f"v({CORE}.fast)", "v(q0)", "i(VDD)"]
+    s.save += [t for t in trace if t not in s.save]
+    s.extra_meas += [f"linearize {' '.join(trace)}",
+                     f"wrdata wake_trace.dat {' '.join(trace)}"]
+    return s
+
+
 def read_noheader_bench():
     """The read bench on the array with wire loads, with the header replaced by a short from
     VDD to VDDP, for the access cost of the header's drop (make header-cost). ngspice keeps
@@ -694,7 +713,7 @@ BENCHES = {"standby": Standby, "gated": gated_bench, "b2b": b2b_bench, "read": r
            "power": power_bench, "wake": wake_bench, "modes": modes_bench}
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
-SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "read_noheader": read_noheader_bench, "model_read": model_read_bench}
+SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "read_noheader": read_noheader_bench, "wake_trace": wake_trace_bench, "model_read": model_read_bench}
 
 
 def main():
