@@ -356,6 +356,7 @@ def pwl_source(name, pts):
 FAST = dict(high=5.0, low=3.0)          # 125 MHz: 5 ns high, 3 ns low
 LLREAD = dict(high=5.0, low=3.0)        # low-leakage read: 5 ns high (long tap about 3.5 ns after CLK at ss_cold)
 SLOW = dict(high=10.0, low=10.0)        # 50 MHz
+EVERY_WORD_PARTS = 4                    # decks of the every-word run, four rows each
 
 
 def checkerboard():
@@ -536,6 +537,37 @@ def model_read_bench():
     return s
 
 
+def every_word_order(rows):
+    """Words of the given rows in snake order: mux positions 0 to 3 along an even row, 3 to 0
+    along an odd one. Checkerboard data then alternates from each word to the next, so every
+    read moves all four bits of Q."""
+    order = []
+    for r in rows:
+        positions = range(4) if r % 2 == 0 else range(3, -1, -1)
+        order += [4 * r + k for k in positions]
+    return order
+
+
+def every_word_bench(part, parts=EVERY_WORD_PARTS):
+    """One part of the every-word run: the words of 16 / parts rows, checkerboard data
+    preloaded, each read once in fast mode, then once in low-leakage mode, on the extracted
+    array at the read bench's cycle. Each read follows a read of its complement."""
+    rows = range(part * 16 // parts, (part + 1) * 16 // parts)
+    order = every_word_order(rows)
+    pat = checkerboard()
+    assert pat[order[-1]] == 0xF - pat[order[0]], "the setup read must leave Q at the first word's complement"
+    s = Seq(f"every_word_{part}: fast and low-leakage read access of every word of rows "
+            f"{rows[0]} to {rows[-1]}", macro="yd_macro", preload={a: pat[a] for a in order})
+    s.add(Cycle("idle", **FAST),
+          Cycle("read", order[-1], pat[order[-1]], counted=False, **FAST))   # Q at the first word's complement
+    for a in order:
+        s.add(Cycle("read", a, pat[a], measure=f"fast_w{a}", **FAST))
+    s.add(Cycle("idle", ll=1, **FAST))                                        # mode change to low-leakage
+    for a in order:
+        s.add(Cycle("read", a, pat[a], measure=f"lowleak_w{a}", ll=1, **LLREAD))
+    return s
+
+
 class Standby:
     """Two arrays, each with its own precharge and decoder and its own supplies: one with
     sleep asserted (WAKE = 0, so WK low), one with sleep released (WAKE = 1, WK high).
@@ -605,6 +637,7 @@ BENCHES = {"standby": Standby, "b2b": b2b_bench, "read": read_bench, "checker": 
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
 SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "model_read": model_read_bench}
+SWEEPS.update({f"every_word_{p}": (lambda p=p: every_word_bench(p)) for p in range(EVERY_WORD_PARTS)})
 
 
 def main():
