@@ -568,6 +568,78 @@ def every_word_bench(part, parts=EVERY_WORD_PARTS):
     return s
 
 
+def write_margin_bench():
+    """Writes through the NMOS write mux, which restores the high bitline only to VDD - Vt,
+    and the storage nodes of the written and half-selected cells. Word 63 (row 15, mux
+    position 3, farthest from the write drivers and the word-line drivers) is written 1111
+    and back to 0000 in fast mode, then again in low-leakage mode, with the whole array
+    preloaded as a checkerboard. A fast read of word 62 in the same row comes first as the
+    reference of a read's half-select. The bench prints the written cells' nodes at the end
+    of the high phase and before the next edge, the driven-high bitline, and the least
+    difference between the high and the low storage node of the cells in the same row and
+    in the same columns during each mode's writes."""
+    pat = checkerboard()
+    target = 63
+    s = Seq("write_margin: written and half-selected storage nodes through the NMOS write mux",
+            macro="yd_macro", preload=pat)
+    s.add(Cycle("idle", **FAST),
+          Cycle("read", 62, pat[62], **FAST),                       # reference: a read's half-select
+          Cycle("write", target, 0xF, **FAST),
+          Cycle("write", target, 0x0, **FAST),
+          Cycle("idle", ll=1, **FAST),                              # mode change to low-leakage
+          Cycle("write", target, 0xF, ll=1, **FAST),
+          Cycle("write", target, 0x0, ll=1, **FAST),
+          Cycle("read", target, 0x0, ll=1, **LLREAD))
+    edges, tend = s.edges()
+    written = word_cells(target)
+    row = [(15, c) for c in range(16) if c % 4 != target % 4]
+    column = [(r, c) for r in range(15) for _, c, _ in written]
+    s.save += [f"v({cell_node(r, c, n)})" for r in range(16) for c in range(16) for n in ("q", "qb")]
+    s.save += [f"v(x1.{side}{c})" for _, c, _ in written for side in ("bl", "blb")]
+    M = []
+
+    # written cells: high and low node at the end of the high phase and before the next edge
+    for k, label in ((2, "fast_w1"), (3, "fast_w0"), (5, "ll_w1"), (6, "ll_w0")):
+        c = s.cycles[k]
+        for when, at in (("end", edges[k] + c.high), ("after", edges[k] + c.high + c.low - CHECK_BEFORE)):
+            highs, lows = [], []
+            for r, col, b in written:
+                high, low = ("q", "qb") if (c.data >> b) & 1 else ("qb", "q")
+                M.append(f"meas tran {label}_{when}_h{b} find v({cell_node(r, col, high)}) at={ns(at)}")
+                M.append(f"meas tran {label}_{when}_l{b} find v({cell_node(r, col, low)}) at={ns(at)}")
+                highs.append(f"{label}_{when}_h{b}")
+                lows.append(f"{label}_{when}_l{b}")
+            M += worst(f"{label}_{when}_high_v", highs, "min")
+            M += worst(f"{label}_{when}_low_v", lows, "max")
+        # the driven-high bitline at the end of the high phase
+        lines = []
+        for r, col, b in written:
+            side = "bl" if (c.data >> b) & 1 else "blb"
+            M.append(f"meas tran {label}_bl{b} find v(x1.{side}{col}) at={ns(edges[k] + c.high)}")
+            lines.append(f"{label}_bl{b}")
+        M += worst(f"{label}_bitline_high_v", lines, "min")
+
+    # half-selected cells: least high-node minus low-node difference over a window
+    def least_difference(name, cells, start, stop):
+        terms = []
+        for r, col in cells:
+            high, low = ("q", "qb") if pat[4 * r + col % 4] >> (col // 4) & 1 else ("qb", "q")
+            d = f"d{name}_{r}_{col}"
+            M.append(f"let {d}_v = v({cell_node(r, col, high)}) - v({cell_node(r, col, low)})")
+            M.append(f"meas tran {d} min {d}_v from={ns(start)} to={ns(stop)}")
+            terms.append(d)
+        return worst(name, terms, "min")
+
+    read_row = [(r, c) for r, c in row if c % 4 != 2]
+    M += least_difference("read_row_diff_v", read_row, edges[1], edges[2])
+    M += least_difference("fast_row_diff_v", row, edges[2], edges[4])
+    M += least_difference("fast_column_diff_v", column, edges[2], edges[4])
+    M += least_difference("ll_row_diff_v", row, edges[5], edges[7])
+    M += least_difference("ll_column_diff_v", column, edges[5], edges[7])
+    s.extra_meas += M + retention_lines({(r, c): (r + c) % 2 for r in range(16) for c in range(16)}, tend - 0.2)
+    return s
+
+
 class Standby:
     """Two arrays, each with its own precharge and decoder and its own supplies: one with
     sleep asserted (WAKE = 0, so WK low), one with sleep released (WAKE = 1, WK high).
@@ -636,7 +708,8 @@ BENCHES = {"standby": Standby, "b2b": b2b_bench, "read": read_bench, "checker": 
            "power": power_bench, "wake": wake_bench, "modes": modes_bench}
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
-SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "model_read": model_read_bench}
+SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "model_read": model_read_bench,
+          "write_margin": write_margin_bench}
 SWEEPS.update({f"every_word_{p}": (lambda p=p: every_word_bench(p)) for p in range(EVERY_WORD_PARTS)})
 
 
