@@ -62,7 +62,7 @@ module yd_macro_model (
     logic [3:0] mem [WORDS];
     logic [3:0] q_next;
 
-    real     t_sae_ns, t_wl_ns, split_mv, i_cell_ua, t_resolve_ns, t_out_ns;
+    real     t_sae_ns, t_wl_ns, bitline_split_mv, split_mv, i_cell_ua, t_resolve_ns, t_out_ns;
     real     t_access_ns = 0.0;
     real     i_standby_na;
     real     energy_pj = 0.0;
@@ -131,7 +131,12 @@ module yd_macro_model (
         if (t_split_ns < 0.0)
             t_split_ns = 0.0;
         v_split_v = VDD_V * (1.0 - $exp(-i_cell_ua * t_split_ns / (c_total_ff * VDD_V)));
-        split_mv = 1000.0 * v_split_v;
+        bitline_split_mv = 1000.0 * v_split_v;
+
+        // The PMOS read mux passes the falling bitline to the sense node only down to V_PASS.
+        split_mv = bitline_split_mv;
+        if (split_mv > 1000.0 * (VDD_V - V_PASS_V))
+            split_mv = 1000.0 * (VDD_V - V_PASS_V);
 
         // latch resolution grows with the log of the missing split
         if (split_mv > 0.0)

@@ -242,10 +242,24 @@ proc model::characterise {} {
         error "the cell flipped while it was read: [dict get $cell q_read_fast_v] V, [dict get $cell q_read_ll_v] V"
     }
 
-    # bitline periphery and sense amplifier
-    set includes [list [file join $root spice/yd_precharge.spice] [file join $root spice/yd_write.spice]]
+    # decoder on its loads, and the array's bitline
+    set b [body [file join $root model/char/decoder.sp]]
+    set b [string map [list "\n.control\n" "\n[checkerboard_ic xarr]\n\n.control\n"] $b]
+    set dec [need [spice decoder "[head {model decoder} [list $b] {}]$b"] \
+        {c_bl_ff t_wk50_ns t_wk90_ns t_clk_wlen_ns t_wlen_wl_ns t_tap_fast_ns t_tap_long_ns e_periph_pj} decoder.sp]
+
+    # bitline periphery and sense amplifier; the read mux's clip over the fast read's window
+    set window [expr {[dict get $dec t_tap_fast_ns] - [dict get $dec t_wlen_wl_ns]}]
+    if {$window <= 0} {
+        error "the fast tap ([dict get $dec t_tap_fast_ns] ns) comes before the word line ([dict get $dec t_wlen_wl_ns] ns)"
+    }
     set b [body [file join $root model/char/sense.sp]]
-    set names {c_periph_ff}
+    set default "let t_pass_window = 0.5e-9"
+    if {[string first $default $b] < 0} {
+        error "model/char/sense.sp has no line '$default'"
+    }
+    set b [string map [list $default [format "let t_pass_window = %.4fe-9" $window]] $b]
+    set names {c_periph_ff v_pass_v v_pass_bl_v}
     for {set k 0} {$k < 4} {incr k} {
         lappend names t_resolve_rise_ns_$k t_out_rise_ns_$k t_resolve_fall_ns_$k t_out_fall_ns_$k
     }
@@ -254,12 +268,6 @@ proc model::characterise {} {
         error "model/char/sense.sp sets no splits"
     }
     set splits_mv [lmap v [list $s0 $s1 $s2 $s3] {expr {1000.0 * $v}}]
-
-    # decoder on its loads, and the array's bitline
-    set b [body [file join $root model/char/decoder.sp]]
-    set b [string map [list "\n.control\n" "\n[checkerboard_ic xarr]\n\n.control\n"] $b]
-    set dec [need [spice decoder "[head {model decoder} [list $b] {}]$b"] \
-        {c_bl_ff t_wk50_ns t_wk90_ns t_clk_wlen_ns t_wlen_wl_ns t_tap_fast_ns t_tap_long_ns e_periph_pj} decoder.sp]
 
     # transistor figure: the extracted array's fast read of the worst word
     exec python3 [file join $root scripts/gen_benches.py] --out $dir model_read >@stdout
@@ -294,6 +302,7 @@ proc model::characterise {} {
         TAU_SA_NS $tau_sa \
         T_OUT_RISE_NS [mean [lmap k {0 1 2 3} {dict get $sense t_out_rise_ns_$k}]] \
         T_OUT_FALL_NS [mean [lmap k {0 1 2 3} {dict get $sense t_out_fall_ns_$k}]] \
+        V_PASS_V [dict get $sense v_pass_v] \
         V_OFFSET_BUDGET_MV 120.0 \
         V_WK_TRIP_V [dict get $cell v_wk_trip_v]]
     set params_file [file join $dir yd_params.sv]
@@ -306,15 +315,17 @@ proc model::characterise {} {
         [file join $root model/yd_macro.sv] [file join $root model/tb/yd_char_tb.sv] 2>@stderr
     set vvp_text [exec vvp -n $sim 2>@stderr]
     write_file [file join $dir yd_char.log] $vvp_text
-    set sv [need [figures $vvp_text] {model_t_access_ns model_split_mv model_fast_tap model_sense_fail} yd_char_tb]
+    set sv [need [figures $vvp_text] {model_t_access_ns model_split_mv model_bitline_split_mv model_fast_tap model_sense_fail} yd_char_tb]
 
     # figures, then the checks that void them
     set t_model [dict get $sv model_t_access_ns]
     set t_xtor [dict get $xtor t_fast_ns]
     puts [format "t_model_ns = %.4f" $t_model]
     puts [format "t_xtor_ns = %.4f" $t_xtor]
+    puts [format "split_model_bitline_mv = %.1f" [dict get $sv model_bitline_split_mv]]
     puts [format "split_model_mv = %.1f" [dict get $sv model_split_mv]]
     puts [format "split_xtor_mv = %.1f" [dict get $xtor split_mv]]
+    puts [format "v_pass_bitline_v = %.4f" [dict get $sense v_pass_bl_v]]
     dict for {name value} $params {
         puts [format "%s = %.6g" [string tolower $name] $value]
     }

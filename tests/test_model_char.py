@@ -125,7 +125,7 @@ KNOWN = dict(VDD_V=1.8, T_CLK_WLEN_NS=0.8, T_WLEN_WL_NS=0.3, T_TAP_FAST_NS=0.8, 
              T_WK_DRV_NS=0.1, TAU_WK_NS=0.3, E_PERIPH_PJ=1.0, I_CELL_FAST_UA=100.0, I_CELL_LL_UA=90.0,
              I_LEAK_SLEEP_NA=0.01, I_LEAK_RELEASED_NA=0.02, C_BL_FF=20.0, C_PERIPH_FF=10.0,
              V_SPLIT_REF_MV=400.0, T_RESOLVE_REF_NS=0.15, TAU_SA_NS=0.03, T_OUT_RISE_NS=0.18,
-             T_OUT_FALL_NS=0.22, V_OFFSET_BUDGET_MV=120.0, V_WK_TRIP_V=1.2)
+             T_OUT_FALL_NS=0.22, V_PASS_V=0.9, V_OFFSET_BUDGET_MV=120.0, V_WK_TRIP_V=1.2)
 
 
 def run_model(tmp_path, params):
@@ -145,7 +145,9 @@ def run_model(tmp_path, params):
 def hand_access(p):
     t_split = p["T_TAP_FAST_NS"] - p["T_WLEN_WL_NS"]
     c = p["C_BL_FF"] + p["C_PERIPH_FF"]
-    split = 1000 * p["VDD_V"] * (1 - math.exp(-p["I_CELL_FAST_UA"] * t_split / (c * p["VDD_V"])))
+    bitline = 1000 * p["VDD_V"] * (1 - math.exp(-p["I_CELL_FAST_UA"] * t_split / (c * p["VDD_V"])))
+    # the read mux's clip: the sense node goes no lower than V_PASS
+    split = min(bitline, 1000 * (p["VDD_V"] - p["V_PASS_V"]))
     resolve = p["T_RESOLVE_REF_NS"] + p["TAU_SA_NS"] * math.log(p["V_SPLIT_REF_MV"] / split)
     # the read of word 63 after word 62 turns every bit from 1 to 0: the falling output edge
     return split, p["T_CLK_WLEN_NS"] + p["T_TAP_FAST_NS"] + resolve + p["T_OUT_FALL_NS"]
@@ -157,6 +159,23 @@ def test_model_access_is_the_sum_of_its_stages(tmp_path):
     assert abs(value(out, "model_split_mv") - split) < 0.05
     assert abs(value(out, "model_t_access_ns") - access) < 1e-3
     assert re.search(r"^model_q: 0000$", out, re.M)
+
+
+def test_model_split_is_clipped_by_the_read_mux(tmp_path):
+    # KNOWN: the bitline splits 1.09 V in 0.5 ns, the sense node stops at 1.8 - 0.9 V
+    out = run_model(tmp_path, KNOWN)
+    assert value(out, "model_bitline_split_mv") == pytest.approx(1086.9, abs=0.1)
+    assert abs(value(out, "model_split_mv") - 900.0) < 0.05
+    # a pass level at the rail's far end leaves the bitline's own split
+    open_mux = dict(KNOWN, V_PASS_V=0.0)
+    split, access = hand_access(open_mux)
+    out = run_model(tmp_path, open_mux)
+    assert abs(value(out, "model_split_mv") - value(out, "model_bitline_split_mv")) < 0.05
+    assert abs(value(out, "model_split_mv") - split) < 0.05
+    assert abs(value(out, "model_t_access_ns") - access) < 1e-3
+    # the clip costs the resolution of the missing split
+    _, clipped = hand_access(KNOWN)
+    assert clipped - access == pytest.approx(KNOWN["TAU_SA_NS"] * math.log(split / 900.0), abs=1e-3)
 
 
 def test_model_takes_the_falling_edge_whichever_output_edge_is_slower(tmp_path):

@@ -84,8 +84,11 @@ def test_decoder_without_the_long_tap_fails(tmp_path):
 
 
 # ---- sense.sp
-def sense_standins(with_q=True):
-    lines = ["Vdd vdd 0 1.8", "Vbl bl15 0 PWL(0 1.8 0.2n 1.8 0.7n 1.5)", step("sae", 1.0)]
+def sense_standins(with_q=True, sense_node=True):
+    lines = ["Vdd vdd 0 1.8", "Vbl bl15 0 PWL(0 1.8 0.2n 1.8 0.7n 1.5 1n 1.5 1.1n 0)", step("sae", 1.0)]
+    # the sense node follows the bitline down to 1.0 V, reached 0.3 ns after the pull
+    if sense_node:
+        lines.append("Vsbl sbl3 0 PWL(0 1.8 1n 1.8 1.3n 1.0)")
     for k in range(4):
         lines.append(step(f"xsr.xs{k}.setn", 1.0 + 0.10 * (k + 1), rise=False))
         lines.append(step(f"xsf.xs{k}.rstn", 1.0 + 0.15 * (k + 1), rise=False))
@@ -96,7 +99,7 @@ def sense_standins(with_q=True):
 
 
 def sense_names():
-    names = ["c_periph_ff"]
+    names = ["c_periph_ff", "v_pass_v", "v_pass_bl_v"]
     for k in range(4):
         names += [f"t_resolve_rise_ns_{k}", f"t_out_rise_ns_{k}", f"t_resolve_fall_ns_{k}", f"t_out_fall_ns_{k}"]
     return names
@@ -106,6 +109,9 @@ def test_sense_measures_known_resolution_and_output_delays(tmp_path):
     f = read(run(tmp_path, sense_standins(), "sense.sp"), *sense_names())
     assert f is not None
     assert abs(f["c_periph_ff"] - 5 / 0.3) < 0.05
+    # the deck's own window of 0.5 ns after the pull at 1 ns
+    assert abs(f["v_pass_v"] - 1.0) < 1e-3
+    assert abs(f["v_pass_bl_v"]) < 1e-3
     for k in range(4):
         assert abs(f[f"t_resolve_rise_ns_{k}"] - 0.10 * (k + 1)) < 0.003
         assert abs(f[f"t_resolve_fall_ns_{k}"] - 0.15 * (k + 1)) < 0.003
@@ -115,6 +121,16 @@ def test_sense_measures_known_resolution_and_output_delays(tmp_path):
 
 def test_sense_without_an_output_edge_fails(tmp_path):
     assert read(run(tmp_path, sense_standins(with_q=False), "sense.sp"), *sense_names()) is None
+
+
+def test_sense_without_the_sense_node_fails(tmp_path):
+    assert read(run(tmp_path, sense_standins(sense_node=False), "sense.sp"), *sense_names()) is None
+
+
+def test_sense_window_is_the_line_that_model_char_sets():
+    # scripts/model_char.tcl replaces this line with the corner's fast read window
+    assert "let t_pass_window = 0.5e-9\n" in (ROOT / "model" / "char" / "sense.sp").read_text()
+    assert '"let t_pass_window = 0.5e-9"' in SCRIPT.read_text()
 
 
 # ---- cell.sp

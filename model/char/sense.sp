@@ -23,6 +23,12 @@ xsa lo hi sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 q0 q1 q2 q3 vdd 0 yd_sense
 * test charge: 10 uA for 0.5 ns out of BL15, so its fall gives the periphery's capacitance
 ibl bl15 0 PULSE(0 10u 0.2n 1p 1p 0.5n 100n)
 
+* read-mux clip: BL15 pulled hard to VSS from 1 ns (1 kohm), so the sense node of position 3
+* follows it through the open PMOS pass only until that device turns off
+spull bl15 0 pull 0 swpull
+vpull pull 0 PWL(0 0 1n 0 1.02n 1)
+.model swpull sw(vt=0.5 vh=0 ron=1k roff=1e12)
+
 * two sense blocks, isolated from the bitlines by their read mux: Q rises (r) and Q falls (f)
 xwrr lo lo lo lo lo lo lo lo lo hi hi hi hi
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
@@ -87,7 +93,7 @@ xlf3d qf3 0 0 vdrv vdrv nf3d sky130_fd_sc_hd__inv_2
 
 .control
 set num_threads=1
-save v(vdd) v(bl15) v(sae) v(qr0) v(qr1) v(qr2) v(qr3) v(qf0) v(qf1) v(qf2) v(qf3)
+save v(vdd) v(bl15) v(sbl3) v(sae) v(qr0) v(qr1) v(qr2) v(qr3) v(qf0) v(qf1) v(qf2) v(qf3)
 + v(xsr.xs0.setn) v(xsr.xs1.setn) v(xsr.xs2.setn) v(xsr.xs3.setn)
 + v(xsf.xs0.rstn) v(xsf.xs1.rstn) v(xsf.xs2.rstn) v(xsf.xs3.rstn)
 tran 2p 2.5n
@@ -96,6 +102,13 @@ meas tran vb0 find v(bl15) at=0.2n
 meas tran vb1 find v(bl15) at=0.7n
 let c_periph_ff = 5 / (vb0 - vb1)
 echo "c_periph_ff = $&c_periph_ff"
+* the window of a fast read, word line to SAE (model_char.tcl sets the corner's own)
+let t_pass_window = 0.5e-9
+let t_pass = 1e-9 + t_pass_window
+meas tran v_pass_v find v(sbl3) at=$&t_pass
+meas tran v_pass_bl_v find v(bl15) at=$&t_pass
+echo "v_pass_v = $&v_pass_v"
+echo "v_pass_bl_v = $&v_pass_bl_v"
 meas tran ts when v(sae)=half rise=1
 meas tran dr0 when v(xsr.xs0.setn)=half fall=1
 meas tran qr0 when v(qr0)=half rise=1

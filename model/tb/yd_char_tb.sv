@@ -43,6 +43,7 @@ module yd_char_tb;
         $display("model_q: %b", Q);
         $display("model_fast_tap = %0d", dut.fast_tap);
         $display("model_wk_far_v = %.4f", dut.wk_far_v);
+        $display("model_bitline_split_mv = %.2f", dut.bitline_split_mv);
         $display("model_split_mv = %.2f", dut.split_mv);
         $display("model_i_cell_ua = %.3f", dut.i_cell_ua);
         $display("model_t_sae_ns = %.4f", dut.t_sae_ns);
