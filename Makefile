@@ -98,3 +98,19 @@ model-march:
 	tclsh scripts/model_records.tcl march $(MODEL_CORNERS)
 model-random:
 	tclsh scripts/model_records.tcl random $(MODEL_CORNERS)
+
+# Every word's read access once in both modes at ss_cold on the extracted array, outside CI:
+# four decks of four rows, two at once; writes doc/every_word.md.
+EVERY_WORD_DECKS := $(foreach p,0 1 2 3,build/every_word/every_word_$(p).sp)
+$(EVERY_WORD_DECKS) &: scripts/gen_benches.py
+	$(PYTHON) scripts/gen_benches.py --out build/every_word $(notdir $(basename $(EVERY_WORD_DECKS)))
+.PHONY: every-word
+every-word: all $(EVERY_WORD_DECKS)
+	tclsh scripts/every_word.tcl
+
+# The written and half-selected cells through the NMOS write mux, outside CI:
+# signoff sim benches/write_margin.toml write_margin --corner ff_hot (and fs_hot)
+build/sweeps/write_margin.sp: scripts/gen_benches.py
+	$(PYTHON) scripts/gen_benches.py --out build/sweeps write_margin
+.PHONY: write-margin
+write-margin: all build/sweeps/write_margin.sp

@@ -573,8 +573,9 @@ def write_margin_bench():
     and the storage nodes of the written and half-selected cells. Word 63 (row 15, mux
     position 3, farthest from the write drivers and the word-line drivers) is written 1111
     and back to 0000 in fast mode, then again in low-leakage mode, with the whole array
-    preloaded as a checkerboard. A fast read of word 62 in the same row comes first as the
-    reference of a read's half-select. The bench prints the written cells' nodes at the end
+    preloaded as a checkerboard. A fast read of word 62 in the same row comes first and a
+    low-leakage read of word 63 last, as the references of a read's half-select in each
+    mode. The bench prints the written cells' nodes at the end
     of the high phase and before the next edge, the driven-high bitline, and the least
     difference between the high and the low storage node of the cells in the same row and
     in the same columns during each mode's writes."""
@@ -636,6 +637,7 @@ def write_margin_bench():
     M += least_difference("fast_column_diff_v", column, edges[2], edges[4])
     M += least_difference("ll_row_diff_v", row, edges[5], edges[7])
     M += least_difference("ll_column_diff_v", column, edges[5], edges[7])
+    M += least_difference("ll_read_row_diff_v", row, edges[7], tend)
     s.extra_meas += M + retention_lines({(r, c): (r + c) % 2 for r in range(16) for c in range(16)}, tend - 0.2)
     return s
 

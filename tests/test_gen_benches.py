@@ -85,3 +85,57 @@ def test_read_wl_sweep_is_the_read_bench_on_the_wire_load_array(tmp_path):
     assert len(changed) == 3, changed
     assert any(a.endswith("yd_macro_wl.spice") for a, _ in changed)
     assert any(a.startswith("X1 ") and a.endswith(" yd_macro_wl") for a, _ in changed)
+
+
+def test_every_word_decks_read_each_word_once_in_each_mode():
+    seen = {"fast": [], "lowleak": []}
+    for p in range(g.EVERY_WORD_PARTS):
+        s = g.every_word_bench(p)
+        assert s.macro == "yd_macro", "the every-word run reads the extracted array, as the read bench does"
+        last = None
+        for c in s.cycles:
+            if c.op != "read":
+                continue
+            if c.measure:
+                mode, word = c.measure.split("_w")
+                assert int(word) == c.addr and bool(c.ll) == (mode == "lowleak")
+                seen[mode].append(c.addr)
+                # every measured read follows a read of its complement: all four bits move
+                assert last == 0xF - c.data, (p, c.addr, last, c.data)
+            last = c.data
+    print(f"fast reads {len(seen['fast'])}, low-leakage reads {len(seen['lowleak'])}")
+    assert sorted(seen["fast"]) == list(range(64))
+    assert sorted(seen["lowleak"]) == list(range(64))
+
+
+def test_every_word_decks_print_each_words_access_time(tmp_path):
+    names = [f"every_word_{p}" for p in range(g.EVERY_WORD_PARTS)]
+    subprocess.run([sys.executable, str(ROOT / "scripts/gen_benches.py"), "--out", str(tmp_path), *names], check=True)
+    text = "".join((tmp_path / f"{n}.sp").read_text() for n in names)
+    for a in range(64):
+        assert f'echo "t_fast_w{a}_ns = $&t_fast_w{a}_ns"' in text
+        assert f'echo "t_lowleak_w{a}_ns = $&t_lowleak_w{a}_ns"' in text
+    # the stored data is the physical checkerboard
+    assert "v(x1.xarr.xr7c1_q)={vdd}" not in text and "v(x1.xarr.xr7c1_q)=0" in text
+    assert "v(x1.xarr.xr7c2_q)={vdd}" in text
+
+
+def test_write_margin_deck_flips_the_far_word_and_watches_its_neighbours(tmp_path):
+    s = g.write_margin_bench()
+    assert s.macro == "yd_macro"
+    writes = [(c.addr, c.data, c.ll) for c in s.cycles if c.op == "write"]
+    # the preloaded 0000 is written 1111 and back, in fast mode and then in low-leakage mode
+    assert s.preload[63] == 0x0
+    assert writes == [(63, 0xF, 0), (63, 0x0, 0), (63, 0xF, 1), (63, 0x0, 1)]
+    subprocess.run([sys.executable, str(ROOT / "scripts/gen_benches.py"), "--out", str(tmp_path), "write_margin"], check=True)
+    deck = (tmp_path / "write_margin.sp").read_text()
+    for name in ("fast_w1_end_high_v", "fast_w0_after_low_v", "ll_w1_bitline_high_v", "read_row_diff_v",
+                 "fast_row_diff_v", "fast_column_diff_v", "ll_row_diff_v", "ll_column_diff_v",
+                 "ll_read_row_diff_v", "bits_retained"):
+        assert f'echo "{name} = $&{name}"' in deck, name
+    # column 4 of row 15 holds 1 (15 + 4 is odd): its high node is Q; column 5 holds 0
+    assert "let dfast_row_diff_v_15_4_v = v(x1.xarr.xr15c4_q) - v(x1.xarr.xr15c4_qb)" in deck
+    assert "let dfast_row_diff_v_15_5_v = v(x1.xarr.xr15c5_qb) - v(x1.xarr.xr15c5_q)" in deck
+    # 12 cells of the row and 60 of the columns, per mode
+    assert deck.count("meas tran dfast_row_diff_v_") == 12
+    assert deck.count("meas tran dfast_column_diff_v_") == 60
