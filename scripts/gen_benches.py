@@ -364,20 +364,33 @@ def checkerboard():
     return {a: (0xF if ((a >> 2) + (a & 3)) % 2 else 0x0) for a in range(64)}
 
 
+# The slowest word of each mode in the every-word run at ss_cold (doc/every_word.md): word 63
+# (row 15, mux position 3) in fast mode, tied with words 15, 31 and 47; word 0 (row 0, mux
+# position 0) in low-leakage mode, 0.2 ps ahead of word 61.
+READ_FAST_WORD = 63
+READ_LOWLEAK_WORD = 0
+
+
+def word_place(a):
+    return f"word {a} (row {a >> 2}, mux position {a & 3})"
+
+
 def read_bench():
-    """Worst cells (row 15, columns 3, 7, 11, 15: word 63), 0 and 1, each mode; every
-    measured read follows a read of the complement (or a write, with Q at the complement)."""
-    s = Seq("read: fast-mode and low-leakage-mode read access of the worst word (row 15, mux position 3)",
-            macro="yd_macro", preload={62: 0xF, 63: 0x0})
+    """The slowest word of each mode, 0 and 1; every measured read follows a read of the
+    complement (or a write, with Q at the complement). The fast reads start with words 62
+    and 63, mux positions 2 and 3, whose read-mux gates the swapped-mux fault exchanges."""
+    f, w = READ_FAST_WORD, READ_LOWLEAK_WORD
+    s = Seq(f"read: fast-mode read access of {word_place(f)} and low-leakage-mode read access of "
+            f"{word_place(w)}, the slowest of each mode", macro="yd_macro", preload={62: 0xF, f: 0x0})
     s.add(Cycle("idle", **FAST),
           Cycle("read", 62, 0xF, **FAST),                    # Q = 1111
-          Cycle("read", 63, 0x0, measure="fast", **FAST),    # Q falls: fast, 0
-          Cycle("write", 63, 0xF, **FAST),                   # Q holds 0000
-          Cycle("read", 63, 0xF, measure="fast", **FAST),    # Q rises: fast, 1 (write then read)
-          Cycle("write", 63, 0x0, ll=1, **FAST),             # mode change to low-leakage
-          Cycle("read", 63, 0x0, measure="lowleak", ll=1, **LLREAD),
-          Cycle("write", 63, 0xF, ll=1, **FAST),
-          Cycle("read", 63, 0xF, measure="lowleak", ll=1, **LLREAD))
+          Cycle("read", f, 0x0, measure="fast", **FAST),     # Q falls: fast, 0
+          Cycle("write", f, 0xF, **FAST),                    # Q holds 0000
+          Cycle("read", f, 0xF, measure="fast", **FAST),     # Q rises: fast, 1 (write then read)
+          Cycle("write", w, 0x0, ll=1, **FAST),              # mode change to low-leakage
+          Cycle("read", w, 0x0, measure="lowleak", ll=1, **LLREAD),
+          Cycle("write", w, 0xF, ll=1, **FAST),
+          Cycle("read", w, 0xF, measure="lowleak", ll=1, **LLREAD))
     return s
 
 

@@ -139,3 +139,21 @@ def test_write_margin_deck_flips_the_far_word_and_watches_its_neighbours(tmp_pat
     # 12 cells of the row and 60 of the columns, per mode
     assert deck.count("meas tran dfast_row_diff_v_") == 12
     assert deck.count("meas tran dfast_column_diff_v_") == 60
+
+
+def test_read_bench_reads_the_slowest_word_of_each_mode():
+    s = g.read_bench()
+    measured = [(c.measure, c.addr, c.data) for c in s.cycles if c.measure]
+    fast, slow = g.READ_FAST_WORD, g.READ_LOWLEAK_WORD
+    print(f"read bench: fast reads of word {fast}, low-leakage reads of word {slow}")
+    assert measured == [("fast", fast, 0x0), ("fast", fast, 0xF), ("lowleak", slow, 0x0), ("lowleak", slow, 0xF)]
+    # the fast reads start at mux positions 2 and 3, which the swapped-mux fault exchanges
+    reads = [c.addr for c in s.cycles if c.op == "read"]
+    assert reads[:2] == [62, 63] and fast == 63
+    # each low-leakage read follows a write of the same word with Q at the complement
+    kinds = [(c.op, c.addr, c.data, c.ll) for c in s.cycles]
+    assert kinds[5:] == [("write", slow, 0x0, 1), ("read", slow, 0x0, 1), ("write", slow, 0xF, 1),
+                         ("read", slow, 0xF, 1)]
+    assert kinds[4] == ("read", fast, 0xF, 0)
+    deck = (ROOT / "benches" / "read.sp").read_text()
+    assert deck.startswith(f"* read: fast-mode read access of word {fast} ")

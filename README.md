@@ -132,7 +132,9 @@ runs `signoff run` on signoff/yellow_doze.toml and signoff/yd_array.toml, prints
 run's wall time and signoff/pending, and calls `make test`.
 
 Runs outside CI, each recorded in doc/: `make crossings` (doc/crossings.md), `make
-wake-setup` (doc/wake_setup.md), `make model-march` and `make model-random`
+wake-setup` (doc/wake_setup.md), `make every-word` (doc/every_word.md), `make
+write-margin` with `signoff sim benches/write_margin.toml write_margin --corner ff_hot`
+and at fs_hot (doc/design-notes.md), `make model-march` and `make model-random`
 (doc/model_records.md), `make logic` and `make seq-flow` (doc/sequencer.md), and the
 block benches used while sizing (`signoff sim benches/blocks/blocks.toml decoder --corner
 ss_cold`, also cell_leak, array_leak, periph and periph_offset).
@@ -172,11 +174,11 @@ in memory.
 | rtl/yd_seq.sv, flow/ | the sequencer, its Yosys script, the netlist writer to kit cells, and its OpenROAD flow script and constraints |
 | model/ | the real-number SystemVerilog model and its characterisation |
 | verif/ | the sequencer's self-checking testbench around the model and its reset test |
-| benches/ | the signoff benches; benches/blocks/ the block benches used while sizing; benches/crossings.toml the crossings; benches/datasheet.toml the datasheet sweeps |
+| benches/ | the signoff benches; benches/blocks/ the block benches used while sizing; benches/crossings.toml the crossings; benches/datasheet.toml the datasheet sweeps; benches/every_word.toml and benches/write_margin.toml the every-word run and the write margin deck on the sign-off configuration |
 | scripts/gen_array.py | types out yd_array (bare, for LVS) and yd_array_wl (wire loads per cell pitch of the drawn cell) |
 | scripts/gen_array_standby.tcl | types out benches/array_standby.sp, the standby bench of the array alone |
 | scripts/gen_benches.py | types out the macro benches and the sweep decks |
-| scripts/wake_setup.tcl, scripts/crossings.tcl | run the wake setup sweep and the crossings and write their reports |
+| scripts/wake_setup.tcl, scripts/crossings.tcl, scripts/every_word.tcl | run the wake setup sweep, the crossings and the every-word run and write their reports |
 | scripts/bench_times.tcl | prints the wall time and macro cycles of each run of a signoff run (called by .ci/run) |
 | scripts/datasheet_table.tcl | writes the table of every row at every corner into the datasheet and this page from a signoff run |
 | scripts/snm.py, scripts/plot_figures.py | the read SNM (post script of the snm bench) and the PNG figures |

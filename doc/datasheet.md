@@ -77,10 +77,10 @@ After power-up Q holds no defined value until the first read has completed.
 | input hold after CLK rises | 0.1 ns or less | every bench launches the next inputs 0.1 ns after the edge, at every corner with mismatch |
 | input setup before CLK rises | 6.4 ns exercised | inputs are stable from 0.1 ns after one edge to the next edge; the shortest cycle run is b2b's (5 ns high, 1.5 ns low), and a shorter setup was not simulated |
 | high time, fast mode | 5 ns exercised, 3.2 ns derived | see below |
-| high time, low-leakage mode | 5 ns exercised, 4.0 ns derived | see below |
+| high time, low-leakage mode | 5 ns exercised, 4.1 ns derived | see below |
 | low time | 1.5 ns | b2b bench: back-to-back low-leakage reads of opposite data, 24 of 24 bits at every corner |
-| access time, fast mode | 3.165 ns at most | results table, access_fast |
-| access time, low-leakage mode | 3.990 ns at most | results table, access_lowleak |
+| access time, fast mode | 3.165 ns at most | results table, access_fast; no word is slower in the every-word run at ss_cold (doc/every_word.md) |
+| access time, low-leakage mode | 4.012 ns at most | every-word run at ss_cold (doc/every_word.md, word 0); the results table's access_lowleak, 3.990 ns, is word 63 |
 | SLEEP and LL setup before CLK rises | 1 ns, or change them in the high phase | see below |
 | wake setup, SLEEP falling to a first read at fast-mode timing | 3 ns | see below |
 
@@ -90,9 +90,19 @@ the time from SAE rising to CLK falling in a 5 ns high phase. Its least value ov
 corners is 2.38 ns in fast mode (read bench) and 1.53 ns in low-leakage mode (checker
 bench), both at ss_cold (.ci/run in a clean clone of commit a4c8e0e), so SAE rises 2.62 ns
 and 3.47 ns after CLK. The output latch and the Q driver then switch within the access
-time, 3.165 ns and 3.990 ns at ss_cold. The derived
-least high time is that access time rounded up to 0.1 ns. It is not simulated. Only a 5 ns
-high phase has been run, so use 5 ns unless you repeat the read bench with a shorter one.
+time, 3.165 ns and 4.012 ns at ss_cold (the slowest words of the every-word run). The
+derived least high time is that access time rounded up to 0.1 ns. It is not simulated.
+Only a 5 ns high phase has been run, so use 5 ns unless you repeat the read bench with a
+shorter one.
+
+The every-word run reads each of the 64 words once in each mode at ss_cold on the
+extracted array (`make every-word`, doc/every_word.md, commit c0efcbb). The fast access
+follows the direction of Q and not the word's place: 3.148 to 3.165 ns where Q falls and
+3.135 to 3.148 ns where it rises. The low-leakage access spans 3.959 to 4.012 ns with no
+order by row or mux position. Each word was read in one direction only, so a word read
+with Q rising was not read with Q falling. The read bench reads word 63 in fast mode and
+word 0, the slowest in low-leakage mode, in low-leakage mode, each with Q falling and
+rising.
 
 ### Wake
 
@@ -180,7 +190,7 @@ To write the table again after a sign-off run, run
 
 ![Access time against supply and temperature](img/access_supply_temperature.png)
 
-Access time of the worst word (row 15, mux position 3) at tt in both modes, against the
+Access time of word 63 (row 15, mux position 3) at tt in both modes, against the
 supply at 27 C and against temperature at 1.8 V (read bench on the array with estimated
 wire loads: `signoff sim benches/datasheet.toml read_wl --corner tt --at vdd=1.62,1.8,1.98`
 on commit d436ca5 and `--at temp=-40,27,85,125` on commit 5e062fe, after `make read-wl`).

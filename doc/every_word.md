@@ -9,7 +9,8 @@ at the read bench's cycle (5 ns high, 3 ns low) and with its solver settings. Th
 holds the physical checkerboard and the words are read in snake order, so every read
 follows a read of its complement and moves all four bits of Q. A word with an odd sum
 of row and mux position reads 1111 (Q rises), the others 0000 (Q falls). The access
-time is CLK at the pin to the last of the four Q bits at half VDD.
+time is CLK at the pin to the last of the four Q bits at half VDD. Each word is read
+in one direction only: the other direction is not run.
 
 | | fast (ns) | low-leakage (ns) |
 |---|---|---|
