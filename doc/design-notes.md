@@ -275,3 +275,25 @@ first crossings run one row could not be judged.
   fast tap, 0.94 ns after the rising edge at ff_hot, so the flow's constraints require
   FAST 0.5 ns after the edge and the path keeps 0.06 ns (`signoff sim
   signoff/yellow_doze.toml flow --corner tt`, commit c7b8e29).
+- **The NMOS write mux leaves the high bitline at VDD - Vt, and the cells do not feel
+  it**: during a write the driven-high bitline stays about 0.6 V (ff_hot) and 0.7 V
+  (fs_hot) below VDD for the rest of the high phase. The written cell's high node still
+  ends the high phase within 0.8 mV of VDD, because the write pass and the cell's access
+  device both stop conducting at that bitline level, so nothing draws the node down. The
+  half-selected cells of the written row see what a read of that row gives them, and the
+  cells of the written columns in the other rows barely move. The mux stays NMOS, because
+  the figures give no reason to change it. The write margin deck writes word 63 (row 15,
+  mux position 3, farthest from the write drivers and the word-line drivers) 1111 and back
+  to 0000 in each mode, with the whole array holding a checkerboard (`make write-margin`,
+  then `signoff sim benches/write_margin.toml write_margin --corner ff_hot` and `--corner
+  fs_hot`, extracted array, commit 977d67b). VDD is 1.98 V at both corners.
+
+  | figure | ff_hot | fs_hot |
+  |---|---|---|
+  | driven-high bitline at the end of the high phase (V) | 1.380 | 1.272 to 1.274 |
+  | written cell at the end of the high phase: least high node (V), most low node (mV) | 1.9796, 0.20 | 1.9793, 0.14 |
+  | written cell before the next rising edge: least high node (V), most low node (mV) | 1.9799, 0.01 | 1.9800, 0.00 |
+  | same row, least difference of the storage nodes during the writes, fast / low-leakage (V) | 1.853 / 1.825 | 1.838 / 1.812 |
+  | same row, the same during a read of that row, fast / low-leakage (V) | 1.852 / 1.825 | 1.839 / 1.815 |
+  | written columns, other rows, least difference during the writes, fast / low-leakage (V) | 1.969 / 1.969 | 1.970 / 1.970 |
+  | cells holding their data at the end, reads right | 256 of 256, 8 of 8 | 256 of 256, 8 of 8 |
