@@ -99,10 +99,17 @@ The every-word run reads each of the 64 words once in each mode at ss_cold on th
 extracted array (`make every-word`, doc/every_word.md, commit c0efcbb). The fast access
 follows the direction of Q and not the word's place: 3.148 to 3.165 ns where Q falls and
 3.135 to 3.148 ns where it rises. The low-leakage access spans 3.959 to 4.012 ns with no
-order by row or mux position. Each word was read in one direction only, so a word read
-with Q rising was not read with Q falling. The read bench reads word 63 in fast mode and
-word 0, the slowest in low-leakage mode, in low-leakage mode, each with Q falling and
-rising.
+order by row or mux position. Most of that spread is the time from CLK to SAE through the
+long tap, which moves between 3.442 and 3.475 ns from one read to the next within a deck,
+while SAE to Q takes 0.52 ns where Q rises and 0.54 ns where it falls. What moves the long
+tap was not found. It may be the solver's bypass and truncation settings, which no run
+with tighter settings has separated. Each word was read in one direction only, so a word
+read with Q rising was not read with Q falling. The read bench reads word 63 in fast mode
+and word 0, the slowest in low-leakage mode, in low-leakage mode, each with Q falling and
+rising. There word 0 gives 3.991 ns at ss_cold, 21 ps below its figure in the every-word
+run (`signoff sim signoff/yellow_doze.toml read --corner ss_cold`, commit 74b05f8, fast
+access 3.165 ns), so the slower figure belongs to the reads before it rather than to the
+word.
 
 ### Wake
 
