@@ -17,10 +17,11 @@ package yd_params;
     localparam real C_BL_FF = 11.9979;
     localparam real C_PERIPH_FF = 11.5518;
     localparam real V_SPLIT_REF_MV = 400;
-    localparam real T_RESOLVE_REF_NS = 0.104753;
-    localparam real TAU_SA_NS = 0.0229697;
-    localparam real T_OUT_RISE_NS = 0.158246;
+    localparam real T_RESOLVE_REF_NS = 0.104775;
+    localparam real TAU_SA_NS = 0.0227894;
+    localparam real T_OUT_RISE_NS = 0.15825;
     localparam real T_OUT_FALL_NS = 0.155824;
+    localparam real V_PASS_V = 0.787532;
     localparam real V_OFFSET_BUDGET_MV = 120;
     localparam real V_WK_TRIP_V = 1.38214;
 endpackage

@@ -17,10 +17,11 @@ package yd_params;
     localparam real C_BL_FF = 13.4516;
     localparam real C_PERIPH_FF = 11.7344;
     localparam real V_SPLIT_REF_MV = 400;
-    localparam real T_RESOLVE_REF_NS = 0.135553;
-    localparam real TAU_SA_NS = 0.0276392;
-    localparam real T_OUT_RISE_NS = 0.176037;
+    localparam real T_RESOLVE_REF_NS = 0.135696;
+    localparam real TAU_SA_NS = 0.0278245;
+    localparam real T_OUT_RISE_NS = 0.176043;
     localparam real T_OUT_FALL_NS = 0.180725;
+    localparam real V_PASS_V = 0.768088;
     localparam real V_OFFSET_BUDGET_MV = 120;
     localparam real V_WK_TRIP_V = 1.45971;
 endpackage

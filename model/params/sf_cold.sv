@@ -15,12 +15,13 @@ package yd_params;
     localparam real I_LEAK_SLEEP_NA = 0.00860651;
     localparam real I_LEAK_RELEASED_NA = 0.0086281;
     localparam real C_BL_FF = 11.7851;
-    localparam real C_PERIPH_FF = 9.79043;
+    localparam real C_PERIPH_FF = 9.79096;
     localparam real V_SPLIT_REF_MV = 400;
-    localparam real T_RESOLVE_REF_NS = 0.22016;
-    localparam real TAU_SA_NS = 0.0255536;
-    localparam real T_OUT_RISE_NS = 0.286478;
-    localparam real T_OUT_FALL_NS = 0.319316;
+    localparam real T_RESOLVE_REF_NS = 0.220081;
+    localparam real TAU_SA_NS = 0.0251886;
+    localparam real T_OUT_RISE_NS = 0.286468;
+    localparam real T_OUT_FALL_NS = 0.319317;
+    localparam real V_PASS_V = 0.99767;
     localparam real V_OFFSET_BUDGET_MV = 120;
     localparam real V_WK_TRIP_V = 0.884589;
 endpackage

@@ -17,10 +17,11 @@ package yd_params;
     localparam real C_BL_FF = 13.3153;
     localparam real C_PERIPH_FF = 10.4815;
     localparam real V_SPLIT_REF_MV = 400;
-    localparam real T_RESOLVE_REF_NS = 0.256669;
-    localparam real TAU_SA_NS = 0.0305006;
-    localparam real T_OUT_RISE_NS = 0.296973;
-    localparam real T_OUT_FALL_NS = 0.322665;
+    localparam real T_RESOLVE_REF_NS = 0.256717;
+    localparam real TAU_SA_NS = 0.0307526;
+    localparam real T_OUT_RISE_NS = 0.296994;
+    localparam real T_OUT_FALL_NS = 0.322634;
+    localparam real V_PASS_V = 0.962722;
     localparam real V_OFFSET_BUDGET_MV = 120;
     localparam real V_WK_TRIP_V = 0.961251;
 endpackage

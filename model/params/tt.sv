@@ -17,10 +17,11 @@ package yd_params;
     localparam real C_BL_FF = 12.6616;
     localparam real C_PERIPH_FF = 11.2386;
     localparam real V_SPLIT_REF_MV = 400;
-    localparam real T_RESOLVE_REF_NS = 0.153592;
-    localparam real TAU_SA_NS = 0.0277223;
-    localparam real T_OUT_RISE_NS = 0.20211;
-    localparam real T_OUT_FALL_NS = 0.206795;
+    localparam real T_RESOLVE_REF_NS = 0.153564;
+    localparam real TAU_SA_NS = 0.0274395;
+    localparam real T_OUT_RISE_NS = 0.202122;
+    localparam real T_OUT_FALL_NS = 0.206799;
+    localparam real V_PASS_V = 0.865651;
     localparam real V_OFFSET_BUDGET_MV = 120;
     localparam real V_WK_TRIP_V = 1.15963;
 endpackage
