@@ -14,11 +14,11 @@ mode. A read that returns anything but the word written last is a failure.
 
 | corner | reads | writes | failures | fast access, max (ns) | low-leakage access, max (ns) | commit |
 |---|---|---|---|---|---|---|
-| tt | 1280 | 1280 | 0 | 1.9459 | 2.4595 | ef6be03 |
-| ss_cold | 1280 | 1280 | 0 | 3.1686 | 3.9903 | ef6be03 |
-| ff_hot | 1280 | 1280 | 0 | 1.4852 | 1.8559 | ef6be03 |
-| sf_cold | 1280 | 1280 | 0 | 2.6315 | 3.2663 | ef6be03 |
-| fs_hot | 1280 | 1280 | 0 | 1.8182 | 2.2955 | ef6be03 |
+| tt | 1280 | 1280 | 0 | 1.9581 | 2.4767 | b5a7258 |
+| ss_cold | 1280 | 1280 | 0 | 3.1925 | 4.0173 | b5a7258 |
+| ff_hot | 1280 | 1280 | 0 | 1.4900 | 1.8660 | b5a7258 |
+| sf_cold | 1280 | 1280 | 0 | 2.6536 | 3.2906 | b5a7258 |
+| fs_hot | 1280 | 1280 | 0 | 1.8232 | 2.3068 | b5a7258 |
 
 ## Random cycles
 
@@ -29,8 +29,8 @@ word read, held through writes, idle and blocked cycles), and READY against SLEE
 
 | corner | cycles | reads | writes | blocked | mode changes | standby periods | READY errors | failures | fast access, max (ns) | low-leakage access, max (ns) | commit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.9459 | 2.4595 | ef6be03 |
-| ss_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 3.1686 | 3.9903 | ef6be03 |
-| ff_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.4852 | 1.8559 | ef6be03 |
-| sf_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 2.6315 | 3.2663 | ef6be03 |
-| fs_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.8182 | 2.2955 | ef6be03 |
+| tt | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.9581 | 2.4767 | b5a7258 |
+| ss_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 3.1925 | 4.0173 | b5a7258 |
+| ff_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.4900 | 1.8660 | b5a7258 |
+| sf_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 2.6536 | 3.2906 | b5a7258 |
+| fs_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.8232 | 2.3068 | b5a7258 |
