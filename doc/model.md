@@ -28,13 +28,17 @@ ignored. A read of word `a` is timed from the rising edge as the sum of its stag
     t_WL     = T_CLK_WLEN + T_WLEN_WL
     t_SAE    = T_CLK_WLEN + T_TAP          (T_TAP_FAST if FAST, else T_TAP_LONG)
     I_cell   = I_CELL_LL + (I_CELL_FAST - I_CELL_LL) * V_WK / VDD
-    V_split  = VDD * (1 - exp(-I_cell * (t_SAE - t_WL) / ((C_BL + C_PERIPH) * VDD)))
+    V_bl     = VDD * (1 - exp(-I_cell * (t_SAE - t_WL) / ((C_BL + C_PERIPH) * VDD)))
+    V_split  = min(V_bl, VDD - V_PASS)
     t_res    = T_RESOLVE_REF + TAU_SA * ln(V_SPLIT_REF / V_split)
     t_access = t_SAE + t_res + t_out        (T_OUT_FALL or T_OUT_RISE, the slower of the bits that switch)
 
 V_WK is the far end of WK at the rising edge, so a read under a half-risen WK gets a
-cell current between the two modes. The split starts at the cell current over the bitline
-and periphery capacitance and saturates toward VDD. Q takes the stored word at
+cell current between the two modes. The bitline split V_bl starts at the cell current over
+the bitline and periphery capacitance and saturates toward VDD. The read mux is a PMOS
+pass, which carries the falling bitline to the sense node only down to V_PASS, about
+|Vtp| with its body effect, so the split at the sense node, V_split, is at most
+VDD - V_PASS. The bitlines still swing V_bl, so the energy counts V_bl. Q takes the stored word at
 `t_access`. Q goes unknown when the split is below the sense amplifier's offset budget of
 120 mV (8 sigma of its 15 mV offset), so a broken block shows up as X in a testbench. If
 CLK falls before `t_SAE + t_res`, SAE falls with it, the output latch is never set and Q
@@ -62,7 +66,8 @@ bitline pairs (the split for a read, the full swing for a write).
 |---|---|---|
 | t_access_ns | ns | access time of the last read |
 | t_sae_ns, t_wl_ns, t_resolve_ns, t_out_ns | ns | its stages |
-| split_mv | mV | bitline split at SAE of the last read |
+| bitline_split_mv | mV | bitline split at SAE of the last read, V_bl |
+| split_mv | mV | split at the sense node at SAE of the last read, V_split |
 | i_cell_ua | uA | cell current of the last read |
 | fast_tap | | the last read used the fast tap |
 | sense_fail | | the last read's split was below the offset budget |
@@ -95,6 +100,7 @@ of its name. Compile one of them ahead of the model, for example:
 | V_WK_TRIP_V | V | cell.sp: yd_wk_det, far end swept slowly, WK_RDY crossing VDD/2 |
 | C_BL_FF | fF | decoder.sp: 10 uA for 0.5 ns drawn from BL15 of the extracted array |
 | C_PERIPH_FF | fF | sense.sp: the same on BL15 of yd_precharge, yd_write (mux open) and yd_sense |
+| V_PASS_V | V | sense.sp: BL15 pulled to VSS through 1 kohm with mux position 3 open, SBL3 one fast read window later (T_TAP_FAST_NS - T_WLEN_WL_NS from decoder.sp) |
 | V_SPLIT_REF_MV, T_RESOLVE_REF_NS, TAU_SA_NS | mV, ns | sense.sp: yd_sense isolated from the bitlines by yd_write's mux, splits of 100, 200, 400 and 800 mV set on its nodes, SAE 50% to SETN or RSTN 50% (the slower), fitted against ln(split) |
 | T_OUT_RISE_NS, T_OUT_FALL_NS | ns | sense.sp: SETN or RSTN 50% to Q 50%, Q loaded with four sky130_fd_sc_hd__inv_2, mean over the splits |
 | V_OFFSET_BUDGET_MV | mV | the design's split budget, 8 sigma of the 15 mV offset (periph_offset block bench) |
@@ -102,13 +108,16 @@ of its name. Compile one of them ahead of the model, for example:
 ## The model bench
 
 `model` in signoff/yellow_doze.toml is a command bench. It runs
-`tclsh scripts/model_char.tcl` once for each corner, which simulates cell.sp, sense.sp
-and decoder.sp on the blocks that signoff supplies (the array as its capacitance-only
-extraction), writes the corner's yd_params.sv, runs the model's read in Icarus
-(model/tb/yd_char_tb.sv) and the extracted macro's read (the model_read deck of
-scripts/gen_benches.py: word 62, then the worst word 63 in fast mode). It prints the
-parameters, both access times, both splits and access_err_pct, the model's error
-relative to the transistors, which the specification's model agreement row holds to 15%.
+`tclsh scripts/model_char.tcl` once for each corner, which simulates cell.sp, decoder.sp
+and sense.sp (sense.sp last, because it takes the read window from decoder.sp) on the
+blocks that signoff supplies (the array as its capacitance-only extraction), writes the
+corner's yd_params.sv, runs the model's read in Icarus (model/tb/yd_char_tb.sv) and the
+extracted macro's read (the model_read deck of scripts/gen_benches.py: word 62, then word
+63 in fast mode). It prints the parameters, both access times, the model's bitline split
+and its split at the sense node beside the transistors' split at SAE
+(split_model_bitline_mv, split_model_mv, split_xtor_mv), and access_err_pct, the model's
+error relative to the transistors, which the specification's model agreement row holds
+to 15%.
 The bench exits non-zero when a simulation fails, a figure is missing, a read returns a
 wrong word or the model's read does not take the fast tap. Run it at one corner with:
 
@@ -116,20 +125,20 @@ wrong word or the model's read does not take the fast tap. Run it at one corner 
 
 ## Results
 
-Each figure below is from the model bench in the .ci/run of commit a4c8e0e (a clean
-clone with an empty HOME, on 8 cores, `signoff run signoff/yellow_doze.toml`), one run a
-corner; the parameters that those runs wrote are the files in model/params. The
-transistor access is the extracted array's, clock to Q 50%, worst of the four bits of
-word 63.
+Each figure below is from the model bench run at one corner with `signoff sim
+signoff/yellow_doze.toml model --corner CORNER` on commit 92c416b, outside CI. The
+parameters that those runs wrote are the files in model/params. The transistor access is
+the extracted array's, clock to Q 50%, worst of the four bits of word 63. The transistor
+figures are the same as in the .ci/run of commit a4c8e0e, whose model had no clip.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| model access (ns) | 1.946 | 3.169 | 1.483 | 2.631 | 1.818 |
+| model access (ns) | 1.958 | 3.193 | 1.488 | 2.654 | 1.823 |
 | transistor access (ns) | 1.962 | 3.154 | 1.493 | 2.636 | 1.786 |
-| access_err_pct (limit 15) | 0.834 | 0.468 | 0.670 | 0.181 | 1.803 |
-| split at SAE, model (mV) | 1442 | 1446 | 1458 | 1471 | 1457 |
-| split at SAE, transistors (mV) | 805 | 576 | 968 | 540 | 991 |
-| wall time of the run (s) | 144 | 141 | 157 | 254 | 153 |
+| access_err_pct (limit 15) | 0.213 | 1.226 | 0.348 | 0.657 | 2.083 |
+| bitline split at SAE, model (mV) | 1443 | 1446 | 1459 | 1471 | 1457 |
+| split at the sense node at SAE, model (mV) | 934 | 657 | 1193 | 622 | 1212 |
+| split at the sense node at SAE, transistors (mV) | 805 | 576 | 968 | 540 | 991 |
 
 The parameters behind them:
 
@@ -143,8 +152,9 @@ The parameters behind them:
 | I_CELL_LL_UA | 141.7 | 109.5 | 166.9 | 139.0 | 134.8 |
 | C_BL_FF | 12.66 | 13.32 | 12.00 | 11.79 | 13.45 |
 | C_PERIPH_FF | 11.24 | 10.48 | 11.55 | 9.79 | 11.73 |
+| V_PASS_V | 0.866 | 0.963 | 0.788 | 0.998 | 0.768 |
 | T_RESOLVE_REF_NS (400 mV) | 0.154 | 0.257 | 0.105 | 0.220 | 0.136 |
-| TAU_SA_NS | 0.0277 | 0.0305 | 0.0230 | 0.0256 | 0.0276 |
+| TAU_SA_NS | 0.0274 | 0.0308 | 0.0228 | 0.0252 | 0.0278 |
 | T_OUT_RISE_NS | 0.202 | 0.297 | 0.158 | 0.286 | 0.176 |
 | T_OUT_FALL_NS | 0.207 | 0.323 | 0.156 | 0.319 | 0.181 |
 | T_WK_DRV_NS | 0.165 | 0.259 | 0.142 | 0.250 | 0.139 |
@@ -154,20 +164,27 @@ The parameters behind them:
 | I_LEAK_RELEASED_NA | 0.0120 | 0.0088 | 0.646 | 0.0086 | 0.159 |
 | E_PERIPH_PJ | 2.79 | 1.65 | 3.90 | 2.02 | 3.33 |
 
-The access time is set by the clock chain, the tap and the sense amplifier. Note that
-the model's split is well above the transistors' (1.44 V against 0.54 to 0.99 V). The
-model applies the full cell current from the word line's 50% point and lets the sense
-nodes follow the bitline through an ideal read mux; which of these gives most of the
-difference was not simulated. The resolution depends on the log of the split, so the
-error this leaves in the access time is at most about 30 ps (ss_cold). A split near the
-120 mV budget, where the model's answer matters most, is not reached at any corner.
+The access time is set by the clock chain, the tap and the sense amplifier. The read
+mux's clip brings the model's split at the sense node from 1.44 to 1.47 V down to 0.62 to
+1.21 V, against 0.54 to 0.99 V on the transistors, so the model still gives 14% to 23%
+more. V_PASS is the level that the sense node reaches with the bitline already at VSS,
+while in the transistors' read the bitline is still falling through the window, so the
+sense node has not yet come down to it. The model's split also applies the full cell
+current from the word line's 50% point. The resolution depends on the log of the split,
+so the clip adds 5 to 24 ps to the model's access (ff_hot to ss_cold) and the agreement
+stays within 2.1%. The same deck change moved TAU_SA_NS by up to 1.5% through
+the transient's time steps. A split near the 120 mV budget, where the model's answer
+matters most, is not reached at any corner.
 
-The records in doc/model_records.md give low-leakage accesses of 2.460, 3.990, 1.856,
-3.266 and 2.296 ns at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot). The read
-bench's extracted figures in the same CI run are 2.481, 3.990, 1.824, 3.300 and 2.250 ns,
-so the long tap agrees within 2.1% as well, though no row holds it. At ff_hot the model's array standby current is 47 nA asleep and
-165 nA released (256 cells of the cell deck, 0.8 us after the preload), against 41.7 and
-163 nA of array and bitline current in the standby bench.
+The records in doc/model_records.md give low-leakage accesses of 2.477, 4.017, 1.866,
+3.291 and 2.307 ns at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot). The read
+bench's extracted figures of word 63 in the CI run of commit a4c8e0e are 2.481, 3.990,
+1.824, 3.300 and 2.250 ns, so the long tap agrees within 2.6% as well, though no row holds
+it. V_PASS comes from the fast read's window. The low-leakage read's window is longer, so
+its sense node may fall further than V_PASS. The transistors' low-leakage split was not
+measured. At ff_hot the model's array standby current is 47 nA asleep and 165 nA
+released (256 cells of the cell deck, 0.8 us after the preload), against 41.7 and 163 nA
+of array and bitline current in the standby bench.
 
 ## Records
 
