@@ -80,7 +80,7 @@ After power-up Q holds no defined value until the first read has completed.
 | high time, low-leakage mode | 5 ns exercised, 4.1 ns derived | see below |
 | low time | 1.5 ns | b2b bench: back-to-back low-leakage reads of opposite data, 24 of 24 bits at every corner |
 | access time, fast mode | 3.165 ns at most | results table, access_fast; no word is slower in the every-word run at ss_cold (doc/every_word.md) |
-| access time, low-leakage mode | 4.012 ns at most | every-word run at ss_cold (doc/every_word.md, word 0); the results table's access_lowleak, 3.990 ns, is word 63 |
+| access time, low-leakage mode | 4.012 ns at most | every-word run at ss_cold (doc/every_word.md, word 0); the results table's access_lowleak, 3.990 ns, is word 63; 4.017 ns in a rerun of rows 0 to 3 with tighter solver settings (below) |
 | SLEEP and LL setup before CLK rises | 1 ns, or change them in the high phase | see below |
 | wake setup, SLEEP falling to a first read at fast-mode timing | 3 ns | see below |
 
@@ -100,16 +100,22 @@ extracted array (`make every-word`, doc/every_word.md, commit c0efcbb). The fast
 follows the direction of Q and not the word's place: 3.148 to 3.165 ns where Q falls and
 3.135 to 3.148 ns where it rises. The low-leakage access spans 3.959 to 4.012 ns with no
 order by row or mux position. Most of that spread is the time from CLK to SAE through the
-long tap, which moves between 3.442 and 3.475 ns from one read to the next within a deck,
-while SAE to Q takes 0.52 ns where Q rises and 0.54 ns where it falls. What moves the long
-tap was not found. It may be the solver's bypass and truncation settings, which no run
-with tighter settings has separated. Each word was read in one direction only, so a word
-read with Q rising was not read with Q falling. The read bench reads word 63 in fast mode
-and word 0, the slowest in low-leakage mode, in low-leakage mode, each with Q falling and
-rising. There word 0 gives 3.991 ns at ss_cold, 21 ps below its figure in the every-word
-run (`signoff sim signoff/yellow_doze.toml read --corner ss_cold`, commit 74b05f8, fast
-access 3.165 ns), so the slower figure belongs to the reads before it rather than to the
-word.
+long tap, which moves between 3.440 and 3.481 ns from one read to the next, while SAE to
+Q takes 0.52 ns where Q rises and 0.54 ns where it falls. The order of the words within
+that spread belongs to the solver's settings rather than to the array. The first deck
+(rows 0 to 3) run again at ss_cold with `option bypass=0` added to its control block
+gives word 5 the slowest low-leakage read (4.017 ns, word 0 4.005 ns), and with bypass
+off and a 50 ps largest step words 7 and 12 (4.010 ns, word 0 4.002 ns). The spread of
+about 40 ps stays in both (copies of that deck outside the repository, `signoff sim` on a
+configuration that includes signoff/yellow_doze.toml, commit 25a3f67). Each word was read
+in one direction only, so a word read with Q rising was not read with Q falling.
+
+The read bench reads word 63 in fast mode and word 0, the slowest low-leakage word of the
+every-word run, in low-leakage mode, each with Q falling and rising. There word 0 gives
+3.991 ns at ss_cold, 21 ps below its figure in the every-word run (`signoff sim
+signoff/yellow_doze.toml read --corner ss_cold`, commit 74b05f8, fast access 3.165 ns).
+So no word is shown to be slower than the others by more than the solver's spread, and
+the low-leakage access above is the slowest figure that the every-word run gave.
 
 ### Wake
 
