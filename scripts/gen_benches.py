@@ -359,6 +359,7 @@ FAST = dict(high=5.0, low=3.0)          # 125 MHz: 5 ns high, 3 ns low
 LLREAD = dict(high=5.0, low=3.0)        # low-leakage read: 5 ns high (long tap about 3.5 ns after CLK at ss_cold)
 SLOW = dict(high=10.0, low=10.0)        # 50 MHz
 WAKE_SETUP = 4.5                        # ns, the datasheet's SLEEP setup before the first access after a release
+EVERY_WORD_PARTS = 4                    # decks of the every-word run, four rows each
 
 
 def checkerboard():
@@ -366,20 +367,33 @@ def checkerboard():
     return {a: (0xF if ((a >> 2) + (a & 3)) % 2 else 0x0) for a in range(64)}
 
 
+# The slowest word of each mode in the every-word run at ss_cold (doc/every_word.md): word 63
+# (row 15, mux position 3) in fast mode, tied with words 15, 31 and 47; word 0 (row 0, mux
+# position 0) in low-leakage mode, 0.2 ps ahead of word 61.
+READ_FAST_WORD = 63
+READ_LOWLEAK_WORD = 0
+
+
+def word_place(a):
+    return f"word {a} (row {a >> 2}, mux position {a & 3})"
+
+
 def read_bench():
-    """Worst cells (row 15, columns 3, 7, 11, 15: word 63), 0 and 1, each mode; every
-    measured read follows a read of the complement (or a write, with Q at the complement)."""
-    s = Seq("read: fast-mode and low-leakage-mode read access of the worst word (row 15, mux position 3)",
-            macro="yd_macro", preload={62: 0xF, 63: 0x0})
+    """The slowest word of each mode, 0 and 1; every measured read follows a read of the
+    complement (or a write, with Q at the complement). The fast reads start with words 62
+    and 63, mux positions 2 and 3, whose read-mux gates the swapped-mux fault exchanges."""
+    f, w = READ_FAST_WORD, READ_LOWLEAK_WORD
+    s = Seq(f"read: fast-mode read access of {word_place(f)} and low-leakage-mode read access of "
+            f"{word_place(w)}, the slowest of each mode", macro="yd_macro", preload={62: 0xF, f: 0x0})
     s.add(Cycle("idle", **FAST),
           Cycle("read", 62, 0xF, **FAST),                    # Q = 1111
-          Cycle("read", 63, 0x0, measure="fast", **FAST),    # Q falls: fast, 0
-          Cycle("write", 63, 0xF, **FAST),                   # Q holds 0000
-          Cycle("read", 63, 0xF, measure="fast", **FAST),    # Q rises: fast, 1 (write then read)
-          Cycle("write", 63, 0x0, ll=1, **FAST),             # mode change to low-leakage
-          Cycle("read", 63, 0x0, measure="lowleak", ll=1, **LLREAD),
-          Cycle("write", 63, 0xF, ll=1, **FAST),
-          Cycle("read", 63, 0xF, measure="lowleak", ll=1, **LLREAD))
+          Cycle("read", f, 0x0, measure="fast", **FAST),     # Q falls: fast, 0
+          Cycle("write", f, 0xF, **FAST),                    # Q holds 0000
+          Cycle("read", f, 0xF, measure="fast", **FAST),     # Q rises: fast, 1 (write then read)
+          Cycle("write", w, 0x0, ll=1, **FAST),              # mode change to low-leakage
+          Cycle("read", w, 0x0, measure="lowleak", ll=1, **LLREAD),
+          Cycle("write", w, 0xF, ll=1, **FAST),
+          Cycle("read", w, 0xF, measure="lowleak", ll=1, **LLREAD))
     return s
 
 
@@ -596,7 +610,6 @@ def model_read_bench():
     return s
 
 
-
 def gated_bench():
     """The whole macro's supply current awake with the clock stopped, then in gated standby
     (SLEEP high, CLK low, inputs static) once the entry has settled, then in standby with the
@@ -641,6 +654,111 @@ def gated_bench():
     for f in ("i_awake_ua", "i_standby_ua", "i_clocked_ua", "awake_over_standby", "vddp_standby_v",
               "vddp_awake_v", "rail_restore_ns", "wake_peak_ma", "q_hold_bits"):
         s.extra_meas.append(echo(f))
+    return s
+
+
+def every_word_order(rows):
+    """Words of the given rows in snake order: mux positions 0 to 3 along an even row, 3 to 0
+    along an odd one. Checkerboard data then alternates from each word to the next, so every
+    read moves all four bits of Q."""
+    order = []
+    for r in rows:
+        positions = range(4) if r % 2 == 0 else range(3, -1, -1)
+        order += [4 * r + k for k in positions]
+    return order
+
+
+def every_word_bench(part, parts=EVERY_WORD_PARTS):
+    """One part of the every-word run: the words of 16 / parts rows, checkerboard data
+    preloaded, each read once in fast mode, then once in low-leakage mode, on the extracted
+    array at the read bench's cycle. Each read follows a read of its complement."""
+    rows = range(part * 16 // parts, (part + 1) * 16 // parts)
+    order = every_word_order(rows)
+    pat = checkerboard()
+    assert pat[order[-1]] == 0xF - pat[order[0]], "the setup read must leave Q at the first word's complement"
+    s = Seq(f"every_word_{part}: fast and low-leakage read access of every word of rows "
+            f"{rows[0]} to {rows[-1]}", macro="yd_macro", preload={a: pat[a] for a in order})
+    s.add(Cycle("idle", **FAST),
+          Cycle("read", order[-1], pat[order[-1]], counted=False, **FAST))   # Q at the first word's complement
+    for a in order:
+        s.add(Cycle("read", a, pat[a], measure=f"fast_w{a}", **FAST))
+    s.add(Cycle("idle", ll=1, **FAST))                                        # mode change to low-leakage
+    for a in order:
+        s.add(Cycle("read", a, pat[a], measure=f"lowleak_w{a}", ll=1, **LLREAD))
+    return s
+
+
+def write_margin_bench():
+    """Writes through the NMOS write mux, which restores the high bitline only to VDD - Vt,
+    and the storage nodes of the written and half-selected cells. Word 63 (row 15, mux
+    position 3, farthest from the write drivers and the word-line drivers) is written 1111
+    and back to 0000 in fast mode, then again in low-leakage mode, with the whole array
+    preloaded as a checkerboard. A fast read of word 62 in the same row comes first and a
+    low-leakage read of word 63 last, as the references of a read's half-select in each
+    mode. The bench prints the written cells' nodes at the end
+    of the high phase and before the next edge, the driven-high bitline, and the least
+    difference between the high and the low storage node of the cells in the same row and
+    in the same columns during each mode's writes."""
+    pat = checkerboard()
+    target = 63
+    s = Seq("write_margin: written and half-selected storage nodes through the NMOS write mux",
+            macro="yd_macro", preload=pat)
+    s.add(Cycle("idle", **FAST),
+          Cycle("read", 62, pat[62], **FAST),                       # reference: a read's half-select
+          Cycle("write", target, 0xF, **FAST),
+          Cycle("write", target, 0x0, **FAST),
+          Cycle("idle", ll=1, **FAST),                              # mode change to low-leakage
+          Cycle("write", target, 0xF, ll=1, **FAST),
+          Cycle("write", target, 0x0, ll=1, **FAST),
+          Cycle("read", target, 0x0, ll=1, **LLREAD))
+    edges, tend = s.edges()
+    written = word_cells(target)
+    row = [(15, c) for c in range(16) if c % 4 != target % 4]
+    column = [(r, c) for r in range(15) for _, c, _ in written]
+    s.save += [f"v({cell_node(r, c, n)})" for r in range(16) for c in range(16) for n in ("q", "qb")]
+    s.save += [f"v(x1.{side}{c})" for _, c, _ in written for side in ("bl", "blb")]
+    M = []
+
+    # written cells: high and low node at the end of the high phase and before the next edge
+    for k, label in ((2, "fast_w1"), (3, "fast_w0"), (5, "ll_w1"), (6, "ll_w0")):
+        c = s.cycles[k]
+        for when, at in (("end", edges[k] + c.high), ("after", edges[k] + c.high + c.low - CHECK_BEFORE)):
+            highs, lows = [], []
+            for r, col, b in written:
+                high, low = ("q", "qb") if (c.data >> b) & 1 else ("qb", "q")
+                M.append(f"meas tran {label}_{when}_h{b} find v({cell_node(r, col, high)}) at={ns(at)}")
+                M.append(f"meas tran {label}_{when}_l{b} find v({cell_node(r, col, low)}) at={ns(at)}")
+                highs.append(f"{label}_{when}_h{b}")
+                lows.append(f"{label}_{when}_l{b}")
+            M += worst(f"{label}_{when}_high_v", highs, "min")
+            M += worst(f"{label}_{when}_low_v", lows, "max")
+        # the driven-high bitline at the end of the high phase
+        lines = []
+        for r, col, b in written:
+            side = "bl" if (c.data >> b) & 1 else "blb"
+            M.append(f"meas tran {label}_bl{b} find v(x1.{side}{col}) at={ns(edges[k] + c.high)}")
+            lines.append(f"{label}_bl{b}")
+        M += worst(f"{label}_bitline_high_v", lines, "min")
+
+    # half-selected cells: least high-node minus low-node difference over a window
+    def least_difference(name, cells, start, stop):
+        terms = []
+        for r, col in cells:
+            high, low = ("q", "qb") if pat[4 * r + col % 4] >> (col // 4) & 1 else ("qb", "q")
+            d = f"d{name}_{r}_{col}"
+            M.append(f"let {d}_v = v({cell_node(r, col, high)}) - v({cell_node(r, col, low)})")
+            M.append(f"meas tran {d} min {d}_v from={ns(start)} to={ns(stop)}")
+            terms.append(d)
+        return worst(name, terms, "min")
+
+    read_row = [(r, c) for r, c in row if c % 4 != 2]
+    M += least_difference("read_row_diff_v", read_row, edges[1], edges[2])
+    M += least_difference("fast_row_diff_v", row, edges[2], edges[4])
+    M += least_difference("fast_column_diff_v", column, edges[2], edges[4])
+    M += least_difference("ll_row_diff_v", row, edges[5], edges[7])
+    M += least_difference("ll_column_diff_v", column, edges[5], edges[7])
+    M += least_difference("ll_read_row_diff_v", row, edges[7], tend)
+    s.extra_meas += M + retention_lines({(r, c): (r + c) % 2 for r in range(16) for c in range(16)}, tend - 0.2)
     return s
 
 
@@ -714,6 +832,9 @@ BENCHES = {"standby": Standby, "gated": gated_bench, "b2b": b2b_bench, "read": r
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
 SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "read_noheader": read_noheader_bench, "wake_trace": wake_trace_bench, "model_read": model_read_bench}
+SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "model_read": model_read_bench,
+          "write_margin": write_margin_bench}
+SWEEPS.update({f"every_word_{p}": (lambda p=p: every_word_bench(p)) for p in range(EVERY_WORD_PARTS)})
 
 
 def main():
