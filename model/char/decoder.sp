@@ -19,9 +19,10 @@ xblo lo_s 0 0 vdrv vdrv lo sky130_fd_sc_hd__buf_2
 xbhi hi_s 0 0 vdrv vdrv hi sky130_fd_sc_hd__buf_2
 
 * the decoder: CEN low, WEN high, A = 63, ACC_EN high
-xdec clk lo hi hi hi hi hi hi hi hi fast wake
+* powered on vdd without the header (its drop costs 0.05% of fast access at ss_cold), never isolated
+xdec clk lo hi hi hi hi hi hi hi hi fast wake hi
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd 0 yd_decoder
++ wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vdd 0 yd_decoder
 
 * its loads: the extracted array on WL and WK, the precharge on PRE_N, the column mux on
 * CSRB and CSW, the sense amplifiers on SAE. The periphery's bitline ports sit on nets of
@@ -36,8 +37,8 @@ xpre pbl0 pbl1 pbl2 pbl3 pbl4 pbl5 pbl6 pbl7 pbl8 pbl9 pbl10 pbl11 pbl12 pbl13 p
 xwr clk lo lo lo lo csw0 csw1 csw2 csw3 csrb0 csrb1 csrb2 csrb3
 + pbl0 pbl1 pbl2 pbl3 pbl4 pbl5 pbl6 pbl7 pbl8 pbl9 pbl10 pbl11 pbl12 pbl13 pbl14 pbl15
 + pblb0 pblb1 pblb2 pblb3 pblb4 pblb5 pblb6 pblb7 pblb8 pblb9 pblb10 pblb11 pblb12 pblb13 pblb14 pblb15
-+ sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 vdd 0 yd_write
-xsa sae pre_n sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 q0 q1 q2 q3 vdd 0 yd_sense
++ sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 vdd vdd 0 yd_write
+xsa sae pre_n sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 q0 q1 q2 q3 vdd vdd 0 yd_sense
 
 * test charge: 10 uA for 0.5 ns out of BL15 before WAKE and the first word line
 ibl bl15 0 PULSE(0 10u 0.2n 1p 1p 0.5n 100n)

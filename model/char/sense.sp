@@ -17,8 +17,8 @@ xpre bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 xwr lo lo lo lo lo lo lo lo lo hi hi hi lo
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
-+ sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 vdd 0 yd_write
-xsa lo hi sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 q0 q1 q2 q3 vdd 0 yd_sense
++ sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 vdd vdd 0 yd_write
+xsa lo hi sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 q0 q1 q2 q3 vdd vdd 0 yd_sense
 
 * test charge: 10 uA for 0.5 ns out of BL15, so its fall gives the periphery's capacitance
 ibl bl15 0 PULSE(0 10u 0.2n 1p 1p 0.5n 100n)
@@ -33,13 +33,13 @@ vpull pull 0 PWL(0 0 1n 0 1.02n 1)
 xwrr lo lo lo lo lo lo lo lo lo hi hi hi hi
 + rbl0 rbl1 rbl2 rbl3 rbl4 rbl5 rbl6 rbl7 rbl8 rbl9 rbl10 rbl11 rbl12 rbl13 rbl14 rbl15
 + rblb0 rblb1 rblb2 rblb3 rblb4 rblb5 rblb6 rblb7 rblb8 rblb9 rblb10 rblb11 rblb12 rblb13 rblb14 rblb15
-+ rs0 rs1 rs2 rs3 rsb0 rsb1 rsb2 rsb3 vdd 0 yd_write
-xsr sae hi rs0 rs1 rs2 rs3 rsb0 rsb1 rsb2 rsb3 qr0 qr1 qr2 qr3 vdd 0 yd_sense
++ rs0 rs1 rs2 rs3 rsb0 rsb1 rsb2 rsb3 vdd vdd 0 yd_write
+xsr sae hi rs0 rs1 rs2 rs3 rsb0 rsb1 rsb2 rsb3 qr0 qr1 qr2 qr3 vdd vdd 0 yd_sense
 xwrf lo lo lo lo lo lo lo lo lo hi hi hi hi
 + fbl0 fbl1 fbl2 fbl3 fbl4 fbl5 fbl6 fbl7 fbl8 fbl9 fbl10 fbl11 fbl12 fbl13 fbl14 fbl15
 + fblb0 fblb1 fblb2 fblb3 fblb4 fblb5 fblb6 fblb7 fblb8 fblb9 fblb10 fblb11 fblb12 fblb13 fblb14 fblb15
-+ fs0 fs1 fs2 fs3 fsb0 fsb1 fsb2 fsb3 vdd 0 yd_write
-xsf sae hi fs0 fs1 fs2 fs3 fsb0 fsb1 fsb2 fsb3 qf0 qf1 qf2 qf3 vdd 0 yd_sense
++ fs0 fs1 fs2 fs3 fsb0 fsb1 fsb2 fsb3 vdd vdd 0 yd_write
+xsf sae hi fs0 fs1 fs2 fs3 fsb0 fsb1 fsb2 fsb3 qf0 qf1 qf2 qf3 vdd vdd 0 yd_sense
 
 * SAE through the decoder's last gate (inv_4), rising at 1 ns
 vsae sae_s 0 PWL(0 {vdd} 1n {vdd} 1.1n 0)
