@@ -40,6 +40,10 @@ set sources {
     wake_wk_far {schematic with wire loads}
     wake_wk_far_high {schematic with wire loads}
     array_standby_reduction {extraction, array alone}
+    macro_standby extraction
+    macro_standby_rail extraction
+    standby_q_hold extraction
+    wake_rail_lead {schematic with wire loads}
 }
 
 proc fail {message} {
