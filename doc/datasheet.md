@@ -6,7 +6,8 @@ are sleepy-stack 10T cells, 16 rows by 16 columns with a 4:1 column mux, and the
 two operating modes. In fast mode the sleep devices of every cell are on and reads are
 short. In low-leakage mode they are off, the off pull-down of each cell becomes a two-high
 stack that leaks far less, and reads are timed with a longer sense-enable tap. Standby
-blocks every access and keeps the array in its low-leakage state. All figures are
+blocks every access, keeps the array in its low-leakage state and switches the periphery's
+supply off, so the whole macro draws a fraction of a microampere. All figures are
 untrimmed.
 
 ![yd_cell schematic](img/yd_cell_schematic.png)
@@ -81,8 +82,8 @@ After power-up Q holds no defined value until the first read has completed.
 | low time | 1.5 ns | b2b bench: back-to-back low-leakage reads of opposite data, 24 of 24 bits at every corner |
 | access time, fast mode | 3.165 ns at most | results table, access_fast; no word is slower in the every-word run at ss_cold (doc/every_word.md) |
 | access time, low-leakage mode | 4.012 ns at most | every-word run at ss_cold (doc/every_word.md, word 0); the results table's access_lowleak, 3.990 ns, is word 63; 4.017 ns in a rerun of rows 0 to 3 with tighter solver settings (below) |
-| SLEEP and LL setup before CLK rises | 1 ns, or change them in the high phase | see below |
-| wake setup, SLEEP falling to a first read at fast-mode timing | 3 ns | see below |
+| SLEEP rising and LL setup before CLK rises | 1 ns, or change them in the high phase | see below |
+| SLEEP falling before the first access after standby | 4.5 ns | see below |
 
 Every read must finish while CLK is high, because the output latch is set only through
 gates qualified by SAE, and SAE falls with CLK. The read bench prints the sense margin,
@@ -119,34 +120,43 @@ the low-leakage access above is the slowest figure that the every-word run gave.
 
 ### Wake
 
-When SLEEP falls in a low phase, the sequencer raises WAKE and the WK driver turns the
-sleep devices of all 256 cells on. A detector at the far end of the WK trunk reports when
-WK is up, and the sequencer raises FAST, the fast sense-enable tap, in the low phase in
-which that report arrives. An access launched before the report is timed with the long
-tap, so it reads right with the low-leakage access time. Give SLEEP at least 3 ns before
-the rising edge of the first read to have that read at fast-mode timing at every corner
-(1.5 ns is enough at tt, ff_hot and fs_hot). With a shorter wake setup, down to the 1 ns
-setup of SLEEP and LL, the read is still right and takes up to the low-leakage access
-time. A release in the high phase takes effect at the next falling edge, so the read at
-the edge after it is fast.
+In standby the periphery runs from a switched rail, VDDP, which a header connects to VDD.
+When SLEEP falls in a low phase, the sequencer closes the header, VDDP rises, and a rail
+detector raises RAIL_RDY, at most 1.89 ns after SLEEP (ss_cold; 1.02 ns at ff_hot). RAIL_RDY
+ends the isolation of the periphery, raises WAKE, so that the WK driver turns the sleep
+devices of all 256 cells on, and lets READY rise while CLK is still low. A detector at the
+far end of the WK trunk reports when WK is up, and the sequencer raises FAST, the fast
+sense-enable tap, in the low phase in which that report arrives. An access launched before
+the report is timed with the long tap, so it reads right with the low-leakage access time.
+
+Give SLEEP at least 4.5 ns before the rising edge of the first access after standby. The
+wake bench releases there at every corner after 200 ns of standby, from a rail at 0 V:
+RAIL_RDY leads that edge by at least 2.64 ns and far-end WK is at least 0.994 VDD at it
+(ss_cold; signoff sim of the wake bench on commit e46b2fd at ss_cold and sf_cold, every
+corner in the results run). A release in the high phase takes effect at the next falling
+edge, so an access at the edge after it is taken.
+
+An edge that comes before RAIL_RDY takes no access: READY stays low for that cycle and the
+access must be presented again at a later edge. The wake bench presents a write of the
+complement of a stored word at an edge 1 ns after SLEEP falls; it is ignored, no word line
+rises above 2.1% of VDD and all 256 bits are retained. Within a window of a fraction of a
+nanosecond around the edge, RAIL_RDY could reach the latch of the access enable as it
+closes and leave that cycle undefined, as a late SLEEP can (below), so keep to the 4.5 ns
+setup when the first access must be taken.
 
 SLEEP and LL are taken by latches that close at the rising edge. A change that arrives
 within a fraction of a picosecond of that edge can leave a latch undecided for most of
 the high phase (about 0.3 ns before the edge at ss_cold, found in a review of this
 design with a deck of the synthesised sequencer), so READY and the access it gates would
-be undefined for that cycle. Change SLEEP and LL either in the high phase or at least
-1 ns before the rising edge. The wake setup sweep (doc/wake_setup.md, commit d436ca5)
-read every first read right at every corner from a 0.25 ns setup on, but with steps of
-0.25 to 0.5 ns it cannot land in that narrow window, so it does not show those short
-setups safe. Its sense-tap column reads FAST at the rising edge, and FAST may still rise
-just after it, so a read listed with the long tap may have used the fast one; the access
-times in that table tell which.
+be undefined for that cycle. Enter standby and change LL either in the high phase or at
+least 1 ns before the rising edge. The wake setup sweep (doc/wake_setup.md, commit d436ca5)
+was run before the periphery was gated, and its setups below 4.5 ns no longer apply.
 
-| wake setup before the first read | first read | source |
+| SLEEP falling before the first access | first access | source |
 |---|---|---|
-| 3 ns or more | fast-mode timing, WK far end 1.0 VDD | wake bench (release 3 ns before the edge) and the sweep, every corner |
-| 1.5 ns to 3 ns | fast-mode timing at tt, ff_hot and fs_hot, low-leakage timing at ss_cold and sf_cold | sweep |
-| 1 ns to 1.5 ns | right, low-leakage timing | wake bench (release 1 ns before the edge) and the sweep, every corner |
+| 4.5 ns or more | taken; SLEEP to Q 7.73 ns at ss_cold, 7.20 ns at sf_cold (commit e46b2fd) | wake bench, every corner |
+| in the high phase before it | taken, fast-mode timing | wake bench, every corner |
+| less than the rail's restore (1 ns in the bench) | not taken, READY low, data retained | wake bench, every corner |
 
 ## Results
 
