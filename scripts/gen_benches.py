@@ -808,7 +808,7 @@ class Standby:
                              f"v({base}_{on}_mid)=0 v({base}_{off}_mid)={'{mid_off}' if tag == 's' else '0'}")
         t0 = self.T_END - self.T_AVG
         L += ["", ".control", "set num_threads=1",
-              "save i(VAs) i(VPs) i(VAr) i(VPr) v(lo) v(hi) v(xarrs.xr15c15_x2_mid)",
+              "save i(VAs) i(VPs) i(VAr) i(VPr) v(lo) v(hi)",
               # static after the first nanoseconds: a largest step of 10 ns lets the steps grow
               f"tran 0.1n {self.T_END:g}n 0 10n uic"]
         for v in ("VAs", "VPs", "VAr", "VPr"):

@@ -119,10 +119,20 @@ proc model::write_file {path text} {
 proc model::kit_cells_for {texts defined_text} {
     variable kit_cells
     set wanted [dict create]
-    foreach text $texts {
+
+    # Follow includes to any depth: yd_core includes the isolation block, which uses kit cells
+    set queue $texts
+    set seen [dict create]
+    while {[llength $queue] > 0} {
+        set text [lindex $queue 0]
+        set queue [lrange $queue 1 end]
         foreach {-> path} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
-            if {[file exists $path]} {
-                lappend texts [read_file $path]
+            set path [string map [list {$ROOT} [pwd]] $path]
+            if {[file exists $path] && ![dict exists $seen $path]} {
+                dict set seen $path 1
+                set included [read_file $path]
+                lappend texts $included
+                lappend queue $included
             }
         }
     }

@@ -13,6 +13,12 @@
   plot_figures.py standby OUT.png RUNS [RUNS ...]
       the array's standby current asleep and released against temperature, one pair of
       curves for each folder of `signoff sim ... array_standby --at temp=...`
+  plot_figures.py macro_standby OUT.png RUNS
+      the whole macro's supply current in gated standby and awake with the clock stopped
+      against temperature, a pair of curves for each corner of `signoff sim ... gated
+      --corner tt,ff_hot --at temp=...`
+  plot_figures.py wake_trace DATA OUT.png
+      the waveforms of a wake from gated standby, from the wake_trace bench's wrdata file
 
 The butterfly needs matplotlib (pip install matplotlib), the layout KLayout's Python
 module (the machine's $PYTHON_EXE has it); neither is run by CI.
@@ -128,6 +134,74 @@ def standby(out, *runs):
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=7)
     fig.tight_layout()
+    fig.savefig(out)
+    print(f"plot_figures: wrote {out}")
+
+
+def macro_standby(out, runs):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(4.6, 3.4), dpi=100)
+    points = series(sweep_figures(runs), ["i_standby_ua", "i_awake_ua"])
+    corners = sorted({corner for corner, _ in points})
+    for (corner, name), xy in sorted(points.items()):
+        standby = name == "i_standby_ua"
+        ax.semilogy([x for x, _ in xy], [y for _, y in xy], "-o" if standby else "--s",
+                    color=f"C{corners.index(corner)}", lw=1.2, ms=4,
+                    label=f"{CORNER_TEXT.get(corner, corner)}, {'gated standby' if standby else 'awake, clock stopped'}")
+    ax.set_xlabel("temperature (C)")
+    ax.set_ylabel("macro supply current (uA)")
+    ax.grid(alpha=0.3, which="both")
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plot_figures: wrote {out}")
+
+
+def wake_trace(data, out):
+    """The wrdata file holds a time column before each vector, in the bench's order."""
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    names = ["CLK", "SLEEP", "PWR_G", "VDDP", "RAIL_RDY", "ISO", "WK far end", "FAST", "Q0"]
+    rows = []
+    for line in open(data):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            rows.append([float(w) for w in words])
+        except ValueError:
+            sys.exit(f"plot_figures: unparsed line in {data}: {line.strip()}")
+    if not rows or len(rows[0]) != 2 * (len(names) + 1):
+        sys.exit(f"plot_figures: {data} does not hold the {len(names) + 1} vectors of the wake trace")
+    # SLEEP (second vector, column 3) falling through half the clock's swing
+    half = 0.5 * max(r[1] for r in rows)
+    falls = [b[0] for a, b in zip(rows, rows[1:]) if a[3] > half >= b[3]]
+    if not falls:
+        sys.exit(f"plot_figures: SLEEP never falls in {data}")
+    release = falls[-1]
+    t0 = release - 2e-9
+    window = [r for r in rows if t0 <= r[0] <= release + 10e-9]
+    fig, axes = plt.subplots(len(names) + 1, 1, figsize=(6.0, 7.0), dpi=100, sharex=True)
+    for k, name in enumerate(names):
+        ax = axes[k]
+        ax.plot([(r[0] - t0) * 1e9 for r in window], [r[2 * k + 1] for r in window], lw=1.0, color="C0")
+        ax.set_ylabel(name, rotation=0, ha="right", va="center", fontsize=7)
+        ax.set_yticks([])
+        ax.grid(alpha=0.3)
+    ax = axes[-1]
+    ax.plot([(r[0] - t0) * 1e9 for r in window], [-1e3 * r[2 * len(names) + 1] for r in window], lw=1.0, color="C3")
+    ax.set_ylabel("I(VDD) (mA)", rotation=0, ha="right", va="center", fontsize=7)
+    ax.tick_params(labelsize=7)
+    ax.grid(alpha=0.3)
+    ax.set_xlabel("time from 2 ns before SLEEP falls (ns)")
+    fig.tight_layout(h_pad=0.1)
     fig.savefig(out)
     print(f"plot_figures: wrote {out}")
 
@@ -259,6 +333,10 @@ if __name__ == "__main__":
         layout(*sys.argv[2:])
     elif len(sys.argv) == 5 and sys.argv[1] == "access":
         access(*sys.argv[2:])
+    elif len(sys.argv) == 4 and sys.argv[1] == "macro_standby":
+        macro_standby(*sys.argv[2:])
+    elif len(sys.argv) == 4 and sys.argv[1] == "wake_trace":
+        wake_trace(*sys.argv[2:])
     elif len(sys.argv) >= 4 and sys.argv[1] == "standby":
         standby(*sys.argv[2:])
     else:

@@ -223,9 +223,9 @@ def test_power_fails_without_its_supply(tmp_path):
 
 
 # ---- t_wake_read_ns, the WK fractions and bits_retained
-def wake_standin(s, delays=None, wk=None, cells=None, drop_cell=None, fast=None):
+def wake_standin(s, delays=None, wk=None, cells=None, drop_cell=None, fast=None, more=()):
     edges, tend = s.edges()
-    extra = []
+    extra = list(more)
     if wk is not None:
         extra.append(pwl("wkfar", g.WK_FAR, wk))
     if fast is not None:
@@ -246,14 +246,14 @@ def all_cells():
 
 def wk_ramp(s):
     """Far-end WK rising slowly after each release: at the first read's edge it stands
-    at (3 + 0.05) / 5 of VDD, at the second read's edge at 0.95 of VDD, at the third's at
-    (1 + 0.05) / 5 of VDD."""
+    at (3 + 0.05) / 5 of VDD, at the second read's edge at 0.95 of VDD, at the third's (the
+    read after the ignored write) at (1 + 0.05) / 5 of VDD."""
     edges, _ = s.edges()
     return [(0.0, VDD), (edges[2], VDD), (edges[2] + 0.1, 0.0), (edges[4] - 3.0, 0.0),
             (edges[4] + 2.0, VDD), (edges[6], VDD), (edges[6] + 0.1, 0.0),
             (edges[7] + CLK_HALF - 1.0, 0.95 * VDD - 1.0 * 0.01), (edges[7] + CLK_HALF, 0.95 * VDD),
-            (edges[7] + 5.0, VDD), (edges[8], VDD), (edges[8] + 0.1, 0.0), (edges[9] - 1.0, 0.0),
-            (edges[9] + 4.0, VDD)]
+            (edges[7] + 5.0, VDD), (edges[8], VDD), (edges[8] + 0.1, 0.0), (edges[10] - 1.0, 0.0),
+            (edges[10] + 4.0, VDD)]
 
 
 def fast_steps(s):
@@ -270,8 +270,8 @@ def test_wake_read_is_the_last_bit_after_sleep_falls(tmp_path, slow_bit):
     delays = {(4, b): 1.0 + 0.2 * b for b in range(4)}
     delays[(4, slow_bit)] = 2.4
     out = run(wake_standin(s, delays, wk=wk_ramp(s), cells=all_cells()), tmp_path)
-    # SLEEP crosses at 3 ns - CLK_HALF before the clock does
-    assert figure(out, "t_wake_read_ns") == pytest.approx(3.0 + 2.4, abs=0.01)
+    # SLEEP crosses WAKE_SETUP - CLK_HALF before the clock does
+    assert figure(out, "t_wake_read_ns") == pytest.approx(g.WAKE_SETUP + 2.4, abs=0.01)
     assert figure(out, "bits_correct") == 20
 
 
@@ -305,11 +305,36 @@ def test_fast_tap_fails_without_fast(tmp_path):
     assert failed(out)
 
 
-def test_late_release_read_is_the_last_bit_after_sleep_falls(tmp_path):
+def rail_steps(s, lead):
+    """RAIL_RDY rising lead ns before the first and second reads' edges, falling in each standby."""
+    edges, _ = s.edges()
+    return [(0.0, VDD), (edges[2] + 0.2, VDD), (edges[2] + 0.3, 0.0), (edges[4] - lead - 0.05, 0.0),
+            (edges[4] - lead + 0.05, VDD), (edges[6] + 0.2, VDD), (edges[6] + 0.3, 0.0),
+            (edges[7] - lead - 0.05, 0.0), (edges[7] - lead + 0.05, VDD)]
+
+
+@pytest.mark.parametrize("lead", [0.7, 2.6])
+def test_rail_lead_is_the_edge_after_rail_rdy(tmp_path, lead):
     s = g.wake_bench()
-    delays = {(9, b): 2.0 + 0.3 * b for b in range(4)}
-    out = run(wake_standin(s, delays, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s)), tmp_path)
-    assert figure(out, "t_wake_late_ns") == pytest.approx(1.0 + 2.9, abs=0.01)
+    rail = [pwl("rail", f"{g.CORE}.rail_rdy", rail_steps(s, lead))]
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s), more=rail), tmp_path)
+    # the clock crosses CLK_HALF after the generated edge
+    assert figure(out, "rail_lead_ns") == pytest.approx(lead + CLK_HALF, abs=0.01)
+    assert figure(out, "rail_lead_high_ns") == pytest.approx(lead + CLK_HALF, abs=0.01)
+
+
+def test_rail_lead_is_negative_for_a_late_rail(tmp_path):
+    s = g.wake_bench()
+    rail = [pwl("rail", f"{g.CORE}.rail_rdy", rail_steps(s, -0.5))]
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s), more=rail), tmp_path)
+    assert figure(out, "rail_lead_ns") == pytest.approx(-0.5 + CLK_HALF, abs=0.01)
+
+
+def test_rail_lead_fails_without_rail_rdy(tmp_path):
+    s = g.wake_bench()
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s)), tmp_path)
+    assert figure(out, "rail_lead_ns") is None
+    assert failed(out)
 
 
 def test_wk_fraction_fails_without_the_far_end(tmp_path):
@@ -358,12 +383,11 @@ def standby_deck(currents_na, drop=None):
             continue
         node = name.lower()
         lines += [f"{name} {node} 0 1.8", f"I{name} {node} 0 {i}n"]
-    for node in ("wks", "wkr", "pres", "wls15"):
-        lines.append(f"V{node} {node} 0 0")
+    lines += ["Vlo lo 0 0", "Vhi hi 0 1.8"]
     return "\n".join(lines) + "\n.control" + control
 
 
-CURRENTS = {"VAs": 30.0, "VPs": 16.0, "VDs": 11200.0, "VAr": 150.0, "VPr": 16.0, "VDr": 11200.0}
+CURRENTS = {"VAs": 30.0, "VPs": 16.0, "VAr": 150.0, "VPr": 16.0}
 
 
 def test_reduction_known_answer(tmp_path):
@@ -382,3 +406,86 @@ def test_reduction_fails_without_a_supply(tmp_path):
     out = run(standby_deck(CURRENTS, drop="VAs"), tmp_path)
     assert figure(out, "reduction_pct") is None
     assert failed(out)
+
+
+# ---- the gated bench: supply currents in each state, VDDP, the rail's restore, Q held
+def gated_standin(s, currents_ua, drop=(), rail_after=1.5):
+    """The gated bench's control block around a supply drawing currents_ua[state] (uA) in
+    the awake, standby and clocked windows, VDDP at 1.8 V awake and 0.05 V in standby,
+    RAIL_RDY rail_after ns after the release, and Q held at the read's data."""
+    edges, tend = s.edges()
+    text = s.control()
+    windows = {}
+    for line in text:
+        m = re.match(r"meas tran i_(awake|standby|clocked) avg i\(VDD\) from=([0-9.]+)n to=([0-9.]+)n", line)
+        if m:
+            windows[m.group(1)] = (float(m.group(2)), float(m.group(3)))
+    release = edges[8] - g.WAKE_SETUP
+    points = [(0.0, 1000.0)]
+    for state in ("awake", "standby", "clocked"):
+        t0, t1 = windows[state]
+        points += [(t0 - 0.002, points[-1][1]), (t0 - 0.001, currents_ua[state]), (t1 + 0.001, currents_ua[state]),
+                   (t1 + 0.002, 1000.0)]
+    points += [(release + 0.5, 1000.0), (release + 0.6, 9000.0), (release + 0.8, 9000.0), (release + 0.9, 1000.0),
+               (tend + 1.0, 1000.0)]
+    body = " ".join(f"{t:.4f}n {i}u" for t, i in points)
+    sleep_rise = windows["awake"][1] + 10.0
+    extra = [f"Iload vdd 0 PWL({body})"]
+    if "vddp" not in drop:
+        extra.append(pwl("vddp", f"{g.CORE}.vddp", [(0.0, VDD), (sleep_rise, VDD), (sleep_rise + 10.0, 0.05),
+                                                     (release, 0.05), (release + 1.0, VDD)]))
+    if "rail" not in drop:
+        extra.append(pwl("rail", f"{g.CORE}.rail_rdy", [(0.0, VDD), (sleep_rise, VDD), (sleep_rise + 0.1, 0.0),
+                                                         (release + rail_after - 0.05, 0.0),
+                                                         (release + rail_after + 0.05, VDD)]))
+    return standin(s, extra=extra)
+
+
+GATED_UA = {"awake": 15.0, "standby": 0.25, "clocked": 2.0}
+
+
+def test_gated_currents_known_answer(tmp_path):
+    s = g.gated_bench()
+    out = run(gated_standin(s, GATED_UA), tmp_path)
+    # the supply draws -I from VDD, and the bench prints the current drawn
+    assert figure(out, "i_standby_ua") == pytest.approx(0.25, rel=0.01)
+    assert figure(out, "i_awake_ua") == pytest.approx(15.0, rel=0.01)
+    assert figure(out, "i_clocked_ua") == pytest.approx(2.0, rel=0.01)
+    assert figure(out, "awake_over_standby") == pytest.approx(60.0, rel=0.01)
+    assert figure(out, "wake_peak_ma") == pytest.approx(9.0, rel=0.01)
+    assert figure(out, "vddp_standby_v") == pytest.approx(0.05, abs=1e-3)
+    assert figure(out, "vddp_awake_v") == pytest.approx(1.8, abs=1e-3)
+    assert figure(out, "q_hold_bits") == 4
+
+
+def test_gated_standby_and_awake_are_not_swapped(tmp_path):
+    s = g.gated_bench()
+    out = run(gated_standin(s, dict(GATED_UA, awake=0.25, standby=15.0)), tmp_path)
+    assert figure(out, "i_standby_ua") == pytest.approx(15.0, rel=0.01)
+    assert figure(out, "awake_over_standby") == pytest.approx(1 / 60.0, rel=0.01)
+
+
+@pytest.mark.parametrize("after", [1.2, 2.5])
+def test_gated_restore_is_sleep_to_rail_rdy(tmp_path, after):
+    s = g.gated_bench()
+    out = run(gated_standin(s, GATED_UA, rail_after=after), tmp_path)
+    # SLEEP crosses CLK_HALF after its generated time, as the clock does
+    assert figure(out, "rail_restore_ns") == pytest.approx(after - CLK_HALF, abs=0.01)
+
+
+def test_gated_fails_without_vddp_or_rail(tmp_path):
+    s = g.gated_bench()
+    out = run(gated_standin(s, GATED_UA, drop=("vddp", "rail")), tmp_path)
+    assert figure(out, "vddp_standby_v") is None and figure(out, "rail_restore_ns") is None
+    assert failed(out)
+
+
+def test_gated_q_hold_counts_a_flipped_bit(tmp_path):
+    s = g.gated_bench()
+    edges, tend = s.edges()
+    deck = gated_standin(s, GATED_UA)
+    # q1 (data 0101: bit 1 is 0) rises after the release
+    deck = re.sub(r"^Vq1 .*$", pwl("q1", "q1", [(0.0, VDD), (30.0, VDD), (30.02, 0.0), (tend - 5.0, 0.0),
+                                                 (tend - 4.98, VDD)]), deck, flags=re.M)
+    out = run(deck, tmp_path)
+    assert figure(out, "q_hold_bits") == 3

@@ -61,8 +61,8 @@ def test_read_checks_expect_the_stored_data():
 
 
 def test_only_benches_of_extracted_rows_hold_the_bare_macro():
-    # read and standby rows name the extracted array; the others want estimated wire loads
-    extracted = {"read"}
+    # read, standby and gated rows name the extracted array; the others want estimated wire loads
+    extracted = {"read", "gated"}
     for name in g.BENCHES:
         deck = (ROOT / "benches" / f"{name}.sp").read_text()
         macros = [line.split()[-1] for line in deck.splitlines() if line.startswith("X1 ")]
@@ -157,3 +157,83 @@ def test_read_bench_reads_the_slowest_word_of_each_mode():
     assert kinds[4] == ("read", fast, 0xF, 0)
     deck = (ROOT / "benches" / "read.sp").read_text()
     assert deck.startswith(f"* read: fast-mode read access of word {fast} ")
+
+
+def _level_at(points, t):
+    """Level of a PWL pin at time t (ns), from the generator's (time, level) points."""
+    level = points[0][1]
+    for time, value in points:
+        if float(time) <= t:
+            level = value
+    return level
+
+
+def _meas_window(text, name):
+    import re
+    m = re.search(rf"meas tran {name} \w+ \S+ from=([0-9.]+)n to=([0-9.]+)n", text)
+    assert m, f"no window for {name}"
+    return float(m.group(1)), float(m.group(2))
+
+
+def test_gated_windows_sit_in_the_states_they_name():
+    s = g.gated_bench()
+    clk, wave, tend = s.stimulus()
+    text = "\n".join(s.control())
+    awake = _meas_window(text, "i_awake")
+    standby = _meas_window(text, "i_standby")
+    clocked = _meas_window(text, "i_clocked")
+    # awake: SLEEP low and CLK low over the whole window
+    for t in (awake[0], awake[1]):
+        assert _level_at(wave["sleep"], t) == 0 and _level_at(clk, t) == 0
+    # standby: SLEEP high and CLK low, and well after SLEEP rose
+    sleep_rise = next(float(t) for (t, v), (_, w) in zip(wave["sleep"], wave["sleep"][1:]) if v == 0 and w == 1)
+    for t in (standby[0], standby[1]):
+        assert _level_at(wave["sleep"], t) == 1 and _level_at(clk, t) == 0
+    assert standby[0] - sleep_rise > 300.0
+    # clocked: SLEEP high throughout, with clock edges inside
+    for t in (clocked[0], clocked[1] - 0.01):
+        assert _level_at(wave["sleep"], t) == 1
+    assert sum(1 for t, v in clk if clocked[0] < float(t) < clocked[1] and v == 1) >= 8
+    # the release comes the datasheet's setup before the edge after the clocked window
+    sleep_fall = [float(t) for (t, v), (_, w) in zip(wave["sleep"], wave["sleep"][1:]) if v == 1 and w == 0]
+    edges, _ = s.edges()
+    assert abs(sleep_fall[-1] - (edges[8] - g.WAKE_SETUP)) < 1e-6
+    assert clocked[1] < sleep_fall[-1]
+    # Q is judged on all four bits at the end
+    assert text.count("q_hold_bits = q_hold_bits +") == 4
+
+
+def test_wake_write_before_the_rail_is_presented_and_must_be_ignored():
+    s = g.wake_bench()
+    clk, wave, tend = s.stimulus()
+    edges, _ = s.edges()
+    blocked = next(k for k, c in enumerate(s.cycles) if c.op == "blocked_write")
+    e = edges[blocked]
+    # CEN and WEN low at that edge, SLEEP fell 1 ns before it
+    assert _level_at(wave["cen"], e) == 0 and _level_at(wave["wen"], e) == 0
+    fall = [float(t) for (t, v), (_, w) in zip(wave["sleep"], wave["sleep"][1:]) if v == 1 and w == 0]
+    assert any(abs(e - t - 1.0) < 1e-6 for t in fall)
+    # the data presented is the complement of what the word holds
+    assert s.cycles[blocked].data == 0xF ^ g.checkerboard()[s.cycles[blocked].addr]
+    # the first release from standby comes WAKE_SETUP before its read, after 200 ns of standby
+    first = next(k for k, c in enumerate(s.cycles) if c.mode_at == g.WAKE_SETUP)
+    assert s.cycles[first].op == "read" and s.cycles[first - 2].low >= 200.0
+    text = "\n".join(s.control())
+    assert "let rail_lead_ns = (rail_lead_ns_clk - rail_lead_ns_rail)*1e9" in text
+    assert "wl_blocked" in text
+
+
+def test_standby_bench_starts_from_stated_conditions():
+    deck = g.Standby().deck("note")
+    assert " uic" in deck.split(".control")[1]
+    # every cell's storage nodes and both stack mid nodes are set
+    assert deck.count("_x1_mid)=") == 512 and deck.count("_x2_mid)=") == 512
+    assert "{mid_off}" in deck and ".param mid_off=0.093" in deck
+    # the released array's off stacks start at 0, held there by the sleep devices
+    assert "v(xarrr.xr0c0_x2_mid)=0" in deck and "v(xarrs.xr0c0_x2_mid)={mid_off}" in deck
+
+
+def test_read_noheader_replaces_the_header_before_the_includes():
+    deck = g.read_noheader_bench().deck("note")
+    head = deck.split(".include")[0]
+    assert ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS" in head and "Rshort VDD VDDP" in head
