@@ -10,7 +10,7 @@ the change that made the order of wake and the first fast read the circuit's own
 W6: the sequencer, the WK detector and driver, the flow constraints and the wake benches
 read; the detector and the synthesised sequencer driving the decoder's tap multiplexer
 and SAE gate simulated alone at the corners, no whole-macro run), and the gated standby
-before it was built (H1 to H8: the plan in doc/blocks.md, the netlists, the sequencer and
+before it was built (H1 to H8: its design as first written in doc/blocks.md, the netlists, the sequencer and
 the benches read; single devices, the sense slice, the synthesised sequencer and the
 header, rail and detector chain simulated alone, no whole-macro run). The findings of the
 review of the built macro (B1 to B9, G1 to G3) close the page with their fixes. Each

@@ -15,10 +15,12 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "leaf_netlists.spice"
 XSCHEMRC = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
-CELLS = ["yd_half", "yd_cell", "yd_pre_col", "yd_wr_col", "yd_wr_drv", "yd_sa_slice", "yd_dec_wldrv", "yd_dec_dly2"]
+CELLS = ["yd_half", "yd_cell", "yd_pre_col", "yd_wr_col", "yd_wr_drv", "yd_sa_slice", "yd_dec_wldrv", "yd_dec_dly2",
+         "yd_pwr", "yd_clamp"]
 
 # Internal nets that benches and the model bench probe by name
-KEPT = {"yd_half": {"MID"}, "yd_cell": {"Q", "QB"}, "yd_sa_slice": {"QI", "QBI", "SETN", "RSTN"}}
+KEPT = {"yd_half": {"MID"}, "yd_cell": {"Q", "QB"}, "yd_sa_slice": {"QI", "QBI", "SETN", "RSTN"},
+        "yd_pwr": {"PWR_G", "RDX"}}
 
 
 def parse(text):
