@@ -831,9 +831,8 @@ BENCHES = {"standby": Standby, "gated": gated_bench, "b2b": b2b_bench, "read": r
            "power": power_bench, "wake": wake_bench, "modes": modes_bench}
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
-SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "read_noheader": read_noheader_bench, "wake_trace": wake_trace_bench, "model_read": model_read_bench}
-SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "model_read": model_read_bench,
-          "write_margin": write_margin_bench}
+SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "read_noheader": read_noheader_bench,
+          "wake_trace": wake_trace_bench, "model_read": model_read_bench, "write_margin": write_margin_bench}
 SWEEPS.update({f"every_word_{p}": (lambda p=p: every_word_bench(p)) for p in range(EVERY_WORD_PARTS)})
 
 

@@ -237,3 +237,8 @@ def test_read_noheader_replaces_the_header_before_the_includes():
     deck = g.read_noheader_bench().deck("note")
     head = deck.split(".include")[0]
     assert ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS" in head and "Rshort VDD VDDP" in head
+
+
+def test_every_sweep_is_known_to_the_generator(tmp_path):
+    for name in ("wake_setup", "read_wl", "read_noheader", "wake_trace", "model_read", "write_margin", "every_word_0"):
+        assert name in g.SWEEPS, name
