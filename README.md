@@ -6,8 +6,10 @@ microcontrollers. Its cells are sleepy-stack 10T cells: each pull-down of a 6T c
 series pair gated by the storage node, with a sleep NMOS across the lower device. In
 **fast mode** the sleep devices are on and reads are short. In **low-leakage mode** they
 are off, the off pull-down becomes a two-high stack that leaks far less, and reads use a
-longer sense-enable tap. Standby (SLEEP high) is the low-leakage state with accesses
-blocked. All figures are untrimmed.
+longer sense-enable tap. Standby (SLEEP high, or reset) is the low-leakage state with
+accesses blocked and the periphery switched off: a header disconnects its supply rail
+VDDP, clamps and always-on gates hold the nets the array sees, and the whole macro draws
+under a quarter of a microampere at the fast, hot corner. All figures are untrimmed.
 
 The macro is delivered as transistor-level netlists (xschem leaf cells, SPICE levels
 above), the cell array drawn in Magic, a real-number SystemVerilog model and the
@@ -20,38 +22,44 @@ pins, operation, timing, every figure at every corner and the main curves.
  A[5:0] CEN WEN CLK            SLEEP LL RST_N
    |     |   |   |               |  |   |
    v     v   v   v               v  v   v
- +---------------------+      +-----------------+  WAKE, FAST, ACC_EN
- | yd_decoder          |<-----| yd_seq          |  (kit cells, synthesised
+ +---------------------+      +-----------------+  WAKE, FAST, ACC_EN, ISO
+ | yd_decoder (VDDP)   |<-----| yd_seq          |  (kit cells, synthesised
  | input flip-flops,   |      | latches open    |   from rtl/yd_seq.sv)
  | WLEN, PRE_N, 2+2    |      | while CLK low   |--> READY
  | predecode, 16 NAND+ |      +-----------------+
- | INV WL drivers,     |               ^ WK_RDY
- | gated SAE chain     |        +-------------+
- | (fast / long tap),  |        | yd_wk_det   |<-- far end of WK (WKF)
- | column decode,      |        +-------------+
- | WK driver           |  WL[15:0], WK
- |                     |=================>+--------------------+
- +---------------------+                  | yd_array 16 x 16   |
-   | PRE_N  | SAE, CSRB, CSW              | yd_cell (10T)      |
-   |        |                             +--------------------+
-   |        |                               BL[15:0] BLB[15:0]
-   |        |                   +--------------------------+
-   +------->|------------------>| yd_precharge (PMOS x3/col)|
-            |                   +--------------------------+
-            |                   | yd_write: D flip-flops,   |<-- D[3:0]
-            +------------------>| drivers, NMOS write mux,  |
-            |                   | PMOS read mux             |
-            |                   +--------------------------+
-            |                     SBL[3:0] SBLB[3:0]
-            |                   +--------------------------+
-            +------------------>| yd_sense: latch SA/bit,   |--> Q[3:0]
-                                | SR output latch, Q driver |
-                                +--------------------------+
+ | INV WL drivers,     |        ^ WK_RDY  ^ RAIL_RDY  | PWR_N
+ | gated SAE chain     |        |         |           v
+ | (fast / long tap),  |  +-----------+ +----------------------+
+ | column decode, WK   |  | yd_wk_det | | yd_pwr: header VDD ->|
+ | latch and driver;   |  | (VDDP)    | | VDDP, rail detector  |
+ | CSRB gates on VDD   |  +-----------+ +----------------------+
+ +---------------------+        ^ far end of WK (WKF)
+   |         | WL[15:0], WK     |
+   |         +---------------->+--------------------+   yd_iso: clamps on
+   |                           | yd_array 16 x 16   |   WL, WK, PRE_N, SAE,
+   |                           | yd_cell (10T)      |   CSW, WK_RDY while ISO
+   |                           +--------------------+
+   | PRE_N, SAE, CSRB, CSW       BL[15:0] BLB[15:0]
+   |                   +---------------------------+
+   +------------------>| yd_precharge (PMOS x3/col)|
+   |                   +---------------------------+
+   |                   | yd_write: D flip-flops and |<-- D[3:0]
+   +------------------>| drivers (VDDP), NMOS write |
+   |                   | mux, PMOS read mux         |
+   |                   +---------------------------+
+   |                     SBL[3:0] SBLB[3:0]
+   |                   +---------------------------+
+   +------------------>| yd_sense: latch SA/bit,   |--> Q[3:0]
+                       | SR output latch, Q driver |
+                       +---------------------------+
 ```
 
 Column c of the array holds bit c/4 at mux position c%4 (A1..A0), and A5..A2 select the
 row. The sequencer grants the fast sense tap only once the detector at the far end of the
 WK trunk reports, so a read launched while WK is still rising is timed with the long tap.
+In standby the sequencer raises ISO and PWR_N: the clamps of yd_iso hold the array's
+control nets, and yd_pwr opens the header and pulls VDDP to 0. Leaving standby, the rail
+detector's RAIL_RDY ends the isolation, raises WAKE and enables accesses.
 Block ports and the cycle are in [doc/blocks.md](doc/blocks.md), the sequencer in
 [doc/sequencer.md](doc/sequencer.md), the model in [doc/model.md](doc/model.md) and the
 drawn array in [doc/layout.md](doc/layout.md).
@@ -135,9 +143,10 @@ Runs outside CI, each recorded in doc/: `make crossings` (doc/crossings.md), `ma
 wake-setup` (doc/wake_setup.md), `make every-word` (doc/every_word.md), `make
 write-margin` with `signoff sim benches/write_margin.toml write_margin --corner ff_hot`
 and at fs_hot (doc/design-notes.md), `make model-march` and `make model-random`
-(doc/model_records.md), `make logic` and `make seq-flow` (doc/sequencer.md), and the
-block benches used while sizing (`signoff sim benches/blocks/blocks.toml decoder --corner
-ss_cold`, also cell_leak, array_leak, periph and periph_offset).
+(doc/model_records.md), `make logic` and `make seq-flow` (doc/sequencer.md), `make
+header-cost` and `make wake-trace` (doc/datasheet.md), and the block benches used while
+sizing (`signoff sim benches/blocks/blocks.toml decoder --corner ss_cold`, also cell_leak,
+array_leak, periph, periph_offset, vss_drop and snm_vss_drop).
 
 ## CI time
 
@@ -168,8 +177,8 @@ in memory.
 
 | path | contents |
 |---|---|
-| xschem/ | leaf cells drawn with wires: yd_half and yd_cell (the 10T cell), decoder drivers and delay stage (yd_dec_*), WK detector (yd_wk_det), precharge, mux, write driver and sense slices (yd_pre_col, yd_wr_*, yd_sa_slice) |
-| spice/ | the levels above: yd_decoder, yd_precharge, yd_write, yd_sense, yd_core, yd_macro, yd_macro_wl |
+| xschem/ | leaf cells drawn with wires: yd_half and yd_cell (the 10T cell), decoder drivers and delay stage (yd_dec_*), WK detector (yd_wk_det), precharge, mux, write driver and sense slices (yd_pre_col, yd_wr_*, yd_sa_slice), header and rail detector (yd_pwr), isolation clamp (yd_clamp) |
+| spice/ | the levels above: yd_decoder, yd_precharge, yd_write, yd_sense, yd_iso, yd_core, yd_macro, yd_macro_wl |
 | layout/yd_array.tcl | Magic script that paints yd_cell and places the 16 x 16 array (`make layout`, into build/layout) |
 | rtl/yd_seq.sv, flow/ | the sequencer, its Yosys script, the netlist writer to kit cells, and its OpenROAD flow script and constraints |
 | model/ | the real-number SystemVerilog model and its characterisation |
@@ -181,6 +190,8 @@ in memory.
 | scripts/wake_setup.tcl, scripts/crossings.tcl, scripts/every_word.tcl | run the wake setup sweep, the crossings and the every-word run and write their reports |
 | scripts/bench_times.tcl | prints the wall time and macro cycles of each run of a signoff run (called by .ci/run) |
 | scripts/datasheet_table.tcl | writes the table of every row at every corner into the datasheet and this page from a signoff run |
+| scripts/standby_table.tcl | writes the datasheet's table of standby and wake figures at every corner from a signoff run |
+| scripts/net_coupling.tcl | sums the extracted coupling between two nets of the drawn array |
 | scripts/snm.py, scripts/plot_figures.py | the read SNM (post script of the snm bench) and the PNG figures |
 | signoff/ | the configurations, the locked limits (unchanged copies) and the pending list |
 | doc/ | datasheet, block interfaces, sequencer, model, layout, review table (doc/design_review.rst), design notes, run reports, figures |
