@@ -148,6 +148,19 @@ times in that table tell which.
 | 1.5 ns to 3 ns | fast-mode timing at tt, ff_hot and fs_hot, low-leakage timing at ss_cold and sf_cold | sweep |
 | 1 ns to 1.5 ns | right, low-leakage timing | wake bench (release 1 ns before the edge) and the sweep, every corner |
 
+## Standby and wake
+
+This table gives, at each corner of the sign-off run, the macro's supply current awake and
+in gated standby, the switched periphery supply VDDP in standby, and the delays and the
+peak supply current of a wake from gated standby, as the gated and wake benches print them.
+
+<!-- standby_table begin -->
+The table is written by scripts/standby_table.tcl after the next sign-off run.
+<!-- standby_table end -->
+
+To write the table again after a sign-off run, run
+`tclsh scripts/standby_table.tcl --run "RUN"`, where RUN names the run and its commit.
+
 ## Results
 
 Every row of the yellow-doze specification and of the project, at every corner of the
