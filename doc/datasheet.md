@@ -158,6 +158,19 @@ was run before the periphery was gated, and its setups below 4.5 ns no longer ap
 | in the high phase before it | taken, fast-mode timing | wake bench, every corner |
 | less than the rail's restore (1 ns in the bench) | not taken, READY low, data retained | wake bench, every corner |
 
+## Standby and wake
+
+This table gives, at each corner of the sign-off run, the macro's supply current awake and
+in gated standby, the switched periphery supply VDDP in standby, and the delays and the
+peak supply current of a wake from gated standby, as the gated and wake benches print them.
+
+<!-- standby_table begin -->
+The table is written by scripts/standby_table.tcl after the next sign-off run.
+<!-- standby_table end -->
+
+To write the table again after a sign-off run, run
+`tclsh scripts/standby_table.tcl --run "RUN"`, where RUN names the run and its commit.
+
 ## Results
 
 Every row of the yellow-doze specification and of the project, at every corner of the
