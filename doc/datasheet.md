@@ -160,6 +160,40 @@ was run before the periphery was gated, and its setups below 4.5 ns no longer ap
 
 ## Standby and wake
 
+In standby the periphery's supply rail VDDP is switched off by a header of high-threshold
+PMOS and pulled to 0 V, while the array, the sequencer, the bitline precharge, the sense
+slices' output latches and Q drivers and a few isolation gates stay on VDD. Clamps hold the
+word lines, WK, PRE_N, SAE and the write mux low, and the read mux is held off, so the
+array sees exactly the idle state of an active macro with its sleep devices off. Q keeps
+its last read value. The whole macro then draws what its array, its sequencer and the
+leakage of those always-on circuits draw.
+
+Stop CLK (low) in standby for the least current. With the clock running, the sequencer's
+latches switch on every edge: at 50 MHz the standby current grows to about 1.4 uA at tt
+and 2.0 uA at ff_hot, 125 C (gated bench, i_clocked_ua).
+
+A wake draws the charge of VDDP through the header. Its peak supply current is printed by
+the wake and gated benches and given in the table below; the header's gate falls in about
+0.5 ns at ss_cold, which bounds it. When awake, the header's resistance costs 0.05% of the
+fast access and 0.6% of the low-leakage access at ss_cold (3.197 ns against 3.195 ns and
+4.060 ns against 4.037 ns, read bench on the array with wire loads with the header and
+with VDDP shorted to VDD, `make header-cost` on commit 8898fb4).
+
+![Whole-macro supply current against temperature](img/macro_standby_temperature.png)
+
+The whole macro's supply current in gated standby (SLEEP high, CLK low, inputs static,
+Q = 0101) and awake with the clock stopped, at tt, 1.8 V and at ff, 1.98 V, against
+temperature (`signoff sim signoff/yellow_doze.toml gated --corner tt,ff_hot --at
+temp=-40,27,85,125`, extracted array, commit e46b2fd). Gating saves a factor of 3 to 68,
+and most at high temperature, where the periphery's leakage dominates an awake macro.
+
+| temperature (C) | tt standby (uA) | tt awake (uA) | ff, 1.98 V standby (uA) | ff, 1.98 V awake (uA) |
+|---|---|---|---|---|
+| -40 | 0.0054 | 0.0166 | 0.0068 | 0.0262 |
+| 27 | 0.0066 | 0.0486 | 0.0143 | 0.454 |
+| 85 | 0.0286 | 0.505 | 0.0610 | 4.41 |
+| 125 | 0.0968 | 2.12 | 0.232 | 15.8 |
+
 This table gives, at each corner of the sign-off run, the macro's supply current awake and
 in gated standby, the switched periphery supply VDDP in standby, and the delays and the
 peak supply current of a wake from gated standby, as the gated and wake benches print them.
