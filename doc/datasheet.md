@@ -177,14 +177,14 @@ the wake and gated benches and given in the table below; the header's gate falls
 0.5 ns at ss_cold, which bounds it. When awake, the header's resistance costs 0.05% of the
 fast access and 0.6% of the low-leakage access at ss_cold (3.197 ns against 3.195 ns and
 4.060 ns against 4.037 ns, read bench on the array with wire loads with the header and
-with VDDP shorted to VDD, `make header-cost` on commit 8898fb4).
+with VDDP shorted to VDD, `make header-cost` on the netlists of commit e46b2fd).
 
 ![Whole-macro supply current against temperature](img/macro_standby_temperature.png)
 
 The whole macro's supply current in gated standby (SLEEP high, CLK low, inputs static,
 Q = 0101) and awake with the clock stopped, at tt, 1.8 V and at ff, 1.98 V, against
 temperature (`signoff sim signoff/yellow_doze.toml gated --corner tt,ff_hot --at
-temp=-40,27,85,125`, extracted array, commit e46b2fd). Gating saves a factor of 3 to 68,
+temp=-40,27,85,125`, extracted array, commit 8898fb4). Gating saves a factor of 3 to 68,
 and most at high temperature, where the periphery's leakage dominates an awake macro.
 
 | temperature (C) | tt standby (uA) | tt awake (uA) | ff, 1.98 V standby (uA) | ff, 1.98 V awake (uA) |
