@@ -308,6 +308,43 @@ first crossings run one row could not be judged.
     WAKE rose (doc/sequencer.md), and tests/faults/wk_rdy_stuck_low.patch, planted by
     tests/test_logic_liveness.py, keeps that case as a test that must fail.
 
+## Gated standby
+
+41. **The rail detector's low-threshold PMOS stopped the first macro run** ("could not find
+    a valid modelname" for pfet_01v8_lvt). The kit's lvt PMOS has no model below
+    L = 0.35 um. Fix: MP2 is 2.0/0.35.
+
+42. **The standby bench gave 82.8% without its operating point.** Started from stated
+    initial conditions (uic) with every off stack's mid node at VDD/4, the asleep array drew
+    12.5 nA against the 26 nA the operating point had found: the mid nodes fell only from
+    0.50 to 0.39 V in 3 us at ff_hot, and the top device of each off stack leaked too
+    little while they stood high. Fix: the mid node starts at 93 mV, its value in the
+    operating point of one yd_cell at ff_hot with WK low. The bench gives 73.5% against the
+    operating point's 74.5% and runs in 29 s where it took 33 minutes.
+
+43. **The first restore took 2.57 ns from SLEEP to RAIL_RDY at ss_cold**, against the plan's
+    1.5 ns: the header's gate (50 x 20 um) fell in 0.95 ns through MNB 2.0/0.15, and
+    RAIL_RDY followed RDX by 0.25 ns. Fix: the gate driver grown to MPA/MNA 2.0/1.0 and
+    MPB/MNB 8.0/4.0, the detector's output stage to 2.0 um. SLEEP to RAIL_RDY is 1.89 ns
+    (1.26 ns of it from PWR_N), and the peak supply current at a wake grew from 5.7 to
+    9.1 mA at ff_hot.
+
+44. **The planted back-powering fault did not lift VDDP.** An always-on PMOS holding SAEN
+    high in standby drove current back through the NAND's pull-up into VDDP, but the
+    discharge device MD sank it, and VDDP stood at 66 mV, under the 0.2 V of
+    macro_standby_rail. The standby current was 65 uA. Fix: the fault is judged by
+    macro_standby.
+
+45. **The model bench's macro read stopped on "unknown subckt sky130_fd_sc_hd__inv_1".**
+    The script copies the kit cells that the decks use, but it followed includes one level
+    deep, and the inverter of ISO_N is in yd_iso, which yd_core includes. Fix: includes are
+    followed to any depth.
+
+46. **The wake bench measured the high-phase release at the wrong time.** Its VDDP and peak
+    current were read 5 ns before the read's edge, in the low phase after the release,
+    where the release came 15 ns before it. Fix: the bench's own error; it reads them at
+    the release.
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
