@@ -37,7 +37,7 @@ The port order of `yd_macro` is the order of this table.
 | SLEEP | input | standby request, active high |
 | LL | input | low-leakage mode when high, fast mode when low |
 | RST_N | input | asynchronous reset of the sleep/wake sequencer, active low |
-| READY | output | high when accesses are accepted |
+| READY | output | high when accesses are accepted; after a standby, once the periphery's rail is up |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
 Each Q pin is characterised with a load of four sky130_fd_sc_hd__inv_2 inputs.
@@ -47,16 +47,17 @@ Each Q pin is characterised with a load of four sky130_fd_sc_hd__inv_2 inputs.
 SLEEP and LL are read by latches that are transparent while CLK is low, so a change takes
 effect in the next low phase and never during an access.
 
-| RST_N | SLEEP | LL | state | sleep devices (WK) | sense-enable tap | READY | accesses |
-|---|---|---|---|---|---|---|---|
-| 1 | 0 | 0 | fast mode | on | fast, once WK is up | 1 | read and write |
-| 1 | 0 | 1 | low-leakage mode | off | long | 1 | read and write |
-| 1 | 1 | x | standby | off | none | 0 | blocked |
-| 0 | x | x | reset | off | none | 0 | blocked |
+| RST_N | SLEEP | LL | state | sleep devices (WK) | periphery | sense-enable tap | READY | accesses |
+|---|---|---|---|---|---|---|---|---|
+| 1 | 0 | 0 | fast mode | on | on | fast, once WK is up | 1 | read and write |
+| 1 | 0 | 1 | low-leakage mode | off | on | long | 1 | read and write |
+| 1 | 1 | x | standby | off | off | none | 0 | blocked |
+| 0 | x | x | reset | off | off | none | 0 | blocked |
 
 An access is taken on a rising edge of CLK with CEN low and READY high. A read drives Q
 before CLK falls. A write leaves Q unchanged. In standby and during reset the bitlines stay
-precharged and the stored data is retained. Note that neither reset nor standby sets Q.
+precharged, the stored data is retained and Q keeps its value. Note that neither reset nor
+standby sets Q.
 After power-up Q holds no defined value until the first read has completed.
 
 ## Timing
