@@ -195,6 +195,15 @@ and most at high temperature, where the periphery's leakage dominates an awake m
 | 85 | 0.0286 | 0.505 | 0.0610 | 4.41 |
 | 125 | 0.0968 | 2.12 | 0.232 | 15.8 |
 
+![A wake from gated standby at tt](img/wake_trace_tt.png)
+
+A wake from gated standby at tt, 1.8 V, 27 C, with SLEEP falling 4.5 ns before the edge of
+a fast read (`make wake-trace`, then `scripts/plot_figures.py wake_trace`, array with
+estimated wire loads, commit 31a390b). The header's gate falls, VDDP rises within
+0.2 ns once the header conducts, RAIL_RDY follows and ISO falls; WK's far end is up
+1.6 ns later and FAST rises in the same low phase, so the read at the edge is at
+fast-mode timing. The supply current peaks at 5 mA while VDDP charges.
+
 This table gives, at each corner of the sign-off run, the macro's supply current awake and
 in gated standby, the switched periphery supply VDDP in standby, and the delays and the
 peak supply current of a wake from gated standby, as the gated and wake benches print them.
