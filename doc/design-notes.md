@@ -322,7 +322,7 @@ first crossings run one row could not be judged.
     operating point of one yd_cell at ff_hot with WK low. The bench gives 73.5% against the
     operating point's 74.5% and runs in 29 s where it took 33 minutes.
 
-43. **The first restore took 2.57 ns from SLEEP to RAIL_RDY at ss_cold**, against the plan's
+43. **The first restore took 2.57 ns from SLEEP to RAIL_RDY at ss_cold**, against the budget of
     1.5 ns: the header's gate (50 x 20 um) fell in 0.95 ns through MNB 2.0/0.15, and
     RAIL_RDY followed RDX by 0.25 ns. Fix: the gate driver grown to MPA/MNA 2.0/1.0 and
     MPB/MNB 8.0/4.0, the detector's output stage to 2.0 um. SLEEP to RAIL_RDY is 1.89 ns
