@@ -46,18 +46,8 @@ set sources {
     wake_rail_lead {schematic with wire loads}
 }
 
-proc fail {message} {
-    puts stderr "datasheet-table: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} { fail "cannot read $path" }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+set table_writer datasheet-table
+source [file join [file dirname [info script]] doc_tables.tcl]
 
 # Parse the arguments
 set run ""
@@ -208,12 +198,5 @@ foreach row $table {
     lassign $row label limit source cells state
     lappend lines "| $label | $limit | $source | [join $cells { | }] | $state |"
 }
-set text [read_text $doc]
-set first [string first $begin_marker $text]
-set last [string first $end_marker $text]
-if {$first < 0 || $last < $first} { fail "$doc lacks the markers $begin_marker and $end_marker" }
-set text "[string range $text 0 [expr {$first + [string length $begin_marker] - 1}]]\n[join $lines \n]\n[string range $text $last end]"
-set channel [open $doc w]
-puts -nonewline $channel $text
-close $channel
+write_between_markers $doc $begin_marker $end_marker $lines
 puts "datasheet-table: wrote [llength $table] rows at [llength $corners] corners into $doc"

@@ -190,7 +190,7 @@ in memory.
 | scripts/wake_setup.tcl, scripts/crossings.tcl, scripts/every_word.tcl | run the wake setup sweep, the crossings and the every-word run and write their reports |
 | scripts/bench_times.tcl | prints the wall time and macro cycles of each run of a signoff run (called by .ci/run) |
 | scripts/datasheet_table.tcl | writes the table of every row at every corner into the datasheet and this page from a signoff run |
-| scripts/standby_table.tcl | writes the datasheet's table of standby and wake figures at every corner from a signoff run |
+| scripts/standby_table.tcl, scripts/doc_tables.tcl | writes the datasheet's table of standby and wake figures at every corner from a signoff run; the procedures both table writers share |
 | scripts/net_coupling.tcl | sums the extracted coupling between two nets of the drawn array |
 | scripts/snm.py, scripts/plot_figures.py | the read SNM (post script of the snm bench) and the PNG figures |
 | signoff/ | the configurations, the locked limits (unchanged copies) and the pending list |
