@@ -358,7 +358,8 @@ def pwl_source(name, pts):
 FAST = dict(high=5.0, low=3.0)          # 125 MHz: 5 ns high, 3 ns low
 LLREAD = dict(high=5.0, low=3.0)        # low-leakage read: 5 ns high (long tap about 3.5 ns after CLK at ss_cold)
 SLOW = dict(high=10.0, low=10.0)        # 50 MHz
-WAKE_SETUP = 4.5                        # ns, the datasheet's SLEEP setup before the first access after a release
+SLEEP_SETUP = 2.5                       # ns, the datasheet's SLEEP setup before the first access after standby
+WAKE_SETUP = 4.5                        # ns, the datasheet's wake setup: SLEEP falling before a first read at fast-mode timing
 EVERY_WORD_PARTS = 4                    # decks of the every-word run, four rows each
 
 
@@ -454,12 +455,13 @@ def rail_lead(name, edge):
 
 def wake_bench():
     """Gated standby with all 256 bits preloaded (checkerboard), entered from a fast read and
-    held 200 ns with the clock stopped, so the switched rail has collapsed; then three
-    releases at 50 MHz. SLEEP falls at the datasheet's setup before a fast read; in the high
-    phase before a read (the sequencer's latches hold until the falling edge); and 1 ns
-    before an edge at which a write of the complement is presented: the rail is not up by
-    that edge, so the write must be ignored, and the read at the next edge must be right.
-    Every storage node is checked at the end."""
+    held 200 ns with the clock stopped, so the switched rail has collapsed; then four
+    releases at 50 MHz. SLEEP falls at the datasheet's wake setup before a fast read; in the
+    high phase before a read (the sequencer's latches hold until the falling edge); 1 ns
+    before an edge at which a write of the complement is presented, which must be ignored
+    because the rail is not up by then, with the read at the next edge right; and at the
+    datasheet's SLEEP setup before a read, which must be taken. Every storage node is
+    checked at the end."""
     pat = checkerboard()
     s = Seq("wake: sleep release from gated standby to the first correct fast-mode read, with retention",
             macro="yd_macro_wl", preload=pat)
@@ -469,25 +471,28 @@ def wake_bench():
           Cycle("read", 62, pat[62], **SLOW),                       # Q = 1111 before standby
           Cycle("idle", sleep=1, high=10.0, low=200.0),             # standby, clock stopped
           Cycle("blocked", 63, 0, sleep=1, **SLOW),                 # CEN low in standby: ignored
-          Cycle("read", 63, pat[63], mode_at=WAKE_SETUP, **SLOW),   # release at the setup, Q falls
+          Cycle("read", 63, pat[63], mode_at=WAKE_SETUP, **SLOW),   # release at the wake setup, Q falls
           Cycle("read", 62, pat[62], **SLOW),
           Cycle("idle", sleep=1, **SLOW),                           # standby again
           Cycle("read", 63, pat[63], mode_at=high_release, **SLOW),  # release 5 ns into the high phase
           Cycle("idle", sleep=1, **SLOW),                           # standby again
           Cycle("blocked_write", 62, 0xF ^ pat[62], mode_at=late, **SLOW),  # rail not up: ignored
-          Cycle("read", 62, pat[62], **SLOW))                       # Q rises
+          Cycle("read", 62, pat[62], **SLOW),                       # Q rises
+          Cycle("idle", sleep=1, **SLOW),                           # standby again
+          Cycle("read", 63, pat[63], mode_at=SLEEP_SETUP, **SLOW))  # release at the SLEEP setup, Q falls
     edges, tend = s.edges()
     s.save += [f"v({cell_node(r, c, n)})" for r in range(16) for c in range(16) for n in ("q", "qb")]
     s.save += ["v(sleep)", f"v({WK_FAR})", f"v({CORE}.fast)", f"v({CORE}.rail_rdy)", f"v({CORE}.vddp)", "i(VDD)"]
     s.save += [f"v(x1.wl{r})" for r in range(16)]
     s.extra_meas += release_lines("t_wake_read_ns", edges[4] - WAKE_SETUP - 1, edges[4], pat[63], edges[5])
-    for name, k in (("", 4), ("_high", 7), ("_late", 10)):
+    for name, k in (("", 4), ("_high", 7), ("_late", 10), ("_setup", 12)):
         s.extra_meas += wk_fraction(f"wk_far_frac{name}", edges[k])
         s.extra_meas += fast_tap(f"fast_tap{name}", edges[k])
-    s.extra_meas += rail_lead("rail_lead_ns", edges[4])
+    s.extra_meas += rail_lead("rail_lead_ns", edges[12])
+    s.extra_meas += rail_lead("rail_lead_wake_ns", edges[4])
     s.extra_meas += rail_lead("rail_lead_high_ns", edges[7])
-    for name, k, before in (("", 4, WAKE_SETUP), ("_high", 7, high_release),
-                            ("_late", 9, late)):
+    for name, k, before in (("", 4, WAKE_SETUP), ("_high", 7, high_release), ("_late", 9, late),
+                            ("_setup", 12, SLEEP_SETUP)):
         t = edges[k] - before
         s.extra_meas += [f"meas tran vddp_release{name}_v find v({CORE}.vddp) at={ns(t)}", echo(f"vddp_release{name}_v"),
                          f"meas tran t_rel{name} when v(sleep)=half fall=1 td={ns(t - 1.0)}",

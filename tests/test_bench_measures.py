@@ -272,7 +272,7 @@ def test_wake_read_is_the_last_bit_after_sleep_falls(tmp_path, slow_bit):
     out = run(wake_standin(s, delays, wk=wk_ramp(s), cells=all_cells()), tmp_path)
     # SLEEP crosses WAKE_SETUP - CLK_HALF before the clock does
     assert figure(out, "t_wake_read_ns") == pytest.approx(g.WAKE_SETUP + 2.4, abs=0.01)
-    assert figure(out, "bits_correct") == 20
+    assert figure(out, "bits_correct") == 24
 
 
 def test_wake_read_fails_when_a_bit_never_moves(tmp_path):
@@ -305,12 +305,16 @@ def test_fast_tap_fails_without_fast(tmp_path):
     assert failed(out)
 
 
-def rail_steps(s, lead):
-    """RAIL_RDY rising lead ns before the first and second reads' edges, falling in each standby."""
+def rail_steps(s, lead, lead_setup=None):
+    """RAIL_RDY rising lead ns before the edges of the reads after the wake-setup release and
+    the high-phase release, and lead_setup ns before the read after the SLEEP-setup release
+    (lead again when not given); falling in each standby."""
     edges, _ = s.edges()
+    lead_setup = lead if lead_setup is None else lead_setup
     return [(0.0, VDD), (edges[2] + 0.2, VDD), (edges[2] + 0.3, 0.0), (edges[4] - lead - 0.05, 0.0),
             (edges[4] - lead + 0.05, VDD), (edges[6] + 0.2, VDD), (edges[6] + 0.3, 0.0),
-            (edges[7] - lead - 0.05, 0.0), (edges[7] - lead + 0.05, VDD)]
+            (edges[7] - lead - 0.05, 0.0), (edges[7] - lead + 0.05, VDD), (edges[11] + 0.2, VDD),
+            (edges[11] + 0.3, 0.0), (edges[12] - lead_setup - 0.05, 0.0), (edges[12] - lead_setup + 0.05, VDD)]
 
 
 @pytest.mark.parametrize("lead", [0.7, 2.6])
@@ -320,12 +324,21 @@ def test_rail_lead_is_the_edge_after_rail_rdy(tmp_path, lead):
     out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s), more=rail), tmp_path)
     # the clock crosses CLK_HALF after the generated edge
     assert figure(out, "rail_lead_ns") == pytest.approx(lead + CLK_HALF, abs=0.01)
+    assert figure(out, "rail_lead_wake_ns") == pytest.approx(lead + CLK_HALF, abs=0.01)
     assert figure(out, "rail_lead_high_ns") == pytest.approx(lead + CLK_HALF, abs=0.01)
+
+
+def test_rail_lead_is_taken_at_the_sleep_setup_release(tmp_path):
+    s = g.wake_bench()
+    rail = [pwl("rail", f"{g.CORE}.rail_rdy", rail_steps(s, 2.6, lead_setup=0.4))]
+    out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s), more=rail), tmp_path)
+    assert figure(out, "rail_lead_ns") == pytest.approx(0.4 + CLK_HALF, abs=0.01)
+    assert figure(out, "rail_lead_wake_ns") == pytest.approx(2.6 + CLK_HALF, abs=0.01)
 
 
 def test_rail_lead_is_negative_for_a_late_rail(tmp_path):
     s = g.wake_bench()
-    rail = [pwl("rail", f"{g.CORE}.rail_rdy", rail_steps(s, -0.5))]
+    rail = [pwl("rail", f"{g.CORE}.rail_rdy", rail_steps(s, 2.0, lead_setup=-0.5))]
     out = run(wake_standin(s, wk=wk_ramp(s), cells=all_cells(), fast=fast_steps(s), more=rail), tmp_path)
     assert figure(out, "rail_lead_ns") == pytest.approx(-0.5 + CLK_HALF, abs=0.01)
 

@@ -218,6 +218,10 @@ def test_wake_write_before_the_rail_is_presented_and_must_be_ignored():
     # the first release from standby comes WAKE_SETUP before its read, after 200 ns of standby
     first = next(k for k, c in enumerate(s.cycles) if c.mode_at == g.WAKE_SETUP)
     assert s.cycles[first].op == "read" and s.cycles[first - 2].low >= 200.0
+    # the last release comes at the SLEEP setup before a read that must be taken
+    setup = next(k for k, c in enumerate(s.cycles) if c.mode_at == g.SLEEP_SETUP)
+    assert s.cycles[setup].op == "read" and s.cycles[setup - 1].sleep == 1
+    assert g.SLEEP_SETUP < g.WAKE_SETUP
     text = "\n".join(s.control())
     assert "let rail_lead_ns = (rail_lead_ns_clk - rail_lead_ns_rail)*1e9" in text
     assert "wl_blocked" in text
