@@ -344,7 +344,7 @@ Review of the gated standby
      - high
      - The access enable (and READY) is latched while CLK is low from SLEEP low and
        RAIL_RDY, so an edge that comes before the rail is up takes no access. The
-       datasheet's SLEEP setup before the first access is 4.5 ns and covers the worst
+       datasheet's SLEEP setup before the first access is 2.5 ns and covers the worst
        restore; the "1 ns is still right" statement is withdrawn.
      - Wake bench, release 1 ns before an edge at which a write of the complement is
        presented: the write is ignored (no word line above 1.6% of VDD), the next read is
@@ -383,10 +383,12 @@ Review of the gated standby
      - With WAKE waiting for RAIL_RDY, far-end WK at the edge 3 ns after the release drops
        under 0.9 VDD at ss_cold, and the 1 ns case of wake_reads fails.
      - medium
-     - The datasheet's SLEEP setup becomes 4.5 ns and the wake bench releases there; the
-       1 ns case now expects its access to be ignored. No limit moves.
-     - Wake bench at ss_cold: WK at 0.94 VDD at the edge, wake_to_read 8.57 ns (first
-       read on the long tap), 20 of 20 bits.
+     - The datasheet's wake setup for a first read at fast-mode timing becomes 4.5 ns
+       and its SLEEP setup for the first access 2.5 ns; the wake bench releases at both,
+       and its 1 ns case now expects its access to be ignored. No limit moves.
+     - Wake bench at ss_cold with the release at 4.5 ns: far-end WK at 0.994 VDD at the
+       edge, wake_to_read 7.73 ns, 20 of 20 bits (commit e46b2fd, before the release at
+       the SLEEP setup was added); every corner in the README results run.
    * - H6
      - The header's inrush is printed but not bounded, and the benches' VDD is ideal.
      - medium
@@ -504,7 +506,7 @@ Findings of the review of the built macro
      - RAIL_RDY arriving at the rising edge could leave the access latch undecided.
      - high
      - RAIL_RDY reaches the access latch only through the datasheet's SLEEP setup of
-       4.5 ns, which covers the worst release-to-RAIL_RDY time (1.89 ns at ss_cold); a
+       2.5 ns, which covers the worst release-to-RAIL_RDY time (1.89 ns at ss_cold); a
        later release blocks that edge (H1).
      - wake bench prints RAIL_RDY's lead on the first access edge (wake_rail_lead, at
        least 0 ns, every corner).

@@ -172,9 +172,10 @@ Reset values: PWR_N = 1, ISO = 1, WAKE = FAST = ACC_EN = READY = 0.
   rises, then ISO falls and WAKE rises, and ACC_EN and READY rise if CLK is still low.
   FAST waits for WK_RDY as before. SLEEP to RAIL_RDY takes at most 1.89 ns (ss_cold).
 - An edge that comes before RAIL_RDY takes no access, because ACC_EN waits for the rail
-  (review H1). The datasheet's SLEEP setup of 4.5 ns before the first access covers the
+  (review H1). The datasheet's SLEEP setup of 2.5 ns before the first access covers the
   worst restore with margin, so RAIL_RDY does not reach the ACC_EN latch near its closing
-  edge (review G2); the wake bench prints RAIL_RDY's lead on that edge.
+  edge (review G2); the wake bench prints RAIL_RDY's lead on that edge. A first read at
+  fast-mode timing needs WK up as well, hence the wake setup of 4.5 ns.
 - WK changes only between accesses: the decoder passes WAKE to the WK driver through a
   latch transparent while PRE_N is low, which is after every word line of the last access
   has fallen (review B4).

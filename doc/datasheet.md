@@ -84,7 +84,8 @@ After power-up Q holds no defined value until the first read has completed.
 | access time, fast mode | 3.165 ns at most | results table, access_fast; no word is slower in the every-word run at ss_cold (doc/every_word.md) |
 | access time, low-leakage mode | 4.012 ns at most | every-word run at ss_cold (doc/every_word.md, word 0); the results table's access_lowleak, 3.990 ns, is word 63; 4.017 ns in a rerun of rows 0 to 3 with tighter solver settings (below) |
 | SLEEP rising and LL setup before CLK rises | 1 ns, or change them in the high phase | see below |
-| SLEEP falling before the first access after standby | 4.5 ns | see below |
+| SLEEP falling before the first access after standby (SLEEP setup) | 2.5 ns | see below |
+| wake setup, SLEEP falling before a first read at fast-mode timing | 4.5 ns | see below |
 
 Every read must finish while CLK is high, because the output latch is set only through
 gates qualified by SAE, and SAE falls with CLK. The read bench prints the sense margin,
@@ -130,20 +131,23 @@ far end of the WK trunk reports when WK is up, and the sequencer raises FAST, th
 sense-enable tap, in the low phase in which that report arrives. An access launched before
 the report is timed with the long tap, so it reads right with the low-leakage access time.
 
-Give SLEEP at least 4.5 ns before the rising edge of the first access after standby. The
-wake bench releases there at every corner after 200 ns of standby, from a rail at 0 V:
-RAIL_RDY leads that edge by at least 2.64 ns and far-end WK is at least 0.994 VDD at it
-(ss_cold; signoff sim of the wake bench on commit e46b2fd at ss_cold and sf_cold, every
-corner in the results run). A release in the high phase takes effect at the next falling
-edge, so an access at the edge after it is taken.
+Give SLEEP at least 2.5 ns before the rising edge of the first access after standby (the
+SLEEP setup): that access is then taken, and a read is right at either tap. Give it at
+least 4.5 ns (the wake setup) for a first read at fast-mode timing. The wake bench releases
+at both setups at every corner after a standby that has brought the rail to 0 V: at the
+SLEEP setup RAIL_RDY leads the edge by at least 0.6 ns at ss_cold, and at the wake setup
+far-end WK is at least 0.994 VDD at the edge (ss_cold; signoff sim of the wake bench on
+commit e46b2fd at ss_cold and sf_cold, every corner in the results run). A release in the
+high phase takes effect at the next falling edge, so an access at the edge after it is
+taken.
 
 An edge that comes before RAIL_RDY takes no access: READY stays low for that cycle and the
 access must be presented again at a later edge. The wake bench presents a write of the
 complement of a stored word at an edge 1 ns after SLEEP falls; it is ignored, no word line
 rises above 2.1% of VDD and all 256 bits are retained. Within a window of a fraction of a
 nanosecond around the edge, RAIL_RDY could reach the latch of the access enable as it
-closes and leave that cycle undefined, as a late SLEEP can (below), so keep to the 4.5 ns
-setup when the first access must be taken.
+closes and leave that cycle undefined, as a late SLEEP can (below), so keep to the 2.5 ns
+SLEEP setup when the first access must be taken.
 
 SLEEP and LL are taken by latches that close at the rising edge. A change that arrives
 within a fraction of a picosecond of that edge can leave a latch undecided for most of
@@ -155,7 +159,8 @@ was run before the periphery was gated, and its setups below 4.5 ns no longer ap
 
 | SLEEP falling before the first access | first access | source |
 |---|---|---|
-| 4.5 ns or more | taken; SLEEP to Q 7.73 ns at ss_cold, 7.20 ns at sf_cold (commit e46b2fd) | wake bench, every corner |
+| 4.5 ns or more (wake setup) | taken, at fast-mode timing; SLEEP to Q 7.73 ns at ss_cold, 7.20 ns at sf_cold (commit e46b2fd) | wake bench, every corner |
+| 2.5 ns or more (SLEEP setup) | taken, a read right at either tap | wake bench, every corner |
 | in the high phase before it | taken, fast-mode timing | wake bench, every corner |
 | less than the rail's restore (1 ns in the bench) | not taken, READY low, data retained | wake bench, every corner |
 
