@@ -135,9 +135,9 @@ Give SLEEP at least 2.5 ns before the rising edge of the first access after stan
 SLEEP setup): that access is then taken, and a read is right at either tap. Give it at
 least 4.5 ns (the wake setup) for a first read at fast-mode timing. The wake bench releases
 at both setups at every corner after a standby that has brought the rail to 0 V: at the
-SLEEP setup RAIL_RDY leads the edge by at least 0.6 ns at ss_cold, and at the wake setup
-far-end WK is at least 0.994 VDD at the edge (ss_cold; signoff sim of the wake bench on
-commit e46b2fd at ss_cold and sf_cold, every corner in the results run). A release in the
+SLEEP setup RAIL_RDY leads the edge by 0.64 ns at ss_cold (1.40 ns at fs_hot), and at
+the wake setup far-end WK is at least 0.994 VDD at the edge (ss_cold; signoff sim of the
+wake bench on commit 4698358 at ss_cold and fs_hot, every corner in the results run). A release in the
 high phase takes effect at the next falling edge, so an access at the edge after it is
 taken.
 
@@ -159,7 +159,7 @@ was run before the periphery was gated, and its setups below 4.5 ns no longer ap
 
 | SLEEP falling before the first access | first access | source |
 |---|---|---|
-| 4.5 ns or more (wake setup) | taken, at fast-mode timing; SLEEP to Q 7.73 ns at ss_cold, 7.20 ns at sf_cold (commit e46b2fd) | wake bench, every corner |
+| 4.5 ns or more (wake setup) | taken, at fast-mode timing; SLEEP to Q 7.73 ns at ss_cold, 6.34 ns at fs_hot (commit 4698358) | wake bench, every corner |
 | 2.5 ns or more (SLEEP setup) | taken, a read right at either tap | wake bench, every corner |
 | in the high phase before it | taken, fast-mode timing | wake bench, every corner |
 | less than the rail's restore (1 ns in the bench) | not taken, READY low, data retained | wake bench, every corner |
