@@ -77,6 +77,26 @@ proc model::fit_wk {t50 t90} {
     return [list $delay $tau]
 }
 
+# The rail's restore from rail.sp: PWR_N falling to RAIL_RDY rising, from a rail held at 0
+# with RAIL_RDY low, to a rail and RAIL_RDY that end up at VDD.
+proc model::rail_restore {found vdd where} {
+    set f [need $found {t_rail_ns vddp_standby_v rail_rdy_standby_v vddp_at_rdy_v vddp_end_v rail_rdy_end_v i_rush_ma} $where]
+    if {[dict get $f vddp_standby_v] > 0.1 * $vdd} {
+        error "VDDP was [dict get $f vddp_standby_v] V before PWR_N fell, not held at 0"
+    }
+    if {[dict get $f rail_rdy_standby_v] > 0.1 * $vdd} {
+        error "RAIL_RDY reached [dict get $f rail_rdy_standby_v] V before PWR_N fell"
+    }
+    if {[dict get $f vddp_end_v] < 0.9 * $vdd || [dict get $f rail_rdy_end_v] < 0.9 * $vdd} {
+        error "VDDP ([dict get $f vddp_end_v] V) or RAIL_RDY ([dict get $f rail_rdy_end_v] V) did not stay up after the restore"
+    }
+    set t_rail [dict get $f t_rail_ns]
+    if {$t_rail <= 0} {
+        error "RAIL_RDY rose $t_rail ns after PWR_N fell, not after it"
+    }
+    return $t_rail
+}
+
 proc model::access_err_pct {t_model t_xtor} {
     if {$t_xtor <= 0 || $t_model <= 0} {
         error "access times must be positive: model $t_model ns, transistors $t_xtor ns"
@@ -115,15 +135,22 @@ proc model::write_file {path text} {
     close $f
 }
 
-# Copy the kit's standard cells that the decks use and the netlist lacks.
+# Copy the kit's standard cells that the decks use and the netlist lacks. Included files
+# are followed to any depth (yd_core includes yd_iso, which uses a kit inverter); ngspice
+# runs from the project's root, so a relative path is taken from there.
 proc model::kit_cells_for {texts defined_text} {
     variable kit_cells
+    variable root
     set wanted [dict create]
-    foreach text $texts {
-        foreach {-> path} [regexp -all -inline -line {^\.include\s+(\S+)} $text] {
-            if {[file exists $path]} {
-                lappend texts [read_file $path]
+    set seen [dict create]
+    for {set i 0} {$i < [llength $texts]} {incr i} {
+        foreach {-> path} [regexp -all -inline -line {^\.include\s+(\S+)} [lindex $texts $i]] {
+            set path [file normalize [file join $root $path]]
+            if {[dict exists $seen $path] || ![file exists $path]} {
+                continue
             }
+            dict set seen $path 1
+            lappend texts [read_file $path]
         }
     }
     foreach text $texts {
@@ -195,10 +222,12 @@ proc model::head {title bodies extra_includes} {
     set dir $::env(SIGNOFF_DIR)
     set kit_file [file join $dir kit_cells.spice]
     set defined [read_file $netlist]
+    set texts $bodies
     foreach inc $extra_includes {
         append defined [read_file $inc]
+        lappend texts [read_file $inc]
     }
-    write_file $kit_file [kit_cells_for $bodies $defined]
+    write_file $kit_file [kit_cells_for $texts $defined]
     set text "* $title\n.include $header\n.include $netlist\n.include $kit_file\n"
     foreach inc $extra_includes {
         append text ".include $inc\n"
@@ -242,6 +271,13 @@ proc model::characterise {} {
         error "the cell flipped while it was read: [dict get $cell q_read_fast_v] V, [dict get $cell q_read_ll_v] V"
     }
 
+    # header and rail detector on the periphery that VDDP supplies
+    set includes [lmap f {build/xschem/yd_pwr.spice build/xschem/yd_wk_det.spice spice/yd_iso.spice} {file join $root $f}]
+    set b [body [file join $root model/char/rail.sp]]
+    set b [string map [list "\n.control\n" "\n[checkerboard_ic xarr]\n\n.control\n"] $b]
+    set rail [spice rail "[head {model rail} [list $b] $includes]$b"]
+    set t_rail [rail_restore $rail $vdd rail.sp]
+
     # decoder on its loads, and the array's bitline
     set b [body [file join $root model/char/decoder.sp]]
     set b [string map [list "\n.control\n" "\n[checkerboard_ic xarr]\n\n.control\n"] $b]
@@ -281,8 +317,6 @@ proc model::characterise {} {
     }
     set v_ref [lindex $splits_mv 2]
     lassign [fit_resolution $splits_mv $resolve $v_ref] t_ref tau_sa
-    # The rail's restore is a stated value until yd_pwr has a circuit to simulate
-    set t_rail_stated 2.0
     lassign [fit_wk [dict get $dec t_wk50_ns] [dict get $dec t_wk90_ns]] t_wk_drv tau_wk
     set params [dict create \
         VDD_V $vdd \
@@ -307,7 +341,7 @@ proc model::characterise {} {
         V_PASS_V [dict get $sense v_pass_v] \
         V_OFFSET_BUDGET_MV 120.0 \
         V_WK_TRIP_V [dict get $cell v_wk_trip_v] \
-        T_RAIL_NS $t_rail_stated]
+        T_RAIL_NS $t_rail]
     set params_file [file join $dir yd_params.sv]
     write_params $params_file $params
     say "wrote $params_file"
@@ -329,6 +363,8 @@ proc model::characterise {} {
     puts [format "split_model_mv = %.1f" [dict get $sv model_split_mv]]
     puts [format "split_xtor_mv = %.1f" [dict get $xtor split_mv]]
     puts [format "v_pass_bitline_v = %.4f" [dict get $sense v_pass_bl_v]]
+    puts [format "vddp_at_rail_rdy_v = %.4f" [dict get $rail vddp_at_rdy_v]]
+    puts [format "i_rail_peak_ma = %.3f" [dict get $rail i_rush_ma]]
     dict for {name value} $params {
         puts [format "%s = %.6g" [string tolower $name] $value]
     }
@@ -373,6 +409,10 @@ proc model::main {argv} {
             lassign [fit_wk {*}$args] delay tau
             puts [format "t_wk_drv_ns = %.6g" $delay]
             puts [format "tau_wk_ns = %.6g" $tau]
+        }
+        rail {
+            lassign $args path vdd
+            puts [format "t_rail_ns = %.6g" [rail_restore [figures [read_file $path]] $vdd $path]]
         }
         error {
             puts [format "access_err_pct = %.3f" [access_err_pct {*}$args]]

@@ -106,6 +106,45 @@ def test_wk_fit_refuses_swapped_crossings():
     assert tcl("wk", t90, t50)[0] != 0
 
 
+# ---- the rail's restore from rail.sp
+RAIL_LOG = ("t_rail_ns = 0.882568\nvddp_standby_v = -2.44124E-06\nrail_rdy_standby_v = 4.06884E-06\n"
+            "vddp_at_rdy_v = 1.7801\nvddp_end_v = 1.8\nrail_rdy_end_v = 1.80001\ni_rush_ma = 6.00914\n")
+
+
+def rail(tmp_path, text, vdd=1.8):
+    log = tmp_path / "rail.log"
+    log.write_text(text)
+    return tcl("rail", log, vdd)
+
+
+def test_rail_restore_is_the_deck_figure(tmp_path):
+    rc, out = rail(tmp_path, RAIL_LOG)
+    assert rc == 0, out
+    assert value(out, "t_rail_ns") == pytest.approx(0.882568)
+
+
+def test_rail_restore_missing_or_garbled_fails(tmp_path):
+    missing = RAIL_LOG.replace("t_rail_ns = 0.882568\n", "")
+    rc, out = rail(tmp_path, missing)
+    assert rc != 0 and "t_rail_ns" in out
+    for garbled in ("t_rail_ns = $&t_rail_ns\n", "t_rail_ns = \n", "t_rail_ns = 0.88.2\n"):
+        rc, out = rail(tmp_path, RAIL_LOG.replace("t_rail_ns = 0.882568\n", garbled))
+        assert rc != 0, f"accepted {garbled!r}: {out}"
+    rc, out = rail(tmp_path, RAIL_LOG.replace("vddp_end_v = 1.8\n", ""))
+    assert rc != 0 and "vddp_end_v" in out
+
+
+def test_rail_restore_refuses_a_rail_that_was_not_down_or_did_not_come_up(tmp_path):
+    cases = {"vddp_standby_v = -2.44124E-06": "vddp_standby_v = 0.9",       # VDDP not collapsed
+             "rail_rdy_standby_v = 4.06884E-06": "rail_rdy_standby_v = 1.8",  # RAIL_RDY high in standby
+             "vddp_end_v = 1.8": "vddp_end_v = 1.2",                         # VDDP short of VDD
+             "rail_rdy_end_v = 1.80001": "rail_rdy_end_v = 0.1",             # RAIL_RDY fell again
+             "t_rail_ns = 0.882568": "t_rail_ns = -0.3"}                      # RAIL_RDY before PWR_N
+    for line, bad in cases.items():
+        rc, out = rail(tmp_path, RAIL_LOG.replace(line, bad))
+        assert rc != 0, f"accepted {bad!r}: {out}"
+
+
 # ---- model against transistors
 def test_error_is_relative_to_the_transistors_either_side():
     assert abs(value(tcl("error", 2.2, 2.0)[1], "access_err_pct") - 10.0) < 1e-3
@@ -196,6 +235,13 @@ def test_model_reads_x_when_the_split_is_below_the_offset_budget(tmp_path):
 def test_model_without_parameters_does_not_build(tmp_path):
     params = dict(KNOWN)
     del params["C_BL_FF"]
+    with pytest.raises(subprocess.CalledProcessError):
+        run_model(tmp_path, params)
+
+
+def test_model_without_the_rail_restore_does_not_build(tmp_path):
+    params = dict(KNOWN)
+    del params["T_RAIL_NS"]
     with pytest.raises(subprocess.CalledProcessError):
         run_model(tmp_path, params)
 

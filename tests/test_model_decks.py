@@ -161,3 +161,49 @@ def test_cell_measures_known_currents(tmp_path):
 
 def test_cell_without_a_detector_edge_fails(tmp_path):
     assert read(run(tmp_path, cell_standins(trip=False), "cell.sp"), *CELL) is None
+
+
+# ---- rail.sp
+def rail_standins(rail_up=True, ready_early=False):
+    lines = ["vdd vdd 0 1.8", "rload vdd 0 1.8k", step("pwr_n", 1.2, rise=False),
+             "Vvddp vddp 0 PWL(0 0 1.2n 0 2.2n 1.8)"]
+    if ready_early:
+        lines.append("Vrdy rail_rdy 0 PWL(0 0 0.3n 0 0.4n 1.8 0.6n 1.8 0.7n 0 2.08n 0 2.12n 1.8)")
+    elif rail_up:
+        lines.append(step("rail_rdy", 2.1))
+    else:
+        lines.append("Vrdy rail_rdy 0 0")
+    return lines
+
+
+RAIL = ["t_rail_ns", "vddp_standby_v", "rail_rdy_standby_v", "vddp_at_rdy_v", "vddp_end_v",
+        "rail_rdy_end_v", "i_rush_ma"]
+
+
+def rail_restore(log):
+    done = subprocess.run(["tclsh", str(SCRIPT), "rail", str(log), str(VDD)], capture_output=True, text=True)
+    print(done.stdout + done.stderr)
+    return None if done.returncode else float(done.stdout.split(" = ")[1])
+
+
+def test_rail_measures_a_known_restore(tmp_path):
+    log = run(tmp_path, rail_standins(), "rail.sp")
+    f = read(log, *RAIL)
+    assert f is not None
+    assert abs(f["t_rail_ns"] - 0.9) < 0.005
+    assert abs(f["vddp_at_rdy_v"] - 1.62) < 0.005
+    assert abs(f["vddp_end_v"] - 1.8) < 1e-3 and abs(f["rail_rdy_end_v"] - 1.8) < 1e-3
+    assert abs(f["i_rush_ma"] - 1.0) < 1e-3           # 1.8 V across 1.8 kohm
+    assert abs(rail_restore(log) - 0.9) < 0.005
+
+
+def test_rail_without_a_rail_rdy_edge_fails(tmp_path):
+    log = run(tmp_path, rail_standins(rail_up=False), "rail.sp")
+    assert read(log, *RAIL) is None
+    assert rail_restore(log) is None
+
+
+def test_rail_rdy_high_before_the_release_fails(tmp_path):
+    # the first rise of RAIL_RDY comes in standby, before PWR_N falls
+    log = run(tmp_path, rail_standins(ready_early=True), "rail.sp")
+    assert rail_restore(log) is None
