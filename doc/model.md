@@ -56,7 +56,9 @@ high while it is above the detector's switching point V_WK_TRIP and ISO is low (
 detector is on the switched supply VDDP and ISO holds its output low).
 
 The switched supply is modelled as a delay alone. RAIL_RDY rises T_RAIL_NS after PWR_N
-falls, unless PWR_N rises again first, and falls as soon as PWR_N rises:
+falls, unless PWR_N rises again first, and falls as soon as PWR_N rises. The delay is the
+restore from a collapsed rail (VDDP at 0). A release before the rail has collapsed was
+not simulated:
 
     RAIL_RDY(t) = 1 if PWR_N has been 0 since t - T_RAIL, else 0
 
@@ -93,8 +95,7 @@ bitline pairs (the split for a read, the full swing for a write).
 
 The parameters are a package, `yd_params`, one file a corner in model/params. Each was
 written by scripts/model_char.tcl from the block simulations listed here, at the corner
-of its name. T_RAIL_NS came later: its line was added to each committed file as
-scripts/model_char.tcl now writes it, without a new run of the model bench. Compile one of them ahead of the model, for example:
+of its name. Compile one of them ahead of the model, for example:
 
     iverilog -g2012 model/params/tt.sv rtl/yd_seq.sv model/yd_macro.sv your_tb.sv
 
@@ -115,14 +116,36 @@ scripts/model_char.tcl now writes it, without a new run of the model bench. Comp
 | V_SPLIT_REF_MV, T_RESOLVE_REF_NS, TAU_SA_NS | mV, ns | sense.sp: yd_sense isolated from the bitlines by yd_write's mux, splits of 100, 200, 400 and 800 mV set on its nodes, SAE 50% to SETN or RSTN 50% (the slower), fitted against ln(split) |
 | T_OUT_RISE_NS, T_OUT_FALL_NS | ns | sense.sp: SETN or RSTN 50% to Q 50%, Q loaded with four sky130_fd_sc_hd__inv_2, mean over the splits |
 | V_OFFSET_BUDGET_MV | mV | the design's split budget, 8 sigma of the 15 mV offset (periph_offset block bench) |
-| T_RAIL_NS | ns | not characterised: a stated 2.0 ns at every corner, from PWR_N falling to RAIL_RDY rising, until yd_pwr (header and rail detector) has a circuit that a deck can simulate |
+| T_RAIL_NS | ns | rail.sp: yd_pwr with VDDP at 0 and PWR_N high at the operating point, PWR_N falling through the sequencer's clkinv_1, PWR_N 50% to RAIL_RDY 50% |
+
+## The rail deck
+
+model/char/rail.sp holds yd_pwr with the whole periphery that VDDP supplies, wired as in
+yd_core. The inputs are at their standby levels through kit buffers.
+
+| instance | block | on VDDP | inputs and loads |
+|---|---|---|---|
+| xpwr | yd_pwr | its output | PWR_N from the sequencer's clkinv_1; RAIL_RDY loaded with the sequencer's three gates on it |
+| xdec | yd_decoder | all but the CSRB gates | CLK, ACC_EN, FAST, WAKE and A low, CEN and WEN high, ISO_N from yd_iso |
+| xwr | yd_write | D flip-flops and write drivers | CLK and D low, muxes off |
+| xsa | yd_sense | the detect inverters | SAE and PRE_N clamped low |
+| xdet | yd_wk_det | all | WK (the far end) clamped low |
+| xiso | yd_iso | none | ISO high: WL, WK, PRE_N, SAE, CSW and WK_RDY clamped low |
+| xarr, xpre | yd_array (extracted), yd_precharge | none | the word-line and WK drivers' loads; bitlines precharged to VDD |
+
+The bitlines do not touch VDDP in standby. The precharge holds them on VDD, the write mux
+is clamped off and the always-on CSRB gates hold the read mux off. The extracted array
+stays in the deck as the load of the word-line and WK drivers, whose outputs the clamps
+hold low while VDDP rises. The deck takes its operating point with PWR_N high, where MD
+holds VDDP at 0, and PWR_N falls at 1 ns. The sequencer itself is not in the deck, so
+T_RAIL_NS starts at the sequencer's PWR_N output.
 
 ## The model bench
 
 `model` in signoff/yellow_doze.toml is a command bench. It runs
-`tclsh scripts/model_char.tcl` once for each corner, which simulates cell.sp, decoder.sp
-and sense.sp (sense.sp last, because it takes the read window from decoder.sp) on the
-blocks that signoff supplies (the array as its capacitance-only extraction), writes the
+`tclsh scripts/model_char.tcl` once for each corner, which simulates cell.sp, rail.sp,
+decoder.sp and sense.sp (sense.sp last, because it takes the read window from decoder.sp)
+on the blocks that signoff supplies (the array as its capacitance-only extraction), writes the
 corner's yd_params.sv, runs the model's read in Icarus (model/tb/yd_char_tb.sv) and the
 extracted macro's read (the model_read deck of scripts/gen_benches.py: word 62, then word
 63 in fast mode). It prints the parameters, both access times, the model's bitline split
@@ -130,65 +153,87 @@ and its split at the sense node beside the transistors' split at SAE
 (split_model_bitline_mv, split_model_mv, split_xtor_mv), and access_err_pct, the model's
 error relative to the transistors, which the specification's model agreement row holds
 to 15%.
+It also prints VDDP when RAIL_RDY crosses VDD/2 (vddp_at_rail_rdy_v) and the peak
+current that the deck draws from VDD during the restore, header and always-on circuits
+together (i_rail_peak_ma).
 The bench exits non-zero when a simulation fails, a figure is missing, a read returns a
-wrong word or the model's read does not take the fast tap. Run it at one corner with:
+wrong word or the model's read does not take the fast tap. It also exits non-zero when
+rail.sp does not start from a collapsed rail with RAIL_RDY low, when VDDP or RAIL_RDY is
+not above 0.9 VDD at the end of the deck, or when RAIL_RDY rises before PWR_N falls.
+Run it at one corner with:
 
     signoff sim signoff/yellow_doze.toml model --corner tt --out /tmp/model_tt
 
 ## Results
 
 Each figure below is from the model bench run at one corner with `signoff sim
-signoff/yellow_doze.toml model --corner CORNER` on commit 92c416b, outside CI. The
+signoff/yellow_doze.toml model --corner CORNER` on commit ddefaf8, outside CI. The
 parameters that those runs wrote are the files in model/params. The transistor access is
-the extracted array's, clock to Q 50%, worst of the four bits of word 63. The transistor
-figures are the same as in the .ci/run of commit a4c8e0e, whose model had no clip.
+the extracted array's, clock to Q 50%, worst of the four bits of word 63.
 
 | figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| model access (ns) | 1.958 | 3.193 | 1.488 | 2.654 | 1.823 |
-| transistor access (ns) | 1.962 | 3.154 | 1.493 | 2.636 | 1.786 |
-| access_err_pct (limit 15) | 0.213 | 1.226 | 0.348 | 0.657 | 2.083 |
-| bitline split at SAE, model (mV) | 1443 | 1446 | 1459 | 1471 | 1457 |
-| split at the sense node at SAE, model (mV) | 934 | 657 | 1193 | 622 | 1212 |
-| split at the sense node at SAE, transistors (mV) | 805 | 576 | 968 | 540 | 991 |
+| model access (ns) | 1.964 | 3.233 | 1.502 | 2.656 | 1.813 |
+| transistor access (ns) | 1.976 | 3.213 | 1.511 | 2.641 | 1.806 |
+| access_err_pct (limit 15) | 0.581 | 0.643 | 0.592 | 0.568 | 0.397 |
+| bitline split at SAE, model (mV) | 1417 | 1428 | 1428 | 1454 | 1413 |
+| split at the sense node at SAE, model (mV) | 934 | 657 | 1193 | 623 | 1208 |
+| split at the sense node at SAE, transistors (mV) | 805 | 586 | 983 | 547 | 1005 |
+| VDDP at RAIL_RDY 50% (V) | 1.780 | 1.605 | 1.964 | 1.605 | 1.968 |
+| peak current of the restore (mA) | 5.99 | 2.78 | 9.32 | 3.38 | 8.52 |
 
 The parameters behind them:
 
 | parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
-| T_CLK_WLEN_NS | 0.810 | 1.324 | 0.624 | 1.085 | 0.753 |
-| T_WLEN_WL_NS | 0.350 | 0.564 | 0.278 | 0.476 | 0.322 |
-| T_TAP_FAST_NS | 0.812 | 1.304 | 0.628 | 1.040 | 0.785 |
-| T_TAP_LONG_NS | 1.330 | 2.129 | 1.004 | 1.677 | 1.269 |
+| T_CLK_WLEN_NS | 0.808 | 1.329 | 0.626 | 1.086 | 0.744 |
+| T_WLEN_WL_NS | 0.350 | 0.565 | 0.279 | 0.475 | 0.322 |
+| T_TAP_FAST_NS | 0.813 | 1.305 | 0.631 | 1.041 | 0.777 |
+| T_TAP_LONG_NS | 1.330 | 2.130 | 1.010 | 1.678 | 1.268 |
 | I_CELL_FAST_UA | 150.5 | 116.1 | 177.5 | 147.8 | 143.2 |
 | I_CELL_LL_UA | 141.7 | 109.5 | 166.9 | 139.0 | 134.8 |
-| C_BL_FF | 12.66 | 13.32 | 12.00 | 11.79 | 13.45 |
-| C_PERIPH_FF | 11.24 | 10.48 | 11.55 | 9.79 | 11.73 |
-| V_PASS_V | 0.866 | 0.963 | 0.788 | 0.998 | 0.768 |
-| T_RESOLVE_REF_NS (400 mV) | 0.154 | 0.257 | 0.105 | 0.220 | 0.136 |
-| TAU_SA_NS | 0.0274 | 0.0308 | 0.0228 | 0.0252 | 0.0278 |
-| T_OUT_RISE_NS | 0.202 | 0.297 | 0.158 | 0.286 | 0.176 |
-| T_OUT_FALL_NS | 0.207 | 0.323 | 0.156 | 0.319 | 0.181 |
-| T_WK_DRV_NS | 0.165 | 0.259 | 0.142 | 0.250 | 0.139 |
-| TAU_WK_NS | 0.261 | 0.360 | 0.226 | 0.373 | 0.224 |
+| C_BL_FF | 13.76 | 14.40 | 13.12 | 12.88 | 14.52 |
+| C_PERIPH_FF | 11.23 | 10.48 | 11.58 | 9.78 | 11.78 |
+| V_PASS_V | 0.865 | 0.963 | 0.787 | 0.997 | 0.772 |
+| T_RESOLVE_REF_NS (400 mV) | 0.154 | 0.258 | 0.106 | 0.221 | 0.137 |
+| TAU_SA_NS | 0.0270 | 0.0309 | 0.0228 | 0.0250 | 0.0274 |
+| T_OUT_RISE_NS | 0.202 | 0.316 | 0.167 | 0.286 | 0.176 |
+| T_OUT_FALL_NS | 0.211 | 0.356 | 0.165 | 0.318 | 0.185 |
+| T_WK_DRV_NS | 0.459 | 0.759 | 0.361 | 0.756 | 0.362 |
+| TAU_WK_NS | 0.274 | 0.378 | 0.240 | 0.392 | 0.237 |
 | V_WK_TRIP_V | 1.160 | 0.961 | 1.382 | 0.885 | 1.460 |
-| I_LEAK_SLEEP_NA | 0.0111 | 0.0087 | 0.183 | 0.0086 | 0.117 |
-| I_LEAK_RELEASED_NA | 0.0120 | 0.0088 | 0.646 | 0.0086 | 0.159 |
-| E_PERIPH_PJ | 2.79 | 1.65 | 3.90 | 2.02 | 3.33 |
+| I_LEAK_SLEEP_NA | 0.0111 | 0.00867 | 0.183 | 0.00861 | 0.117 |
+| I_LEAK_RELEASED_NA | 0.012 | 0.00883 | 0.646 | 0.00863 | 0.159 |
+| E_PERIPH_PJ | 2.78 | 1.87 | 3.98 | 2.17 | 3.88 |
+| T_RAIL_NS | 0.883 | 1.252 | 0.737 | 1.093 | 0.809 |
 
 The access time is set by the clock chain, the tap and the sense amplifier. The read
-mux's clip brings the model's split at the sense node from 1.44 to 1.47 V down to 0.62 to
-1.21 V, against 0.54 to 0.99 V on the transistors, so the model still gives 14% to 23%
+mux's clip brings the model's split at the sense node from 1.41 to 1.45 V down to 0.62 to
+1.21 V, against 0.55 to 1.01 V on the transistors, so the model still gives 12% to 21%
 more. V_PASS is the level that the sense node reaches with the bitline already at VSS,
 while in the transistors' read the bitline is still falling through the window, so the
 sense node has not yet come down to it. The model's split also applies the full cell
 current from the word line's 50% point. The resolution depends on the log of the split,
-so the clip adds 5 to 24 ps to the model's access (ff_hot to ss_cold) and the agreement
-stays within 2.1%. The same deck change moved TAU_SA_NS by up to 1.5% through
-the transient's time steps. A split near the 120 mV budget, where the model's answer
-matters most, is not reached at any corner.
+so the agreement stays within 0.65%. A split near the 120 mV budget, where the model's
+answer matters most, is not reached at any corner.
 
-The records in doc/model_records.md give low-leakage accesses of 2.477, 4.017, 1.866,
+Against the runs on commit 92c416b, the decks now hold the decoder, write and sense blocks
+with their VDDP pins and the decoder's WK latch. T_WK_DRV_NS went from 0.14 to 0.26 ns to
+0.36 to 0.76 ns and C_BL_FF by about 1 fF, and the access times moved by at most 1.9%.
+These changes were not traced further.
+
+T_RAIL_NS is 0.74 ns at ff_hot to 1.25 ns at ss_cold. RAIL_RDY crosses VDD/2 with VDDP
+within 1% of VDD. The whole macro's gated bench gave SLEEP to RAIL_RDY of 1.89 ns at
+ss_cold, 1.70 ns at tt, 1.02 ns at ff_hot and 1.13 ns at fs_hot, which includes the
+sequencer's SLEEP to PWR_N. That part was about 0.6 ns at ss_cold, which leaves 1.29 ns
+against 1.25 ns here. At ff_hot and fs_hot the differences are 0.28 and 0.32 ns. At tt the
+difference is 0.82 ns, so unless the sequencer is slower at tt than at ss_cold, the
+macro's restore at tt is longer than this deck's. The gated bench takes time steps of up
+to 2 ns. Its SLEEP to PWR_N was not measured at tt, ff_hot or fs_hot, and the difference
+at tt was not looked into.
+
+The records in doc/model_records.md, made on the parameters of the runs on commit
+92c416b and not run again on the present ones, give low-leakage accesses of 2.477, 4.017, 1.866,
 3.291 and 2.307 ns at the five corners (tt, ss_cold, ff_hot, sf_cold, fs_hot). The read
 bench's extracted figures of word 63 in the CI run of commit a4c8e0e are 2.481, 3.990,
 1.824, 3.300 and 2.250 ns, so the long tap agrees within 2.6% as well, though no row holds
