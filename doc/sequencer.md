@@ -1,10 +1,12 @@
 # yellow-doze sequencer
 
 The sequencer yd_seq (rtl/yd_seq.sv) turns the SLEEP, LL and RST_N pins into the controls
-of the periphery and of its switched supply. Its state is held by three latches that are
+of the periphery and of its switched supply. Its state is held by four latches that are
 transparent while CLK is low, so a pin change reaches the decoder only when no word line,
 sense enable or write drive is up. RST_N sets or clears the latches asynchronously.
-RAIL_RDY, from the rail detector, enters no latch. Yosys maps the sequencer to the kit's
+RAIL_RDY, from the rail detector, enters only the latch of the access enable, which it
+reaches near its closing edge only when SLEEP fell later than the datasheet's SLEEP
+setup. Yosys maps the sequencer to the kit's
 sky130_fd_sc_hd cells (flow/synth.tcl), and every transistor-level bench of the macro
 simulates that netlist. The synthesised subcircuit's ports are, in order, `CLK SLEEP LL
 RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS`.
@@ -29,7 +31,8 @@ RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS`.
 | stby (latch) | SLEEP, taken while CLK is low; set while RST_N is low |
 | wake (latch) | not SLEEP and not LL, taken while CLK is low; cleared while RST_N is low |
 | fast (latch) | not SLEEP and not LL and WK_RDY, taken while CLK is low; cleared while RST_N is low |
-| ACC_EN = READY | not stby |
+| acc (latch) | not SLEEP and RAIL_RDY, taken while CLK is low; cleared while RST_N is low |
+| ACC_EN = READY | acc |
 | PWR_N | stby |
 | ISO | stby or not RAIL_RDY |
 | WAKE | wake and RAIL_RDY |
@@ -39,8 +42,8 @@ RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS`.
 |---|---|---|---|---|---|
 | 0, x, x | 1 | 1 | 0 | 0 | 0 |
 | 1, 1, x (standby) | 1 | 1 | 0 | 0 | 0 |
-| 1, 0, 1 (low-leakage) | 0 | not RAIL_RDY | 0 | 0 | 1 |
-| 1, 0, 0 (fast) | 0 | not RAIL_RDY | RAIL_RDY | WK_RDY | 1 |
+| 1, 0, 1 (low-leakage) | 0 | not RAIL_RDY | 0 | 0 | RAIL_RDY |
+| 1, 0, 0 (fast) | 0 | not RAIL_RDY | RAIL_RDY | WK_RDY | RAIL_RDY |
 
 FAST waits for WK_RDY. An access launched before the detector reports is timed with the
 long tap, which reads correctly whatever the state of WK. The WK detector is on VDDP and
@@ -57,13 +60,13 @@ and ISO and PWR_N rise, all in that low phase and within a gate of each other. T
 hold every isolated net before the header opens and VDDP sags. PWR_N high holds the rail
 detector's output low, so RAIL_RDY falls at once.
 
-Leaving standby, the stby latch takes SLEEP low. PWR_N falls, and ACC_EN and READY rise,
-in that low phase. The header closes, VDDP rises, and the rail detector raises RAIL_RDY.
-ISO then falls and, in fast mode, WAKE rises, whatever the phase of CLK. FAST follows
-once WK_RDY reports. The first access after a release needs RAIL_RDY up at its rising
-edge, so the SLEEP setup before that edge must cover the release-to-RAIL_RDY time. yd_pwr
-has no circuit yet, so that time is not known. The model uses a stated 2.0 ns
-(doc/model.md) and the datasheet's SLEEP setup does not yet include it.
+Leaving standby, the stby latch takes SLEEP low and PWR_N falls in that low phase. The
+header closes, VDDP rises, and the rail detector raises RAIL_RDY. ISO then falls and, in
+fast mode, WAKE rises, whatever the phase of CLK; ACC_EN and READY rise if CLK is still
+low, or else in the next low phase. FAST follows once WK_RDY reports. An edge that comes
+before RAIL_RDY therefore takes no access. SLEEP to RAIL_RDY takes at most 1.89 ns
+(ss_cold, whole macro), so the datasheet's SLEEP setup of 2.5 ns before the first access
+keeps RAIL_RDY away from the closing edge of the access latch.
 
 ## Testbench
 
@@ -79,8 +82,8 @@ The bench checks the following on every cycle:
 - FAST, ACC_EN and PWR_N change only while CLK is low, except when RST_N sets the
   latches. WAKE and ISO change only while CLK is low or together with RAIL_RDY.
 - The power order holds at every change: ISO is high whenever PWR_N is high, WAKE is low
-  whenever ISO is high, WAKE never rises while RAIL_RDY is low, and ACC_EN is always the
-  inverse of PWR_N, so ACC_EN falls with stby.
+  whenever ISO is high, WAKE never rises while RAIL_RDY is low, and ACC_EN is high only
+  with PWR_N and ISO low.
 - FAST is never high unless WAKE and WK_RDY are both high.
 - FAST follows a wake: while WAKE is high, FAST must be high by the second rising edge
   after WAKE rose. In fast mode WAKE rises with RAIL_RDY, so the count starts at the rail
@@ -96,10 +99,9 @@ The bench checks the following on every cycle:
   leave the memory as it was, and Q must hold through them.
 
 The model's switched rail raises RAIL_RDY T_RAIL_NS after PWR_N falls and drops it at
-once when PWR_N rises (doc/model.md). The bench does not judge an access taken while
-RAIL_RDY is still low: the model performs it as before, and the circuit would not. Such an
-access follows a release less than T_RAIL_NS before the rising edge, which the release
-sweep below makes.
+once when PWR_N rises (doc/model.md). A release less than T_RAIL_NS before a rising edge,
+which the release sweep below makes, must leave that edge without an access: the expected
+ACC_EN follows RAIL_RDY at the edge, and a write at that edge must not land.
 
 The stimulus covers every ordered pair of (RST_N, SLEEP, LL) states with the change in
 each phase, accesses under SLEEP and reset, a release from SLEEP at every 0.5 ns of the
