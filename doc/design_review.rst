@@ -475,8 +475,13 @@ Findings of the review of the built macro
    * - B6
      - The NMOS-only write mux restores the high bitline only to VDD - Vt.
      - medium
-     - See doc/datasheet.md, write margin.
-     - make write-margin at ff_hot and fs_hot.
+     - The mux stays NMOS: the written cell's high node ends within 0.8 mV of VDD, since
+       the write pass and the cell's access device both stop conducting at VDD - Vt, and
+       the half-selected cells of the row see what a read of the row gives them.
+     - make write-margin, then signoff sim at ff_hot and fs_hot (extracted array, commit
+       977d67b): driven-high bitline 1.380 V (ff_hot) and 1.272 V (fs_hot); least
+       storage-node difference of the row's other cells during the writes 1.825 V and
+       1.812 V; 256 of 256 cells retained (doc/design-notes.md, observations).
    * - B7
      - QB coupled 0.374 fF to the word line against 0.174 fF for Q.
      - low
@@ -486,13 +491,20 @@ Findings of the review of the built macro
      - Word 29 read in 4.009 ns in low-leakage mode at ss_cold against the 3.990 ns of the
        results table.
      - low
-     - make every-word reads every word in both modes at ss_cold (doc/every_word.md).
-     - See doc/every_word.md.
+     - make every-word reads every word in both modes at ss_cold (doc/every_word.md); the
+       read bench now reads word 0, the slowest low-leakage word of that run.
+     - Every-word run at ss_cold (commit c0efcbb): fast at most 3.165 ns (words 15, 31,
+       47, 63), low-leakage at most 4.012 ns (word 0), a spread of about 40 ps that two
+       reruns with tighter solver settings reorder, so no word is slower than another by
+       more than that.
    * - B9
      - The model's split ignored the read mux's clip at VDD - Vtp.
      - low
-     - The model clips the sense node's split at VDD - V_PASS, characterised per corner.
-     - The model bench prints the model's split beside the transistors' (doc/model.md).
+     - The model clips the sense node's split at VDD - V_PASS, with V_PASS characterised
+       per corner from the sense deck.
+     - The model bench prints the model's split beside the transistors': 934 against 805
+       mV at tt and 657 against 576 mV at ss_cold (commit 92c416b, doc/model.md), still
+       14 to 23% above the transistors'; model_agreement at most 2.1% at every corner.
    * - G1
      - A PMOS clamp to VDD on a net driven from VDDP back-powers VDDP through the driver's
        own pull-up.
