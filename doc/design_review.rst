@@ -347,9 +347,9 @@ Review of the gated standby
        datasheet's SLEEP setup before the first access is 2.5 ns and covers the worst
        restore; the "1 ns is still right" statement is withdrawn.
      - Wake bench, release 1 ns before an edge at which a write of the complement is
-       presented: the write is ignored (no word line above 1.6% of VDD), the next read is
-       right and all 256 bits are retained (ss_cold, tt and sf_cold by signoff sim; every
-       corner in the README results run). The logic bench checks that ACC_EN is high only
+       presented: the write is ignored (no word line above 2.4% of VDD), the next read is
+       right and all 256 bits are retained (signoff sim at tt, ss_cold, sf_cold and
+       fs_hot; every corner in the README results run). The logic bench checks that ACC_EN is high only
        with the header closed and ISO low (0 failures).
    * - H2
      - The sense slices' always-on output stage leaked 0.35 to 1.45 uA at ff_hot and up
