@@ -1,7 +1,8 @@
 """Tests of scripts/datasheet_table.tcl on a small copy of a sign-off run.
 
 tests/cases/datasheet_table holds the spec items and values of the .ci/run of commit
-fc5826a (report.json trimmed to its spec check) and a page with the two markers.
+0100b94 in a clean clone (report.json trimmed to its spec check) and a page with the two
+markers.
 """
 import json
 import pathlib
@@ -40,14 +41,27 @@ def test_known_table(tmp_path):
     assert lines[-1] == "Text after the table."
     assert "old table" not in lines
     assert "| row | limit | source | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |" in lines
-    assert "| access_fast (ns) | at most 5 | extraction | 1.958 | 3.151 | 1.488 | 2.65 | 1.781 | met |" in lines
+    assert "| access_fast (ns) | at most 5 | extraction | 1.971 | 3.203 | 1.509 | 2.664 | 1.803 | met |" in lines
     assert ("| read_snm (mV), vdd=1.62 / vdd=1.98 | at least 90 | cell schematic | 303.7 / 339.5 | 319.6 / 387.3 "
             "| 264.4 / 290 | 268.6 / 323.7 | 311 / 344.7 | met |") in lines
-    assert "| standby_reduction (%) | at least 30 | extraction |  |  | 74.45 |  |  | met |" in lines
-    assert "| model_agreement |  | model against extraction |  |  |  |  |  | pending |" in lines
-    assert "| standby_reduction_stretch (%) | at least 45 (stretch) | extraction |  |  | 74.45 |  |  | printed |" in lines
+    assert "| standby_reduction (%) | at least 30 | extraction |  |  | 73.49 |  |  | met |" in lines
+    assert "| macro_standby (uA) | at most 1 | extraction | 0.006556 | 0.02216 | 0.2319 | 0.004926 | 0.1646 | met |" in lines
+    assert "| wake_rail_lead (ns) | at least 0 | schematic with wire loads | 1.271 | 0.641 | 1.522 | 0.8091 | 1.396 | met |" in lines
+    assert "| standby_reduction_stretch (%) | at least 45 (stretch) | extraction |  |  | 73.49 |  |  | printed |" in lines
     assert "| array_standby_reduction (%) | at least 30 | extraction, array alone |  |  | 74.61 |  |  | met |" in lines
-    assert sum(1 for line in lines if line.startswith("| ")) == 25
+    assert sum(1 for line in lines if line.startswith("| ")) == 29
+
+
+def test_pending_row_is_listed_without_figures(tmp_path):
+    setup_case(tmp_path)
+    report = tmp_path / "macro" / "report.json"
+    data = json.loads(report.read_text())
+    for item in data["checks"]["spec"]["items"]:
+        if item["name"] == "model_agreement":
+            item.update(status="fail", pending="a stand-in reason of this test")
+    report.write_text(json.dumps(data))
+    assert run(tmp_path).returncode == 0
+    assert "| model_agreement |  | model against extraction |  |  |  |  |  | pending |" in table_lines(tmp_path)
 
 
 def test_second_run_replaces_the_table(tmp_path):

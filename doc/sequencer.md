@@ -237,21 +237,23 @@ fault. On commit 18f60d8, tests/faults/fast_without_wk_rdy.patch gave `failures 
 
 | figure | value | run |
 |---|---|---|
-| logic.failures | 0 of 50,697 checks | `make logic` (tclsh verif/run_logic.tcl), commit 18f60d8 |
+| logic.failures | 0 of 50,731 checks | .ci/run in a clean clone of commit 0100b94 |
 | logic.reset_unknowns | 0 (Q apart: 5,832 unknown bits on each sequencer, none judged) | same run |
-| flow.violations | 0 (router 0, antenna 0) | `make seq-flow` (tclsh flow/yd_seq_flow.tcl), commit 18f60d8 |
-| flow.netlist_differences | 0 (13 routed logic cells, 13 simulated; 180 fill and 16 tap cells) | same run |
-| flow.slack_slow_ns | 0.000 setup, 0.276 hold, 0.102 SLEEP setup margin | same run |
-| flow.slack_fast_ns | 0.000 setup, 0.086 hold, 0.684 SLEEP setup margin | same run |
+| flow.violations | 0 (router 0, antenna 0) | same run |
+| flow.netlist_differences | 0 (15 routed logic cells, 15 simulated; 183 fill and 16 tap cells) | same run |
+| flow.slack_slow_ns | 0.000 setup, 0.248 hold, 0.085 SLEEP setup margin | same run |
+| flow.slack_fast_ns | 0.000 setup, 0.078 hold, 0.679 SLEEP setup margin | same run |
 
 The setup figure is 0.000 at both corners because the FAST latch borrows time for WK_RDY,
 and STA gives a borrowing latch zero slack. The borrowed time is charged to the FAST
-output, which keeps 0.22 ns at the slow corner and 1.28 ns at the fast corner
-(build/flow/sta_slow.log and sta_fast.log). The worst hold is that of LL at the WAKE and
-FAST latches. The least SLEEP setup margin is the FAST latch's at the slow corner: SLEEP
-may arrive 0.90 ns before the rising edge there, against the datasheet's 1 ns. The
-figures of the sequencer before the gated-standby ports (commit 02933be) were 11 cells,
-0.290 and 0.090 ns of hold and 0.068 and 0.675 ns of SLEEP setup margin.
+output, which kept 0.22 ns at the slow corner and 1.28 ns at the fast corner before the
+access latch took RAIL_RDY (commit 18f60d8, build/flow/sta_slow.log and sta_fast.log;
+not read again since). The worst hold is that of LL at the WAKE and FAST latches. The
+least SLEEP setup margin is at the slow corner: SLEEP may arrive 0.915 ns before the
+rising edge there, against the datasheet's 1 ns. The figures of the sequencer before the
+gated-standby ports (commit 02933be) were 11 cells, 0.290 and 0.090 ns of hold and 0.068
+and 0.675 ns of SLEEP setup margin; with the ports and before the access latch took
+RAIL_RDY (commit 18f60d8), 13 cells, 0.276 and 0.086 ns of hold and 0.102 and 0.684 ns.
 
 Every output of the sequencer, on the RTL and on the netlist, and the model's READY are
 known after every reset.
