@@ -78,11 +78,11 @@ After power-up Q holds no defined value until the first read has completed.
 |---|---|---|
 | input hold after CLK rises | 0.1 ns or less | every bench launches the next inputs 0.1 ns after the edge, at every corner with mismatch |
 | input setup before CLK rises | 6.4 ns exercised | inputs are stable from 0.1 ns after one edge to the next edge; the shortest cycle run is b2b's (5 ns high, 1.5 ns low), and a shorter setup was not simulated |
-| high time, fast mode | 5 ns exercised, 3.2 ns derived | see below |
+| high time, fast mode | 5 ns exercised, 3.3 ns derived | see below |
 | high time, low-leakage mode | 5 ns exercised, 4.1 ns derived | see below |
 | low time | 1.5 ns | b2b bench: back-to-back low-leakage reads of opposite data, 24 of 24 bits at every corner |
-| access time, fast mode | 3.165 ns at most | results table, access_fast; no word is slower in the every-word run at ss_cold (doc/every_word.md) |
-| access time, low-leakage mode | 4.012 ns at most | every-word run at ss_cold (doc/every_word.md, word 0); the results table's access_lowleak, 3.990 ns, is word 63; 4.017 ns in a rerun of rows 0 to 3 with tighter solver settings (below) |
+| access time, fast mode | 3.203 ns at most | results table, access_fast (ss_cold); no word was slower in the every-word run at ss_cold before the gated standby (doc/every_word.md) |
+| access time, low-leakage mode | 4.053 ns at most | results table, access_lowleak (ss_cold, word 0, the slowest low-leakage word of the every-word run, which gave 4.012 ns before the gated standby and 4.017 ns in a rerun of rows 0 to 3 with tighter solver settings, below) |
 | SLEEP rising and LL setup before CLK rises | 1 ns, or change them in the high phase | see below |
 | SLEEP falling before the first access after standby (SLEEP setup) | 2.5 ns | see below |
 | wake setup, SLEEP falling before a first read at fast-mode timing | 4.5 ns | see below |
@@ -90,10 +90,10 @@ After power-up Q holds no defined value until the first read has completed.
 Every read must finish while CLK is high, because the output latch is set only through
 gates qualified by SAE, and SAE falls with CLK. The read bench prints the sense margin,
 the time from SAE rising to CLK falling in a 5 ns high phase. Its least value over the five
-corners is 2.38 ns in fast mode (read bench) and 1.53 ns in low-leakage mode (checker
-bench), both at ss_cold (.ci/run in a clean clone of commit a4c8e0e), so SAE rises 2.62 ns
-and 3.47 ns after CLK. The output latch and the Q driver then switch within the access
-time, 3.165 ns and 4.012 ns at ss_cold (the slowest words of the every-word run). The
+corners is 2.36 ns in fast mode (read bench) and 1.51 ns in low-leakage mode (checker
+bench), both at ss_cold (.ci/run in a clean clone of commit 0100b94), so SAE rises 2.64 ns
+and 3.49 ns after CLK. The output latch and the Q driver then switch within the access
+time, 3.203 ns and 4.053 ns at ss_cold. The
 derived least high time is that access time rounded up to 0.1 ns. It is not simulated.
 Only a 5 ns high phase has been run, so use 5 ns unless you repeat the read bench with a
 shorter one.
@@ -293,8 +293,9 @@ wire loads: `signoff sim benches/datasheet.toml read_wl --corner tt --at vdd=1.6
 on commit d436ca5 and `--at temp=-40,27,85,125` on commit 5e062fe, after `make read-wl`).
 The access time falls by 30% from 1.62 to 1.98 V and moves by less than 2% over the
 temperature range at 1.8 V, because the lower threshold voltage at 125 C makes up for the
-lower mobility. The slowest corner is therefore cold and at low supply (ss_cold, 3.165 ns
-in fast mode on the extraction).
+lower mobility. The slowest corner is therefore cold and at low supply (ss_cold, 3.203 ns
+in fast mode on the extraction). These curves were run before the periphery was gated;
+the header's drop adds under 1% to either access (Standby and wake).
 
 | VDD (V), 27 C | fast (ns) | low-leakage (ns) | temperature (C), 1.8 V | fast (ns) | low-leakage (ns) |
 |---|---|---|---|---|---|
