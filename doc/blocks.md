@@ -17,7 +17,10 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 
 - Word lines and the WK straps are driven from the column-0 end; bitlines are precharged,
   written and sensed at the row-0 end.
-- The worst cell for access is row 15, column 15 (farthest from both).
+- The cell farthest from both is row 15, column 15. The every-word run (doc/every_word.md)
+  found the access of every word within about 40 ps of the others, so the read bench reads
+  word 63 in fast mode and word 0, the slowest low-leakage word of that run, in low-leakage
+  mode.
 - Every view of the array (bare, with wire loads, extracted) names the nets inside cell
   (r, c) xr<r>c<c>_q, xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid, so a bench
   probes a storage node by the same name in each.
