@@ -345,6 +345,12 @@ first crossings run one row could not be judged.
     where the release came 15 ns before it. Fix: the bench's own error; it reads them at
     the release.
 
+47. **The drawn array's standby run was killed for memory in a CI run** (ngspice exit code
+    -9 after 27 s). Six whole-macro runs of about 3 GB each, the array's configuration and
+    two model-bench runs outside CI shared the machine's 24 GB. Fix: .ci/run runs the two
+    configurations one after the other, the array's first (about 3 minutes), and the
+    macro's with seven jobs, which fit when nothing else runs.
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
