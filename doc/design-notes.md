@@ -345,11 +345,12 @@ first crossings run one row could not be judged.
     where the release came 15 ns before it. Fix: the bench's own error; it reads them at
     the release.
 
-47. **The drawn array's standby run was killed for memory in a CI run** (ngspice exit code
-    -9 after 27 s). Six whole-macro runs of about 3 GB each, the array's configuration and
-    two model-bench runs outside CI shared the machine's 24 GB. Fix: .ci/run runs the two
-    configurations one after the other, the array's first (about 3 minutes), and the
-    macro's with seven jobs, which fit when nothing else runs.
+47. **The drawn array's standby run was killed for memory in a trial of CI** (ngspice exit
+    code -9 after 27 s). Six whole-macro runs of about 3 GB each and the array's
+    configuration shared the machine's 24 GB with two model-bench runs started outside CI.
+    Fix: none in .ci/run, which runs alone in CI; the trial was run again with nothing
+    beside it and passed. Seven macro jobs with the array's configuration run first, tried
+    as a way to shorten CI, peaked at 21.9 GB and took longer (README, CI time).
 
 ## Observations that are not failures
 
