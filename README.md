@@ -155,25 +155,27 @@ array_leak, periph, periph_offset, vss_drop and snm_vss_drop).
 
 ## CI time
 
-A whole-macro cycle at 125 MHz costs 12 to 22 s of ngspice with the accuracy settings of
-design note 14 (KLU, trtol=1, bypass), and a 50 MHz cycle of the wake bench 21 to 48 s. A
-whole-macro run holds 2.8 GB, because the kit's binned models are copied for each of the
-3,300 transistors, and the standby bench about 5 GB, so CI runs six at once on 8 cores,
-with the drawn array's own configuration beside them on a seventh. .ci/run prints the
-wall time of every run after each configuration, with the macro cycles of each deck
+A whole-macro cycle at 125 MHz costs 11 to 19 s of ngspice with the accuracy settings of
+design note 14 (KLU, trtol=1, bypass). A whole-macro run holds about 3 GB, because the
+kit's binned models are copied for each of the 3,300 transistors, so CI runs six at once
+on 8 cores, with the drawn array's own configuration beside them. .ci/run prints the wall
+time of every run after each configuration, with the macro cycles of each deck
 (scripts/bench_times.tcl).
 
-In the run of the results table (3840 s, 64 minutes, on 8 cores) the macro's rows took
-3364 s with 20,800 s of ngspice and command time in all: the checkerboard 8,570 s (130
-cycles at each corner, 27 to 32 minutes a run), pattern with mismatch 3,960 s, standby
-2,010 s (one run of 33 minutes, mostly its operating point on two extracted arrays), wake
-1,730 s, read 870 s, the model bench 850 s (block characterisation, the model in Icarus
-and the extracted read, 2.3 to 4.2 minutes a corner), b2b 670 s, modes 580 s, snm 470 s,
-power 110 s, the flow 42 s and the logic bench under a second. The three planted faults
-then took 460 s, and the drawn array's configuration ran beside the rest in 9.5 minutes.
+In the run of the results table (3880 s, 65 minutes, on 8 cores) the macro's rows took
+3091 s with 18,100 s of ngspice and command time in all: the checkerboard 8,050 s (130
+cycles at each corner, 24 to 30 minutes a run), pattern with mismatch 3,770 s, wake
+1,720 s, the model bench 1,410 s (five block and macro decks a corner), read 770 s, modes
+570 s, gated 570 s, b2b 560 s, snm 510 s, power 110 s, the flow 41 s, standby 25 s (it
+took 2,010 s before it started from stated initial conditions) and the logic bench under
+a second. The four planted faults then took 770 s, and the drawn array's configuration ran
+beside the rest in 3 minutes. The gated standby added the gated bench, its planted fault
+and a longer wake bench, about as much as the standby bench saved, so CI stays near 64
+minutes and misses the 60-minute aim. A trial with seven macro jobs, after the array's
+configuration, took longer still (design note 47).
 
 The floor of the 30-minute aim is the checkerboard: its 130 cycles are one ngspice run,
-which cannot be split across cores, and take 27 to 32 minutes at each corner on this
+which cannot be split across cores, and take 24 to 30 minutes at each corner on this
 machine, so no number of cores brings CI under about 40 minutes with the build and the
 faults. Above that floor, CI time is the total simulation time over the six runs that fit
 in memory.
