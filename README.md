@@ -172,7 +172,9 @@ a second. The four planted faults then took 770 s, and the drawn array's configu
 beside the rest in 3 minutes. The gated standby added the gated bench, its planted fault
 and a longer wake bench, about as much as the standby bench saved, so CI stays near 64
 minutes and misses the 60-minute aim. A trial with seven macro jobs, after the array's
-configuration, took longer still (design note 47).
+configuration (.ci/run on a clean clone of dd3b351), passed with both configurations
+SIGNOFF PASS and 270 tests, but took 5407 s: seven runs at once slow each other more than
+the seventh slot gains (design note 47).
 
 The floor of the 30-minute aim is the checkerboard: its 130 cycles are one ngspice run,
 which cannot be split across cores, and take 24 to 30 minutes at each corner on this

@@ -350,7 +350,8 @@ first crossings run one row could not be judged.
     configuration shared the machine's 24 GB with two model-bench runs started outside CI.
     Fix: none in .ci/run, which runs alone in CI; the trial was run again with nothing
     beside it and passed. Seven macro jobs with the array's configuration run first, tried
-    as a way to shorten CI, peaked at 21.9 GB and took longer (README, CI time).
+    as a way to shorten CI, peaked at 21.9 GB and took 5407 s against 3880 s (README, CI
+    time).
 
 ## Observations that are not failures
 
