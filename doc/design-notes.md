@@ -353,6 +353,15 @@ first crossings run one row could not be judged.
     as a way to shorten CI, peaked at 21.9 GB and took 5407 s against 3880 s (README, CI
     time).
 
+48. **CI failed after 6171 s on the commit of the gated standby** (exit 1; the log kept by the
+    CI service ends with the yellow_doze configuration's run times and `make test`, 270
+    passed, so the failing check itself was not read). Every run there took 1.4 to 2.1 times
+    its time in the clean-clone run of 0100b94; the model bench's longest run took 893 s
+    against its 900 s time-out, so a slower run of it or of a fault is the likely cause.
+    Fix: the time-outs of the model, checker, wake and modes benches raised to about twice
+    the longest run seen in CI, and `patience = 2` in both configurations for the tools'
+    own time-outs (DRC, LVS, extraction).
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
