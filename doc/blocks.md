@@ -72,6 +72,44 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 4. CLK falls: WLEN, WL, SAE, CSW fall; then PRE_N falls and precharges every pair and the
    sense amps' nodes to VDD.
 
+## Replica timing
+
+A replica column times the read. SAE no longer waits for a fixed number of gate delays
+after WLEN: it fires when a replica bitline, discharged by several cells at once, crosses a
+detector's switching point, so the sense timing follows the cells' read current over
+process, supply, temperature and mode.
+
+| part | where | what it is |
+|---|---|---|
+| replica column | yd_array (drawn) | a 17th column of 16 yd_rcell (yd_cell with QB tied to VDD, so it always reads 0) beyond column 15; rows 12 to 15 (k = 4) have their word-line gates on RWL, rows 0 to 11 on VSS; sleep devices on WK; bitlines RBL and RBLB |
+| RWL driver | yd_decoder | RPA = WLEN & RD_q & ~WLOFF (and3b, as the PA gates), then a yd_dec_wldrv as for a word line; RWL runs across the array's width like a word line |
+| replica periphery | yd_replica | a precharge column and a read-mux column as the real ones, with the read pass always on, a sense slice whose SAE is tied low (the sense node's load), and the detector |
+| detector | yd_replica | skewed inverter on the replica sense node RSBL (PMOS 2.0/0.15, NMOS 0.42/0.15): RDONE rises when RSBL has fallen to its switching point, about 0.45 VDD below VDD |
+| SAE | yd_decoder | SAEN = a22oi(RDONE, WLEN & FAST, LTAP, WLEN), SAE = inverter: two stages from RDONE |
+| long tap LTAP | yd_decoder | three yd_dec_dly2 stages from RDONE, gated by WLEN (about 0.3 ns at tt) |
+| word-line reset | yd_decoder | WLOFF = o21a(SAE, WLOFF, CKC): set by SAE, held until CLK falls. The PA gates and RPA take ~WLOFF, so every word line and RWL fall about 0.3 ns after SAE |
+
+The bitline split at SAE has two parts (C_BL is the bitline, C_SN the sense node and read
+mux, V_DET the fall of RSBL at the detector's switching point):
+
+split = V_DET / k x (C_RBL + C_RSN) / (C_BL + C_SN) + I_cell x t_RDONE-SAE / (C_BL + C_SN)
+
+The replica's loads equal the real ones, so the first term is V_DET / k, about 200 mV at tt.
+The second term is the cell's slope (5 to 6 mV/ps at tt into about 24 fF) times the two
+stages from RDONE to SAE. The split must stay at least the sense amplifier's 3-sigma offset
+plus 50 mV for a read cell 3 sigma weak against the 4-cell replica. The offset's sigma is
+9.4 mV (periph_offset: 20 mismatch draws of the four sense amplifiers at six corners,
+doc/crossings.md), so the row sense_split asks at least 80 mV.
+
+Writes never raise RWL, so they keep their word line for the whole high phase and never
+fire SAE or WLOFF. The precharge still starts when CLK falls: PRE_N falls two delay gates
+after WLEN, after every word line, which the word-line reset has already brought down on a
+read. RDONE falls when PRE_N precharges RSBL, and every chain stage and SAE fall with WLEN.
+
+The clock chain that covers the input flops' clock-to-Q and the predecode before WLEN
+(N_CLK) is cut from four stages to what the decoder's block bench shows the worst corner
+needs.
+
 ## Sequencer (yd_seq, synthesised from rtl/yd_seq.sv)
 
 Its state is held by latches that are transparent while CLK is low and hold while CLK is
