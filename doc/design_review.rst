@@ -13,7 +13,12 @@ and SAE gate simulated alone at the corners, no whole-macro run), and the gated 
 before it was built (H1 to H8: its design as first written in doc/blocks.md, the netlists, the sequencer and
 the benches read; single devices, the sense slice, the synthesised sequencer and the
 header, rail and detector chain simulated alone, no whole-macro run). The findings of the
-review of the built macro (B1 to B9, G1 to G3) close the page with their fixes. Each
+review of the built macro (B1 to B9, G1 to G3) follow with their fixes, and the review of
+the replica timing before it was built (P1 to P6: its plan in doc/blocks.md and the
+netlists read; one real column against a 4-cell replica column with the decoder's clock
+chain and the planned SAE and reset gates simulated at 13 process, supply and temperature
+points, cell read current over 40 mismatch samples, no whole-macro run) closes the page
+with G4 and G5. Each
 row gives the failing case, its severity, the fix or the reason for none, and the test or
 run that covers it with its result.
 
@@ -530,3 +535,89 @@ Findings of the review of the built macro
        PWR_N is high; the slice's precharge and cross-coupled pair stay on VDD, so the read
        mux sees no voltage in standby.
      - gated bench at fs_hot as well as ff_hot (README results run).
+
+Review of the replica timing
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 28 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - P1
+     - The detector as planned sat on the replica sense node, behind the always-on PMOS
+       read pass. That node stops near the pass device's threshold above VSS: at ss_cold
+       it stayed at 0.925 V against the detector's switching point of 0.786 V, so RDONE
+       and SAE never rose and no read completed (also at sf_cold, ss and sf at 1.98 V
+       and -40 C, and tt at 1.62 V). Where it fired, it fired on the node's slow creep:
+       1.14 ns from the word line to RDONE at tt.
+     - high
+     - The detector's input is the replica bitline RBL itself; the dummy read mux and the
+       sense slice stay on RBL as its load (yd_replica).
+     - Decoder block bench (signoff sim benches/blocks/blocks.toml decoder) with the
+       replica periphery and a 16-cell replica column: WLEN to RDONE 0.50 ns at tt,
+       0.77 ns at ss_cold, 0.39 ns at ff_hot. The slip is kept as the planted fault
+       tests/faults/replica_detector_on_sense_node.patch, which must fail access_fast.
+   * - P2
+     - A read cell 3 sigma weak against the 4-cell replica: the cell's read current is
+       117.2 uA with a sigma of 3.46 uA at ss_cold and 179.6 uA with 3.72 uA at ff_hot
+       (40 mismatch samples), so a -3 sigma cell gives 0.91 and 0.94 of the nominal.
+     - medium
+     - None needed with P1 fixed: the split's second term (the cell's slope over the two
+       stages from RDONE to SAE) alone gives several hundred mV, clipped by the read pass.
+     - sense_split (pattern bench with mismatch samples, every corner, at least 80 mV):
+       README results run.
+   * - P3
+     - The word line to SAE takes 0.32 ns at tt and 0.46 ns at ss_cold in the review's
+       deck, over the 0.2 and 0.35 ns budgets: the time is logic (RDONE's wire, the SAE
+       gate and its inverter), and the real bitline is near 0 V by SAE, so the word-line
+       reset saves little bitline swing.
+     - low
+     - The SAE gate is an a22oi_4. SAE stays in the decoder; generating it beside the sense
+       amplifiers is left for the drawn periphery.
+     - Decoder block bench: far-end word line to SAE 0.34 ns at tt, 0.50 ns at ss_cold,
+       0.28 ns at ff_hot (a22oi_2; the a22oi_4 figures are in the README results run as
+       access). The word-line reset's saving is printed by the power bench.
+   * - P4
+     - WLOFF cleared by CKC falls two to three gates before WLEN, so every word line and
+       RWL pulsed again after CLK fell (RWL to 1.79 V at tt, WL to 1.90 V at ff -40 C
+       1.98 V), before PRE_N fell.
+     - medium
+     - WLOFF = WLEN & (SAE | WLOFF): it is cleared by WLEN, so the PA gates see WLEN low
+       first (built this way before the review's deck was read).
+     - Decoder block bench: wl_glitch_max_mv (unselected rows) 0.56 mV at tt, 0.40 mV at
+       ss_cold, 1.15 mV at ff_hot.
+   * - P5
+     - RWL had no clamp in standby, so it floats while VDDP is off and is undriven through
+       the rail's restore.
+     - medium
+     - yd_iso clamps RWL low with ISO like the word lines.
+     - gated bench (macro_standby, every corner): README results run.
+   * - P6
+     - doc/blocks.md gave two definitions of SAE and did not say the domain of the
+       detector and of WLOFF.
+     - low
+     - The control-signal table and the decoder's header give the replica's SAE; the
+       detector and WLOFF are on VDDP.
+     - Read.
+   * - G4
+     - The replica's split cannot be set by k alone: the sense node carries about as much
+       capacitance as the bitline, and each 10 ps from RDONE to SAE adds 50 to 60 mV.
+     - medium
+     - The split's equation with both terms (doc/blocks.md); RBL loaded with a dummy read
+       mux and sense slice; two stages from RDONE to SAE.
+     - sense_split, every corner with mismatch samples: README results run.
+   * - G5
+     - The access and power targets exceeded what the replica alone could give with the old clock
+       path (1.16 ns CLK to WL at tt).
+     - medium
+     - The clock chain cut from four stages to two, with WLEN taken straight from the CEN
+       flop's Q_N (no gate after its clock-to-Q); the decoder block bench holds the
+       predecode 0.17 to 0.28 ns ahead of WLEN and CEN's flop 0.08 to 0.13 ns ahead of
+       the chain over tt, ss_cold and ff_hot.
+     - access_fast_target_tt, access_fast_target_ss_cold and access_ratio rows; power
+       bench (power_50mhz): README results run.

@@ -112,6 +112,21 @@ def q_crossings(prefix, data, after, before):
     return lines, names
 
 
+def sense_split(prefix, data, after, before):
+    """The split of each bit's sense nodes when SAE rises, in mV, positive when it points
+    to the data read (SBL above SBLB for a 1)."""
+    lines, names = [], []
+    for b in range(4):
+        name = f"{prefix}b{b}"
+        for node in ("sbl", "sblb"):
+            lines.append(f"meas tran {name}_{node} find v({CORE}.{node}{b}) "
+                         f"when v({CORE}.sae)=half rise=1 td={ns(after)} to={ns(before)}")
+        high, low = ("sbl", "sblb") if (data >> b) & 1 else ("sblb", "sbl")
+        lines.append(f"let {name} = ({name}_{high} - {name}_{low})*1e3")
+        names.append(name)
+    return lines, names
+
+
 def worst(name, terms, kind):
     return pick(name, terms, kind) + [echo(name)]
 
@@ -189,6 +204,7 @@ class Seq:
         self.save = []
         self.max_step = 0.5            # ns, largest time step of the transient
         self.preamble = []             # lines ahead of the includes
+        self.split = False             # print the sense-node split at SAE of every read
 
     def add(self, *cycles):
         self.cycles.extend(cycles)
@@ -289,6 +305,8 @@ class Seq:
         """The control block: the transient, then every measurement."""
         edges, tend = self.edges()
         saves = ["v(clk)", "v(vdd)", "v(q0)", "v(q1)", "v(q2)", "v(q3)", f"v({CORE}.sae)"] + self.save
+        if self.split:
+            saves += [f"v({CORE}.{n}{b})" for b in range(4) for n in ("sbl", "sblb")]
         return ([".control", "set num_threads=1", "save " + " ".join(saves),
                  f"tran 100p {ns(tend)} 0 {self.max_step:g}n"]
                 + self.measures() + [".endc"])
@@ -304,6 +322,7 @@ class Seq:
         held = 0
         acc = {}
         margins = {}
+        splits = {}
         for k, c in enumerate(self.cycles):
             e = edges[k]
             nxt = e + c.high + c.low
@@ -319,6 +338,10 @@ class Seq:
                 C.append(crossing(f"cf{k}", "clk", "fall", e, nxt))
                 C.append(f"let m{k} = (cf{k} - sr{k})*1e9")
                 margins.setdefault("ll" if c.ll else "fast", []).append(f"m{k}")
+                if self.split:
+                    lines, bits = sense_split(f"sp{k}", c.data, e, e + c.high + 0.5)
+                    C += lines
+                    splits.setdefault("ll" if c.ll else "fast", []).extend(bits)
 
                 if c.measure:
                     C.append(clock_edge(f"cr{k}", e))
@@ -338,6 +361,10 @@ class Seq:
             C += worst(f"t_{label}_ns", terms, "max")
         for label, terms in sorted(margins.items()):
             C += worst(f"{label}_sense_margin_ns", terms, "min")
+        for label, terms in sorted(splits.items()):
+            C += worst(f"split_{label}_mv", terms, "min")
+        if splits:
+            C += worst("split_min_mv", [f"split_{label}_mv" for label in sorted(splits)], "min")
         return C + self.extra_meas
 
 
@@ -395,6 +422,8 @@ def read_bench():
           Cycle("read", w, 0x0, measure="lowleak", ll=1, **LLREAD),
           Cycle("write", w, 0xF, ll=1, **FAST),
           Cycle("read", w, 0xF, measure="lowleak", ll=1, **LLREAD))
+    s.split = True
+    s.extra_meas += ["let ll_ratio = t_lowleak_ns/t_fast_ns", echo("ll_ratio")]
     return s
 
 
@@ -428,6 +457,7 @@ def pattern_bench():
         s.add(Cycle("read", a, d, **FAST))
     for i, (a, d) in enumerate(zip(words, data)):       # read -> mode change -> read
         s.add(Cycle("read", a, d, ll=1, **LLREAD))
+    s.split = True
     return s
 
 
@@ -768,7 +798,8 @@ def write_margin_bench():
 
 
 class Standby:
-    """Two arrays, each with its own precharge and its own supplies: one with sleep asserted
+    """Two arrays, each with its own precharge (the replica column's too) and its own
+    supplies: one with sleep asserted
     (WK low), one with sleep released (WK high). Both in standby otherwise: word lines low
     and PRE_N low (bitlines precharged), held by kit buffers as the clamps of the gated
     periphery hold them. The deck starts from stated initial conditions (uic) and reaches
@@ -801,9 +832,14 @@ class Standby:
             L += ["", f"* ---- {state}: own supplies for the array and the precharge",
                   f"VA{tag} va{tag} 0 {{vdd}}", f"VP{tag} vp{tag} 0 {{vdd}}",
                   f"Xpre{tag} {bl}", f"+ {blb}", f"+ lo vp{tag} 0 yd_precharge",
-                  f"Xarr{tag} {bl}", f"+ {blb}", f"+ {wl}", f"+ {wake} va{tag} 0 yd_array"]
+                  f"Xrpre{tag} rbl{tag} rblb{tag} lo vp{tag} yd_pre_col",
+                  f"Xarr{tag} {bl}", f"+ {blb}", f"+ {wl}", f"+ rbl{tag} rblb{tag} lo {wake} va{tag} 0 yd_array"]
             L.append(".ic " + " ".join(f"v(bl{tag}{i})={{vdd}} v(blb{tag}{i})={{vdd}}" for i in range(8)))
             L.append(".ic " + " ".join(f"v(bl{tag}{i})={{vdd}} v(blb{tag}{i})={{vdd}}" for i in range(8, 16)))
+            # The replica cells' inner nets have no names in the extraction: they start at 0,
+            # which is their Q and x1 mid node; x2's off-stack mid node charges to its
+            # balance in about 0.1 us at ff_hot, well before the average.
+            L.append(f".ic v(rbl{tag})={{vdd}} v(rblb{tag})={{vdd}}")
             for r in range(16):
                 for c in range(16):
                     bit = (r + c) % 2

@@ -272,7 +272,8 @@ proc model::characterise {} {
     }
 
     # header and rail detector on the periphery that VDDP supplies
-    set includes [lmap f {build/xschem/yd_pwr.spice build/xschem/yd_wk_det.spice spice/yd_iso.spice} {file join $root $f}]
+    set replica [file join $root spice/yd_replica.spice]
+    set includes [lmap f {build/xschem/yd_pwr.spice build/xschem/yd_wk_det.spice spice/yd_iso.spice spice/yd_replica.spice} {file join $root $f}]
     set b [body [file join $root model/char/rail.sp]]
     set b [string map [list "\n.control\n" "\n[checkerboard_ic xarr]\n\n.control\n"] $b]
     set rail [spice rail "[head {model rail} [list $b] $includes]$b"]
@@ -281,7 +282,7 @@ proc model::characterise {} {
     # decoder on its loads, and the array's bitline
     set b [body [file join $root model/char/decoder.sp]]
     set b [string map [list "\n.control\n" "\n[checkerboard_ic xarr]\n\n.control\n"] $b]
-    set dec [need [spice decoder "[head {model decoder} [list $b] {}]$b"] \
+    set dec [need [spice decoder "[head {model decoder} [list $b] [list $replica]]$b"] \
         {c_bl_ff t_wk50_ns t_wk90_ns t_clk_wlen_ns t_wlen_wl_ns t_tap_fast_ns t_tap_long_ns e_periph_pj} decoder.sp]
 
     # bitline periphery and sense amplifier; the read mux's clip over the fast read's window

@@ -2,21 +2,19 @@
 * Every gate is on the switched supply VDDP except the four CSRB gates, which are on VDD.
 
 * Stage counts of yd_dec_dly2 (change them here, nowhere else):
-*   N_CLK  = 4   CLK -> CLKD; WLEN = CLK & CLKD & EN covers the flip-flops' clock-to-Q plus
-*                the predecode. PRE_N rises from the same stage (CLKD).
-*   N_FAST = 4   SAE fast tap, stages from WLEN (FAST = 1)
-*   N_LONG = 9   SAE long tap, stages from WLEN (FAST = 0); the chain continues from the
-*                fast tap, so N_LONG > N_FAST
-* Changing a count: add or remove Xc*/Xs* lines and move the tap nets (C4 = CLKD, S4 = fast,
-* S9 = long) to the new last stages.
+*   N_CLK  = 2   CLK -> CLKD; WLEN = CLKD & EN covers the flip-flops' clock-to-Q plus the
+*                predecode. PRE_N rises from the same stage (CLKD).
+*   N_LONG = 2   low-leakage SAE tap, stages from RDONE (the replica's detection)
+* Changing a count: add or remove Xc*/Xl* lines and move the tap nets (C2 = CLKD, L2 = long)
+* to the new last stages.
 
 .include build/xschem/yd_dec_wldrv.spice
 .include build/xschem/yd_dec_dly2.spice
 .include build/xschem/yd_dec_wkdrv.spice
 
-.subckt yd_decoder CLK CEN WEN A5 A4 A3 A2 A1 A0 ACC_EN FAST WAKE ISO_N
+.subckt yd_decoder CLK CEN WEN A5 A4 A3 A2 A1 A0 ACC_EN FAST WAKE ISO_N RDONE
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WK PRE_N SAE CSRB0 CSRB1 CSRB2 CSRB3 CSW0 CSW1 CSW2 CSW3 VDD VDDP VSS
++ RWL WK PRE_N SAE CSRB0 CSRB1 CSRB2 CSRB3 CSW0 CSW1 CSW2 CSW3 VDD VDDP VSS
 
 *---- clock buffers ------------------------------------------------------------------------
 * flop clock: the 8 input flip-flops take the CLK pin itself (about 15 fF), with no buffer
@@ -49,28 +47,30 @@ Xfce CLK CENH VSS VSS VDDP VDDP CENQ CENN sky130_fd_sc_hd__dfxbp_1
 Xhfwe WEN VSS VSS VDDP VDDP WENH sky130_fd_sc_hd__dlygate4sd1_1
 Xfwe CLK WENH VSS VSS VDDP VDDP WENQ WENN sky130_fd_sc_hd__dfxbp_1
 
-*---- access taken: EN = ~CEN_q & ACC_EN ----------------------------------------------------
-* from the flop's Q_N: one gate (nand + inverter) after clock-to-Q
-Xen CENN ACC_EN VSS VSS VDDP VDDP EN sky130_fd_sc_hd__and2_1
-
-*---- clock delay chain, N_CLK = 4 stages, each gated by CKC (resets within two gates of CLK
+*---- clock delay chain, N_CLK = 2 stages, each gated by CKC (resets within two gates of CLK
 *     falling, so a short low time still starts the next cycle from zero) -------------------
 Xc1 CKC CKC CKCB C1 VDDP VSS yd_dec_dly2
 Xc2 C1 CKC CKCB C2 VDDP VSS yd_dec_dly2
-Xc3 C2 CKC CKCB C3 VDDP VSS yd_dec_dly2
-Xc4 C3 CKC CKCB C4 VDDP VSS yd_dec_dly2
-* CLKD = stage N_CLK (C4), also PRE_N's rising tap
-* WLEN = CLK & CLKD & EN (CLKD already holds CLK); and2_4: fans out to 4 PA, 4 CSRB, 4 CSW,
-* SAE, 9 chain stages and their complement (about 60 fF)
-Xwle C4 EN VSS VSS VDDP VDDP WLEN sky130_fd_sc_hd__and2_4
+* CLKD = stage N_CLK (C2), also PRE_N's rising tap
+* WLEN = CLK & CLKD & ~CEN_q & ACC_EN (CLKD already holds CLK), the access taken straight from
+* the CEN flop's Q_N: the clock chain then covers its clock-to-Q alone, with no gate after it.
+* and3_4: fans out to 4 PA, RPA, 4 CSRB, 4 CSW, the SAE gate, 2 chain stages and their
+* complement, WLOFF (about 50 fF)
+Xwle C2 CENN ACC_EN VSS VSS VDDP VDDP WLEN sky130_fd_sc_hd__and3_4
 Xwlb WLEN VSS VSS VDDP VDDP WLENB sky130_fd_sc_hd__inv_4
 
+*---- word-line reset: WLOFF = WLEN & (SAE | WLOFF) ------------------------------------------
+* Set by SAE, held until WLEN falls; cleared by WLEN rather than CLK, so the PA gates see
+* WLEN low before WLOFF releases them and no word line pulses again at the falling edge.
+Xwlo SAE WLOFF WLEN VSS VSS VDDP VDDP WLOFF sky130_fd_sc_hd__o21a_1
+
 *---- row predecode -------------------------------------------------------------------------
-* PA (A5..A4), gated by WLEN: each drives 4 word-line NANDs (about 16 fF plus wire)
-Xpa0 WLEN A5N A4N VSS VSS VDDP VDDP PA0 sky130_fd_sc_hd__and3_2
-Xpa1 WLEN A5N A4Q VSS VSS VDDP VDDP PA1 sky130_fd_sc_hd__and3_2
-Xpa2 WLEN A5Q A4N VSS VSS VDDP VDDP PA2 sky130_fd_sc_hd__and3_2
-Xpa3 WLEN A5Q A4Q VSS VSS VDDP VDDP PA3 sky130_fd_sc_hd__and3_2
+* PA (A5..A4), gated by WLEN and released by WLOFF: each drives 4 word-line NANDs (about
+* 16 fF plus wire)
+Xpa0 WLOFF WLEN A5N A4N VSS VSS VDDP VDDP PA0 sky130_fd_sc_hd__and4b_2
+Xpa1 WLOFF WLEN A5N A4Q VSS VSS VDDP VDDP PA1 sky130_fd_sc_hd__and4b_2
+Xpa2 WLOFF WLEN A5Q A4N VSS VSS VDDP VDDP PA2 sky130_fd_sc_hd__and4b_2
+Xpa3 WLOFF WLEN A5Q A4Q VSS VSS VDDP VDDP PA3 sky130_fd_sc_hd__and4b_2
 * PB (A3..A2), not gated: settles inside N_CLK; each drives 4 word-line NANDs
 Xpb0 A3Q A2Q VSS VSS VDDP VDDP PB0 sky130_fd_sc_hd__nor2_2
 Xpb1 A3Q A2N VSS VSS VDDP VDDP PB1 sky130_fd_sc_hd__nor2_2
@@ -94,6 +94,26 @@ Xw12 PA3 PB0 WL12 VDDP VSS yd_dec_wldrv
 Xw13 PA3 PB1 WL13 VDDP VSS yd_dec_wldrv
 Xw14 PA3 PB2 WL14 VDDP VSS yd_dec_wldrv
 Xw15 PA3 PB3 WL15 VDDP VSS yd_dec_wldrv
+
+*---- replica word line: RWL = WLEN & RD & ~WLOFF --------------------------------------------
+* The same gate and driver as a word line. RWL reaches 8 access gates of the replica column
+* and a wire as long as a word line's; the 24 further gates below stand for the rest of a
+* word line's 32, so RWL rises as the farthest word line does.
+Xrpa WLOFF WLEN WENQ VSS VSS VDDP VDDP RPA sky130_fd_sc_hd__and3b_2
+Xrw RPA VDDP RWL VDDP VSS yd_dec_wldrv
+* RWL dummy load: 12 NMOS 1.2/0.25, each two access gates 0.6/0.25 of a cell
+XMrl1 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl2 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl3 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl4 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl5 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl6 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl7 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl8 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl9 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl10 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl11 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
+XMrl12 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
 
 *---- column decode ------------------------------------------------------------------------
 * COLk = (A1..A0 == k), settles inside N_CLK; each drives one and3 input
@@ -120,37 +140,31 @@ Xcw1 WLEN WENN COL1 VSS VSS VDDP VDDP CSW1 sky130_fd_sc_hd__and3_2
 Xcw2 WLEN WENN COL2 VSS VSS VDDP VDDP CSW2 sky130_fd_sc_hd__and3_2
 Xcw3 WLEN WENN COL3 VSS VSS VDDP VDDP CSW3 sky130_fd_sc_hd__and3_2
 
-*---- sense enable: SAE = WLEN & tap(WLEN) & RD (R2) ---------------------------------------
-* Chain of yd_dec_dly2 from WLEN, every stage gated by WLEN/WLENB: each tap falls within
-* about two gate delays of WLEN, whatever the clock's low time.
-* Fast tap after N_FAST = 4 stages, long tap after N_LONG = 9 stages.
-Xs1 WLEN WLEN WLENB S1 VDDP VSS yd_dec_dly2
-Xs2 S1 WLEN WLENB S2 VDDP VSS yd_dec_dly2
-Xs3 S2 WLEN WLENB S3 VDDP VSS yd_dec_dly2
-Xs4 S3 WLEN WLENB S4 VDDP VSS yd_dec_dly2
-Xs5 S4 WLEN WLENB S5 VDDP VSS yd_dec_dly2
-Xs6 S5 WLEN WLENB S6 VDDP VSS yd_dec_dly2
-Xs7 S6 WLEN WLENB S7 VDDP VSS yd_dec_dly2
-Xs8 S7 WLEN WLENB S8 VDDP VSS yd_dec_dly2
-Xs9 S8 WLEN WLENB S9 VDDP VSS yd_dec_dly2
-* tap select: FAST changes only while CLK (hence WLEN, every tap and SAE) is low
-Xtsel S9 S4 FAST VSS VSS VDDP VDDP TSEL sky130_fd_sc_hd__mux2_1
-Xsan WLEN WENQ TSEL VSS VSS VDDP VDDP SAEN sky130_fd_sc_hd__nand3_2
-* SAE load: 4 sense-amp tails 2/0.15, output-latch gating (about 8 fF), wire: about 30 fF
+*---- sense enable: SAE = WLEN & (FAST & RDONE | LTAP), LTAP = RDONE after N_LONG stages -----
+* RDONE rises only on a read (RWL needs RD), so SAE needs no RD term. Two stages from RDONE
+* to SAE (a22oi, inverter): each 10 ps there adds 50 to 60 mV of bitline split at tt.
+* The long-tap stages are gated by WLEN/WLENB, so LTAP falls within two gates of WLEN.
+* FAST changes only while CLK (hence WLEN, RDONE and SAE) is low.
+Xfwl WLEN FAST VSS VSS VDDP VDDP FWLEN sky130_fd_sc_hd__and2_1
+Xl1 RDONE WLEN WLENB L1 VDDP VSS yd_dec_dly2
+Xl2 L1 WLEN WLENB L2 VDDP VSS yd_dec_dly2
+* a22oi_4: SAEN drives the SAE inverter and the four CSRB gates (about 20 fF)
+Xsan RDONE FWLEN L2 WLEN VSS VSS VDDP VDDP SAEN sky130_fd_sc_hd__a22oi_4
+* SAE load: 4 sense-amp tails 2/0.15, output-latch gating (about 8 fF), wire, WLOFF: about 32 fF
 Xsae SAEN VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__inv_4
 
-*---- precharge control: PRE_N = (EN & CLKD) | WLEND ---------------------------------------
-* Rises from CLKD, as WLEN does (after the CEN flop's clock-to-Q and EN, so no pulse on an
-* idle cycle), through two gates (a21o, buf_8) where the WL path has four after WLEN, so
-* before any WL. Falls when WLEND falls, two kit delay gates (about 0.3 ns at tt) after
-* WLEN: after every WL (PA gate, NAND, inverter and the line's RC), CSW and SAE (one or two
-* gates). WLEND alone holds it high, so ACC_EN falling just after the falling edge (SLEEP
-* or RST_N) cannot start the precharge while the far end of the word line is still up.
+*---- precharge control: PRE_N = (CLKD & ~CEN_q & ACC_EN) | WLEND ----------------------------
+* Rises from CLKD, as WLEN does (after the CEN flop's clock-to-Q, so no pulse on an idle
+* cycle), through two gates (a31o, buf_8) where the WL path has three after WLEN, so before
+* any WL. Falls when WLEND falls, two kit delay gates (about 0.3 ns at tt) after WLEN: after
+* every WL (the word-line reset has brought a read's down already), CSW and SAE. WLEND
+* alone holds it high, so ACC_EN falling just after the falling edge (SLEEP or RST_N)
+* cannot start the precharge while the far end of a word line is still up.
 * Margins: benches/blocks/decoder.sp (t_pren_*). Low on an idle cycle (CEN high or ACC_EN
 * low): idle bitlines stay precharged.
 Xpd1 WLEN VSS VSS VDDP VDDP WD1 sky130_fd_sc_hd__dlygate4sd1_1
 Xpd2 WD1 VSS VSS VDDP VDDP WLEND sky130_fd_sc_hd__dlygate4sd1_1
-Xpro C4 EN WLEND VSS VSS VDDP VDDP PREI sky130_fd_sc_hd__a21o_1
+Xpro C2 CENN ACC_EN WLEND VSS VSS VDDP VDDP PREI sky130_fd_sc_hd__a31o_1
 * PRE_N load: 16 pairs x 3 precharge PMOS plus the sense amps' equalisers (about 110 fF)
 Xprb PREI VSS VSS VDDP VDDP PRE_N sky130_fd_sc_hd__buf_8
 

@@ -2,7 +2,7 @@
 .include build/xschem/yd_clamp.spice
 
 .subckt yd_iso ISO ISO_N WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WK PRE_N SAE CSW0 CSW1 CSW2 CSW3 WK_RDY VDD VSS
++ RWL WK PRE_N SAE CSW0 CSW1 CSW2 CSW3 WK_RDY VDD VSS
 * ISO_N for the always-on CSRB gates in the decoder
 XIN ISO VSS VSS VDD VDD ISO_N sky130_fd_sc_hd__inv_1
 
@@ -23,6 +23,7 @@ XCW12 WL12 ISO VSS yd_clamp
 XCW13 WL13 ISO VSS yd_clamp
 XCW14 WL14 ISO VSS yd_clamp
 XCW15 WL15 ISO VSS yd_clamp
+XCRW RWL ISO VSS yd_clamp
 
 * WK low: sleep devices off
 XCWK WK ISO VSS yd_clamp

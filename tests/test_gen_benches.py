@@ -230,8 +230,11 @@ def test_wake_write_before_the_rail_is_presented_and_must_be_ignored():
 def test_standby_bench_starts_from_stated_conditions():
     deck = g.Standby().deck("note")
     assert " uic" in deck.split(".control")[1]
-    # every cell's storage nodes and both stack mid nodes are set
+    # every cell's storage nodes and both stack mid nodes are set (the replica column's
+    # inner nets have no names in the extraction)
     assert deck.count("_x1_mid)=") == 512 and deck.count("_x2_mid)=") == 512
+    assert "v(rbls)={vdd} v(rblbs)={vdd}" in deck
+    assert "+ rbls rblbs lo lo vas 0 yd_array" in deck and "Xrpres rbls rblbs lo vps yd_pre_col" in deck
     assert "{mid_off}" in deck and ".param mid_off=0.093" in deck
     # the released array's off stacks start at 0, held there by the sleep devices
     assert "v(xarrr.xr0c0_x2_mid)=0" in deck and "v(xarrs.xr0c0_x2_mid)={mid_off}" in deck

@@ -91,9 +91,9 @@ Xbwake wake_s vss vss vdd vdd wake sky130_fd_sc_hd__buf_2
 
 *---- the block ---------------------------------------------------------------------------
 * powered without the header (VDDP on vdd) and never isolated (ISO_N high)
-Xdut clk cen wen a5 a4 a3 a2 a1 a0 acc_en fast wake vdd
+Xdut clk cen wen a5 a4 a3 a2 a1 a0 acc_en fast wake vdd rdone
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vdd vss yd_decoder
++ rwl wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vdd vss yd_decoder
 
 *---- load estimates (bench only) -----------------------------------------------------------
 * one word-line segment: 8.6 um of metal 1 and one cell's two access NMOS 0.6/0.25, drawn as
@@ -294,13 +294,73 @@ Xlcw2 csw2 vss ld_csw
 Xlcw3 csw3 vss ld_csw
 Xlsae sae saef vss ld_sae
 
+*---- replica: the periphery block, RWL's wire across the array and the replica column ----
+.include $ROOT/build/xschem/yd_pre_col.spice
+.include $ROOT/build/xschem/yd_wr_col.spice
+.include $ROOT/build/xschem/yd_sa_slice.spice
+.include $ROOT/build/xschem/yd_cell.spice
+.include $ROOT/spice/yd_replica.spice
+Xrep rbl rblb pre_n rdone_far vdd vdd vss yd_replica
+* RDONE's return to the decoder: 140 um of metal 2
+Rrd rdone_far rdone 125
+Crd1 rdone_far vss 8f
+Crd2 rdone vss 8f
+* RWL's run across the array: a word line's wire without its gates (the decoder holds the
+* dummy gates), then the replica column's 4 active cells at its far end
+.subckt ld_rwl IN FAR VSS
+R1 IN n1 75
+C1 n1 VSS 15.2f
+R2 n1 FAR 0.1
+C2 FAR VSS 15.2f
+.ends
+Xlrwl rwl rwlf vss ld_rwl
+* replica column: 16 cells with QB on VDD (Q = 0), rows 12 to 15 on RWL, the rest on VSS;
+* bitline wire 16 x 0.45 fF of metal 2 on each line
+.subckt ld_rcol RBL RBLB RWL WK VDD VSS
+Cw RBL VSS 7.2f
+Cwb RBLB VSS 7.2f
+Xa12 RBL RWL WK VDD q12 VDD VSS yd_half
+Xb12 RBLB RWL WK q12 VDD VDD VSS yd_half
+Xa13 RBL RWL WK VDD q13 VDD VSS yd_half
+Xb13 RBLB RWL WK q13 VDD VDD VSS yd_half
+Xa14 RBL RWL WK VDD q14 VDD VSS yd_half
+Xb14 RBLB RWL WK q14 VDD VDD VSS yd_half
+Xa15 RBL RWL WK VDD q15 VDD VSS yd_half
+Xb15 RBLB RWL WK q15 VDD VDD VSS yd_half
+Xa0 RBL VSS WK VDD q0 VDD VSS yd_half
+Xb0 RBLB VSS WK q0 VDD VDD VSS yd_half
+Xa1 RBL VSS WK VDD q1 VDD VSS yd_half
+Xb1 RBLB VSS WK q1 VDD VDD VSS yd_half
+Xa2 RBL VSS WK VDD q2 VDD VSS yd_half
+Xb2 RBLB VSS WK q2 VDD VDD VSS yd_half
+Xa3 RBL VSS WK VDD q3 VDD VSS yd_half
+Xb3 RBLB VSS WK q3 VDD VDD VSS yd_half
+Xa4 RBL VSS WK VDD q4 VDD VSS yd_half
+Xb4 RBLB VSS WK q4 VDD VDD VSS yd_half
+Xa5 RBL VSS WK VDD q5 VDD VSS yd_half
+Xb5 RBLB VSS WK q5 VDD VDD VSS yd_half
+Xa6 RBL VSS WK VDD q6 VDD VSS yd_half
+Xb6 RBLB VSS WK q6 VDD VDD VSS yd_half
+Xa7 RBL VSS WK VDD q7 VDD VSS yd_half
+Xb7 RBLB VSS WK q7 VDD VDD VSS yd_half
+Xa8 RBL VSS WK VDD q8 VDD VSS yd_half
+Xb8 RBLB VSS WK q8 VDD VDD VSS yd_half
+Xa9 RBL VSS WK VDD q9 VDD VSS yd_half
+Xb9 RBLB VSS WK q9 VDD VDD VSS yd_half
+Xa10 RBL VSS WK VDD q10 VDD VSS yd_half
+Xb10 RBLB VSS WK q10 VDD VDD VSS yd_half
+Xa11 RBL VSS WK VDD q11 VDD VSS yd_half
+Xb11 RBLB VSS WK q11 VDD VDD VSS yd_half
+.ends
+Xlrcol rbl rblb rwlf wkf vdd vss ld_rcol
+
 .tran 10p 76n
 
 .control
 set num_threads=1
 save clk wake sae saef pre_n pref wk wkf csw2 csrb3 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9
 + wl10 wl11 wl12 wl13 wl14 wl15 wlf0 wlf5 wlf10 wlf15 xdut.wlen xdut.pb0 xdut.col0 vdd
-+ xdut.s4 xdut.s9 xdut.en xdut.c4
++ xdut.l3 xdut.cenn xdut.c2 xdut.wloff rdone rwl rwlf rbl xrep.rsbl
 run
 let vd = v(vdd)[0]
 let half = vd/2
@@ -319,9 +379,14 @@ meas tran t_prrise trig v(pre_n) val=$&half rise=1 targ v(wl15) val=$&lo10 rise=
 meas tran t_csrb_iso trig v(sae) val=$&half rise=1 targ v(csrb3) val=$&half rise=1
 meas tran t_clkwlen trig v(clk) val=$&half rise=1 targ v(xdut.wlen) val=$&half rise=1
 meas tran t_wlenwl trig v(xdut.wlen) val=$&half rise=1 targ v(wlf15) val=$&half rise=1
-meas tran t_tapf trig v(xdut.wlen) val=$&half rise=1 targ v(xdut.s4) val=$&half rise=1
+meas tran t_wlen_rdone trig v(xdut.wlen) val=$&half rise=1 targ v(rdone) val=$&half rise=1
+meas tran t_rdone_sae_f trig v(rdone) val=$&half rise=1 targ v(sae) val=$&half rise=1
+meas tran t_rwl_wl trig v(wlf15) val=$&half rise=1 targ v(rwlf) val=$&half rise=1
+meas tran t_sae_wloff trig v(sae) val=$&half rise=1 targ v(wlf15) val=$&half fall=1
+meas tran t_sae_rwloff trig v(sae) val=$&half rise=1 targ v(rwlf) val=$&half fall=1
+meas tran rsbl_min min v(xrep.rsbl) from=2n to=7n
 * c2: row 0 read, long tap
-meas tran t_tapl trig v(xdut.wlen) val=$&half rise=2 targ v(xdut.s9) val=$&half rise=2
+meas tran t_rdone_sae_l trig v(rdone) val=$&half rise=2 targ v(sae) val=$&half rise=2
 meas tran t_slong trig v(wlf0) val=$&half rise=1 targ v(sae) val=$&half rise=2
 meas tran t_cslong trig v(clk) val=$&half rise=2 targ v(sae) val=$&half rise=2
 meas tran t_sfall2 trig v(clk) val=$&half fall=2 targ v(sae) val=$&half fall=2
@@ -333,13 +398,14 @@ meas tran t_csw trig v(clk) val=$&half rise=3 targ v(csw2) val=$&half rise=1
 meas tran t_prcsw trig v(csw2) val=$&half fall=1 targ v(pre_n) val=$&half fall=3
 meas tran t_prwl3 trig v(wlf5) val=$&lo10 fall=1 targ v(pre_n) val=$&half fall=3
 * c4: EN falls (CEN high) before PRE_N's early tap rises: no PRE_N pulse on an idle cycle
-meas tran t_enmargin trig v(xdut.en) val=$&half fall=1 td=31n targ v(xdut.c4) val=$&half rise=1 td=31n
+meas tran t_enmargin trig v(xdut.cenn) val=$&half fall=1 td=31n targ v(xdut.c2) val=$&half rise=1 td=31n
 * c6: ACC_EN falls 0.3 ns after the falling edge, as when SLEEP rose in the high phase
 meas tran t_prwl6 trig v(wlf5) val=$&lo10 fall=2 targ v(pre_n) val=$&half fall=5
 * c5, c6: back to back, 1.5 ns low time, long tap
 meas tran t_sc5 trig v(clk) val=$&half rise=5 targ v(sae) val=$&half rise=3
 meas tran t_sc6 trig v(clk) val=$&half rise=6 targ v(sae) val=$&half rise=4
 meas tran t_prlow trig v(pre_n) val=$&half fall=4 targ v(pre_n) val=$&half rise=5
+meas tran t_rdone_reset trig v(rdone) val=$&half fall=3 targ v(xdut.wlen) val=$&half rise=5
 * WK
 meas tran t_wk trig v(wake) val=$&half rise=1 targ v(wkf) val=$&hi90 rise=1
 meas tran t_wkfall trig v(wake) val=$&half fall=1 targ v(wkf) val=$&lo10 fall=1
@@ -448,12 +514,24 @@ let o_saesp = sae_sp*1e3
 let o_pre = pre_idle*1e3
 let o_clkwlen = t_clkwlen*1e9
 let o_wlenwl = t_wlenwl*1e9
-let o_tapf = t_tapf*1e9
-let o_tapl = t_tapl*1e9
+let o_wlrd = t_wlen_rdone*1e9
+let o_rdsf = t_rdone_sae_f*1e9
+let o_rdsl = t_rdone_sae_l*1e9
+let o_rwlwl = t_rwl_wl*1e9
+let o_wloff = t_sae_wloff*1e9
+let o_rwloff = t_sae_rwloff*1e9
+let o_rdrst = t_rdone_reset*1e9
+let o_rsbl = rsbl_min
 echo "t_clk_wlen_ns = $&o_clkwlen"
 echo "t_wlen_wl_far_ns = $&o_wlenwl"
-echo "t_wlen_fast_tap_ns = $&o_tapf"
-echo "t_wlen_long_tap_ns = $&o_tapl"
+echo "t_wlen_rdone_ns = $&o_wlrd"
+echo "t_rdone_sae_fast_ns = $&o_rdsf"
+echo "t_rdone_sae_long_ns = $&o_rdsl"
+echo "t_rwl_after_wl_far_ns = $&o_rwlwl"
+echo "t_sae_wl_off_ns = $&o_wloff"
+echo "t_sae_rwl_off_ns = $&o_rwloff"
+echo "t_rdone_reset_before_wlen_ns = $&o_rdrst"
+echo "rsbl_min_v = $&o_rsbl"
 echo "t_wl_far_ns = $&o_t_wl_far"
 echo "wl_rise_ns = $&o_wl_rise"
 echo "t_sae_fast_ns = $&o_sfast"

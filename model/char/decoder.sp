@@ -20,17 +20,22 @@ xbhi hi_s 0 0 vdrv vdrv hi sky130_fd_sc_hd__buf_2
 
 * the decoder: CEN low, WEN high, A = 63, ACC_EN high
 * powered on vdd without the header (its drop costs 0.05% of fast access at ss_cold), never isolated
-xdec clk lo hi hi hi hi hi hi hi hi fast wake hi
+xdec clk lo hi hi hi hi hi hi hi hi fast wake hi rdone
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vdd 0 yd_decoder
++ rwl wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vdd 0 yd_decoder
 
-* its loads: the extracted array on WL and WK, the precharge on PRE_N, the column mux on
-* CSRB and CSW, the sense amplifiers on SAE. The periphery's bitline ports sit on nets of
+* its loads: the extracted array on WL, RWL and WK, the precharge on PRE_N, the column mux
+* on CSRB and CSW, the sense amplifiers on SAE; the replica's periphery and detector on RBL,
+* with RDONE's wire back to the decoder as in yd_core. The periphery's bitline ports sit on nets of
 * their own, so the array's bitlines float and carry only the test charge below.
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wk vdda 0 yd_array
++ rbl rblb rwl wk vdda 0 yd_array
+xrep rbl rblb pre_n rdone_far vdd vdd 0 yd_replica
+rrdone rdone_far rdone sky130_fd_pr__res_generic_m2 w=0.14 l=140
+crdone1 rdone_far 0 8f
+crdone2 rdone 0 8f
 xpre pbl0 pbl1 pbl2 pbl3 pbl4 pbl5 pbl6 pbl7 pbl8 pbl9 pbl10 pbl11 pbl12 pbl13 pbl14 pbl15
 + pblb0 pblb1 pblb2 pblb3 pblb4 pblb5 pblb6 pblb7 pblb8 pblb9 pblb10 pblb11 pblb12 pblb13 pblb14 pblb15
 + pre_n vdd 0 yd_precharge
@@ -46,6 +51,7 @@ ibl bl15 0 PULSE(0 10u 0.2n 1p 1p 0.5n 100n)
 * bitlines precharged; the cells are preloaded with the physical checkerboard by the script
 .ic v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd} v(bl2)={vdd} v(blb2)={vdd} v(bl3)={vdd} v(blb3)={vdd} v(bl4)={vdd} v(blb4)={vdd} v(bl5)={vdd} v(blb5)={vdd} v(bl6)={vdd} v(blb6)={vdd} v(bl7)={vdd} v(blb7)={vdd}
 .ic v(bl8)={vdd} v(blb8)={vdd} v(bl9)={vdd} v(blb9)={vdd} v(bl10)={vdd} v(blb10)={vdd} v(bl11)={vdd} v(blb11)={vdd} v(bl12)={vdd} v(blb12)={vdd} v(bl13)={vdd} v(blb13)={vdd} v(bl14)={vdd} v(blb14)={vdd} v(bl15)={vdd} v(blb15)={vdd}
+.ic v(rbl)={vdd} v(rblb)={vdd}
 
 .control
 set num_threads=1

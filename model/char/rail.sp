@@ -25,26 +25,27 @@ xlrdy2 rail_rdy lo 0 0 vdd vdd nrdy2 sky130_fd_sc_hd__and2_0
 
 * clamps of the switched drivers' outputs and ISO_N, ISO high as in standby
 xiso hi iso_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wk pre_n sae csw0 csw1 csw2 csw3 wk_rdy vdd 0 yd_iso
++ rwl wk pre_n sae csw0 csw1 csw2 csw3 wk_rdy vdd 0 yd_iso
 
-* VDDP's load: the decoder, the write drivers, the sense slices' detect inverters and the
-* WK detector, wired as in yd_core
-xdec lo hi hi lo lo lo lo lo lo lo lo lo iso_n
+* VDDP's load: the decoder, the write drivers, the sense slices' detect inverters, the
+* replica's detector and the WK detector, wired as in yd_core
+xdec lo hi hi lo lo lo lo lo lo lo lo lo iso_n rdone
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vddp 0 yd_decoder
++ rwl wk pre_n sae csrb0 csrb1 csrb2 csrb3 csw0 csw1 csw2 csw3 vdd vddp 0 yd_decoder
 xwr lo lo lo lo lo csw0 csw1 csw2 csw3 csrb0 csrb1 csrb2 csrb3
 + bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 vdd vddp 0 yd_write
 xsa sae pre_n sbl0 sbl1 sbl2 sbl3 sblb0 sblb1 sblb2 sblb3 q0 q1 q2 q3 vdd vddp 0 yd_sense
 xdet wk wk_rdy vddp 0 yd_wk_det
+xrep rbl rblb pre_n rdone vdd vddp 0 yd_replica
 
 * the switched drivers' loads: the extracted array on WL and WK, the precharge on PRE_N.
 * The bitlines stay on VDD through the precharge, with both muxes off.
 xarr bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ wk vdd 0 yd_array
++ rbl rblb rwl wk vdd 0 yd_array
 xpre bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + pre_n vdd 0 yd_precharge

@@ -33,16 +33,17 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 | block | file that signoff reads | ports |
 |---|---|---|
 | yd_cell | build/xschem/yd_cell.spice (netlisted from xschem/yd_cell.sch) | BL BLB WL WK VDD VSS |
-| yd_array, yd_array_wl | build/spice/yd_array.spice, build/spice/yd_array_wl.spice (typed out by scripts/gen_array.py); the layout build/layout/yd_array.mag (drawn by layout/yd_array.tcl), whose extraction stands in for yd_array in the rows on the extracted array | BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (yd_array_wl adds WKF, the far end of WK, before VDD) |
-| yd_decoder | spice/yd_decoder.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK CEN WEN A5 A4 A3 A2 A1 A0 ACC_EN FAST WAKE ISO_N WL0..WL15 WK PRE_N SAE CSRB0..CSRB3 CSW0..CSW3 VDD VDDP VSS |
+| yd_array, yd_array_wl | build/spice/yd_array.spice, build/spice/yd_array_wl.spice (typed out by scripts/gen_array.py); the layout build/layout/yd_array.mag (drawn by layout/yd_array.tcl), whose extraction stands in for yd_array in the rows on the extracted array | BL0..BL15 BLB0..BLB15 WL0..WL15 RBL RBLB RWL WK VDD VSS (yd_array_wl adds WKF, the far end of WK, before VDD) |
+| yd_decoder | spice/yd_decoder.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK CEN WEN A5 A4 A3 A2 A1 A0 ACC_EN FAST WAKE ISO_N RDONE WL0..WL15 RWL WK PRE_N SAE CSRB0..CSRB3 CSW0..CSW3 VDD VDDP VSS |
+| yd_replica | spice/yd_replica.spice (hand-written, included by yd_core; its leaf cells come with yd_precharge, yd_write and yd_sense) | RBL RBLB PRE_N RDONE VDD VDDP VSS |
 | yd_precharge | spice/yd_precharge.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | BL0..BL15 BLB0..BLB15 PRE_N VDD VSS |
 | yd_write | spice/yd_write.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK D3 D2 D1 D0 CSW0..CSW3 CSRB0..CSRB3 BL0..BL15 BLB0..BLB15 SBL0..SBL3 SBLB0..SBLB3 VDD VDDP VSS |
 | yd_sense | spice/yd_sense.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | SAE PRE_N SBL0..SBL3 SBLB0..SBLB3 Q0..Q3 VDD VDDP VSS |
 | yd_seq | build/spice/yd_seq.spice (synthesised) | CLK SLEEP LL RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS |
 | yd_wk_det | build/xschem/yd_wk_det.spice (netlisted from xschem/yd_wk_det.sch, included by yd_core) | WKF WK_RDY VDD VSS |
 | yd_pwr | build/xschem/yd_pwr.spice (netlisted from xschem/yd_pwr.sch, included by yd_core) | PWR_N VDDP RAIL_RDY VDD VSS |
-| yd_iso | spice/yd_iso.spice (hand-written, included by yd_core; its clamp is xschem/yd_clamp.sch) | ISO ISO_N WL0..WL15 WK PRE_N SAE CSW0..CSW3 WK_RDY VDD VSS |
-| yd_core | spice/yd_core.spice | CLK CEN WEN A5..A0 D3..D0 Q3..Q0 SLEEP LL RST_N READY BL0..BL15 BLB0..BLB15 WL0..WL15 WK WKF VDD VSS |
+| yd_iso | spice/yd_iso.spice (hand-written, included by yd_core; its clamp is xschem/yd_clamp.sch) | ISO ISO_N WL0..WL15 RWL WK PRE_N SAE CSW0..CSW3 WK_RDY VDD VSS |
+| yd_core | spice/yd_core.spice | CLK CEN WEN A5..A0 D3..D0 Q3..Q0 SLEEP LL RST_N READY BL0..BL15 BLB0..BLB15 WL0..WL15 RBL RBLB RWL WK WKF VDD VSS |
 | yd_macro, yd_macro_wl | spice/yd_macro.spice, spice/yd_macro_wl.spice | CLK CEN WEN A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 Q3 Q2 Q1 Q0 SLEEP LL RST_N READY VDD VSS |
 
 ## Control signals (all full-swing; see Gated standby for the domain of each)
@@ -50,11 +51,13 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 | signal | from | to | meaning |
 |---|---|---|---|
 | WLEN (inside the decoder) | decoder | decoder | CLK & CLK_delayed & ~CEN_q & ACC_EN: rises after the input flops' clock-to-Q and the predecode have settled, falls with CLK |
-| WLr | decoder | array | WLEN & (A5..A2 == r) |
+| WLr | decoder | array | WLEN & ~WLOFF & (A5..A2 == r) |
+| RWL | decoder | array (replica column) | WLEN & ~WLOFF & RD_q |
+| RDONE | yd_replica | decoder | RBL below the detector's switching point |
 | PRE_N | decoder | precharge, sense | low = precharge and equalise bitlines (and the sense amps' own nodes) to VDD. High only during an access: it rises after CLK rises (access taken: ~CEN_q & ACC_EN) and before any WL rises, and falls only after every WL and write drive has fallen. With no access (CEN high, standby) it stays low, so idle bitlines are always precharged |
 | CSRBk | decoder | write (read mux) | active low: PMOS read pass of mux position k on (bitline pair onto SBL/SBLB) = ~(WLEN & RD_q & (A1..A0 == k) & ~SAE); the mux isolates the sense amp's nodes when SAE rises |
 | CSWk | decoder | write (write mux) | active high: NMOS write pass of mux position k = WLEN & WR_q & (A1..A0 == k) |
-| SAE | decoder | sense | WLEN & tap(WLEN) & RD_q; the tap is the fast one if FAST, else the long one; every stage of the delay chain is gated by WLEN so that each tap falls within a few gate delays of WLEN, whatever the low time |
+| SAE | decoder | sense | WLEN & (FAST & RDONE \| LTAP), LTAP = RDONE after two delay stages; every stage is gated by WLEN so that LTAP falls within a few gate delays of WLEN, whatever the low time. RDONE rises only on a read |
 | WK | decoder (driver) | array | sleep NMOS gates: follows WAKE; high = sleep devices on (fast mode) |
 | WK_RDY | yd_wk_det | yd_seq | the far end of WK (WKF) is above the detector's switching point, 0.53 to 0.79 VDD over the corners (DC sweeps of the design review, case W5) |
 | WAKE, FAST, ACC_EN, READY | yd_seq | decoder, pin | see the sequencer below |
@@ -65,12 +68,13 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 
 1. CLK rises: rising-edge flip-flops take A, CEN, WEN (decoder) and D (write).
 2. PRE_N rises (precharge off) if the access is taken; then WLEN and the selected WL rise.
-3. Read: CSRBk low passes the selected pair to SBLb/SBLBb; SAE rises at the tap's delay,
-   CSRBk goes high (isolating), the latch resolves, the output latch is set or reset only
-   through gates qualified by SAE, Q switches. Write: CSWk passes the write driver's levels
+3. Read: CSRBk low passes the selected pair to SBLb/SBLBb; RWL discharges RBL and RDONE
+   rises; SAE rises (at once in fast mode, two stages later in low-leakage mode), CSRBk
+   goes high (isolating), the latch resolves, the output latch is set or reset only
+   through gates qualified by SAE, Q switches. WLOFF brings every word line and RWL down. Write: CSWk passes the write driver's levels
    (from the D flip-flops) onto the selected pair; Q holds.
-4. CLK falls: WLEN, WL, SAE, CSW fall; then PRE_N falls and precharges every pair and the
-   sense amps' nodes to VDD.
+4. CLK falls: WLEN, WL (of a write), SAE, CSW fall; then PRE_N falls and precharges every
+   pair, RBL and the sense amps' nodes to VDD, and RDONE falls.
 
 ## Replica timing
 
@@ -83,11 +87,11 @@ process, supply, temperature and mode.
 |---|---|---|
 | replica column | yd_array (drawn) | a 17th column of 16 yd_rcell (yd_cell with QB tied to VDD, so it always reads 0) beyond column 15; rows 12 to 15 (k = 4) have their word-line gates on RWL, rows 0 to 11 on VSS; sleep devices on WK; bitlines RBL and RBLB |
 | RWL driver | yd_decoder | RPA = WLEN & RD_q & ~WLOFF (and3b, as the PA gates), then a yd_dec_wldrv as for a word line; RWL runs across the array's width like a word line |
-| replica periphery | yd_replica | a precharge column and a read-mux column as the real ones, with the read pass always on, a sense slice whose SAE is tied low (the sense node's load), and the detector |
-| detector | yd_replica | skewed inverter on the replica sense node RSBL (PMOS 2.0/0.15, NMOS 0.42/0.15): RDONE rises when RSBL has fallen to its switching point, about 0.45 VDD below VDD |
+| replica periphery | yd_replica (VDD; detector on VDDP) | a precharge column and a read-mux column as the real ones, with the read pass always on, and a sense slice whose SAE is tied low: RBL carries a real bitline's load |
+| detector | yd_replica | skewed inverter on RBL itself (PMOS 2.0/0.15, NMOS 0.42/0.15): RDONE rises when RBL has fallen to its switching point, 0.37 to 0.58 VDD below VDD over the corners. RDONE returns to the decoder on 140 um of metal 2 |
 | SAE | yd_decoder | SAEN = a22oi(RDONE, WLEN & FAST, LTAP, WLEN), SAE = inverter: two stages from RDONE |
-| long tap LTAP | yd_decoder | three yd_dec_dly2 stages from RDONE, gated by WLEN (about 0.3 ns at tt) |
-| word-line reset | yd_decoder | WLOFF = o21a(SAE, WLOFF, CKC): set by SAE, held until CLK falls. The PA gates and RPA take ~WLOFF, so every word line and RWL fall about 0.3 ns after SAE |
+| long tap LTAP | yd_decoder | two yd_dec_dly2 stages from RDONE, gated by WLEN |
+| word-line reset | yd_decoder (VDDP) | WLOFF = o21a(SAE, WLOFF, WLEN): set by SAE, held until WLEN falls with CLK. The PA gates (and4b) and RPA take ~WLOFF, so every word line and RWL fall 0.4 to 0.8 ns after SAE |
 
 The bitline split at SAE has two parts (C_BL is the bitline, C_SN the sense node and read
 mux, V_DET the fall of RSBL at the detector's switching point):
@@ -95,6 +99,9 @@ mux, V_DET the fall of RSBL at the detector's switching point):
 split = V_DET / k x (C_RBL + C_RSN) / (C_BL + C_SN) + I_cell x t_RDONE-SAE / (C_BL + C_SN)
 
 The replica's loads equal the real ones, so the first term is V_DET / k, about 200 mV at tt.
+The detector sits on RBL, not on the replica sense node: that node hangs behind the
+always-on PMOS read pass and stops falling near its threshold above VSS, which at the cold
+corners lies above the detector's switching point.
 The second term is the cell's slope (5 to 6 mV/ps at tt into about 24 fF) times the two
 stages from RDONE to SAE. The split must stay at least the sense amplifier's 3-sigma offset
 plus 50 mV for a read cell 3 sigma weak against the 4-cell replica. The offset's sigma is
@@ -107,8 +114,9 @@ after WLEN, after every word line, which the word-line reset has already brought
 read. RDONE falls when PRE_N precharges RSBL, and every chain stage and SAE fall with WLEN.
 
 The clock chain that covers the input flops' clock-to-Q and the predecode before WLEN
-(N_CLK) is cut from four stages to what the decoder's block bench shows the worst corner
-needs.
+(N_CLK) is cut from four stages to two, and WLEN takes the CEN flop's Q_N and ACC_EN
+straight into its and3 gate. The decoder's block bench holds the predecode 0.17 to 0.28 ns
+ahead of WLEN and CEN's flop 0.08 to 0.13 ns ahead of the chain at tt, ss_cold and ff_hot.
 
 ## Sequencer (yd_seq, synthesised from rtl/yd_seq.sv)
 
