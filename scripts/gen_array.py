@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the yellow-doze cell array: 16 x 16 yd_cell, bare and with estimated wire loads.
+"""Type out the yellow-doze cell array: 16 x 16 yd_cell and a replica column, bare and with wire loads.
 
     python3 scripts/gen_array.py --out DIR [--half build/xschem/yd_half.spice]
 
@@ -14,14 +14,26 @@ xr<r>c<c>_q, xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid. These are the 
 that the extraction of the drawn array gives the same nets, so one probe or .ic line
 reaches a storage node in every view, also where the array sits inside yd_macro.
 
-Ports: BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (doc/blocks.md).
+The replica column is column 16, at the far end of the word lines: 16 replica cells
+(yd_rcell, xschem/yd_rcell.sch) whose QB is tied to VDD, so that each holds Q = 0 and
+discharges RBL when its word line is high. Rows 12 to 15 have their word-line gates on
+RWL, rows 0 to 11 on VSS; their sleep devices are on WK like every other cell's. Replica
+cell r is typed out as xr<r>c16, with the nets xr<r>c16_q, xr<r>c16_x1_mid and
+xr<r>c16_x2_mid.
+
+Ports: BL0..BL15 BLB0..BLB15 WL0..WL15 RBL RBLB RWL WK VDD VSS (doc/blocks.md).
 Floor plan (doc/blocks.md and the layout): word lines and WK are driven from the column-0
 end, the bitlines are precharged, written and sensed at the row-0 end. Port BLc is the
 row-0 end of column c's bitline; port WLr is the column-0 end of row r's word line; port
 WK is the row-0 end of a vertical WK trunk beside column 0, from which a strap runs along
-each row. Each line of yd_array_wl is a ladder with one kit metal resistor and one
-capacitor per cell pitch; cell (r, c) taps BL/BLB after r + 1 segments, WL after c + 1
-segments and WK after r + 1 trunk and c + 1 strap segments.
+each row through the replica column. RBL and RBLB are the row-0 ends of the replica
+column's bitlines. Port RWL is beside WL15 at the column-0 end: RWL runs along the top of
+the array above the VDD rail, comes down beside the replica column and reaches rows 12 to
+15 through their replica straps. Each line of yd_array_wl is a ladder with one kit metal
+resistor and one capacitor per cell pitch; cell (r, c) taps BL/BLB (RBL/RBLB) after r + 1
+segments, WL after c + 1 segments and WK after r + 1 trunk and c + 1 strap segments;
+replica cell r of rows 12 to 15 taps RWL after 17 top segments, 16 - r down segments and
+one strap segment.
 """
 import argparse
 import os
@@ -30,6 +42,8 @@ import sys
 
 ROWS = 16
 COLS = 16
+REPLICA = COLS  # column index of the replica column
+RWL_ROWS = range(12, 16)  # k = 4 replica cells on RWL; the others have their word line on VSS
 
 # Cell pitch of the drawn cell (layout/yd_array.tcl): 8.6 um along a row, 2.1 um along a
 # column, 18.06 um^2 per bit.
@@ -50,12 +64,18 @@ WIRES = {
     "WL": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 1.90),
     "WKS": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 2.23),
     "WKT": ("sky130_fd_pr__res_generic_m2", 0.50, PITCH_Y, 0.18),
+    "RWLT": ("sky130_fd_pr__res_generic_m1", 0.23, PITCH_X, 1.09),
+    "RWLD": ("sky130_fd_pr__res_generic_m2", 0.28, PITCH_Y, 0.25),
+    "RWLS": ("sky130_fd_pr__res_generic_m1", 0.23, 11.2, 1.80),
 }
 WIRE_TEXT = {
     "BL": "bitlines BL, BLB: metal 2, vertical, with the access drain contacts",
     "WL": "word lines: metal 1 strap along the row, local poly gates contacted in each half-cell",
     "WKS": "WK strap of each row: metal 1, with the sleep-gate poly contacted at each column edge",
     "WKT": "WK trunk beside column 0: metal 2, 0.5 um wide, vertical",
+    "RWLT": "RWL along the top of the array: metal 1 above the VDD rail, from the pin to the replica column",
+    "RWLD": "RWL down beside the replica column: metal 2, from the top to row 12",
+    "RWLS": "RWL strap of replica rows 12 to 15: metal 1 across the replica cell and the VSS trunk",
 }
 
 
@@ -65,14 +85,14 @@ def ports(loads=False):
         [f"BL{c}" for c in range(COLS)]
         + [f"BLB{c}" for c in range(COLS)]
         + [f"WL{r}" for r in range(ROWS)]
-        + ["WK"]
+        + ["RBL", "RBLB", "RWL", "WK"]
         + (["WKF"] if loads else [])
         + ["VDD", "VSS"]
     )
 
 
 def wk_node(r, c):
-    return "WKF" if (r, c) == (ROWS - 1, COLS - 1) else f"wk{r}_{c}"
+    return "WKF" if (r, c) == (ROWS - 1, REPLICA) else f"wk{r}_{c}"
 
 
 def cap_ff(kind):
@@ -103,10 +123,14 @@ def read_half(path):
 
 
 def cell_devices(half, r, c, bl, blb, wl, wk):
-    """Device lines of cell (r, c): half x1 holds Q and reaches BL, half x2 holds QB and reaches BLB."""
+    """Device lines of cell (r, c): half x1 holds Q and reaches BL, half x2 holds QB and reaches BLB.
+
+    In the replica column QB is VDD: x1's IN and x2's OUT are on VDD.
+    """
     cell = f"xr{r}c{c}"
+    qb = "VDD" if c == REPLICA else f"{cell}_qb"
     out = []
-    for name, line, node_in, node_out in (("x1", bl, f"{cell}_qb", f"{cell}_q"), ("x2", blb, f"{cell}_q", f"{cell}_qb")):
+    for name, line, node_in, node_out in (("x1", bl, qb, f"{cell}_q"), ("x2", blb, f"{cell}_q", qb)):
         nets = {"BL": line, "WL": wl, "WK": wk, "IN": node_in, "OUT": node_out, "VDD": "VDD", "VSS": "VSS",
                 "MID": f"{cell}_{name}_mid"}
         for tokens in half:
@@ -117,7 +141,8 @@ def cell_devices(half, r, c, bl, blb, wl, wk):
 
 def header(subckt, loads):
     out = [
-        f"* {subckt}: 16 x 16 yd_cell array" + (" with estimated wire loads." if loads else ", bare."),
+        f"* {subckt}: 16 x 16 yd_cell array and a replica column of 16 yd_rcell"
+        + (" with estimated wire loads." if loads else ", bare."),
         "* generated by scripts/gen_array.py, do not edit.",
     ]
     if not loads:
@@ -130,7 +155,9 @@ def header(subckt, loads):
         "* precharged at the row-0 end. Port BLc/BLBc = row-0 end of column c's bitlines,",
         "* port WLr = column-0 end of row r's word line, port WK = row-0 end of the WK trunk",
         "* beside column 0, with a strap along each row; port WKF = the far end of WK (row 15,",
-        "* column 15), where the WK detector of the core senses it.",
+        "* replica column), where the WK detector of the core senses it. Port RBL/RBLB = row-0",
+        "* end of the replica bitlines; port RWL = column-0 end of the replica word line, which",
+        "* runs along the top of the array and down beside the replica column to rows 12 to 15.",
         f"* Cell pitch of the drawn cell: {PITCH_X:g} um along a row x {PITCH_Y:g} um along a column.",
         "* Loads per cell pitch: one kit metal resistor (corner sheet resistance) and one",
         "* capacitor to VSS (the drawn line's extracted wiring capacitance per cell). Plain",
@@ -146,6 +173,7 @@ def netlist(subckt, half, loads=True):
     out = header(subckt, loads) + [
         "* Cell (r, c): the devices of two yd_half (junction areas included), nets xr<r>c<c>_q,",
         "* xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid as in the extracted layout.",
+        "* Replica cell (r, 16): QB is VDD; word line on RWL in rows 12 to 15, on VSS below.",
         "",
         f".subckt {subckt} " + " ".join(ports(loads)),
     ]
@@ -154,16 +182,20 @@ def netlist(subckt, half, loads=True):
             for c in range(COLS):
                 out.append(f"* cell r{r} c{c}")
                 out += cell_devices(half, r, c, f"BL{c}", f"BLB{c}", f"WL{r}", "WK")
+            out.append(f"* replica cell r{r}")
+            out += cell_devices(half, r, REPLICA, "RBL", "RBLB", "RWL" if r in RWL_ROWS else "VSS", "WK")
         out += [f".ends {subckt}", ""]
         return "\n".join(out)
-    # bitlines: port at the row-0 end, node bl<c>_<r> at row r
-    for c in range(COLS):
-        out.append(f"* column {c} bitlines")
-        for line, port in (("bl", f"BL{c}"), ("blb", f"BLB{c}")):
+    # bitlines: port at the row-0 end, node bl<c>_<r> at row r, rbl_<r> in the replica column
+    lines = [(f"column {c} bitlines", f"bl{c}", f"BL{c}", f"blb{c}", f"BLB{c}") for c in range(COLS)]
+    lines.append(("replica bitlines", "rbl", "RBL", "rblb", "RBLB"))
+    for text, bl, bl_port, blb, blb_port in lines:
+        out.append(f"* {text}")
+        for line, port in ((bl, bl_port), (blb, blb_port)):
             prev = port
             for r in range(ROWS):
-                node = f"{line}{c}_{r}"
-                out += segment(f"{line}{c}_{r}", prev, node, "BL")
+                node = f"{line}_{r}"
+                out += segment(node, prev, node, "BL")
                 prev = node
     # word lines: port at the column-0 end, node wl<r>_<c> at column c
     for r in range(ROWS):
@@ -173,6 +205,16 @@ def netlist(subckt, half, loads=True):
             node = f"wl{r}_{c}"
             out += segment(f"wl{r}_{c}", prev, node, "WL")
             prev = node
+    # RWL: along the top to rwlt<c>, down beside the replica column to rwld<r>, strap to rwl<r>
+    out.append("* replica word line")
+    prev = "RWL"
+    for c in range(COLS + 1):
+        out += segment(f"rwlt{c}", prev, f"rwlt{c}", "RWLT")
+        prev = f"rwlt{c}"
+    for r in reversed(RWL_ROWS):
+        out += segment(f"rwld{r}", prev, f"rwld{r}", "RWLD")
+        out += segment(f"rwl{r}", f"rwld{r}", f"rwl{r}", "RWLS")
+        prev = f"rwld{r}"
     # WK: trunk nodes wkt<r> beside column 0, straps wk<r>_<c>; the far end is port WKF
     out.append("* WK trunk beside column 0")
     prev = "WK"
@@ -182,7 +224,7 @@ def netlist(subckt, half, loads=True):
     for r in range(ROWS):
         out.append(f"* row {r} WK strap")
         prev = f"wkt{r}"
-        for c in range(COLS):
+        for c in range(COLS + 1):
             node = wk_node(r, c)
             out += segment(f"wk{r}_{c}", prev, node, "WKS")
             prev = node
@@ -190,6 +232,9 @@ def netlist(subckt, half, loads=True):
         for c in range(COLS):
             out.append(f"* cell r{r} c{c}")
             out += cell_devices(half, r, c, f"bl{c}_{r}", f"blb{c}_{r}", f"wl{r}_{c}", wk_node(r, c))
+        out.append(f"* replica cell r{r}")
+        wl = f"rwl{r}" if r in RWL_ROWS else "VSS"
+        out += cell_devices(half, r, REPLICA, f"rbl_{r}", f"rblb_{r}", wl, wk_node(r, REPLICA))
     out += [f".ends {subckt}", ""]
     return "\n".join(out)
 

@@ -3,7 +3,10 @@
 Each cell's access and sleep devices are traced through the resistor ladders back to a
 port: the bitlines of cell (r, c) must reach BLc/BLBc after r + 1 segments (sensed at the
 row-0 end), its word line WLr after c + 1 segments (driven from the column-0 end), and WK
-after r + 1 trunk plus c + 1 strap segments. The bare view must hold no wire at all.
+after r + 1 trunk plus c + 1 strap segments. The replica column (column 16) has QB on
+VDD, its bitlines on RBL/RBLB, the word lines of rows 12 to 15 on RWL (17 segments along
+the top, 16 - r down, one strap) and those of rows 0 to 11 on VSS. The bare view must hold
+no wire at all.
 """
 import collections
 import pathlib
@@ -20,8 +23,10 @@ PORTS = (
     [f"BL{c}" for c in range(16)]
     + [f"BLB{c}" for c in range(16)]
     + [f"WL{r}" for r in range(16)]
-    + ["WK", "VDD", "VSS"]
+    + ["RBL", "RBLB", "RWL", "WK", "VDD", "VSS"]
 )
+REPLICA = 16
+RWL_ROWS = range(12, 16)
 # Half-cell device: drain, gate, source, bulk (x1 holds Q, x2 holds QB)
 HALF_NETS = {
     "mp": ("out", "in", "VDD", "VDD"),
@@ -77,12 +82,13 @@ def test_header_and_ports(out, name):
 def test_cells_hold_the_half_cells_devices(out, name):
     _, _, body = parse(out / f"{name}.spice", name)
     cells = devices_by_cell(body)
-    assert sorted(cells) == [(r, c) for r in range(16) for c in range(16)]
+    assert sorted(cells) == [(r, c) for r in range(16) for c in range(17)]
     for (r, c), devices in cells.items():
         assert len(devices) == 10
         cell = f"xr{r}c{c}"
+        qb = "VDD" if c == REPLICA else f"{cell}_qb"
         for (half, kind), t in devices.items():
-            out_node, in_node = (f"{cell}_q", f"{cell}_qb") if half == "x1" else (f"{cell}_qb", f"{cell}_q")
+            out_node, in_node = (f"{cell}_q", qb) if half == "x1" else (qb, f"{cell}_q")
             nets = {"out": out_node, "in": in_node, "mid": f"{cell}_{half}_mid", "VDD": "VDD", "VSS": "VSS"}
             for want, got in zip(HALF_NETS[kind], t[1:5]):
                 if want in nets:
@@ -99,9 +105,38 @@ def test_bare_view_has_no_wires(out):
     assert not [t for t in body if t[0][0] in "RrCc"]
     cells = devices_by_cell(body)
     for (r, c), devices in cells.items():
-        assert devices["x1", "ma"][1:3] == [f"BL{c}", f"WL{r}"]
-        assert devices["x2", "ma"][1:3] == [f"BLB{c}", f"WL{r}"]
+        if c == REPLICA:
+            wl = "RWL" if r in RWL_ROWS else "VSS"
+            assert devices["x1", "ma"][1:3] == ["RBL", wl]
+            assert devices["x2", "ma"][1:3] == ["RBLB", wl]
+        else:
+            assert devices["x1", "ma"][1:3] == [f"BL{c}", f"WL{r}"]
+            assert devices["x2", "ma"][1:3] == [f"BLB{c}", f"WL{r}"]
         assert devices["x1", "ms"][2] == devices["x2", "ms"][2] == "WK"
+
+
+@pytest.mark.parametrize("name", ["yd_array", "yd_array_wl"])
+def test_replica_column(out, name):
+    _, _, body = parse(out / f"{name}.spice", name)
+    cells = devices_by_cell(body)
+    replica = {r: devices for (r, c), devices in cells.items() if c == REPLICA}
+    assert sorted(replica) == list(range(16))
+    on_rwl = [r for r, d in replica.items() if d["x1", "ma"][2] != "VSS"]
+    on_vss = [r for r, d in replica.items() if d["x1", "ma"][2] == d["x2", "ma"][2] == "VSS"]
+    assert on_rwl == list(RWL_ROWS)
+    assert on_vss == list(range(12))
+    for r, d in replica.items():
+        # QB on VDD: x1's input gates and x2's output node
+        assert d["x1", "mp"][2] == d["x1", "mna"][2] == d["x1", "mnb"][2] == "VDD"
+        assert d["x2", "mp"][1] == d["x2", "mna"][1] == d["x2", "ma"][3] == "VDD"
+        assert d["x1", "ma"][3] == d["x2", "mp"][2] == f"xr{r}c16_q"
+    # no replica gate on a real row's word line, no real gate on RWL
+    for (r, c), d in cells.items():
+        gates = {d["x1", "ma"][2], d["x2", "ma"][2]}
+        if c == REPLICA:
+            assert not any(re.fullmatch(r"WL\d+|wl\d+_\d+", g) for g in gates)
+        else:
+            assert not any(g == "RWL" or g.startswith("rwl") for g in gates)
 
 
 def test_wire_loads_follow_the_floor_plan(out):
@@ -139,13 +174,18 @@ def test_wire_loads_follow_the_floor_plan(out):
         blb = devices["x2", "ma"][1]
         wk = devices["x1", "ms"][2]
         assert devices["x2", "ms"][2] == wk and devices["x2", "ma"][2] == wl
-        for pin in (bl, blb, wl, wk):
+        for pin in (bl, blb, wk) + ((wl,) if wl != "VSS" else ()):
             assert pin in caps  # every tap carries its wire capacitance
-        assert trace(bl) == (f"BL{c}", r + 1)
-        assert trace(blb) == (f"BLB{c}", r + 1)
-        assert trace(wl) == (f"WL{r}", c + 1)
+        if c == REPLICA:
+            assert trace(bl) == ("RBL", r + 1)
+            assert trace(blb) == ("RBLB", r + 1)
+            assert trace(wl) == (("RWL", 17 + 16 - r + 1) if r in RWL_ROWS else ("VSS", 0))
+        else:
+            assert trace(bl) == (f"BL{c}", r + 1)
+            assert trace(blb) == (f"BLB{c}", r + 1)
+            assert trace(wl) == (f"WL{r}", c + 1)
         assert trace(wk) == ("WK", r + 1 + c + 1)
-        assert (wk == "WKF") == ((r, c) == (15, 15))
+        assert (wk == "WKF") == ((r, c) == (15, REPLICA))
 
 
 def test_out_is_required():

@@ -34,15 +34,20 @@ def test_sleep_is_asserted_in_one_array_and_released_in_the_other(tmp_path):
     text = written(tmp_path)
     assert re.search(r"^Xbwks lo_s 0 0 vddb vddb wks sky130_fd_sc_hd__buf_2$", text, re.M)
     assert re.search(r"^Xbwkr hi_s 0 0 vddb vddb wkr sky130_fd_sc_hd__buf_2$", text, re.M)
-    # every word line low through a kit buffer, every precharge gate low
+    # every word line and RWL low through a kit buffer, every precharge gate low
     for tag in "sr":
         for r in range(16):
             assert re.search(rf"^Xbwl{tag}{r} lo_s 0 0 vddb vddb wl{tag}{r} sky130_fd_sc_hd__buf_2$", text, re.M)
+        assert re.search(rf"^Xbrwl{tag} lo_s 0 0 vddb vddb rwl{tag} sky130_fd_sc_hd__buf_2$", text, re.M)
         assert re.search(rf"^Xbpre{tag} lo_s ", text, re.M)
         assert len(re.findall(rf"^XMP\w+{tag}\d+ \S+ pre{tag} \S+ vp{tag} ", text, re.M)) == 48
+        # the replica bitlines precharged like a column
+        assert re.search(rf"^XMPU1{tag}r rbl{tag} pre{tag} vp{tag} vp{tag} ", text, re.M)
+        assert re.search(rf"^XMPU2{tag}r rblb{tag} pre{tag} vp{tag} vp{tag} ", text, re.M)
+        assert re.search(rf"^XMPEQ{tag}r rbl{tag} pre{tag} rblb{tag} vp{tag} ", text, re.M)
     joined = re.sub(r"\n\+", "", text)
-    assert re.search(r"^Xarrs (bls\d+ ){16}(blbs\d+ ){16}(wls\d+ ){16}wks vas 0 yd_array$", joined, re.M)
-    assert re.search(r"^Xarrr (blr\d+ ){16}(blbr\d+ ){16}(wlr\d+ ){16}wkr var 0 yd_array$", joined, re.M)
+    assert re.search(r"^Xarrs (bls\d+ ){16}(blbs\d+ ){16}(wls\d+ ){16}rbls rblbs rwls wks vas 0 yd_array$", joined, re.M)
+    assert re.search(r"^Xarrr (blr\d+ ){16}(blbr\d+ ){16}(wlr\d+ ){16}rblr rblbr rwlr wkr var 0 yd_array$", joined, re.M)
 
 
 def test_current_is_averaged_late_and_the_reduction_printed(tmp_path):
