@@ -171,8 +171,9 @@ puts "yd_array: yd_cell is [format %.2f $width] um x [format %.2f $height] um"
 
 # Replica cell: yd_cell with QB tied to VDD
 # A metal 1 join from the VDD contact up to the QB bridge above it holds Q at 0. The
-# word-line strap starts 0.6 um in from the cell's left edge, clear of the strap of the
-# real column beside it, so that the replica's access gates stay off the real word lines.
+# word-line strap starts 0.4 um in from the cell's left edge, 0.2 um clear of the strap
+# of the real column beside it, so that the replica's access gates stay off the real
+# word lines.
 puts "yd_array: drawing yd_rcell"
 file delete -force yd_rcell.mag
 load yd_rcell -force

@@ -57,6 +57,13 @@ PITCH_Y = 2.1  # um, along a column (bitlines, WK trunk)
 # cells that the line passes: BL3 7.26 fF over 16 rows, WL15 30.37 fF over 16 columns,
 # WK 574.27 fF less its trunk over 256 cells. The trunk's 0.18 fF per row is its metal 2
 # area and edge capacitance (17.5 aF/um^2, 37.76 aF/um in the kit's Magic technology).
+# The replica word line's figures come from the layout with the replica column (commit
+# cdd1c2e): RWL 26.67 fF in all, split by a Magic extraction of a copy with RWL's vias
+# left out into its run along the top (18.49 fF over 17 column pitches), its run down
+# beside the replica column (0.99 fF over 4 row pitches) and each replica row's strap
+# (1.80 fF, 11.2 um from the run down to the far access gate). The other lines extract
+# within 0.5% of the figures above on that layout (BL15 7.26 fF, RBL 7.23 fF, WL15
+# 30.38 fF, WK 609.21 fF over 272 cells).
 # These are plain capacitors, so they do not follow a corner's cap = high or low: the
 # estimate is the same at every corner.
 WIRES = {

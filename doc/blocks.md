@@ -7,12 +7,12 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 ## Floor plan assumed by the wire loads and the worst cells
 
 ```
-            column 0 ............................ column 15
-  decoder | row 15  (far end of the bitlines)              |
-  (WL and |  ...                                            |
-  WK      |  row 0                                          |
-  drivers)+------------------------------------------------+
-            precharge, read/write column mux, sense amps, Q
+            column 0 ............................ column 15  replica
+  decoder | row 15  (far end of the bitlines)              | RWL rows
+  (WL and |  ...                                            |   12..15
+  WK      |  row 0                                          | VSS 0..11
+  drivers)+------------------------------------------------+---------
+            precharge, read/write column mux, sense amps, Q   RBL, RBLB
 ```
 
 - Word lines and the WK straps are driven from the column-0 end; bitlines are precharged,
@@ -28,12 +28,51 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 - Cell convention: the node Q on BL side holds the bit. Reading a 1 leaves BLc high and
   discharges BLBc; writing a 1 pulls BLBc low.
 
+### Replica column
+
+The array has a 17th column at the far end of the word lines, beyond column 15: 16
+replica cells (yd_rcell, xschem/yd_rcell.sch) at the cell pitch, in the flip pattern of
+an even column, so that RBL passes 16 access drains and the same wires as a real bitline.
+yd_rcell is yd_cell with QB tied to VDD by a metal 1 join from its VDD contact up to the
+QB bridge, so it always holds Q = 0 and discharges RBL while its word line is high. Its
+sleep devices are on WK, whose row straps run on from column 15 through the replica
+column, so the replica follows the mode. The word-line straps of rows 12 to 15 (k = 4)
+are on RWL and those of rows 0 to 11 on VSS, through a via to the right VSS trunk. Each
+replica strap starts 0.4 um in from the cell's edge, 0.2 um clear of the end of column
+15's strap, so no replica gate reaches a real word line. RBL and RBLB have their pins at the row-0 end like the bitlines, and RBLB (the
+x2 side) is precharged like a real BLB. RWL's pin is at the column-0 end, above WL15. RWL
+runs in metal 1 along the top of the array, 0.4 um above the VDD rail, then comes down in
+metal 2 beside the right VSS trunk and reaches the four straps through vias, so its wire
+spans the array's width like a word line.
+
+The extracted wiring capacitance of each line is the sum of every capacitor on its net in
+the extraction of `signoff run signoff/yd_array.toml` (build/signoff/yd_array/netlists/yd_array.spice)
+on the layout of commit cdd1c2e. The split of RWL comes from a Magic extraction of a
+scratch copy of that layout with RWL's vias left out, which gives each piece its own net.
+
+| line | extracted wiring (fF) | access gates |
+|---|---|---|
+| BL15, BLB15 | 7.263, 7.256 | |
+| RBL, RBLB | 7.226, 7.270 | |
+| WL15 | 30.383 | 32 |
+| RWL | 26.667: top run 18.49, down run 0.99, four straps 1.80 each | 8 |
+
+RBL carries 0.5% less wire than BL15, and the same 16 access junctions. RWL carries 88% of
+WL15's wire but a quarter of its gates, so a driver like a word-line driver raises it
+sooner than WL15 unless the decoder adds the gate load of 24 access devices to RWL. The
+replica cells are interchangeable on every net, so LVS cannot match each to its name:
+their inner nets (xr<r>c16_q, _x1_mid, _x2_mid in the schematic views) carry no name in
+the extraction, and a bench cannot probe them by name on the extracted array. The same
+run gives the array's standby row at ff_hot, with the replica column precharged and RWL
+low, a reduction of 74.6% (array asleep 27.4 nA, released 156.6 nA, bitlines 16.5 nA).
+
 ## Ports (SPICE .subckt order; VDD, VSS last)
 
 | block | file that signoff reads | ports |
 |---|---|---|
 | yd_cell | build/xschem/yd_cell.spice (netlisted from xschem/yd_cell.sch) | BL BLB WL WK VDD VSS |
-| yd_array, yd_array_wl | build/spice/yd_array.spice, build/spice/yd_array_wl.spice (typed out by scripts/gen_array.py); the layout build/layout/yd_array.mag (drawn by layout/yd_array.tcl), whose extraction stands in for yd_array in the rows on the extracted array | BL0..BL15 BLB0..BLB15 WL0..WL15 WK VDD VSS (yd_array_wl adds WKF, the far end of WK, before VDD) |
+| yd_rcell | build/xschem/yd_rcell.spice (netlisted from xschem/yd_rcell.sch) | BL BLB WL WK VDD VSS |
+| yd_array, yd_array_wl | build/spice/yd_array.spice, build/spice/yd_array_wl.spice (typed out by scripts/gen_array.py); the layout build/layout/yd_array.mag (drawn by layout/yd_array.tcl), whose extraction stands in for yd_array in the rows on the extracted array | BL0..BL15 BLB0..BLB15 WL0..WL15 RBL RBLB RWL WK VDD VSS (yd_array_wl adds WKF, the far end of WK in the replica column, before VDD) |
 | yd_decoder | spice/yd_decoder.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK CEN WEN A5 A4 A3 A2 A1 A0 ACC_EN FAST WAKE ISO_N WL0..WL15 WK PRE_N SAE CSRB0..CSRB3 CSW0..CSW3 VDD VDDP VSS |
 | yd_precharge | spice/yd_precharge.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | BL0..BL15 BLB0..BLB15 PRE_N VDD VSS |
 | yd_write | spice/yd_write.spice (hand-written; it `.include`s its leaf cells' netlists, build/xschem/*.spice, by paths from the project's root) | CLK D3 D2 D1 D0 CSW0..CSW3 CSRB0..CSRB3 BL0..BL15 BLB0..BLB15 SBL0..SBL3 SBLB0..SBLB3 VDD VDDP VSS |
