@@ -148,10 +148,10 @@ Xcw3 WLEN WENN COL3 VSS VSS VDDP VDDP CSW3 sky130_fd_sc_hd__and3_2
 Xfwl WLEN FAST VSS VSS VDDP VDDP FWLEN sky130_fd_sc_hd__and2_1
 Xl1 RDONE WLEN WLENB L1 VDDP VSS yd_dec_dly2
 Xl2 L1 WLEN WLENB L2 VDDP VSS yd_dec_dly2
-* a22oi_4: SAEN drives the SAE inverter and the four CSRB gates (about 20 fF)
+* a22oi_4: SAEN drives the SAE inverter and the four CSRB gates (about 25 fF)
 Xsan RDONE FWLEN L2 WLEN VSS VSS VDDP VDDP SAEN sky130_fd_sc_hd__a22oi_4
 * SAE load: 4 sense-amp tails 2/0.15, output-latch gating (about 8 fF), wire, WLOFF: about 32 fF
-Xsae SAEN VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__inv_4
+Xsae SAEN VSS VSS VDDP VDDP SAE sky130_fd_sc_hd__inv_8
 
 *---- precharge control: PRE_N = (CLKD & ~CEN_q & ACC_EN) | WLEND ----------------------------
 * Rises from CLKD, as WLEN does (after the CEN flop's clock-to-Q, so no pulse on an idle
