@@ -130,3 +130,15 @@ build/sweeps/write_margin.sp: scripts/gen_benches.py
 	$(PYTHON) scripts/gen_benches.py --out build/sweeps write_margin
 .PHONY: write-margin
 write-margin: all build/sweeps/write_margin.sp
+
+# The model's access against supply at tt beside the read bench's, outside CI: the read
+# bench at five supplies, the model on model/params/tt.sv, and the datasheet's plot.
+# PLOT_PYTHON needs matplotlib.
+MODEL_SUPPLY_RUNS ?= build/sweeps/read_supply
+PLOT_PYTHON ?= python3
+.PHONY: model-supply
+model-supply: all
+	signoff sim -j 2 --out $(MODEL_SUPPLY_RUNS) signoff/yellow_doze.toml read --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98
+	tclsh scripts/model_supply.tcl model/params/tt.sv tt $(MODEL_SUPPLY_RUNS) build/model/supply_tt.txt
+	$(PLOT_PYTHON) scripts/plot_figures.py model_supply build/model/supply_tt.txt doc/img/model_supply_tt.png \
+	    "yellow-doze access against supply, tt, 27 C"

@@ -7,12 +7,33 @@ module yd_macro_model (
     input  logic [3:0] D,
     output logic [3:0] Q,
     input  logic       SLEEP, LL, RST_N,
-    output logic       READY
+    output logic       READY,
+    input  real        VDD
 );
     import yd_params::*;
 
     localparam int WORDS = 64;
     localparam int CELLS = 256;
+    localparam int REPLICA_CELLS = 4;
+
+    // supply dependence: each ratio is 1 at the corner's own supply
+    function automatic real supply_ratio(input real slope, input real curve);
+        real dv;
+        dv = VDD - VDD_V;
+        return 1.0 + slope * dv + curve * dv * dv;
+    endfunction
+
+    function automatic real gate_scale();
+        return supply_ratio(GATE_SLOPE_PER_V, GATE_CURVE_PER_V2);
+    endfunction
+
+    function automatic real cell_scale();
+        return supply_ratio(CELL_SLOPE_PER_V, CELL_CURVE_PER_V2);
+    endfunction
+
+    // the supply lies outside the characterised range
+    logic supply_out_of_range;
+    assign supply_out_of_range = (VDD < SUPPLY_MIN_V - 1e-6) || (VDD > SUPPLY_MAX_V + 1e-6);
 
     // sequencer, as synthesised
     logic wake, fast, acc_en, wk_rdy, iso, pwr_n;
@@ -38,7 +59,7 @@ module yd_macro_model (
     end
 
     task automatic raise_rail(input int request);
-        #(T_RAIL_NS);
+        #(T_RAIL_NS * gate_scale());
         if (request == rail_request)
             rail_rdy = 1'b1;
     endtask
@@ -48,21 +69,23 @@ module yd_macro_model (
     real wk_start_v = 0.0;
     real wk_target_v = 0.0;
     realtime wk_edge_ns = 0.0;
+    real wk_scale = 1.0;
 
     function automatic real wk_at(input realtime t_ns);
         real elapsed;
-        elapsed = t_ns - wk_edge_ns - T_WK_DRV_NS;
+        elapsed = t_ns - wk_edge_ns - T_WK_DRV_NS * wk_scale;
         if (elapsed <= 0.0)
             return wk_start_v;
-        return wk_target_v + (wk_start_v - wk_target_v) * $exp(-elapsed / TAU_WK_NS);
+        return wk_target_v + (wk_start_v - wk_target_v) * $exp(-elapsed / (TAU_WK_NS * wk_scale));
     endfunction
 
     logic wk_moving = 1'b0;
 
     always @(wake) begin
         wk_start_v = wk_far_v;
-        wk_target_v = (wake === 1'b1) ? VDD_V : 0.0;
+        wk_target_v = (wake === 1'b1) ? VDD : 0.0;
         wk_edge_ns = $realtime;
+        wk_scale = gate_scale();
         wk_moving = 1'b1;
     end
 
@@ -77,14 +100,15 @@ module yd_macro_model (
         end
     end
 
-    // detector on VDDP, held low while ISO is high
-    assign wk_rdy = (iso === 1'b0) && (wk_far_v > V_WK_TRIP_V);
+    // detector on VDDP, held low while ISO is high; its switching point follows the supply
+    assign wk_rdy = (iso === 1'b0) && (wk_far_v > V_WK_TRIP_V * VDD / VDD_V);
 
     // storage and last access
     logic [3:0] mem [WORDS];
     logic [3:0] q_next;
 
-    real     t_sae_ns, t_wl_ns, bitline_split_mv, split_mv, i_cell_ua, t_resolve_ns, t_out_ns;
+    real     t_sae_ns, t_wl_ns, t_replica_ns, bitline_split_mv, split_mv, i_cell_ua, i_rep_ua;
+    real     t_resolve_ns, t_out_ns;
     real     t_access_ns = 0.0;
     real     i_standby_na;
     real     energy_pj = 0.0;
@@ -103,10 +127,12 @@ module yd_macro_model (
         fast_tap = 1'b0;
     end
 
-    // standby current of the array
+    // standby current of the array, each mode's leakage at the present supply
     always @* begin
-        i_standby_na = CELLS * (I_LEAK_SLEEP_NA
-                       + (I_LEAK_RELEASED_NA - I_LEAK_SLEEP_NA) * wk_far_v / VDD_V);
+        real sleep_na, released_na;
+        sleep_na = I_LEAK_SLEEP_NA * supply_ratio(SLEEP_SLOPE_PER_V, SLEEP_CURVE_PER_V2);
+        released_na = I_LEAK_RELEASED_NA * supply_ratio(RELEASED_SLOPE_PER_V, RELEASED_CURVE_PER_V2);
+        i_standby_na = CELLS * (sleep_na + (released_na - sleep_na) * wk_far_v / VDD);
     end
 
     // take the clock's falling edge
@@ -128,41 +154,51 @@ module yd_macro_model (
         if (taken && wen_q === 1'b0) begin
             mem[addr] = data;
             writes = writes + 1;
-            energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * (C_BL_FF + C_PERIPH_FF) * VDD_V * VDD_V * 1e-3;
+            energy_pj = energy_pj + E_PERIPH_PJ * (VDD / VDD_V) ** 2
+                        + 4.0 * (C_BL_FF + C_PERIPH_FF) * VDD * VDD * 1e-3;
         end else if (taken && wen_q === 1'b1) begin
             read_word(addr);
         end
     end
 
     task automatic read_word(input logic [5:0] addr);
-        real c_total_ff, t_split_ns, v_split_v, t_edge_out_ns;
+        real c_total_ff, t_split_ns, v_split_v, t_edge_out_ns, gate, wk_ratio;
         logic [3:0] q_old;
 
         reads = reads + 1;
         fast_tap = fast;
+        gate = gate_scale();
+        wk_ratio = wk_far_v / VDD;
 
-        // clock to word line and sense enable
-        t_wl_ns = T_CLK_WLEN_NS + T_WLEN_WL_NS;
-        t_sae_ns = T_CLK_WLEN_NS + (fast_tap ? T_TAP_FAST_NS : T_TAP_LONG_NS);
+        // clock to the selected word line, interpolated between rows 0 and 15
+        t_wl_ns = gate * (T_CLK_WLEN_NS + T_WLEN_WL0_NS
+                  + (T_WLEN_WL15_NS - T_WLEN_WL0_NS) * addr[5:2] / 15.0);
+
+        // Replica: RWL rises as a word line does, k cells pull RBL down by V_DET, the detector
+        // raises RDONE and SAE follows in two stages, two more in low-leakage mode.
+        i_rep_ua = cell_scale() * (I_REP_LL_UA + (I_REP_FAST_UA - I_REP_LL_UA) * wk_ratio);
+        t_replica_ns = C_RBL_FF * V_DET_V * (VDD / VDD_V) / (REPLICA_CELLS * i_rep_ua);
+        t_sae_ns = gate * (T_CLK_WLEN_NS + T_WLEN_RWL_NS + T_DET_RDONE_NS + T_RDONE_SAE_NS
+                   + (fast_tap ? 0.0 : T_LTAP_NS)) + t_replica_ns;
 
         // Bitline split at SAE: the cell current of the mode that WK sets, on the bitline and its
         // periphery. The split saturates toward VDD as the access device leaves saturation.
-        i_cell_ua = I_CELL_LL_UA + (I_CELL_FAST_UA - I_CELL_LL_UA) * wk_far_v / VDD_V;
+        i_cell_ua = cell_scale() * (I_CELL_LL_UA + (I_CELL_FAST_UA - I_CELL_LL_UA) * wk_ratio);
         c_total_ff = C_BL_FF + C_PERIPH_FF;
         t_split_ns = t_sae_ns - t_wl_ns;
         if (t_split_ns < 0.0)
             t_split_ns = 0.0;
-        v_split_v = VDD_V * (1.0 - $exp(-i_cell_ua * t_split_ns / (c_total_ff * VDD_V)));
+        v_split_v = VDD * (1.0 - $exp(-i_cell_ua * t_split_ns / (c_total_ff * VDD)));
         bitline_split_mv = 1000.0 * v_split_v;
 
         // The PMOS read mux passes the falling bitline to the sense node only down to V_PASS.
         split_mv = bitline_split_mv;
-        if (split_mv > 1000.0 * (VDD_V - V_PASS_V))
-            split_mv = 1000.0 * (VDD_V - V_PASS_V);
+        if (split_mv > 1000.0 * (VDD - V_PASS_V))
+            split_mv = 1000.0 * (VDD - V_PASS_V);
 
         // latch resolution grows with the log of the missing split
         if (split_mv > 0.0)
-            t_resolve_ns = T_RESOLVE_REF_NS + TAU_SA_NS * $ln(V_SPLIT_REF_MV / split_mv);
+            t_resolve_ns = gate * (T_RESOLVE_REF_NS + TAU_SA_NS * $ln(V_SPLIT_REF_MV / split_mv));
         else
             // A zero split never resolves: the decision is put past any high phase.
             t_resolve_ns = T_RESOLVE_REF_NS + 10.0;
@@ -182,10 +218,11 @@ module yd_macro_model (
         end
         if (t_out_ns == 0.0)
             t_out_ns = (T_OUT_RISE_NS > T_OUT_FALL_NS) ? T_OUT_RISE_NS : T_OUT_FALL_NS;
+        t_out_ns = gate * t_out_ns;
 
         t_access_ns = t_sae_ns + t_resolve_ns + t_out_ns;
         sense_fail = (split_mv < V_OFFSET_BUDGET_MV);
-        energy_pj = energy_pj + E_PERIPH_PJ + 4.0 * c_total_ff * v_split_v * VDD_V * 1e-3;
+        energy_pj = energy_pj + E_PERIPH_PJ * (VDD / VDD_V) ** 2 + 4.0 * c_total_ff * v_split_v * VDD * 1e-3;
 
         fork
             drive_q(t_edge_ns, t_sae_ns + t_resolve_ns, t_access_ns, q_next, sense_fail);

@@ -77,6 +77,52 @@ proc model::fit_wk {t50 t90} {
     return [list $delay $tau]
 }
 
+# Fit y(v) / y(v0) = 1 + slope (v - v0) + curve (v - v0)^2 by least squares over the supply
+# points, through 1 at the corner's own supply v0.
+proc model::fit_supply {v0 supplies values} {
+    set n [llength $supplies]
+    if {$n < 3 || $n != [llength $values]} {
+        error "a supply fit needs three or more supplies with one value each"
+    }
+    set y0 ""
+    foreach v $supplies y $values {
+        if {$y <= 0} {
+            error "value $y at $v V is not positive"
+        }
+        if {abs($v - $v0) < 1e-6} {
+            set y0 $y
+        }
+    }
+    if {$y0 eq ""} {
+        error "no supply point at the corner's own $v0 V"
+    }
+    set s2 0.0; set s3 0.0; set s4 0.0; set s1y 0.0; set s2y 0.0
+    foreach v $supplies y $values {
+        set x [expr {$v - $v0}]
+        set r [expr {$y / $y0 - 1.0}]
+        set s2 [expr {$s2 + $x * $x}]
+        set s3 [expr {$s3 + $x * $x * $x}]
+        set s4 [expr {$s4 + $x * $x * $x * $x}]
+        set s1y [expr {$s1y + $x * $r}]
+        set s2y [expr {$s2y + $x * $x * $r}]
+    }
+    set det [expr {$s2 * $s4 - $s3 * $s3}]
+    if {abs($det) < 1e-18} {
+        error "the supplies of a supply fit must differ"
+    }
+    set slope [expr {($s1y * $s4 - $s2y * $s3) / $det}]
+    set curve [expr {($s2 * $s2y - $s3 * $s1y) / $det}]
+    return [list $slope $curve]
+}
+
+# The replica bitline's fall to the detector's switching point, C_RBL V_DET / (k I_rep), in ns.
+proc model::replica_fall {c_rbl_ff v_det_v cells i_rep_ua} {
+    if {$c_rbl_ff <= 0 || $v_det_v <= 0 || $cells < 1 || $i_rep_ua <= 0} {
+        error "replica fall needs positive C_RBL, V_DET, k and I_rep: $c_rbl_ff fF, $v_det_v V, $cells, $i_rep_ua uA"
+    }
+    return [expr {$c_rbl_ff * $v_det_v / ($cells * $i_rep_ua)}]
+}
+
 # The rail's restore from rail.sp: PWR_N falling to RAIL_RDY rising, from a rail held at 0
 # with RAIL_RDY low, to a rail and RAIL_RDY that end up at VDD.
 proc model::rail_restore {found vdd where} {
@@ -214,6 +260,22 @@ proc model::spice {name deck_text} {
     return [figures $text]
 }
 
+# One subcircuit of a netlist, written on its own, for a deck that needs it beside the
+# blocks that signoff supplies (whose leaf cells it may share).
+proc model::subckt_file {path name out} {
+    set text [read_file $path]
+    if {![regexp -line -indices "^\\.subckt $name\\s" $text where]} {
+        error "$path has no subcircuit $name"
+    }
+    set start [lindex $where 0]
+    set stop [string first "\n.ends" $text $start]
+    if {$stop < 0} {
+        error "$path does not end subcircuit $name"
+    }
+    write_file $out "* $name from $path\n[string range $text $start [expr {$stop + 5}]]\n"
+    return $out
+}
+
 # Deck head: title, the corner's models, the blocks as signoff gives them, the kit cells.
 proc model::head {title bodies extra_includes} {
     variable options
@@ -262,33 +324,57 @@ proc model::characterise {} {
     set vdd $::env(SIGNOFF_VDD)
     say "corner $::env(SIGNOFF_CORNER), VDD $vdd V, $::env(SIGNOFF_TEMP) C, in $dir"
 
-    # cell: read current in each mode, standby current, WK detector
+    # cell: read current of the cell and the replica cell in each mode, standby current,
+    # WK and replica detectors, and the cell at five supplies
     set wk_det [file join $root build/xschem/yd_wk_det.spice]
+    set rcell [subckt_file [file join $root build/xschem/yd_rcell.spice] yd_rcell [file join $dir yd_rcell.spice]]
+    set replica [file join $root spice/yd_replica.spice]
     set b [body [file join $root model/char/cell.sp]]
-    set cell [need [spice cell "[head {model cell} [list $b] [list $wk_det]]$b"] \
-        {i_cell_fast_ua i_cell_ll_ua q_read_fast_v q_read_ll_v i_leak_sleep_na i_leak_released_na v_wk_trip_v} cell.sp]
-    if {[dict get $cell q_read_fast_v] > $vdd / 2 || [dict get $cell q_read_ll_v] > $vdd / 2} {
-        error "the cell flipped while it was read: [dict get $cell q_read_fast_v] V, [dict get $cell q_read_ll_v] V"
+    set names {i_cell_fast_ua i_cell_ll_ua q_read_fast_v q_read_ll_v i_leak_sleep_na i_leak_released_na v_wk_trip_v
+        i_rep_fast_ua i_rep_ll_ua q_rep_fast_v q_rep_ll_v v_det_v}
+    foreach k {0 1 2 3 4} {
+        lappend names i_cell_s${k}_ua i_sleep_s${k}_na i_released_s${k}_na
+    }
+    set cell [need [spice cell "[head {model cell} [list $b] [list $wk_det $rcell $replica]]$b"] $names cell.sp]
+    foreach name {q_read_fast_v q_read_ll_v q_rep_fast_v q_rep_ll_v} {
+        if {[dict get $cell $name] > $vdd / 2} {
+            error "a cell flipped while it was read: $name = [dict get $cell $name] V"
+        }
     }
 
+    # gate chain at five supplies
+    set b [body [file join $root model/char/supply.sp]]
+    set names {}
+    foreach k {0 1 2 3 4} {
+        lappend names v_s${k}_v d_s${k}_ns
+    }
+    set supply [need [spice supply "[head {model supply} [list $b] {}]$b"] $names supply.sp]
+
     # header and rail detector on the periphery that VDDP supplies
-    set replica [file join $root spice/yd_replica.spice]
     set includes [lmap f {build/xschem/yd_pwr.spice build/xschem/yd_wk_det.spice spice/yd_iso.spice spice/yd_replica.spice} {file join $root $f}]
     set b [body [file join $root model/char/rail.sp]]
     set b [string map [list "\n.control\n" "\n[checkerboard_ic xarr]\n\n.control\n"] $b]
     set rail [spice rail "[head {model rail} [list $b] $includes]$b"]
     set t_rail [rail_restore $rail $vdd rail.sp]
 
-    # decoder on its loads, and the array's bitline
+    # decoder and replica on their loads, the array's bitline and the replica bitline; the
+    # detector's switching point from cell.sp
     set b [body [file join $root model/char/decoder.sp]]
+    set default "let v_det = 0.8"
+    if {[string first $default $b] < 0} {
+        error "model/char/decoder.sp has no line '$default'"
+    }
+    set b [string map [list $default [format "let v_det = %.4f" [dict get $cell v_det_v]]] $b]
     set b [string map [list "\n.control\n" "\n[checkerboard_ic xarr]\n\n.control\n"] $b]
     set dec [need [spice decoder "[head {model decoder} [list $b] [list $replica]]$b"] \
-        {c_bl_ff t_wk50_ns t_wk90_ns t_clk_wlen_ns t_wlen_wl_ns t_tap_fast_ns t_tap_long_ns e_periph_pj} decoder.sp]
+        {c_bl_ff c_rbl_ff t_wk50_ns t_wk90_ns t_clk_wlen_ns t_wlen_wl15_ns t_wlen_wl0_ns t_wlen_rwl_ns
+         t_rwl_det_fast_ns t_rwl_det_ll_ns t_det_rdone_ns t_rdone_sae_fast_ns t_rdone_sae_ll_ns
+         t_tap_fast_ns t_tap_long_ns wk_fast_v wk_ll_v e_periph_pj} decoder.sp]
 
     # bitline periphery and sense amplifier; the read mux's clip over the fast read's window
-    set window [expr {[dict get $dec t_tap_fast_ns] - [dict get $dec t_wlen_wl_ns]}]
+    set window [expr {[dict get $dec t_tap_fast_ns] - [dict get $dec t_wlen_wl15_ns]}]
     if {$window <= 0} {
-        error "the fast tap ([dict get $dec t_tap_fast_ns] ns) comes before the word line ([dict get $dec t_wlen_wl_ns] ns)"
+        error "SAE ([dict get $dec t_tap_fast_ns] ns) comes before the word line ([dict get $dec t_wlen_wl15_ns] ns)"
     }
     set b [body [file join $root model/char/sense.sp]]
     set default "let t_pass_window = 0.5e-9"
@@ -319,12 +405,26 @@ proc model::characterise {} {
     set v_ref [lindex $splits_mv 2]
     lassign [fit_resolution $splits_mv $resolve $v_ref] t_ref tau_sa
     lassign [fit_wk [dict get $dec t_wk50_ns] [dict get $dec t_wk90_ns]] t_wk_drv tau_wk
+    set supplies [lmap k {0 1 2 3 4} {dict get $supply v_s${k}_v}]
+    lassign [fit_supply $vdd $supplies [lmap k {0 1 2 3 4} {dict get $supply d_s${k}_ns}]] gate_slope gate_curve
+    lassign [fit_supply $vdd $supplies [lmap k {0 1 2 3 4} {dict get $cell i_cell_s${k}_ua}]] cell_slope cell_curve
+    lassign [fit_supply $vdd $supplies [lmap k {0 1 2 3 4} {dict get $cell i_sleep_s${k}_na}]] sleep_slope sleep_curve
+    lassign [fit_supply $vdd $supplies [lmap k {0 1 2 3 4} {dict get $cell i_released_s${k}_na}]] released_slope released_curve
     set params [dict create \
         VDD_V $vdd \
+        SUPPLY_MIN_V [lindex $supplies 0] \
+        SUPPLY_MAX_V [lindex $supplies end] \
         T_CLK_WLEN_NS [dict get $dec t_clk_wlen_ns] \
-        T_WLEN_WL_NS [dict get $dec t_wlen_wl_ns] \
-        T_TAP_FAST_NS [dict get $dec t_tap_fast_ns] \
-        T_TAP_LONG_NS [dict get $dec t_tap_long_ns] \
+        T_WLEN_WL0_NS [dict get $dec t_wlen_wl0_ns] \
+        T_WLEN_WL15_NS [dict get $dec t_wlen_wl15_ns] \
+        T_WLEN_RWL_NS [dict get $dec t_wlen_rwl_ns] \
+        C_RBL_FF [dict get $dec c_rbl_ff] \
+        V_DET_V [dict get $cell v_det_v] \
+        I_REP_FAST_UA [dict get $cell i_rep_fast_ua] \
+        I_REP_LL_UA [dict get $cell i_rep_ll_ua] \
+        T_DET_RDONE_NS [dict get $dec t_det_rdone_ns] \
+        T_RDONE_SAE_NS [dict get $dec t_rdone_sae_fast_ns] \
+        T_LTAP_NS [expr {[dict get $dec t_rdone_sae_ll_ns] - [dict get $dec t_rdone_sae_fast_ns]}] \
         T_WK_DRV_NS $t_wk_drv \
         TAU_WK_NS $tau_wk \
         E_PERIPH_PJ [dict get $dec e_periph_pj] \
@@ -342,7 +442,15 @@ proc model::characterise {} {
         V_PASS_V [dict get $sense v_pass_v] \
         V_OFFSET_BUDGET_MV 120.0 \
         V_WK_TRIP_V [dict get $cell v_wk_trip_v] \
-        T_RAIL_NS $t_rail]
+        T_RAIL_NS $t_rail \
+        GATE_SLOPE_PER_V $gate_slope \
+        GATE_CURVE_PER_V2 $gate_curve \
+        CELL_SLOPE_PER_V $cell_slope \
+        CELL_CURVE_PER_V2 $cell_curve \
+        SLEEP_SLOPE_PER_V $sleep_slope \
+        SLEEP_CURVE_PER_V2 $sleep_curve \
+        RELEASED_SLOPE_PER_V $released_slope \
+        RELEASED_CURVE_PER_V2 $released_curve]
     set params_file [file join $dir yd_params.sv]
     write_params $params_file $params
     say "wrote $params_file"
@@ -353,19 +461,37 @@ proc model::characterise {} {
         [file join $root model/yd_macro.sv] [file join $root model/tb/yd_char_tb.sv] 2>@stderr
     set vvp_text [exec vvp -n $sim 2>@stderr]
     write_file [file join $dir yd_char.log] $vvp_text
-    set sv [need [figures $vvp_text] {model_t_access_ns model_split_mv model_bitline_split_mv model_fast_tap model_sense_fail} yd_char_tb]
+    set sv [need [figures $vvp_text] {model_t_access_ns model_split_mv model_bitline_split_mv model_fast_tap
+        model_sense_fail model_t_sae_ns model_t_replica_ns} yd_char_tb]
 
     # figures, then the checks that void them
     set t_model [dict get $sv model_t_access_ns]
     set t_xtor [dict get $xtor t_fast_ns]
+    set k_cells 4
+    set fall_fast [replica_fall [dict get $dec c_rbl_ff] [dict get $cell v_det_v] $k_cells \
+        [expr {[dict get $cell i_rep_ll_ua] + ([dict get $cell i_rep_fast_ua] - [dict get $cell i_rep_ll_ua]) * [dict get $dec wk_fast_v] / $vdd}]]
+    set fall_ll [replica_fall [dict get $dec c_rbl_ff] [dict get $cell v_det_v] $k_cells \
+        [expr {[dict get $cell i_rep_ll_ua] + ([dict get $cell i_rep_fast_ua] - [dict get $cell i_rep_ll_ua]) * [dict get $dec wk_ll_v] / $vdd}]]
     puts [format "t_model_ns = %.4f" $t_model]
     puts [format "t_xtor_ns = %.4f" $t_xtor]
     puts [format "split_model_bitline_mv = %.1f" [dict get $sv model_bitline_split_mv]]
     puts [format "split_model_mv = %.1f" [dict get $sv model_split_mv]]
     puts [format "split_xtor_mv = %.1f" [dict get $xtor split_mv]]
     puts [format "v_pass_bitline_v = %.4f" [dict get $sense v_pass_bl_v]]
+    puts [format "replica_fall_fast_eq_ns = %.4f" $fall_fast]
+    puts [format "replica_fall_fast_xtor_ns = %.4f" [dict get $dec t_rwl_det_fast_ns]]
+    puts [format "replica_fall_ll_eq_ns = %.4f" $fall_ll]
+    puts [format "replica_fall_ll_xtor_ns = %.4f" [dict get $dec t_rwl_det_ll_ns]]
+    puts [format "t_sae_model_ns = %.4f" [dict get $sv model_t_sae_ns]]
+    puts [format "t_sae_decoder_ns = %.4f" [expr {[dict get $dec t_clk_wlen_ns] + [dict get $dec t_tap_fast_ns]}]]
+    puts [format "wk_at_ll_read_v = %.4f" [dict get $dec wk_ll_v]]
     puts [format "vddp_at_rail_rdy_v = %.4f" [dict get $rail vddp_at_rdy_v]]
     puts [format "i_rail_peak_ma = %.3f" [dict get $rail i_rush_ma]]
+    foreach k {0 1 2 3 4} {
+        puts [format "supply_%d_v = %.4f" $k [dict get $supply v_s${k}_v]]
+        puts [format "gate_delay_%d_ns = %.5f" $k [dict get $supply d_s${k}_ns]]
+        puts [format "i_cell_%d_ua = %.3f" $k [dict get $cell i_cell_s${k}_ua]]
+    }
     dict for {name value} $params {
         puts [format "%s = %.6g" [string tolower $name] $value]
     }
@@ -417,6 +543,21 @@ proc model::main {argv} {
         }
         error {
             puts [format "access_err_pct = %.3f" [access_err_pct {*}$args]]
+        }
+        supply {
+            lassign $args v0
+            set supplies {}
+            set values {}
+            foreach {v y} [lrange $args 1 end] {
+                lappend supplies $v
+                lappend values $y
+            }
+            lassign [fit_supply $v0 $supplies $values] slope curve
+            puts [format "slope_per_v = %.6g" $slope]
+            puts [format "curve_per_v2 = %.6g" $curve]
+        }
+        replica {
+            puts [format "replica_fall_ns = %.6g" [replica_fall {*}$args]]
         }
         worst {
             puts [format "worst = %.6g" [max $args]]

@@ -19,6 +19,9 @@
       --corner tt,ff_hot --at temp=...`
   plot_figures.py wake_trace DATA OUT.png
       the waveforms of a wake from gated standby, from the wake_trace bench's wrdata file
+  plot_figures.py model_supply DATA OUT.png TITLE
+      the real-number model's access time against supply in both modes beside the read
+      bench's points, from the table that scripts/model_supply.tcl writes
 
 The butterfly needs matplotlib (pip install matplotlib), the layout KLayout's Python
 module (the machine's $PYTHON_EXE has it); neither is run by CI.
@@ -111,6 +114,33 @@ def access(vdd_runs, temp_runs, out):
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("CLK to Q (ns)")
     axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    print(f"plot_figures: wrote {out}")
+
+
+def model_supply(data, out, title):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    rows = []
+    for line in open(data):
+        if line.strip() and not line.startswith("#"):
+            rows.append([float(x) for x in line.split()])
+    if len(rows) < 2 or any(len(r) != 5 for r in rows):
+        sys.exit(f"plot_figures: {data} holds no table of five columns")
+    vdd = [r[0] for r in rows]
+    fig, ax = plt.subplots(figsize=(4.6, 3.2), dpi=100)
+    for col, name, color in ((1, "fast mode", "C0"), (3, "low-leakage mode", "C1")):
+        ax.plot(vdd, [r[col] for r in rows], "-", color=color, lw=1.2, label=f"{name}, model")
+        ax.plot(vdd, [r[col + 1] for r in rows], "o", color=color, ms=4, label=f"{name}, transistors")
+    ax.set_xlabel("VDD (V)")
+    ax.set_ylabel("CLK to Q (ns)")
+    ax.set_title(title, fontsize=9)
+    ax.grid(alpha=0.3)
+    ax.legend(fontsize=7)
     fig.tight_layout()
     fig.savefig(out)
     print(f"plot_figures: wrote {out}")
@@ -337,6 +367,8 @@ if __name__ == "__main__":
         macro_standby(*sys.argv[2:])
     elif len(sys.argv) == 4 and sys.argv[1] == "wake_trace":
         wake_trace(*sys.argv[2:])
+    elif len(sys.argv) == 5 and sys.argv[1] == "model_supply":
+        model_supply(*sys.argv[2:])
     elif len(sys.argv) >= 4 and sys.argv[1] == "standby":
         standby(*sys.argv[2:])
     else:

@@ -160,14 +160,18 @@ def test_error_refuses_missing_or_zero_times():
 
 
 # ---- the model's own access time, from a parameter set worked by hand
-KNOWN = dict(VDD_V=1.8, T_CLK_WLEN_NS=0.8, T_WLEN_WL_NS=0.3, T_TAP_FAST_NS=0.8, T_TAP_LONG_NS=1.4,
+KNOWN = dict(VDD_V=1.8, SUPPLY_MIN_V=1.62, SUPPLY_MAX_V=1.98, T_CLK_WLEN_NS=0.8, T_WLEN_WL0_NS=0.28,
+             T_WLEN_WL15_NS=0.3, T_WLEN_RWL_NS=0.3, C_RBL_FF=25.0, V_DET_V=0.8, I_REP_FAST_UA=100.0,
+             I_REP_LL_UA=90.0, T_DET_RDONE_NS=0.1, T_RDONE_SAE_NS=0.35, T_LTAP_NS=0.6,
              T_WK_DRV_NS=0.1, TAU_WK_NS=0.3, E_PERIPH_PJ=1.0, I_CELL_FAST_UA=100.0, I_CELL_LL_UA=90.0,
              I_LEAK_SLEEP_NA=0.01, I_LEAK_RELEASED_NA=0.02, C_BL_FF=20.0, C_PERIPH_FF=10.0,
              V_SPLIT_REF_MV=400.0, T_RESOLVE_REF_NS=0.15, TAU_SA_NS=0.03, T_OUT_RISE_NS=0.18,
-             T_OUT_FALL_NS=0.22, V_PASS_V=0.9, V_OFFSET_BUDGET_MV=120.0, V_WK_TRIP_V=1.2, T_RAIL_NS=2.0)
+             T_OUT_FALL_NS=0.22, V_PASS_V=0.9, V_OFFSET_BUDGET_MV=120.0, V_WK_TRIP_V=1.2, T_RAIL_NS=2.0,
+             GATE_SLOPE_PER_V=-1.0, GATE_CURVE_PER_V2=1.0, CELL_SLOPE_PER_V=1.0, CELL_CURVE_PER_V2=0.0,
+             SLEEP_SLOPE_PER_V=1.0, SLEEP_CURVE_PER_V2=0.0, RELEASED_SLOPE_PER_V=1.0, RELEASED_CURVE_PER_V2=0.0)
 
 
-def run_model(tmp_path, params):
+def run_model(tmp_path, params, tb="yd_char_tb"):
     for tool in ("iverilog", "vvp"):
         assert shutil.which(tool), f"{tool} is not on PATH: the model cannot run"
     pkg = tmp_path / "yd_params.sv"
@@ -175,21 +179,31 @@ def run_model(tmp_path, params):
     pkg.write_text(f'package yd_params;\n    localparam string CORNER = "test";\n{body}endpackage\n')
     sim = tmp_path / "char.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(pkg), str(ROOT / "rtl/yd_seq.sv"),
-                    str(ROOT / "model/yd_macro.sv"), str(ROOT / "model/tb/yd_char_tb.sv")], check=True)
+                    str(ROOT / "model/yd_macro.sv"), str(ROOT / f"model/tb/{tb}.sv")], check=True)
     out = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True, check=True).stdout
     print(out)
     return out
 
 
-def hand_access(p):
-    t_split = p["T_TAP_FAST_NS"] - p["T_WLEN_WL_NS"]
+def hand_access(p, vdd=None, row=15, fast=True, edge="T_OUT_FALL_NS"):
+    v = p["VDD_V"] if vdd is None else vdd
+    dv = v - p["VDD_V"]
+    gate = 1 + p["GATE_SLOPE_PER_V"] * dv + p["GATE_CURVE_PER_V2"] * dv * dv
+    cell = 1 + p["CELL_SLOPE_PER_V"] * dv + p["CELL_CURVE_PER_V2"] * dv * dv
+    i_rep = cell * (p["I_REP_FAST_UA"] if fast else p["I_REP_LL_UA"])
+    i_cell = cell * (p["I_CELL_FAST_UA"] if fast else p["I_CELL_LL_UA"])
+    t_wl = gate * (p["T_CLK_WLEN_NS"] + p["T_WLEN_WL0_NS"] + (p["T_WLEN_WL15_NS"] - p["T_WLEN_WL0_NS"]) * row / 15)
+    # the replica: k = 4 cells take RBL down by V_DET, which follows the supply
+    t_replica = p["C_RBL_FF"] * p["V_DET_V"] * v / p["VDD_V"] / (4 * i_rep)
+    t_sae = gate * (p["T_CLK_WLEN_NS"] + p["T_WLEN_RWL_NS"] + p["T_DET_RDONE_NS"] + p["T_RDONE_SAE_NS"]
+                    + (0 if fast else p["T_LTAP_NS"])) + t_replica
     c = p["C_BL_FF"] + p["C_PERIPH_FF"]
-    bitline = 1000 * p["VDD_V"] * (1 - math.exp(-p["I_CELL_FAST_UA"] * t_split / (c * p["VDD_V"])))
+    bitline = 1000 * v * (1 - math.exp(-i_cell * (t_sae - t_wl) / (c * v)))
     # the read mux's clip: the sense node goes no lower than V_PASS
-    split = min(bitline, 1000 * (p["VDD_V"] - p["V_PASS_V"]))
-    resolve = p["T_RESOLVE_REF_NS"] + p["TAU_SA_NS"] * math.log(p["V_SPLIT_REF_MV"] / split)
+    split = min(bitline, 1000 * (v - p["V_PASS_V"]))
+    resolve = gate * (p["T_RESOLVE_REF_NS"] + p["TAU_SA_NS"] * math.log(p["V_SPLIT_REF_MV"] / split))
     # the read of word 63 after word 62 turns every bit from 1 to 0: the falling output edge
-    return split, p["T_CLK_WLEN_NS"] + p["T_TAP_FAST_NS"] + resolve + p["T_OUT_FALL_NS"]
+    return split, t_sae + resolve + gate * p[edge]
 
 
 def test_model_access_is_the_sum_of_its_stages(tmp_path):
@@ -201,7 +215,8 @@ def test_model_access_is_the_sum_of_its_stages(tmp_path):
 
 
 def test_model_split_is_clipped_by_the_read_mux(tmp_path):
-    # KNOWN: the bitline splits 1.09 V in 0.5 ns, the sense node stops at 1.8 - 0.9 V
+    # KNOWN: SAE at 1.6 ns, word line 15 at 1.1 ns; the bitline splits 1.09 V in 0.5 ns,
+    # the sense node stops at 1.8 - 0.9 V
     out = run_model(tmp_path, KNOWN)
     assert value(out, "model_bitline_split_mv") == pytest.approx(1086.9, abs=0.1)
     assert abs(value(out, "model_split_mv") - 900.0) < 0.05
@@ -247,6 +262,68 @@ def test_model_without_the_rail_restore_does_not_build(tmp_path):
 
 
 # ---- the records' own checks
+def test_model_word_line_follows_the_row(tmp_path):
+    # a slower row 0: only the word line moves, so the split of row 15 grows by the difference
+    slow_row0 = dict(KNOWN, T_WLEN_WL0_NS=0.5)
+    split, access = hand_access(dict(slow_row0, V_PASS_V=0.0))
+    out = run_model(tmp_path, dict(slow_row0, V_PASS_V=0.0))
+    assert abs(value(out, "model_t_wl_ns") - 1.1) < 1e-4
+    assert abs(value(out, "model_split_mv") - split) < 0.05
+    assert abs(value(out, "model_t_access_ns") - access) < 1e-3
+
+
+def test_model_sense_enable_follows_the_replica(tmp_path):
+    # twice the replica bitline's load or half its current: the fall C_RBL V_DET / (k I_rep) doubles
+    out = run_model(tmp_path, KNOWN)
+    assert abs(value(out, "model_t_replica_ns") - 0.05) < 1e-4
+    assert abs(value(out, "model_t_sae_ns") - 1.6) < 1e-4
+    for changed in (dict(KNOWN, C_RBL_FF=50.0), dict(KNOWN, I_REP_FAST_UA=50.0)):
+        out = run_model(tmp_path, changed)
+        assert abs(value(out, "model_t_replica_ns") - 0.1) < 1e-4
+        assert abs(value(out, "model_t_sae_ns") - 1.65) < 1e-4
+        assert abs(value(out, "model_t_access_ns") - hand_access(changed)[1]) < 1e-3
+
+
+def test_model_access_follows_the_supply(tmp_path):
+    out = run_model(tmp_path, KNOWN, tb="yd_supply_tb")
+    assert value(out, "failures") == 0
+    for k in range(5):
+        v = 1.62 + 0.09 * k
+        assert abs(value(out, f"supply_{k}_v") - v) < 1e-4
+        # word 63 in fast mode and word 0 in low-leakage mode, the slower of the two output edges
+        fast = max(hand_access(KNOWN, v)[1], hand_access(KNOWN, v, edge="T_OUT_RISE_NS")[1])
+        slow = max(hand_access(KNOWN, v, row=0, fast=False)[1],
+                   hand_access(KNOWN, v, row=0, fast=False, edge="T_OUT_RISE_NS")[1])
+        assert abs(value(out, f"t_fast_{k}_ns") - fast) < 1e-3, k
+        assert abs(value(out, f"t_lowleak_{k}_ns") - slow) < 1e-3, k
+    assert value(out, "t_fast_0_ns") > value(out, "t_fast_4_ns")
+
+
+# ---- supply fit and replica fall
+def test_supply_fit_returns_a_known_curve():
+    v0 = 1.8
+    points = [(v, 1.0 + (-0.9) * (v - v0) + 0.7 * (v - v0) ** 2) for v in (1.62, 1.71, 1.8, 1.89, 1.98)]
+    rc, out = tcl("supply", v0, *[x for p in points for x in (p[0], 0.3 * p[1])])
+    assert rc == 0, out
+    assert abs(value(out, "slope_per_v") + 0.9) < 1e-4
+    assert abs(value(out, "curve_per_v2") - 0.7) < 1e-3
+
+
+def test_supply_fit_refuses_bad_points():
+    # no point at the corner's own supply, too few points, a value that is not positive
+    assert tcl("supply", 1.8, 1.62, 1.0, 1.71, 1.0, 1.98, 1.0)[0] != 0
+    assert tcl("supply", 1.8, 1.8, 1.0, 1.98, 1.0)[0] != 0
+    assert tcl("supply", 1.8, 1.62, 1.0, 1.8, 1.0, 1.98, 0.0)[0] != 0
+
+
+def test_replica_fall_is_the_charge_over_the_current():
+    rc, out = tcl("replica", 25.0, 0.8, 4, 100.0)
+    assert rc == 0, out
+    assert abs(value(out, "replica_fall_ns") - 0.05) < 1e-6
+    assert tcl("replica", 25.0, 0.8, 0, 100.0)[0] != 0
+    assert tcl("replica", 25.0, 0.8, 4, 0)[0] != 0
+
+
 def run_tb(tmp_path, params, tb):
     pkg = tmp_path / "yd_params.sv"
     body = "".join(f"    localparam real {k} = {v};\n" for k, v in params.items())
@@ -270,7 +347,7 @@ def test_march_passes_a_working_model_and_fails_every_read_of_a_weak_cell(tmp_pa
 
 def test_march_finds_a_low_leakage_read_cut_off_by_the_falling_edge(tmp_path):
     # a long tap past the 5 ns high phase: fast reads pass, every low-leakage read misses
-    late = dict(KNOWN, T_TAP_LONG_NS=4.5)
+    late = dict(KNOWN, T_LTAP_NS=3.5)
     out = run_tb(tmp_path, late, "yd_march_tb")
     assert 0 < value(out, "failures") <= 640
 
@@ -303,3 +380,53 @@ def test_records_refuse_a_corner_without_parameters():
                           capture_output=True, text=True, timeout=60)
     print(done.stdout + done.stderr)
     assert done.returncode != 0 and "nocorner" in done.stderr
+
+
+# ---- the model's access against supply beside the read bench's runs
+def supply_runs(tmp_path, drop=None, wrong_bits=False):
+    runs = tmp_path / "runs"
+    for k in range(5):
+        v = round(1.62 + 0.09 * k, 2)
+        if v == drop:
+            continue
+        folder = runs / "spec" / "read" / f"tt_vdd_{v}"
+        folder.mkdir(parents=True)
+        bits = 19 if wrong_bits else 20
+        (folder / "run.log").write_text(f"bits_correct = {bits}\nt_fast_ns = {2.0 - 0.5 * (v - 1.62):.4f}\n"
+                                         f"t_lowleak_ns = {2.6 - 0.6 * (v - 1.62):.4f}\n")
+    return runs
+
+
+def model_supply(tmp_path, runs):
+    pkg = tmp_path / "tt.sv"
+    body = "".join(f"    localparam real {k} = {v};\n" for k, v in KNOWN.items())
+    pkg.write_text(f'package yd_params;\n    localparam string CORNER = "tt";\n{body}endpackage\n')
+    out = tmp_path / "supply.txt"
+    done = subprocess.run(["tclsh", str(ROOT / "scripts/model_supply.tcl"), str(pkg), "tt", str(runs), str(out)],
+                          capture_output=True, text=True, timeout=120)
+    print(done.stdout + done.stderr)
+    return done, out
+
+
+def test_model_supply_writes_both_curves_and_the_worst_error(tmp_path):
+    done, out = model_supply(tmp_path, supply_runs(tmp_path))
+    assert done.returncode == 0
+    rows = [list(map(float, line.split())) for line in out.read_text().splitlines() if not line.startswith("#")]
+    assert len(rows) == 5
+    worst = 0.0
+    for k, row in enumerate(rows):
+        v = 1.62 + 0.09 * k
+        assert row[0] == pytest.approx(v, abs=1e-4)
+        assert row[2] == pytest.approx(2.0 - 0.5 * (v - 1.62), abs=1e-4)
+        assert row[4] == pytest.approx(2.6 - 0.6 * (v - 1.62), abs=1e-4)
+        fast = max(hand_access(KNOWN, v)[1], hand_access(KNOWN, v, edge="T_OUT_RISE_NS")[1])
+        assert row[1] == pytest.approx(fast, abs=1e-3)
+        worst = max(worst, 100 * abs(row[1] - row[2]) / row[2], 100 * abs(row[3] - row[4]) / row[4])
+    assert value(done.stdout, "supply_err_max_pct") == pytest.approx(worst, abs=0.01)
+
+
+def test_model_supply_refuses_a_missing_or_failed_transistor_point(tmp_path):
+    done, _ = model_supply(tmp_path, supply_runs(tmp_path, drop=1.89))
+    assert done.returncode != 0 and "1.89" in done.stderr
+    done, _ = model_supply(tmp_path, supply_runs(tmp_path / "b", wrong_bits=True))
+    assert done.returncode != 0 and "19 of 20" in done.stderr

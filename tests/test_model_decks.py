@@ -53,34 +53,58 @@ def read(log, *names):
 
 # ---- decoder.sp
 def decoder_standins(second_sae=True):
+    # RBL: the test charge takes 0.2 V, then each read pulls it through 1.0 V (VDD - V_DET)
+    # at 3.72 and 10.78 ns
     lines = ["vdd vdd 0 1.8", "rload vdd 0 18k",
              "Vbl bl15 0 PWL(0 1.8 0.2n 1.8 0.7n 1.4)",
-             step("wake", 0.85), "Vwk wk 0 PWL(0 0 0.85n 0 1.45n 0.9 2.25n 1.62 3n 1.8)",
-             pulses("clk", [2.55, 8.55]), pulses("xdec.wlen", [3.35, 9.37]),
-             pulses("wl15", [3.70]), "Vwl2 wl15b 0 0",
-             pulses("sae", [4.20, 10.77] if second_sae else [4.20])]
+             "Vrbl rbl 0 PWL(0 1.8 0.2n 1.8 0.7n 1.6 0.8n 1.8 3.70n 1.8 3.74n 0.2 7n 0.2 7.1n 1.8"
+             " 10.76n 1.8 10.80n 0.2 14.6n 0.2 14.7n 1.8)",
+             step("wake", 0.85),
+             "Vwk wk 0 PWL(0 0 0.85n 0 1.45n 0.9 2.25n 1.62 3n 1.8 7.5n 1.8 8.5n 0.2 10n 0.05)",
+             pulses("clk", [2.55, 9.55]), pulses("xdec.wlen", [3.35, 10.37]),
+             pulses("wl15", [3.70]), pulses("wl0", [10.70]), pulses("rwl", [3.65, 10.68]),
+             pulses("rdone", [3.80, 10.85]),
+             pulses("sae", [4.20, 11.77] if second_sae else [4.20])]
     return lines
 
 
-DECODER = ["c_bl_ff", "t_wk50_ns", "t_wk90_ns", "t_clk_wlen_ns", "t_wlen_wl_ns", "t_tap_fast_ns",
-           "t_tap_long_ns", "e_periph_pj"]
+DECODER = ["c_bl_ff", "c_rbl_ff", "t_wk50_ns", "t_wk90_ns", "t_clk_wlen_ns", "t_wlen_wl15_ns", "t_wlen_wl0_ns",
+           "t_wlen_rwl_ns", "t_rwl_det_fast_ns", "t_rwl_det_ll_ns", "t_det_rdone_ns", "t_rdone_sae_fast_ns",
+           "t_rdone_sae_ll_ns", "t_tap_fast_ns", "t_tap_long_ns", "wk_fast_v", "wk_ll_v", "e_periph_pj"]
 
 
 def test_decoder_measures_known_delays(tmp_path):
     f = read(run(tmp_path, decoder_standins(), "decoder.sp"), *DECODER)
     assert f is not None
     assert abs(f["c_bl_ff"] - 12.5) < 0.05           # 5 fC over a 0.4 V fall
+    assert abs(f["c_rbl_ff"] - 25.0) < 0.05          # 5 fC over a 0.2 V fall
     assert abs(f["t_wk50_ns"] - 0.6) < 0.005
     assert abs(f["t_wk90_ns"] - 1.4) < 0.005
     assert abs(f["t_clk_wlen_ns"] - 0.80) < 0.005
-    assert abs(f["t_wlen_wl_ns"] - 0.35) < 0.005
+    assert abs(f["t_wlen_wl15_ns"] - 0.35) < 0.005
+    assert abs(f["t_wlen_wl0_ns"] - 0.33) < 0.005
+    assert abs(f["t_wlen_rwl_ns"] - 0.30) < 0.005
+    # the deck's own switching point of 0.8 V below VDD
+    assert abs(f["t_rwl_det_fast_ns"] - 0.07) < 0.005
+    assert abs(f["t_rwl_det_ll_ns"] - 0.10) < 0.005
+    assert abs(f["t_det_rdone_ns"] - 0.08) < 0.005
+    assert abs(f["t_rdone_sae_fast_ns"] - 0.40) < 0.005
+    assert abs(f["t_rdone_sae_ll_ns"] - 0.92) < 0.005
     assert abs(f["t_tap_fast_ns"] - 0.85) < 0.005
     assert abs(f["t_tap_long_ns"] - 1.40) < 0.005
+    assert abs(f["wk_fast_v"] - 1.692) < 0.005     # on its way up at 2.55 ns
+    assert abs(f["wk_ll_v"] - 0.095) < 0.005
     assert abs(f["e_periph_pj"] - 1.08) < 0.005      # 100 uA for 6 ns at 1.8 V
 
 
 def test_decoder_without_the_long_tap_fails(tmp_path):
     assert read(run(tmp_path, decoder_standins(second_sae=False), "decoder.sp"), *DECODER) is None
+
+
+def test_decoder_switching_point_is_the_line_that_model_char_sets():
+    # scripts/model_char.tcl replaces this line with the corner's V_DET from cell.sp
+    assert "let v_det = 0.8\n" in (ROOT / "model" / "char" / "decoder.sp").read_text()
+    assert '"let v_det = 0.8"' in SCRIPT.read_text()
 
 
 # ---- sense.sp
@@ -134,18 +158,33 @@ def test_sense_window_is_the_line_that_model_char_sets():
 
 
 # ---- cell.sp
-def cell_standins(trip=True):
+SUPPLY_FACTORS = [0.9, 0.95, 1.0, 1.05, 1.1]
+
+
+def cell_standins(trip=True, detector=True):
     lines = ["vblf blf 0 1.8", "rblf blf 0 12k", "vbll bll 0 1.8", "rbll bll 0 15k",
              "vbs bs 0 1.8", "rbs bs 0 360G", "vdds vdds 0 1.8", "rdds vdds 0 360G",
              "vbr br 0 1.8", "rbr br 0 180G", "vddr vddr 0 1.8", "rddr vddr 0 180G",
              "vddw vddw 0 1.8", "vqf xcf.q 0 0.2", "vql xcl.q 0 0.3",
-             "vwkf wkf 0 PWL(0 0 1u 1.8)"]
+             "vbrf brf 0 1.8", "rbrf brf 0 18k", "vbrl brl 0 1.8", "rbrl brl 0 20k",
+             "vqrf xrf.q 0 0.21", "vqrl xrl.q 0 0.31",
+             "vwkf wkf 0 PWL(0 0 1u 1.8)", "vrbl rbls 0 PWL(0 1.8 1u 0)"]
     lines.append("vrdy rdy 0 PWL(0 0 0.666u 0 0.6674u 1.8)" if trip else "vrdy rdy 0 0")
+    # RBL passes 1.0 V (0.8 V below VDD) at 0.4444 us
+    lines.append("vrdone rdone 0 PWL(0 0 0.4442u 0 0.4446u 1.8)" if detector else "vrdone rdone 0 0")
+    # the cell at each supply: read current 100 uA x k, leakage 1 and 2 nA x k
+    for k, f in enumerate(SUPPLY_FACTORS):
+        v = 1.8 * f
+        lines += [f"vbs{k} bs{k} 0 {v}", f"rbs{k} bs{k} 0 {v / (100e-6 * (k + 1))}",
+                  f"vls{k} ls{k} 0 {v}", f"rls{k} ls{k} 0 {v / (1e-9 * (k + 1))}",
+                  f"vrs{k} rs{k} 0 {v}", f"rrs{k} rs{k} 0 {v / (2e-9 * (k + 1))}"]
     return lines
 
 
 CELL = ["i_cell_fast_ua", "i_cell_ll_ua", "q_read_fast_v", "q_read_ll_v", "i_leak_sleep_na",
-        "i_leak_released_na", "v_wk_trip_v"]
+        "i_leak_released_na", "v_wk_trip_v", "i_rep_fast_ua", "i_rep_ll_ua", "q_rep_fast_v", "q_rep_ll_v",
+        "v_det_v"] + [f"{n}_s{k}_{u}" for k in range(5) for n, u in
+                      (("i_cell", "ua"), ("i_sleep", "na"), ("i_released", "na"))]
 
 
 def test_cell_measures_known_currents(tmp_path):
@@ -157,10 +196,55 @@ def test_cell_measures_known_currents(tmp_path):
     assert abs(f["i_leak_sleep_na"] - 0.010) < 1e-5   # 5 pA on the bitline and 5 pA on the supply
     assert abs(f["i_leak_released_na"] - 0.020) < 1e-5
     assert abs(f["v_wk_trip_v"] - 1.2) < 0.002
+    assert abs(f["i_rep_fast_ua"] - 100.0) < 0.01
+    assert abs(f["i_rep_ll_ua"] - 90.0) < 0.01
+    assert abs(f["q_rep_ll_v"] - 0.31) < 1e-6
+    assert abs(f["v_det_v"] - 0.8) < 0.002
+    for k in range(5):
+        assert abs(f[f"i_cell_s{k}_ua"] - 100.0 * (k + 1)) < 0.01
+        assert abs(f[f"i_sleep_s{k}_na"] - 1.0 * (k + 1)) < 1e-4
+        assert abs(f[f"i_released_s{k}_na"] - 2.0 * (k + 1)) < 1e-4
 
 
 def test_cell_without_a_detector_edge_fails(tmp_path):
     assert read(run(tmp_path, cell_standins(trip=False), "cell.sp"), *CELL) is None
+
+
+def test_cell_without_a_replica_detector_edge_fails(tmp_path):
+    assert read(run(tmp_path, cell_standins(detector=False), "cell.sp"), *CELL) is None
+
+
+# ---- supply.sp
+def supply_standins(last=True):
+    # chain k: the first stage crosses its own half supply at 0.53 and 1.55 ns, the last one
+    # 0.3 + 0.02 k ns later on the way down and 0.34 + 0.02 k ns later on the way up
+    lines = []
+    for k, f in enumerate(SUPPLY_FACTORS):
+        v = 1.8 * f
+        lines += [f"vs{k} s{k} 0 {v}",
+                  f"va{k}0 a{k}0 0 PWL(0 {v} 0.52n {v} 0.54n 0 1.54n 0 1.56n {v})"]
+        if last or k < 4:
+            d1, d2 = 0.3 + 0.02 * k, 0.34 + 0.02 * k
+            lines.append(f"va{k}4 a{k}4 0 PWL(0 {v} {0.52 + d1:.3f}n {v} {0.54 + d1:.3f}n 0"
+                         f" {1.54 + d2:.3f}n 0 {1.56 + d2:.3f}n {v})")
+        else:
+            lines.append(f"va{k}4 a{k}4 0 {v}")
+    return lines
+
+
+SUPPLY = [f"{n}_s{k}_{u}" for k in range(5) for n, u in (("v", "v"), ("d", "ns"))]
+
+
+def test_supply_measures_known_chain_delays(tmp_path):
+    f = read(run(tmp_path, supply_standins(), "supply.sp"), *SUPPLY)
+    assert f is not None
+    for k, factor in enumerate(SUPPLY_FACTORS):
+        assert abs(f[f"v_s{k}_v"] - 1.8 * factor) < 1e-6
+        assert abs(f[f"d_s{k}_ns"] - (0.32 + 0.02 * k)) < 0.002
+
+
+def test_supply_without_a_chain_edge_fails(tmp_path):
+    assert read(run(tmp_path, supply_standins(last=False), "supply.sp"), *SUPPLY) is None
 
 
 # ---- rail.sp

@@ -8,6 +8,7 @@ module yd_char_tb;
     logic [3:0] Q;
     logic       SLEEP = 1'b0, LL = 1'b0, RST_N = 1'b0;
     logic       READY;
+    real        VDD = yd_params::VDD_V;
 
     yd_macro_model dut (.*);
 
@@ -46,6 +47,9 @@ module yd_char_tb;
         $display("model_bitline_split_mv = %.2f", dut.bitline_split_mv);
         $display("model_split_mv = %.2f", dut.split_mv);
         $display("model_i_cell_ua = %.3f", dut.i_cell_ua);
+        $display("model_i_rep_ua = %.3f", dut.i_rep_ua);
+        $display("model_t_replica_ns = %.4f", dut.t_replica_ns);
+        $display("model_t_wl_ns = %.4f", dut.t_wl_ns);
         $display("model_t_sae_ns = %.4f", dut.t_sae_ns);
         $display("model_t_resolve_ns = %.4f", dut.t_resolve_ns);
         $display("model_t_out_ns = %.4f", dut.t_out_ns);

@@ -8,6 +8,7 @@ module yd_random_tb;
     logic [3:0] Q;
     logic       SLEEP = 1'b0, LL = 1'b0, RST_N = 1'b0;
     logic       READY;
+    real        VDD = yd_params::VDD_V;
 
     yd_macro_model dut (.*);
 
