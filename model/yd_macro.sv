@@ -8,7 +8,7 @@ module yd_macro_model (
     output logic [3:0] Q,
     input  logic       SLEEP, LL, RST_N,
     output logic       READY,
-    input  real        VDD
+    input  real        VDD = yd_params::VDD_V
 );
     import yd_params::*;
 
