@@ -19,7 +19,7 @@ computed from parameters that the model bench characterises at one corner.
 | SLEEP, LL | in | standby request and low-leakage mode, taken by the sequencer while CLK is low |
 | RST_N | in | asynchronous reset of the sequencer |
 | READY | out | accesses are taken (ACC_EN) |
-| VDD | in (real) | supply voltage; a testbench may move it at any time, and each access and standby current takes its present value |
+| VDD | in (real) | supply voltage, VDD_V when left unconnected; a testbench may move it at any time, and each access and standby current takes its present value |
 
 ## Read access
 
