@@ -90,6 +90,18 @@ header-cost: all build/sweeps/read_wl.sp build/sweeps/read_noheader.sp
 	signoff sim --out build/sweeps/header_on benches/datasheet.toml read_wl --corner ss_cold
 	signoff sim --out build/sweeps/header_off benches/datasheet.toml read_noheader --corner ss_cold
 
+# The word-line reset's saving at 50 MHz: the power bench on a decoder whose WLOFF is tied
+# low, beside the same bench on the real decoder (tt, outside CI).
+build/sweeps/yd_decoder_noreset.spice: spice/yd_decoder.spice
+	@mkdir -p build/sweeps
+	sed -e 's/^Xwlo SAE WLOFF WLEN /Xwlo VSS VSS WLEN /' $< > $@
+	grep -q '^Xwlo VSS VSS WLEN ' $@
+
+.PHONY: wl-reset-saving
+wl-reset-saving: all build/sweeps/yd_decoder_noreset.spice
+	signoff sim --out build/sweeps/power_reset signoff/yellow_doze.toml power --corner tt
+	signoff sim --out build/sweeps/power_noreset benches/wl_reset.toml power --corner tt
+
 # Crossings beyond the locked corners, run once outside CI; writes doc/crossings.md.
 CROSSING_MACRO_JOBS ?= 2
 CROSSING_JOBS ?= 4

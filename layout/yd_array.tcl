@@ -320,10 +320,11 @@ rect metal1 [lindex $vss_trunks 0] $join_bottom [lindex $vss_trunks 3] $join_top
 set middle [expr {$array_width / 2.0}]
 pin VSS metal1 [expr {6 + 2 * $cols + $rows}] [expr {$middle - 1.0}] $join_bottom [expr {$middle + 1.0}] $join_top
 
-# Replica word lines: rows 0 to 11 to the right VSS trunk, rows 12 to 15 to RWL
+# Replica word lines: rows 0 to 7 to the right VSS trunk, rows 8 to 15 (k = 8) to RWL
 # The replica straps run on under the right VSS trunk. RWL comes down beside that trunk
 # and runs back above the VDD rail to its pin beside WL15, so that it spans the array's
 # width like a word line.
+set replica_k 8
 set vss_left [lindex $vss_trunks 2]
 set rwl_left [expr {$array_width + 2.53}]
 set rwl_right [expr {$rwl_left + 0.28}]
@@ -333,7 +334,7 @@ set rwl_mid [expr {($rwl_bottom + $rwl_top) / 2.0}]
 for {set r 0} {$r < $rows} {incr r} {
     lassign [row_span $r 1.55 1.78] y1 y2
     set mid [expr {($y1 + $y2) / 2.0}]
-    if {$r < $rows - 4} {
+    if {$r < $rows - $replica_k} {
         set x $vss_left
         rect metal1 $array_width $y1 [expr {$x + 0.5}] $y2
         rect metal1 $x [expr {$mid - 0.16}] [expr {$x + 0.5}] [expr {$mid + 0.16}]
@@ -344,7 +345,7 @@ for {set r 0} {$r < $rows} {incr r} {
         rect via1 [expr {$rwl_left + 0.01}] [expr {$mid - 0.13}] [expr {$rwl_right - 0.01}] [expr {$mid + 0.13}]
     }
 }
-lassign [row_span [expr {$rows - 4}] 1.55 1.78] y1 y2
+lassign [row_span [expr {$rows - $replica_k}] 1.55 1.78] y1 y2
 rect metal2 $rwl_left [expr {($y1 + $y2) / 2.0 - 0.2}] $rwl_right [expr {$rwl_mid + 0.2}]
 rect metal1 [expr {$rwl_left - 0.02}] [expr {$rwl_mid - 0.16}] [expr {$rwl_right + 0.02}] [expr {$rwl_mid + 0.16}]
 rect via1 [expr {$rwl_left + 0.01}] [expr {$rwl_mid - 0.13}] [expr {$rwl_right - 0.01}] [expr {$rwl_mid + 0.13}]

@@ -16,8 +16,8 @@ reaches a storage node in every view, also where the array sits inside yd_macro.
 
 The replica column is column 16, at the far end of the word lines: 16 replica cells
 (yd_rcell, xschem/yd_rcell.sch) whose QB is tied to VDD, so that each holds Q = 0 and
-discharges RBL when its word line is high. Rows 12 to 15 have their word-line gates on
-RWL, rows 0 to 11 on VSS; their sleep devices are on WK like every other cell's. Replica
+discharges RBL when its word line is high. Rows 8 to 15 have their word-line gates on
+RWL, rows 0 to 7 on VSS; their sleep devices are on WK like every other cell's. Replica
 cell r is typed out as xr<r>c16, with the nets xr<r>c16_q, xr<r>c16_x1_mid and
 xr<r>c16_x2_mid.
 
@@ -28,11 +28,11 @@ row-0 end of column c's bitline; port WLr is the column-0 end of row r's word li
 WK is the row-0 end of a vertical WK trunk beside column 0, from which a strap runs along
 each row through the replica column. RBL and RBLB are the row-0 ends of the replica
 column's bitlines. Port RWL is beside WL15 at the column-0 end: RWL runs along the top of
-the array above the VDD rail, comes down beside the replica column and reaches rows 12 to
+the array above the VDD rail, comes down beside the replica column and reaches rows 8 to
 15 through their replica straps. Each line of yd_array_wl is a ladder with one kit metal
 resistor and one capacitor per cell pitch; cell (r, c) taps BL/BLB (RBL/RBLB) after r + 1
 segments, WL after c + 1 segments and WK after r + 1 trunk and c + 1 strap segments;
-replica cell r of rows 12 to 15 taps RWL after 17 top segments, 16 - r down segments and
+replica cell r of rows 8 to 15 taps RWL after 17 top segments, 16 - r down segments and
 one strap segment.
 """
 import argparse
@@ -43,7 +43,7 @@ import sys
 ROWS = 16
 COLS = 16
 REPLICA = COLS  # column index of the replica column
-RWL_ROWS = range(12, 16)  # k = 4 replica cells on RWL; the others have their word line on VSS
+RWL_ROWS = range(8, 16)  # k = 8 replica cells on RWL; the others have their word line on VSS
 
 # Cell pitch of the drawn cell (layout/yd_array.tcl): 8.6 um along a row, 2.1 um along a
 # column, 18.06 um^2 per bit.
@@ -81,8 +81,8 @@ WIRE_TEXT = {
     "WKS": "WK strap of each row: metal 1, with the sleep-gate poly contacted at each column edge",
     "WKT": "WK trunk beside column 0: metal 2, 0.5 um wide, vertical",
     "RWLT": "RWL along the top of the array: metal 1 above the VDD rail, from the pin to the replica column",
-    "RWLD": "RWL down beside the replica column: metal 2, from the top to row 12",
-    "RWLS": "RWL strap of replica rows 12 to 15: metal 1 across the replica cell and the VSS trunk",
+    "RWLD": "RWL down beside the replica column: metal 2, from the top to row 8",
+    "RWLS": "RWL strap of replica rows 8 to 15: metal 1 across the replica cell and the VSS trunk",
 }
 
 
@@ -164,7 +164,7 @@ def header(subckt, loads):
         "* beside column 0, with a strap along each row; port WKF = the far end of WK (row 15,",
         "* replica column), where the WK detector of the core senses it. Port RBL/RBLB = row-0",
         "* end of the replica bitlines; port RWL = column-0 end of the replica word line, which",
-        "* runs along the top of the array and down beside the replica column to rows 12 to 15.",
+        "* runs along the top of the array and down beside the replica column to rows 8 to 15.",
         f"* Cell pitch of the drawn cell: {PITCH_X:g} um along a row x {PITCH_Y:g} um along a column.",
         "* Loads per cell pitch: one kit metal resistor (corner sheet resistance) and one",
         "* capacitor to VSS (the drawn line's extracted wiring capacitance per cell). Plain",
@@ -180,7 +180,7 @@ def netlist(subckt, half, loads=True):
     out = header(subckt, loads) + [
         "* Cell (r, c): the devices of two yd_half (junction areas included), nets xr<r>c<c>_q,",
         "* xr<r>c<c>_qb, xr<r>c<c>_x1_mid and xr<r>c<c>_x2_mid as in the extracted layout.",
-        "* Replica cell (r, 16): QB is VDD; word line on RWL in rows 12 to 15, on VSS below.",
+        "* Replica cell (r, 16): QB is VDD; word line on RWL in rows 8 to 15, on VSS below.",
         "",
         f".subckt {subckt} " + " ".join(ports(loads)),
     ]

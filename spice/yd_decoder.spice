@@ -96,12 +96,12 @@ Xw14 PA3 PB2 WL14 VDDP VSS yd_dec_wldrv
 Xw15 PA3 PB3 WL15 VDDP VSS yd_dec_wldrv
 
 *---- replica word line: RWL = WLEN & RD & ~WLOFF --------------------------------------------
-* The same gate and driver as a word line. RWL reaches 8 access gates of the replica column
-* and a wire as long as a word line's; the 24 further gates below stand for the rest of a
-* word line's 32, so RWL rises as the farthest word line does.
+* The same gate and driver as a word line. RWL reaches 16 access gates of the replica column
+* (k = 8 cells) and a wire as long as a word line's; the 16 further gates below stand for
+* the rest of a word line's 32, so RWL rises as the farthest word line does.
 Xrpa WLOFF WLEN WENQ VSS VSS VDDP VDDP RPA sky130_fd_sc_hd__and3b_2
 Xrw RPA VDDP RWL VDDP VSS yd_dec_wldrv
-* RWL dummy load: 12 NMOS 1.2/0.25, each two access gates 0.6/0.25 of a cell
+* RWL dummy load: 8 NMOS 1.2/0.25, each two access gates 0.6/0.25 of a cell
 XMrl1 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
 XMrl2 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
 XMrl3 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
@@ -110,10 +110,6 @@ XMrl5 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.34
 XMrl6 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
 XMrl7 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
 XMrl8 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-XMrl9 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-XMrl10 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-XMrl11 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
-XMrl12 VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 L=0.25 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.242 nrs=0.242 sa=0 sb=0 sd=0 mult=1 m=1
 
 *---- column decode ------------------------------------------------------------------------
 * COLk = (A1..A0 == k), settles inside N_CLK; each drives one and3 input

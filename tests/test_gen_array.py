@@ -4,8 +4,8 @@ Each cell's access and sleep devices are traced through the resistor ladders bac
 port: the bitlines of cell (r, c) must reach BLc/BLBc after r + 1 segments (sensed at the
 row-0 end), its word line WLr after c + 1 segments (driven from the column-0 end), and WK
 after r + 1 trunk plus c + 1 strap segments. The replica column (column 16) has QB on
-VDD, its bitlines on RBL/RBLB, the word lines of rows 12 to 15 on RWL (17 segments along
-the top, 16 - r down, one strap) and those of rows 0 to 11 on VSS. The bare view must hold
+VDD, its bitlines on RBL/RBLB, the word lines of rows 8 to 15 on RWL (17 segments along
+the top, 16 - r down, one strap) and those of rows 0 to 7 on VSS. The bare view must hold
 no wire at all.
 """
 import collections
@@ -26,7 +26,7 @@ PORTS = (
     + ["RBL", "RBLB", "RWL", "WK", "VDD", "VSS"]
 )
 REPLICA = 16
-RWL_ROWS = range(12, 16)
+RWL_ROWS = range(8, 16)
 # Half-cell device: drain, gate, source, bulk (x1 holds Q, x2 holds QB)
 HALF_NETS = {
     "mp": ("out", "in", "VDD", "VDD"),
@@ -124,7 +124,7 @@ def test_replica_column(out, name):
     on_rwl = [r for r, d in replica.items() if d["x1", "ma"][2] != "VSS"]
     on_vss = [r for r, d in replica.items() if d["x1", "ma"][2] == d["x2", "ma"][2] == "VSS"]
     assert on_rwl == list(RWL_ROWS)
-    assert on_vss == list(range(12))
+    assert on_vss == list(range(8))
     for r, d in replica.items():
         # QB on VDD: x1's input gates and x2's output node
         assert d["x1", "mp"][2] == d["x1", "mna"][2] == d["x1", "mnb"][2] == "VDD"

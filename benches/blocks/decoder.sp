@@ -15,12 +15,15 @@
 *   CSWk  : 4 segments (15 um: 13.5 ohm, 3 fF) with 8 NMOS write pass gates 1.0/0.15
 *   SAE   : 4 segments (15 um: 13.5 ohm, 3 fF) with a sense-amp tail NMOS 2/0.15 and 2 fF of
 *           output-latch gating each
+*   RWL   : 75 ohm and 34.8 fF (RWL's extracted wiring) to a replica column of 16 yd_half
+*           pairs with QB on VDD, rows 8 to 15 on RWL; yd_replica on RBL; RDONE back to the
+*           decoder through 125 ohm and 16 fF (140 um of metal 2)
 * Inputs: sky130_fd_sc_hd__buf_2 fed by PWL with 100 ps edges; address, CEN and WEN change
 * 0.2 ns after the rising edge (hold side); FAST, ACC_EN and WAKE change 0.3 ns after a
 * falling edge, as the sequencer's do.
 * CLK: 5 ns high, 5 ns low (100 MHz), except c5 -> c6 with a 1.5 ns low time.
 *   c1  2.0 ns  read  A=63 (row 15, col 3)  FAST=1
-*   c2 12.0 ns  read  A=0  (row 0, col 0)   FAST=0 (long tap from here on)
+*   c2 12.0 ns  read  A=0  (row 0, col 0)   FAST=0 (low-leakage tap from here on)
 *   c3 22.0 ns  write A=22 (row 5, col 2)
 *   c4 32.0 ns  CEN=1, A=41: no WL, PRE_N stays low
 *   c5 42.0 ns  read  A=41 (row 10, col 1)
@@ -35,13 +38,17 @@
 * t_pren_fall_after_wl_c6_ns),
 * t_pren_fall_after_csw_ns, t_pren_fall_after_sae_ns, t_pren_rise_before_wl_ns, t_wk_ns,
 * t_pb_settle_before_wlen_ns, t_col_settle_before_wlen_ns (predecode settled before WLEN rises, c2),
-* t_en_settle_before_pren_tap_ns (EN low before PRE_N's early tap rises on the idle cycle c4),
+* t_en_settle_before_pren_tap_ns (the CEN flop's Q_N low before CLKD rises on the idle cycle c4),
 * t_sae_c5_ns and t_sae_b2b_ns (CLK to SAE on c5 and on c6 after the short low time),
 * wl_glitch_max_mv (largest excursion of a word line while not selected, near end),
 * pren_idle_max_mv, sae_spurious_max_mv (SAE on write and idle cycles), wk_sleep_max_mv;
-* and, for tuning the stage counts: t_clk_wlen_ns, t_wlen_wl_far_ns, t_wlen_fast_tap_ns,
-* t_wlen_long_tap_ns (WLEN 50% to the tap's 50%), t_csrb_rise_after_sae_ns, t_clk_csw_ns,
-* t_pren_low_b2b_ns (precharge time in the 1.5 ns low phase).
+* and, for tuning the stage counts: t_clk_wlen_ns, t_wlen_wl_far_ns, t_wlen_rdone_ns,
+* t_rdone_sae_fast_ns / t_rdone_sae_long_ns (RDONE 50% to SAE 50%, c1 / c2),
+* t_rwl_after_wl_far_ns (far-end RWL against far-end WL15, both rising), t_sae_wl_off_ns and
+* t_sae_rwl_off_ns (SAE rising to the far ends falling: the word-line reset),
+* t_rdone_reset_before_wlen_ns (RDONE low before WLEN of the read after the short low time),
+* rsbl_min_v (the replica sense node's least voltage in c1), t_csrb_rise_after_sae_ns,
+* t_clk_csw_ns, t_pren_low_b2b_ns (precharge time in the 1.5 ns low phase).
 
 .option method=gear
 
@@ -306,15 +313,16 @@ Rrd rdone_far rdone 125
 Crd1 rdone_far vss 8f
 Crd2 rdone vss 8f
 * RWL's run across the array: a word line's wire without its gates (the decoder holds the
-* dummy gates), then the replica column's 4 active cells at its far end
+* dummy gates), then the replica column's 8 active cells at its far end (34.8 fF of wire
+* in the extraction)
 .subckt ld_rwl IN FAR VSS
 R1 IN n1 75
-C1 n1 VSS 15.2f
+C1 n1 VSS 17.4f
 R2 n1 FAR 0.1
-C2 FAR VSS 15.2f
+C2 FAR VSS 17.4f
 .ends
 Xlrwl rwl rwlf vss ld_rwl
-* replica column: 16 cells with QB on VDD (Q = 0), rows 12 to 15 on RWL, the rest on VSS;
+* replica column: 16 cells with QB on VDD (Q = 0), rows 8 to 15 on RWL, the rest on VSS;
 * bitline wire 16 x 0.45 fF of metal 2 on each line
 .subckt ld_rcol RBL RBLB RWL WK VDD VSS
 Cw RBL VSS 7.2f
@@ -343,14 +351,14 @@ Xa6 RBL VSS WK VDD q6 VDD VSS yd_half
 Xb6 RBLB VSS WK q6 VDD VDD VSS yd_half
 Xa7 RBL VSS WK VDD q7 VDD VSS yd_half
 Xb7 RBLB VSS WK q7 VDD VDD VSS yd_half
-Xa8 RBL VSS WK VDD q8 VDD VSS yd_half
-Xb8 RBLB VSS WK q8 VDD VDD VSS yd_half
-Xa9 RBL VSS WK VDD q9 VDD VSS yd_half
-Xb9 RBLB VSS WK q9 VDD VDD VSS yd_half
-Xa10 RBL VSS WK VDD q10 VDD VSS yd_half
-Xb10 RBLB VSS WK q10 VDD VDD VSS yd_half
-Xa11 RBL VSS WK VDD q11 VDD VSS yd_half
-Xb11 RBLB VSS WK q11 VDD VDD VSS yd_half
+Xa8 RBL RWL WK VDD q8 VDD VSS yd_half
+Xb8 RBLB RWL WK q8 VDD VDD VSS yd_half
+Xa9 RBL RWL WK VDD q9 VDD VSS yd_half
+Xb9 RBLB RWL WK q9 VDD VDD VSS yd_half
+Xa10 RBL RWL WK VDD q10 VDD VSS yd_half
+Xb10 RBLB RWL WK q10 VDD VDD VSS yd_half
+Xa11 RBL RWL WK VDD q11 VDD VSS yd_half
+Xb11 RBLB RWL WK q11 VDD VDD VSS yd_half
 .ends
 Xlrcol rbl rblb rwlf wkf vdd vss ld_rcol
 

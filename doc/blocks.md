@@ -36,13 +36,13 @@ an even column, so that RBL passes 16 access drains and the same wires as a real
 yd_rcell is yd_cell with QB tied to VDD by a metal 1 join from its VDD contact up to the
 QB bridge, so it always holds Q = 0 and discharges RBL while its word line is high. Its
 sleep devices are on WK, whose row straps run on from column 15 through the replica
-column, so the replica follows the mode. The word-line straps of rows 12 to 15 (k = 4)
-are on RWL and those of rows 0 to 11 on VSS, through a via to the right VSS trunk. Each
+column, so the replica follows the mode. The word-line straps of rows 8 to 15 (k = 8)
+are on RWL and those of rows 0 to 7 on VSS, through a via to the right VSS trunk. Each
 replica strap starts 0.4 um in from the cell's edge, 0.2 um clear of the end of column
 15's strap, so no replica gate reaches a real word line. RBL and RBLB have their pins at the row-0 end like the bitlines, and RBLB (the
 x2 side) is precharged like a real BLB. RWL's pin is at the column-0 end, above WL15. RWL
 runs in metal 1 along the top of the array, 0.4 um above the VDD rail, then comes down in
-metal 2 beside the right VSS trunk and reaches the four straps through vias, so its wire
+metal 2 beside the right VSS trunk and reaches the eight straps through vias, so its wire
 spans the array's width like a word line.
 
 The extracted wiring capacitance of each line is the sum of every capacitor on its net in
@@ -55,11 +55,14 @@ scratch copy of that layout with RWL's vias left out, which gives each piece its
 | BL15, BLB15 | 7.263, 7.256 | |
 | RBL, RBLB | 7.226, 7.270 | |
 | WL15 | 30.383 | 32 |
-| RWL | 26.667: top run 18.49, down run 0.99, four straps 1.80 each | 8 |
+| RWL | 34.833 with k = 8 (on the first layout, k = 4: 26.667, of which the top run 18.49, the run down 0.99 and each strap 1.80) | 16 |
 
-RBL carries 0.5% less wire than BL15, and the same 16 access junctions. RWL carries 88% of
-WL15's wire but a quarter of its gates; the decoder adds the gate load of 24 access
-devices beside its RWL driver. The
+RBL carries 0.5% less wire than BL15, and the same 16 access junctions. RWL carries 15%
+more wire than WL15 but half its gates; the decoder adds the gate load of 16 access
+devices beside its RWL driver. The replica was first drawn with k = 4 (rows 12 to 15);
+k = 8 took 30 ps off the fast access at tt (read bench, signoff sim at tt on the
+extraction). The RWL figure with k = 8 is from the extraction of `signoff run
+signoff/yd_array.toml` on the layout with k = 8. The
 replica cells are interchangeable on every net, so LVS cannot match each to its name:
 their inner nets (xr<r>c16_q, _x1_mid, _x2_mid in the schematic views) carry no name in
 the extraction, and a bench cannot probe them by name on the extracted array. The same
@@ -124,7 +127,7 @@ process, supply, temperature and mode.
 
 | part | where | what it is |
 |---|---|---|
-| replica column | yd_array (drawn) | a 17th column of 16 yd_rcell (yd_cell with QB tied to VDD, so it always reads 0) beyond column 15; rows 12 to 15 (k = 4) have their word-line gates on RWL, rows 0 to 11 on VSS; sleep devices on WK; bitlines RBL and RBLB |
+| replica column | yd_array (drawn) | a 17th column of 16 yd_rcell (yd_cell with QB tied to VDD, so it always reads 0) beyond column 15; rows 8 to 15 (k = 8) have their word-line gates on RWL, rows 0 to 7 on VSS; sleep devices on WK; bitlines RBL and RBLB |
 | RWL driver | yd_decoder | RPA = WLEN & RD_q & ~WLOFF (and3b, as the PA gates), then a yd_dec_wldrv as for a word line; RWL runs across the array's width like a word line |
 | replica periphery | yd_replica (VDD; detector on VDDP) | a precharge column and a read-mux column as the real ones, with the read pass always on, and a sense slice whose SAE is tied low: RBL carries a real bitline's load |
 | detector | yd_replica | skewed inverter on RBL itself (PMOS 2.0/0.15, NMOS 0.42/0.15): RDONE rises when RBL has fallen to its switching point, 0.37 to 0.58 VDD below VDD over the corners. RDONE returns to the decoder on 140 um of metal 2 |
@@ -137,13 +140,13 @@ mux, V_DET the fall of RSBL at the detector's switching point):
 
 split = V_DET / k x (C_RBL + C_RSN) / (C_BL + C_SN) + I_cell x t_RDONE-SAE / (C_BL + C_SN)
 
-The replica's loads equal the real ones, so the first term is V_DET / k, about 200 mV at tt.
+The replica's loads equal the real ones, so the first term is V_DET / k, about 100 mV at tt.
 The detector sits on RBL, not on the replica sense node: that node hangs behind the
 always-on PMOS read pass and stops falling near its threshold above VSS, which at the cold
 corners lies above the detector's switching point.
 The second term is the cell's slope (5 to 6 mV/ps at tt into about 24 fF) times the two
 stages from RDONE to SAE. The split must stay at least the sense amplifier's 3-sigma offset
-plus 50 mV for a read cell 3 sigma weak against the 4-cell replica. The offset's sigma is
+plus 50 mV for a read cell 3 sigma weak against the 8-cell replica. The offset's sigma is
 9.4 mV (periph_offset: 20 mismatch draws of the four sense amplifiers at six corners,
 doc/crossings.md), so the row sense_split asks at least 80 mV.
 

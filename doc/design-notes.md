@@ -362,6 +362,32 @@ first crossings run one row could not be judged.
     the longest run seen in CI, and `patience = 2` in both configurations for the tools'
     own time-outs (DRC, LVS, extraction).
 
+## Replica timing
+
+49. **The first replica read was slower than the fixed taps.** With the detector on the
+    replica sense node behind the read pass, the read bench at tt gave 2.235 ns of fast
+    access against 1.971 ns before, and the decoder block bench 1.10 ns from WLEN to
+    RDONE: the sense node stops falling near the read pass's threshold above VSS and
+    reached the detector's switching point only by a slow creep (at ss_cold not at all,
+    review P1). Fix: the detector sits on RBL; WLEN to RDONE became 0.50 ns at tt
+    (decoder block bench, signoff sim at tt).
+
+50. **Two clock-chain stages left the CEN flop 7 ps ahead of the chain.** With WLEN =
+    CLKD & EN and EN from an and2 after the CEN flop, the decoder block bench gave
+    t_en_settle_before_pren_tap_ns = 0.0067 at tt: at a faster corner or with mismatch the
+    idle cycle would have pulsed WLEN and PRE_N. Fix: WLEN (and3_4) and PRE_N's gate (a31o)
+    take the flop's Q_N and ACC_EN directly; the margin is 0.089 ns at tt, 0.125 ns at
+    ss_cold and 0.076 ns at ff_hot.
+
+51. **A 4-cell replica left the fast access at tt 2 ps inside its target** (1.598 ns
+    against 1.6 ns, read bench on the extraction, signoff sim at tt). Fix: k = 8 (rows 8 to
+    15 of the replica column), with the detector's PMOS at 4.0/0.15, the SAE gate an
+    a22oi_4 and the SAE inverter an inv_8: 1.569 ns at tt and 2.496 ns at ss_cold.
+
+52. **WK's far end reached 0.9 VDD in 1.511 ns at ss_cold in the decoder block bench**,
+    over the block's 1.5 ns target, with the replica column's 32 sleep gates added at the
+    far end of the straps. Fix: the WK driver's output PMOS from 16 to 20 um.
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
