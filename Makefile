@@ -91,16 +91,21 @@ header-cost: all build/sweeps/read_wl.sp build/sweeps/read_noheader.sp
 	signoff sim --out build/sweeps/header_off benches/datasheet.toml read_noheader --corner ss_cold
 
 # The word-line reset's saving at 50 MHz: the power bench on a decoder whose WLOFF is tied
-# low, beside the same bench on the real decoder (tt, outside CI).
+# low, beside the same bench on the real decoder, and the switched periphery's share of the
+# power (tt, outside CI).
 build/sweeps/yd_decoder_noreset.spice: spice/yd_decoder.spice
 	@mkdir -p build/sweeps
 	sed -e 's/^Xwlo SAE WLOFF WLEN /Xwlo VSS VSS WLEN /' $< > $@
 	grep -q '^Xwlo VSS VSS WLEN ' $@
 
+build/sweeps/power_split.sp: scripts/gen_benches.py
+	$(PYTHON) scripts/gen_benches.py --out build/sweeps power_split
+
 .PHONY: wl-reset-saving
-wl-reset-saving: all build/sweeps/yd_decoder_noreset.spice
+wl-reset-saving: all build/sweeps/yd_decoder_noreset.spice build/sweeps/power_split.sp
 	signoff sim --out build/sweeps/power_reset signoff/yellow_doze.toml power --corner tt
 	signoff sim --out build/sweeps/power_noreset benches/wl_reset.toml power --corner tt
+	signoff sim --out build/sweeps/power_split benches/datasheet.toml power_split --corner tt
 
 # Crossings beyond the locked corners, run once outside CI; writes doc/crossings.md.
 CROSSING_MACRO_JOBS ?= 2
@@ -108,6 +113,12 @@ CROSSING_JOBS ?= 4
 .PHONY: crossings
 crossings: all
 	tclsh scripts/crossings.tcl --macro-jobs $(CROSSING_MACRO_JOBS) --jobs $(CROSSING_JOBS)
+
+# The checkerboard at the two crossings farthest from the locked corners' pairing of
+# process, supply and temperature, outside CI
+.PHONY: crossings-checker
+crossings-checker: all
+	signoff sim -j 2 --out build/crossings/checker benches/crossings.toml checker --corner ss_hot_rchigh,ff_cold_rclow
 
 # The sequencer's testbench and reset test in Icarus, on the RTL and the synthesised netlist.
 .PHONY: logic seq-flow

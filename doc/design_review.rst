@@ -558,9 +558,9 @@ Review of the replica timing
      - high
      - The detector's input is the replica bitline RBL itself; the dummy read mux and the
        sense slice stay on RBL as its load (yd_replica).
-     - Decoder block bench (signoff sim benches/blocks/blocks.toml decoder) with the
-       replica periphery and a 16-cell replica column: WLEN to RDONE 0.50 ns at tt,
-       0.77 ns at ss_cold, 0.39 ns at ff_hot. The slip is kept as the planted fault
+     - Decoder block bench (signoff sim benches/blocks/blocks.toml decoder, commit
+       d1a8a3e) with the replica periphery and a 16-cell replica column, k = 8: WLEN to
+       RDONE 0.435 ns at tt, 0.685 ns at ss_cold, 0.334 ns at ff_hot. The slip is kept as the planted fault
        tests/faults/replica_detector_on_sense_node.patch, which must fail access_fast.
    * - P2
      - A read cell 3 sigma weak against the 4-cell replica: the cell's read current is
@@ -577,11 +577,13 @@ Review of the replica timing
        gate and its inverter), and the real bitline is near 0 V by SAE, so the word-line
        reset saves little bitline swing.
      - low
-     - The SAE gate is an a22oi_4. SAE stays in the decoder; generating it beside the sense
-       amplifiers is left for the drawn periphery.
-     - Decoder block bench: far-end word line to SAE 0.34 ns at tt, 0.50 ns at ss_cold,
-       0.28 ns at ff_hot (a22oi_2; the a22oi_4 figures are in the README results run as
-       access). The word-line reset's saving is printed by the power bench.
+     - k = 8, the detector's PMOS 4.0/0.15, the SAE gate an a22oi_4 and its inverter an
+       inv_8. SAE stays in the decoder; generating it beside the sense amplifiers is left
+       for the drawn periphery. The word-line reset stays, though it saves no energy.
+     - Decoder block bench (commit d1a8a3e): far-end word line to SAE 0.196 ns at tt,
+       0.280 ns at ss_cold, 0.152 ns at ff_hot, inside the 0.2 and 0.35 ns budgets.
+       make wl-reset-saving at tt: 0.1724 mW with the reset against 0.1710 mW with
+       WLOFF tied low, so the reset costs 1.4 uW, as the finding predicted.
    * - P4
      - WLOFF cleared by CKC falls two to three gates before WLEN, so every word line and
        RWL pulsed again after CLK fell (RWL to 1.79 V at tt, WL to 1.90 V at ff -40 C

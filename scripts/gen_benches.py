@@ -475,6 +475,28 @@ def power_bench():
     return s
 
 
+def power_split_bench():
+    """The power bench with the header replaced by a zero-volt source from VDD to VDDP, whose
+    current is the switched periphery's (decoder, write drivers, detect inverters, the
+    replica's and WK's detectors); the rest of VDD's current feeds the array, the
+    precharge, the sense latches and Q drivers, the read mux gates and the sequencer
+    (make wl-reset-saving). ngspice keeps the first definition of a subcircuit, so this
+    yd_pwr stands in for the drawn one."""
+    s = power_bench()
+    s.title = s.title.replace("power:", "power_split:", 1) + ", VDDP's share"
+    s.preamble = ["* yd_pwr without its header: VDDP fed from VDD through a zero-volt source",
+                  ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS",
+                  "Vsplit VDD VDDP 0",
+                  "Xrail PWR_N VSS VSS VDD VDD RAIL_RDY sky130_fd_sc_hd__inv_1",
+                  ".ends yd_pwr"]
+    edges, tend = s.edges()
+    s.save.append(f"i(v.{CORE}.xpwr.vsplit)")
+    s.extra_meas += [f"meas tran iperiph avg i(v.{CORE}.xpwr.vsplit) from={ns(edges[3])} to={ns(tend)}",
+                     "let p_periph_mw = iperiph*v(vdd)[0]*1e3", echo("p_periph_mw"),
+                     "let p_rest_mw = p_avg_mw - p_periph_mw", echo("p_rest_mw")]
+    return s
+
+
 def rail_lead(name, edge):
     """RAIL_RDY's lead on a rising clock edge (ns): the rail detector's rise after a release
     to the edge's crossing at the pins."""
@@ -873,7 +895,7 @@ BENCHES = {"standby": Standby, "gated": gated_bench, "b2b": b2b_bench, "read": r
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
 SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "read_noheader": read_noheader_bench,
-          "wake_trace": wake_trace_bench, "model_read": model_read_bench, "write_margin": write_margin_bench}
+          "wake_trace": wake_trace_bench, "model_read": model_read_bench, "power_split": power_split_bench, "write_margin": write_margin_bench}
 SWEEPS.update({f"every_word_{p}": (lambda p=p: every_word_bench(p)) for p in range(EVERY_WORD_PARTS)})
 
 

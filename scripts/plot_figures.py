@@ -302,7 +302,8 @@ def layout_figure(gds, cell, box, px_per_um, out, size, labels, arrows, scale_um
 
 
 def layout(gds, out_dir):
-    """The cell picture and the picture of the array's row-0, column-0 corner."""
+    """The cell picture, the picture of the array's row-0, column-0 corner and that of the
+    replica column's upper rows."""
     cell_box = (-0.45, -0.45, 9.05, 2.55)
     layout_figure(
         gds, "yd_cell", cell_box, 90, os.path.join(out_dir, "yd_cell_layout.png"), (7.6, 3.1),
@@ -323,6 +324,14 @@ def layout(gds, out_dir):
         [("substrate tap", (8.6, 4.2), (11.5, -1.0)), ("n-well tap", (12.9, 4.2), (15.5, -1.0)),
          ("WK trunk", (-4.05, 3.0), (-2.6, 6.2)), ("VSS trunk", (-1.41, 3.5), (2.5, 6.2)),
          ("VSS join, its middle (x = 68.8 um) the pin", (24.0, -2.6), (10.0, -2.6))],
+        5.0)
+    replica_box = (128.0, 14.0, 152.0, 37.5)
+    layout_figure(
+        gds, "yd_array", replica_box, 30, os.path.join(out_dir, "yd_replica_layout.png"), (7.2, 7.4),
+        [("column 15", "bottom", 133.3), ("replica column", "bottom", 141.9), ("row 8", "left", 17.85),
+         ("row 15", "left", 32.55), ("RWL", "top", 149.9)],
+        [("RWL along the top (metal 1)", (134.0, 35.3), (134.0, 36.7)),
+         ("RWL down to rows 8 to 15 (metal 2)", (148.9, 26.0), (140.0, 15.3))],
         5.0)
 
 

@@ -5,8 +5,10 @@ yellow-doze is a 64-word by 4-bit synchronous single-port SRAM hard macro in SKY
 microcontrollers. Its cells are sleepy-stack 10T cells: each pull-down of a 6T cell is a
 series pair gated by the storage node, with a sleep NMOS across the lower device. In
 **fast mode** the sleep devices are on and reads are short. In **low-leakage mode** they
-are off, the off pull-down becomes a two-high stack that leaks far less, and reads use a
-longer sense-enable tap. Standby (SLEEP high, or reset) is the low-leakage state with
+are off, the off pull-down becomes a two-high stack that leaks far less, and reads take
+two gate delays longer. Reads are self-timed by a replica column: eight cells that always
+read 0 discharge a replica bitline as the word lines rise, a detector on it fires the
+sense amplifiers, and the word lines fall soon after. Standby (SLEEP high, or reset) is the low-leakage state with
 accesses blocked and the periphery switched off: a header disconnects its supply rail
 VDDP, clamps and always-on gates hold the nets the array sees, and the whole macro draws
 under a quarter of a microampere at the fast, hot corner. All figures are untrimmed.
@@ -27,18 +29,26 @@ pins, operation, timing, every figure at every corner and the main curves.
  | input flip-flops,   |      | latches open    |   from rtl/yd_seq.sv)
  | WLEN, PRE_N, 2+2    |      | while CLK low   |--> READY
  | predecode, 16 NAND+ |      +-----------------+
- | INV WL drivers,     |        ^ WK_RDY  ^ RAIL_RDY  | PWR_N
- | gated SAE chain     |        |         |           v
- | (fast / long tap),  |  +-----------+ +----------------------+
+ | INV WL drivers, RWL |        ^ WK_RDY  ^ RAIL_RDY  | PWR_N
+ | driver, SAE from    |        |         |           v
+ | RDONE, WL reset,    |  +-----------+ +----------------------+
  | column decode, WK   |  | yd_wk_det | | yd_pwr: header VDD ->|
  | latch and driver;   |  | (VDDP)    | | VDDP, rail detector  |
  | CSRB gates on VDD   |  +-----------+ +----------------------+
  +---------------------+        ^ far end of WK (WKF)
-   |         | WL[15:0], WK     |
+   |         | WL[15:0], RWL, WK|
    |         +---------------->+--------------------+   yd_iso: clamps on
-   |                           | yd_array 16 x 16   |   WL, WK, PRE_N, SAE,
-   |                           | yd_cell (10T)      |   CSW, WK_RDY while ISO
-   |                           +--------------------+
+   |                           | yd_array 16 x 16   |   WL, RWL, WK, PRE_N,
+   |     RDONE                 | yd_cell (10T), and |   SAE, CSW, WK_RDY
+   |<-------------+            | replica column of  |   while ISO
+   |              |            | 16 yd_rcell        |
+   |              |            +--------------------+
+   |              |               RBL |
+   |      +----------------------------+
+   |      | yd_replica: precharge, read|
+   +----->| mux and sense load on RBL, |
+   |      | detector -> RDONE          |
+   |      +----------------------------+
    | PRE_N, SAE, CSRB, CSW       BL[15:0] BLB[15:0]
    |                   +---------------------------+
    +------------------>| yd_precharge (PMOS x3/col)|
@@ -55,8 +65,9 @@ pins, operation, timing, every figure at every corner and the main curves.
 ```
 
 Column c of the array holds bit c/4 at mux position c%4 (A1..A0), and A5..A2 select the
-row. The sequencer grants the fast sense tap only once the detector at the far end of the
-WK trunk reports, so a read launched while WK is still rising is timed with the long tap.
+row. The sequencer grants fast-mode sense timing only once the detector at the far end of
+the WK trunk reports, so a read launched while WK is still rising waits the low-leakage
+mode's two further stages after the replica's detection.
 In standby the sequencer raises ISO and PWR_N: the clamps of yd_iso hold the array's
 control nets, and yd_pwr opens the header and pulls VDDP to 0. Leaving standby, the rail
 detector's RAIL_RDY ends the isolation, raises WAKE and enables accesses.

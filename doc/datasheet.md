@@ -5,7 +5,11 @@ yellow-doze is a synchronous single-port SRAM hard macro of 64 words by 4 bits i
 are sleepy-stack 10T cells, 16 rows by 16 columns with a 4:1 column mux, and the macro has
 two operating modes. In fast mode the sleep devices of every cell are on and reads are
 short. In low-leakage mode they are off, the off pull-down of each cell becomes a two-high
-stack that leaks far less, and reads are timed with a longer sense-enable tap. Standby
+stack that leaks far less, and reads are a little longer. Reads are self-timed: a replica
+column of cells that always read 0 discharges its own bitline as the word line rises, and
+a detector on that bitline fires the sense amplifiers, so the sense timing follows the
+cells' read current over process, supply, temperature and mode. The word lines of a read
+fall soon after the sense amplifiers fire. Standby
 blocks every access, keeps the array in its low-leakage state and switches the periphery's
 supply off, so the whole macro draws a fraction of a microampere. All figures are
 untrimmed.
@@ -47,10 +51,10 @@ Each Q pin is characterised with a load of four sky130_fd_sc_hd__inv_2 inputs.
 SLEEP and LL are read by latches that are transparent while CLK is low, so a change takes
 effect in the next low phase and never during an access.
 
-| RST_N | SLEEP | LL | state | sleep devices (WK) | periphery | sense-enable tap | READY | accesses |
+| RST_N | SLEEP | LL | state | sleep devices (WK) | periphery | sense enable | READY | accesses |
 |---|---|---|---|---|---|---|---|---|
-| 1 | 0 | 0 | fast mode | on | on | fast, once WK is up | 1 | read and write |
-| 1 | 0 | 1 | low-leakage mode | off | on | long | 1 | read and write |
+| 1 | 0 | 0 | fast mode | on | on | at the replica's detection, once WK is up | 1 | read and write |
+| 1 | 0 | 1 | low-leakage mode | off | on | two delay stages after the detection | 1 | read and write |
 | 1 | 1 | x | standby | off | off | none | 0 | blocked |
 | 0 | x | x | reset | off | off | none | 0 | blocked |
 
@@ -334,5 +338,13 @@ stack, sets it.
 ![yd_array layout](img/yd_array_layout.png)
 
 The drawn cell measures 8.6 um by 2.1 um, and the 16 by 16 array with its WK and VSS
-trunks 5530 um^2 (drawn by layout/yd_array.tcl, pictures by `scripts/plot_figures.py
+trunks and the replica column 5997.5 um^2 (drawn by layout/yd_array.tcl, pictures by `scripts/plot_figures.py
 layout`; the array's picture shows its row-0, column-0 corner).
+
+![Replica column, upper rows](img/yd_replica_layout.png)
+
+The replica column (column 16) stands beyond column 15 with the same cell and pitch.
+Rows 8 to 15 have their word-line straps on RWL, which comes down in metal 2 beside the
+right VSS trunk from its run in metal 1 along the top of the array; rows 0 to 7 (below
+the picture) have theirs on VSS. The picture is drawn from the layout of commit d1a8a3e
+by the same script.

@@ -38,13 +38,14 @@ are:
 | VDD | metal 2, one line per column | metal 1 rail above row 15 |
 | VSS | metal 1 on every second row boundary, under a 0.8 um metal 3 strap tapped in every half-cell | metal 2 trunks (1.4 um) beside columns 0 and 15, joined by a metal 1 bar below row 0 whose middle is the pin |
 
-The array with its trunks measures 144.0 by 38.4 um (5530 um^2), against 5073 um^2 with
-the single VSS trunk.
+The array with its trunks and the replica column (doc/blocks.md, Replica column) takes
+5997.5 um^2 (signoff run signoff/yd_array.toml on the layout with k = 8), against
+5530 um^2 before the replica column and 5073 um^2 with a single VSS trunk.
 
 `make layout` writes build/layout/yd_array.mag, yd_cell.mag and yd_array.gds (never
 committed). `signoff run signoff/yd_array.toml` judges the array alone: Magic's and
-KLayout's DRC, LVS against the bare array that scripts/gen_array.py types out (2560
-devices and 51 ports), capacitance-only extraction, the array's standby row and the
+KLayout's DRC, LVS against the bare array that scripts/gen_array.py types out (2720
+devices and 54 ports with the replica column), capacitance-only extraction, the array's standby row and the
 layout fault.
 
 ## Coupling of the bitlines to WK
