@@ -618,8 +618,12 @@ Review of the replica timing
        path (1.16 ns CLK to WL at tt).
      - medium
      - The clock chain cut from four stages to two, with WLEN taken straight from the CEN
-       flop's Q_N (no gate after its clock-to-Q); the decoder block bench holds the
-       predecode 0.17 to 0.28 ns ahead of WLEN and CEN's flop 0.08 to 0.13 ns ahead of
-       the chain over tt, ss_cold and ff_hot.
-     - access_fast_target_tt, access_fast_target_ss_cold and access_ratio rows; power
-       bench (power_50mhz): README results run.
+       flop's Q_N (no gate after its clock-to-Q): CLK to far-end WL15 1.021 ns at tt
+       (decoder block bench, estimated loads).
+     - Decoder block bench with four mismatch samples at every corner (commit d1a8a3e):
+       clock_cover_cen at least 65 ps, clock_cover_predecode at least 164 ps (ff_hot).
+       access_fast_target_tt, access_fast_target_ss_cold and access_ratio rows: README
+       results run. Power at 50 MHz (tt) is 0.172 mW, above the 0.160 mW budget: the
+       replica column, RWL's load and RDONE's wire add about 7 uW, and the word-line
+       reset saves nothing (P3). 0.108 mW of it is the switched periphery (make
+       wl-reset-saving, power_split).

@@ -9,8 +9,8 @@ what crosses a block's edge. Limits are the yellow-doze specification's.
 ```
             column 0 ............................ column 15  replica
   decoder | row 15  (far end of the bitlines)              | RWL rows
-  (WL and |  ...                                            |   12..15
-  WK      |  row 0                                          | VSS 0..11
+  (WL and |  ...                                            |   8..15
+  WK      |  row 0                                          | VSS 0..7
   drivers)+------------------------------------------------+---------
             precharge, read/write column mux, sense amps, Q   RBL, RBLB
 ```
@@ -157,8 +157,27 @@ read. RDONE falls when PRE_N precharges RSBL, and every chain stage and SAE fall
 
 The clock chain that covers the input flops' clock-to-Q and the predecode before WLEN
 (N_CLK) is cut from four stages to two, and WLEN takes the CEN flop's Q_N and ACC_EN
-straight into its and3 gate. The decoder's block bench holds the predecode 0.17 to 0.28 ns
-ahead of WLEN and CEN's flop 0.08 to 0.13 ns ahead of the chain at tt, ss_cold and ff_hot.
+straight into its and3 gate. With four mismatch samples at every corner, the decoder's
+block bench holds the CEN flop at least 65 ps ahead of CLKD (clock_cover_cen, at least
+20 ps) and the row predecode at least 164 ps ahead of WLEN (clock_cover_predecode, at
+least 50 ps), both worst at ff_hot (`signoff sim -j 4 benches/blocks/blocks.toml decoder`,
+commit d1a8a3e). The nominal runs of that bench give the decoder's timing on its
+estimated loads:
+
+| figure (ns) | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| CLK to WLEN | 0.619 | 0.978 | 0.487 | 0.832 | 0.566 |
+| CLK to far-end WL15 | 1.021 | 1.622 | 0.803 | 1.362 | 0.942 |
+| far-end RWL against far-end WL15 | -0.096 | -0.158 | -0.079 | -0.133 | -0.089 |
+| far-end WL15 to SAE, fast / low-leakage | 0.196 / 0.541 | 0.280 / 0.856 | 0.152 / 0.396 | 0.237 / 0.734 | 0.186 / 0.484 |
+| RDONE to SAE, fast / low-leakage | 0.163 / 0.508 | 0.238 / 0.815 | 0.135 / 0.380 | 0.201 / 0.700 | 0.158 / 0.457 |
+| SAE to far-end WL15 falling (word-line reset) | 0.498 | 0.777 | 0.397 | 0.712 | 0.446 |
+| far-end WL at 10% falling to PRE_N falling, least | 0.107 | 0.255 | 0.062 | 0.222 | 0.072 |
+
+RWL rises before the farthest word line by 79 to 158 ps, because its gate (and3b) drives
+one word-line NAND where a PA gate drives four. The split at SAE covers this many times
+over (sense_split), so the replica's early start is left as it is. The low-leakage mode's
+two further stages add 0.345 ns at tt from RDONE to SAE.
 
 ## Sequencer (yd_seq, synthesised from rtl/yd_seq.sv)
 
