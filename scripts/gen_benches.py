@@ -480,15 +480,11 @@ def power_split_bench():
     current is the switched periphery's (decoder, write drivers, detect inverters, the
     replica's and WK's detectors); the rest of VDD's current feeds the array, the
     precharge, the sense latches and Q drivers, the read mux gates and the sequencer
-    (make wl-reset-saving). ngspice keeps the first definition of a subcircuit, so this
-    yd_pwr stands in for the drawn one."""
+    (make wl-reset-saving)."""
     s = power_bench()
     s.title = s.title.replace("power:", "power_split:", 1) + ", VDDP's share"
-    s.preamble = ["* yd_pwr without its header: VDDP fed from VDD through a zero-volt source",
-                  ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS",
-                  "Vsplit VDD VDDP 0",
-                  "Xrail PWR_N VSS VSS VDD VDD RAIL_RDY sky130_fd_sc_hd__inv_1",
-                  ".ends yd_pwr"]
+    s.preamble = yd_pwr_without_header("VDDP fed from VDD through a zero-volt source",
+                                       "Vsplit VDD VDDP 0")
     edges, tend = s.edges()
     s.save.append(f"i(v.{CORE}.xpwr.vsplit)")
     s.extra_meas += [f"meas tran iperiph avg i(v.{CORE}.xpwr.vsplit) from={ns(edges[3])} to={ns(tend)}",
@@ -637,17 +633,24 @@ def wake_trace_bench():
     return s
 
 
+def yd_pwr_without_header(comment, feed):
+    """A yd_pwr whose header is replaced by the element feed (from VDD to VDDP), RAIL_RDY
+    the inverse of PWR_N. ngspice keeps the first definition of a subcircuit, so a deck that
+    puts these lines ahead of its includes runs without the drawn header."""
+    return [f"* yd_pwr without its header: {comment}",
+            ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS",
+            feed,
+            "Xrail PWR_N VSS VSS VDD VDD RAIL_RDY sky130_fd_sc_hd__inv_1",
+            ".ends yd_pwr"]
+
+
 def read_noheader_bench():
     """The read bench on the array with wire loads, with the header replaced by a short from
-    VDD to VDDP, for the access cost of the header's drop (make header-cost). ngspice keeps
-    the first definition of a subcircuit, so this yd_pwr stands in for the drawn one."""
+    VDD to VDDP, for the access cost of the header's drop (make header-cost)."""
     s = read_wl_bench()
     s.title = s.title.replace("read_wl:", "read_noheader:", 1) + ", header shorted"
-    s.preamble = ["* yd_pwr without its header: VDDP tied to VDD, RAIL_RDY the inverse of PWR_N",
-                  ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS",
-                  "Rshort VDD VDDP 1m",
-                  "Xrail PWR_N VSS VSS VDD VDD RAIL_RDY sky130_fd_sc_hd__inv_1",
-                  ".ends yd_pwr"]
+    s.preamble = yd_pwr_without_header("VDDP tied to VDD, RAIL_RDY the inverse of PWR_N",
+                                       "Rshort VDD VDDP 1m")
     return s
 
 

@@ -502,3 +502,73 @@ def test_gated_q_hold_counts_a_flipped_bit(tmp_path):
                                                  (tend - 4.98, VDD)]), deck, flags=re.M)
     out = run(deck, tmp_path)
     assert figure(out, "q_hold_bits") == 3
+
+
+# ---- sense split: split_fast_mv, split_ll_mv and split_min_mv, the least of every read and bit
+def split_standins(s, splits):
+    """SBL and SBLB of each bit: both at VDD, and from half-way to SAE of each read the
+    node that the data pulls down is splits[(cycle, bit)] mV lower (negative: the other
+    node is lower)."""
+    edges, _ = s.edges()
+    lines = []
+    for b in range(4):
+        sbl, sblb = [], []
+        for k, c in enumerate(s.cycles):
+            if c.op != "read":
+                continue
+            mv = splits[(k, b)]
+            low = VDD - abs(mv) / 1000.0
+            one = (c.data >> b) & 1
+            # for a 1 SBLB falls; a negative split puts the wrong node low
+            sblb_falls = bool(one) == (mv > 0)
+            sbl += [(edges[k] + 0.5, VDD if sblb_falls else low), (edges[k] + c.high + 0.5, VDD)]
+            sblb += [(edges[k] + 0.5, low if sblb_falls else VDD), (edges[k] + c.high + 0.5, VDD)]
+        lines.append(pwl(f"sbl{b}", f"{g.CORE}.sbl{b}", steps(VDD, sbl)))
+        lines.append(pwl(f"sblb{b}", f"{g.CORE}.sblb{b}", steps(VDD, sblb)))
+    return lines
+
+
+def read_splits(s, worst_place=None, worst=42.0):
+    splits = {}
+    for k, c in enumerate(s.cycles):
+        if c.op == "read":
+            for b in range(4):
+                splits[(k, b)] = 300.0 + 10.0 * k + b
+    if worst_place:
+        splits[worst_place] = worst
+    return splits
+
+
+def test_split_is_the_least_of_every_read_and_bit(tmp_path):
+    s = g.read_bench()
+    ll_read = max(k for k, c in enumerate(s.cycles) if c.op == "read" and c.ll)
+    out = run(standin(s, extra=split_standins(s, read_splits(s, (ll_read, 2)))), tmp_path)
+    assert figure(out, "split_ll_mv") == pytest.approx(42.0, abs=0.5)
+    assert figure(out, "split_min_mv") == pytest.approx(42.0, abs=0.5)
+    first_fast = min(k for k, c in enumerate(s.cycles) if c.op == "read")
+    assert figure(out, "split_fast_mv") == pytest.approx(300.0 + 10.0 * first_fast, abs=0.5)
+
+
+def test_split_in_the_wrong_direction_is_negative(tmp_path):
+    s = g.read_bench()
+    fast_read = min(k for k, c in enumerate(s.cycles) if c.op == "read")
+    out = run(standin(s, extra=split_standins(s, read_splits(s, (fast_read, 1), -80.0))), tmp_path)
+    assert figure(out, "split_min_mv") == pytest.approx(-80.0, abs=0.5)
+
+
+def test_split_is_not_printed_without_a_sense_node(tmp_path):
+    s = g.read_bench()
+    lines = [l for l in split_standins(s, read_splits(s)) if not l.startswith("Vsblb3 ")]
+    out = run(standin(s, extra=lines), tmp_path)
+    assert figure(out, "split_min_mv") is None
+
+
+def test_mode_ratio_is_lowleak_over_fast_access(tmp_path):
+    s = g.read_bench()
+    delays = {}
+    for k, c in enumerate(s.cycles):
+        if c.measure:
+            for b in range(4):
+                delays[(k, b)] = 1.5 if c.ll else 1.2
+    out = run(standin(s, delays), tmp_path)
+    assert figure(out, "ll_ratio") == pytest.approx(1.5 / 1.2, rel=0.01)

@@ -249,3 +249,28 @@ def test_read_noheader_replaces_the_header_before_the_includes():
 def test_every_sweep_is_known_to_the_generator(tmp_path):
     for name in ("wake_setup", "read_wl", "read_noheader", "wake_trace", "model_read", "write_margin", "every_word_0"):
         assert name in g.SWEEPS, name
+
+
+def test_read_bench_prints_the_split_at_sae_and_the_mode_ratio():
+    deck = g.read_bench().deck("note")
+    # word 63 read as 0000: the split points from SBLB down to SBL
+    assert "meas tran sp2b0_sbl find v(x1.xcore.sbl0) when v(x1.xcore.sae)=half rise=1" in deck
+    assert "let sp2b0 = (sp2b0_sblb - sp2b0_sbl)*1e3" in deck
+    assert "let sp4b0 = (sp4b0_sbl - sp4b0_sblb)*1e3" in deck
+    assert "v(x1.xcore.sbl3) v(x1.xcore.sblb3)" in deck
+    assert 'echo "split_min_mv = $&split_min_mv"' in deck
+    assert "let ll_ratio = t_lowleak_ns/t_fast_ns" in deck
+
+
+def test_pattern_bench_prints_the_least_split():
+    deck = g.pattern_bench().deck("note")
+    assert deck.count("find v(x1.xcore.sbl0) when v(x1.xcore.sae)=half rise=1") == 17
+    assert 'echo "split_min_mv = $&split_min_mv"' in deck
+
+
+def test_power_split_feeds_vddp_through_a_zero_volt_source():
+    deck = g.power_split_bench().deck("note")
+    head = deck.split(".include")[0]
+    assert ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS" in head and "Vsplit VDD VDDP 0" in head
+    assert "meas tran iperiph avg i(v.x1.xcore.xpwr.vsplit)" in deck
+    assert 'echo "p_rest_mw = $&p_rest_mw"' in deck
