@@ -31,8 +31,8 @@ module yd_seq (
     // closing edge only when SLEEP fell later than the datasheet's setup.
     //
     // FAST also waits for WK_RDY, the detector at the far end of the WK trunk. An access
-    // launched before the detector reports is timed with the long tap, which reads right
-    // whatever the state of WK; FAST then rises in the next low phase.
+    // launched before the detector reports takes the low-leakage sense timing, which reads
+    // right whatever the state of WK; FAST then rises in the next low phase.
     always_latch begin
         if (!reset_n) begin
             stby_q = 1'b1;

@@ -196,8 +196,8 @@ After a standby, WAKE, ACC_EN and READY also wait for RAIL_RDY (see Gated standb
 
 FAST waits for WK_RDY, the detector at the far end of the WK trunk, so the order of wake
 and the first fast access is the circuit's own. A read launched at an edge before the
-detector has reported is timed with the long tap, which reads right whatever the state of
-WK, and the next low phase raises FAST. A release at least the wake setup time before an
+detector has reported waits the low-leakage mode's two further stages after RDONE, which
+reads right whatever the state of WK, and the next low phase raises FAST. A release at least the wake setup time before an
 edge (WK far end above 0.9 VDD) gives a fast read at that edge; a later release gives a
 correct read with the low-leakage access time.
 

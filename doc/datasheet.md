@@ -131,12 +131,13 @@ When SLEEP falls in a low phase, the sequencer closes the header, VDDP rises, an
 detector raises RAIL_RDY, at most 1.89 ns after SLEEP (ss_cold; 1.02 ns at ff_hot). RAIL_RDY
 ends the isolation of the periphery, raises WAKE, so that the WK driver turns the sleep
 devices of all 256 cells on, and lets READY rise while CLK is still low. A detector at the
-far end of the WK trunk reports when WK is up, and the sequencer raises FAST, the fast
-sense-enable tap, in the low phase in which that report arrives. An access launched before
-the report is timed with the long tap, so it reads right with the low-leakage access time.
+far end of the WK trunk reports when WK is up, and the sequencer raises FAST, which fires
+the sense amplifiers at the replica's detection, in the low phase in which that report
+arrives. A read launched before the report waits the low-leakage mode's two further delay
+stages after the detection, so it reads right with the low-leakage access time.
 
 Give SLEEP at least 2.5 ns before the rising edge of the first access after standby (the
-SLEEP setup): that access is then taken, and a read is right at either tap. Give it at
+SLEEP setup): that access is then taken, and a read is right in either mode's timing. Give it at
 least 4.5 ns (the wake setup) for a first read at fast-mode timing. The wake bench releases
 at both setups at every corner after a standby that has brought the rail to 0 V: at the
 SLEEP setup RAIL_RDY leads the edge by 0.64 ns at ss_cold (1.40 ns at fs_hot), and at
@@ -164,7 +165,7 @@ was run before the periphery was gated, and its setups below 4.5 ns no longer ap
 | SLEEP falling before the first access | first access | source |
 |---|---|---|
 | 4.5 ns or more (wake setup) | taken, at fast-mode timing; SLEEP to Q 7.73 ns at ss_cold, 6.34 ns at fs_hot (commit 4698358) | wake bench, every corner |
-| 2.5 ns or more (SLEEP setup) | taken, a read right at either tap | wake bench, every corner |
+| 2.5 ns or more (SLEEP setup) | taken, a read right in either mode's timing | wake bench, every corner |
 | in the high phase before it | taken, fast-mode timing | wake bench, every corner |
 | less than the rail's restore (1 ns in the bench) | not taken, READY low, data retained | wake bench, every corner |
 

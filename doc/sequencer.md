@@ -20,7 +20,7 @@ RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS`.
 | WK_RDY | in | far end of the WK trunk is up (yd_wk_det) |
 | RAIL_RDY | in | the switched supply VDDP is up (rail detector in yd_pwr) |
 | WAKE | out | sleep gates on, to the WK driver |
-| FAST | out | fast sense-enable tap |
+| FAST | out | fast-mode sense timing: SAE at the replica's detection |
 | ACC_EN | out | accesses are taken |
 | READY | out | pin copy of ACC_EN |
 | ISO | out | isolation clamps on, to yd_iso |
@@ -45,8 +45,9 @@ RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS`.
 | 1, 0, 1 (low-leakage) | 0 | not RAIL_RDY | 0 | 0 | RAIL_RDY |
 | 1, 0, 0 (fast) | 0 | not RAIL_RDY | RAIL_RDY | WK_RDY | RAIL_RDY |
 
-FAST waits for WK_RDY. An access launched before the detector reports is timed with the
-long tap, which reads correctly whatever the state of WK. The WK detector is on VDDP and
+FAST waits for WK_RDY. An access launched before the detector reports waits the
+low-leakage mode's two further stages after the replica's detection, which reads correctly
+whatever the state of WK. The WK detector is on VDDP and
 ISO holds WK_RDY low, so FAST also waits for the rail.
 
 RST_N reaches the latches through a delay cell that synthesis puts on the net reset_n, so
@@ -193,9 +194,11 @@ WK_RDY is the slowest input. At the slow corner WAKE leaves about 2.0 ns after t
 edge, the far end of WK crosses the detector's threshold (at most 0.79 VDD) in 68% of its
 time to 0.9 VDD (at most 0.94 ns with the grown WK driver, decoder block bench at the five
 corners), and the detector adds about 0.2 ns, 2.8 ns in all, which the 3.7 ns bound
-covers. FAST only selects the tap, which the decoder first uses 0.94 ns after the rising
-edge at ff_hot (0.61 ns to WLEN, 0.33 ns to the fast tap, from the decoder block bench),
-so FAST may settle just after the rising edge.
+covers. FAST only gates the replica's detection into SAE, which the decoder first uses
+0.82 ns after the rising edge at ff_hot (0.49 ns to WLEN, 0.33 ns from WLEN to RDONE, from
+the decoder block bench with the replica), so FAST may settle just after the rising edge.
+These figures were 0.94, 0.61 and 0.33 ns (to the old fixed fast tap) when the flow's
+0.5 ns bound was set.
 
 These input delays describe SLEEP and LL changing in the high phase. A release in the low
 phase raises WAKE at once, and WK_RDY can then reach the FAST latch just as CLK closes it.
@@ -205,7 +208,9 @@ ss_cold (tap and WLEN times from the model's parameters) gave FAST settling up t
 after the rising edge as WK_RDY neared the balance point. In every case FAST settled
 monotonically and SAE rose at the fast tap, at the long tap or between them, never
 earlier than the fast tap and with a clean edge, so such a read is timed between the two
-modes. The same holds for SLEEP near the rising edge, where the ACC_EN latch can settle
+modes. That deck predates the replica timing; with it, FAST gates RDONE into the same SAE
+gate as the low-leakage stages, so the same argument holds between RDONE and its delayed
+copy, but the deck was not run again. The same holds for SLEEP near the rising edge, where the ACC_EN latch can settle
 late. The datasheet therefore asks for SLEEP and LL to change either in the high phase or
 at least 1 ns before the rising edge.
 
