@@ -32,8 +32,10 @@ if {[lindex $argv 0] eq "--report-only"} {
     set minutes ""
 } else {
     puts "every-word: $command"
-    file mkdir $out
-    set channel [open [file join $out commit] w]
+    # The stamp stands beside the run's folder: signoff sim takes only a folder it wrote.
+    file delete -force $out
+    file mkdir [file dirname $out]
+    set channel [open $out.commit w]
     puts $channel "[string trim [exec git rev-parse --short HEAD]][source_state]"
     close $channel
     if {[catch {exec {*}$command >@ stdout 2>@ stderr} message]} {
@@ -100,7 +102,7 @@ puts "every-word: slowest fast reads [words_text $worst_fast fast]"
 puts "every-word: slowest low-leakage reads [words_text $worst_lowleak lowleak]"
 
 # Write the record
-set stamp [file join $out commit]
+set stamp $out.commit
 if {![file exists $stamp]} { fail "$stamp is missing, so the run's commit is unknown" }
 set channel [open $stamp]
 set commit [string trim [read $channel]]

@@ -31,7 +31,7 @@ def report(tmp_path, texts, stamp=True):
         (folder / "run.sp").write_text("* deck\n")
         (folder / "run.log").write_text(text)
     if stamp:
-        (out / "commit").write_text("abc1234\n")
+        (tmp_path / "out.commit").write_text("abc1234\n")
     result = tmp_path / "every_word.md"
     env = {"PATH": "/usr/bin:/bin", "OUT": str(out), "RESULT": str(result)}
     print(f"running every_word.tcl --report-only on {out}")
