@@ -558,9 +558,9 @@ Review of the replica timing
      - high
      - The detector's input is the replica bitline RBL itself; the dummy read mux and the
        sense slice stay on RBL as its load (yd_replica).
-     - Decoder block bench (signoff sim benches/blocks/blocks.toml decoder) with the
-       replica periphery and a 16-cell replica column: WLEN to RDONE 0.50 ns at tt,
-       0.77 ns at ss_cold, 0.39 ns at ff_hot. The slip is kept as the planted fault
+     - Decoder block bench (signoff sim benches/blocks/blocks.toml decoder, commit
+       d1a8a3e) with the replica periphery and a 16-cell replica column, k = 8: WLEN to
+       RDONE 0.435 ns at tt, 0.685 ns at ss_cold, 0.334 ns at ff_hot. The slip is kept as the planted fault
        tests/faults/replica_detector_on_sense_node.patch, which must fail access_fast.
    * - P2
      - A read cell 3 sigma weak against the 4-cell replica: the cell's read current is
@@ -577,11 +577,13 @@ Review of the replica timing
        gate and its inverter), and the real bitline is near 0 V by SAE, so the word-line
        reset saves little bitline swing.
      - low
-     - The SAE gate is an a22oi_4. SAE stays in the decoder; generating it beside the sense
-       amplifiers is left for the drawn periphery.
-     - Decoder block bench: far-end word line to SAE 0.34 ns at tt, 0.50 ns at ss_cold,
-       0.28 ns at ff_hot (a22oi_2; the a22oi_4 figures are in the README results run as
-       access). The word-line reset's saving is printed by the power bench.
+     - k = 8, the detector's PMOS 4.0/0.15, the SAE gate an a22oi_4 and its inverter an
+       inv_8. SAE stays in the decoder; generating it beside the sense amplifiers is left
+       for the drawn periphery. The word-line reset stays, though it saves no energy.
+     - Decoder block bench (commit d1a8a3e): far-end word line to SAE 0.196 ns at tt,
+       0.280 ns at ss_cold, 0.152 ns at ff_hot, inside the 0.2 and 0.35 ns budgets.
+       make wl-reset-saving at tt: 0.1724 mW with the reset against 0.1710 mW with
+       WLOFF tied low, so the reset costs 1.4 uW, as the finding predicted.
    * - P4
      - WLOFF cleared by CKC falls two to three gates before WLEN, so every word line and
        RWL pulsed again after CLK fell (RWL to 1.79 V at tt, WL to 1.90 V at ff -40 C
@@ -616,8 +618,12 @@ Review of the replica timing
        path (1.16 ns CLK to WL at tt).
      - medium
      - The clock chain cut from four stages to two, with WLEN taken straight from the CEN
-       flop's Q_N (no gate after its clock-to-Q); the decoder block bench holds the
-       predecode 0.17 to 0.28 ns ahead of WLEN and CEN's flop 0.08 to 0.13 ns ahead of
-       the chain over tt, ss_cold and ff_hot.
-     - access_fast_target_tt, access_fast_target_ss_cold and access_ratio rows; power
-       bench (power_50mhz): README results run.
+       flop's Q_N (no gate after its clock-to-Q): CLK to far-end WL15 1.021 ns at tt
+       (decoder block bench, estimated loads).
+     - Decoder block bench with four mismatch samples at every corner (commit d1a8a3e):
+       clock_cover_cen at least 65 ps, clock_cover_predecode at least 164 ps (ff_hot).
+       access_fast_target_tt, access_fast_target_ss_cold and access_ratio rows: README
+       results run. Power at 50 MHz (tt) is 0.172 mW, above the 0.160 mW budget: the
+       replica column, RWL's load and RDONE's wire add about 7 uW, and the word-line
+       reset saves nothing (P3). 0.108 mW of it is the switched periphery (make
+       wl-reset-saving, power_split).

@@ -475,6 +475,24 @@ def power_bench():
     return s
 
 
+def power_split_bench():
+    """The power bench with the header replaced by a zero-volt source from VDD to VDDP, whose
+    current is the switched periphery's (decoder, write drivers, detect inverters, the
+    replica's and WK's detectors); the rest of VDD's current feeds the array, the
+    precharge, the sense latches and Q drivers, the read mux gates and the sequencer
+    (make wl-reset-saving)."""
+    s = power_bench()
+    s.title = s.title.replace("power:", "power_split:", 1) + ", VDDP's share"
+    s.preamble = yd_pwr_without_header("VDDP fed from VDD through a zero-volt source",
+                                       "Vsplit VDD VDDP 0")
+    edges, tend = s.edges()
+    s.save.append(f"i(v.{CORE}.xpwr.vsplit)")
+    s.extra_meas += [f"meas tran iperiph avg i(v.{CORE}.xpwr.vsplit) from={ns(edges[3])} to={ns(tend)}",
+                     "let p_periph_mw = iperiph*v(vdd)[0]*1e3", echo("p_periph_mw"),
+                     "let p_rest_mw = p_avg_mw - p_periph_mw", echo("p_rest_mw")]
+    return s
+
+
 def rail_lead(name, edge):
     """RAIL_RDY's lead on a rising clock edge (ns): the rail detector's rise after a release
     to the edge's crossing at the pins."""
@@ -615,17 +633,24 @@ def wake_trace_bench():
     return s
 
 
+def yd_pwr_without_header(comment, feed):
+    """A yd_pwr whose header is replaced by the element feed (from VDD to VDDP), RAIL_RDY
+    the inverse of PWR_N. ngspice keeps the first definition of a subcircuit, so a deck that
+    puts these lines ahead of its includes runs without the drawn header."""
+    return [f"* yd_pwr without its header: {comment}",
+            ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS",
+            feed,
+            "Xrail PWR_N VSS VSS VDD VDD RAIL_RDY sky130_fd_sc_hd__inv_1",
+            ".ends yd_pwr"]
+
+
 def read_noheader_bench():
     """The read bench on the array with wire loads, with the header replaced by a short from
-    VDD to VDDP, for the access cost of the header's drop (make header-cost). ngspice keeps
-    the first definition of a subcircuit, so this yd_pwr stands in for the drawn one."""
+    VDD to VDDP, for the access cost of the header's drop (make header-cost)."""
     s = read_wl_bench()
     s.title = s.title.replace("read_wl:", "read_noheader:", 1) + ", header shorted"
-    s.preamble = ["* yd_pwr without its header: VDDP tied to VDD, RAIL_RDY the inverse of PWR_N",
-                  ".subckt yd_pwr PWR_N VDDP RAIL_RDY VDD VSS",
-                  "Rshort VDD VDDP 1m",
-                  "Xrail PWR_N VSS VSS VDD VDD RAIL_RDY sky130_fd_sc_hd__inv_1",
-                  ".ends yd_pwr"]
+    s.preamble = yd_pwr_without_header("VDDP tied to VDD, RAIL_RDY the inverse of PWR_N",
+                                       "Rshort VDD VDDP 1m")
     return s
 
 
@@ -873,7 +898,7 @@ BENCHES = {"standby": Standby, "gated": gated_bench, "b2b": b2b_bench, "read": r
 
 # decks of the sweeps outside CI, written to build/ by the Makefile and not committed
 SWEEPS = {"wake_setup": wake_setup_bench, "read_wl": read_wl_bench, "read_noheader": read_noheader_bench,
-          "wake_trace": wake_trace_bench, "model_read": model_read_bench, "write_margin": write_margin_bench}
+          "wake_trace": wake_trace_bench, "model_read": model_read_bench, "power_split": power_split_bench, "write_margin": write_margin_bench}
 SWEEPS.update({f"every_word_{p}": (lambda p=p: every_word_bench(p)) for p in range(EVERY_WORD_PARTS)})
 
 
