@@ -14,7 +14,6 @@ module yd_macro_model (
 
     localparam int WORDS = 64;
     localparam int CELLS = 256;
-    localparam int REPLICA_CELLS = 4;
 
     // supply dependence: each ratio is 1 at the corner's own supply
     function automatic real supply_ratio(input real slope, input real curve);

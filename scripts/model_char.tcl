@@ -123,6 +123,16 @@ proc model::replica_fall {c_rbl_ff v_det_v cells i_rep_ua} {
     return [expr {$c_rbl_ff * $v_det_v / ($cells * $i_rep_ua)}]
 }
 
+# The replica cells on RWL (k): access devices of the replica column with RBL on their drain
+# and RWL on their gate, in the array's schematic netlist that scripts/gen_array.py types out.
+proc model::replica_cells {path} {
+    set k [llength [regexp -all -line -inline {^Xxr[0-9]+c16_x1_ma RBL RWL } [read_file $path]]]
+    if {$k < 1} {
+        error "$path holds no replica cell on RWL"
+    }
+    return $k
+}
+
 # The rail's restore from rail.sp: PWR_N falling to RAIL_RDY rising, from a rail held at 0
 # with RAIL_RDY low, to a rail and RAIL_RDY that end up at VDD.
 proc model::rail_restore {found vdd where} {
@@ -410,6 +420,7 @@ proc model::characterise {} {
     lassign [fit_supply $vdd $supplies [lmap k {0 1 2 3 4} {dict get $cell i_cell_s${k}_ua}]] cell_slope cell_curve
     lassign [fit_supply $vdd $supplies [lmap k {0 1 2 3 4} {dict get $cell i_sleep_s${k}_na}]] sleep_slope sleep_curve
     lassign [fit_supply $vdd $supplies [lmap k {0 1 2 3 4} {dict get $cell i_released_s${k}_na}]] released_slope released_curve
+    set k_cells [replica_cells [file join $root build/spice/yd_array.spice]]
     set params [dict create \
         VDD_V $vdd \
         SUPPLY_MIN_V [lindex $supplies 0] \
@@ -418,6 +429,7 @@ proc model::characterise {} {
         T_WLEN_WL0_NS [dict get $dec t_wlen_wl0_ns] \
         T_WLEN_WL15_NS [dict get $dec t_wlen_wl15_ns] \
         T_WLEN_RWL_NS [dict get $dec t_wlen_rwl_ns] \
+        REPLICA_CELLS $k_cells \
         C_RBL_FF [dict get $dec c_rbl_ff] \
         V_DET_V [dict get $cell v_det_v] \
         I_REP_FAST_UA [dict get $cell i_rep_fast_ua] \
@@ -467,7 +479,6 @@ proc model::characterise {} {
     # figures, then the checks that void them
     set t_model [dict get $sv model_t_access_ns]
     set t_xtor [dict get $xtor t_fast_ns]
-    set k_cells 4
     set fall_fast [replica_fall [dict get $dec c_rbl_ff] [dict get $cell v_det_v] $k_cells \
         [expr {[dict get $cell i_rep_ll_ua] + ([dict get $cell i_rep_fast_ua] - [dict get $cell i_rep_ll_ua]) * [dict get $dec wk_fast_v] / $vdd}]]
     set fall_ll [replica_fall [dict get $dec c_rbl_ff] [dict get $cell v_det_v] $k_cells \
@@ -558,6 +569,9 @@ proc model::main {argv} {
         }
         replica {
             puts [format "replica_fall_ns = %.6g" [replica_fall {*}$args]]
+        }
+        cells {
+            puts "replica_cells = [replica_cells [lindex $args 0]]"
         }
         worst {
             puts [format "worst = %.6g" [max $args]]

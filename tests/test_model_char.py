@@ -161,7 +161,7 @@ def test_error_refuses_missing_or_zero_times():
 
 # ---- the model's own access time, from a parameter set worked by hand
 KNOWN = dict(VDD_V=1.8, SUPPLY_MIN_V=1.62, SUPPLY_MAX_V=1.98, T_CLK_WLEN_NS=0.8, T_WLEN_WL0_NS=0.28,
-             T_WLEN_WL15_NS=0.3, T_WLEN_RWL_NS=0.3, C_RBL_FF=25.0, V_DET_V=0.8, I_REP_FAST_UA=100.0,
+             T_WLEN_WL15_NS=0.3, T_WLEN_RWL_NS=0.3, REPLICA_CELLS=4, C_RBL_FF=25.0, V_DET_V=0.8, I_REP_FAST_UA=100.0,
              I_REP_LL_UA=90.0, T_DET_RDONE_NS=0.1, T_RDONE_SAE_NS=0.35, T_LTAP_NS=0.6,
              T_WK_DRV_NS=0.1, TAU_WK_NS=0.3, E_PERIPH_PJ=1.0, I_CELL_FAST_UA=100.0, I_CELL_LL_UA=90.0,
              I_LEAK_SLEEP_NA=0.01, I_LEAK_RELEASED_NA=0.02, C_BL_FF=20.0, C_PERIPH_FF=10.0,
@@ -193,8 +193,8 @@ def hand_access(p, vdd=None, row=15, fast=True, edge="T_OUT_FALL_NS"):
     i_rep = cell * (p["I_REP_FAST_UA"] if fast else p["I_REP_LL_UA"])
     i_cell = cell * (p["I_CELL_FAST_UA"] if fast else p["I_CELL_LL_UA"])
     t_wl = gate * (p["T_CLK_WLEN_NS"] + p["T_WLEN_WL0_NS"] + (p["T_WLEN_WL15_NS"] - p["T_WLEN_WL0_NS"]) * row / 15)
-    # the replica: k = 4 cells take RBL down by V_DET, which follows the supply
-    t_replica = p["C_RBL_FF"] * p["V_DET_V"] * v / p["VDD_V"] / (4 * i_rep)
+    # the replica: k cells take RBL down by V_DET, which follows the supply
+    t_replica = p["C_RBL_FF"] * p["V_DET_V"] * v / p["VDD_V"] / (p["REPLICA_CELLS"] * i_rep)
     t_sae = gate * (p["T_CLK_WLEN_NS"] + p["T_WLEN_RWL_NS"] + p["T_DET_RDONE_NS"] + p["T_RDONE_SAE_NS"]
                     + (0 if fast else p["T_LTAP_NS"])) + t_replica
     c = p["C_BL_FF"] + p["C_PERIPH_FF"]
@@ -314,6 +314,21 @@ def test_supply_fit_refuses_bad_points():
     assert tcl("supply", 1.8, 1.62, 1.0, 1.71, 1.0, 1.98, 1.0)[0] != 0
     assert tcl("supply", 1.8, 1.8, 1.0, 1.98, 1.0)[0] != 0
     assert tcl("supply", 1.8, 1.62, 1.0, 1.8, 1.0, 1.98, 0.0)[0] != 0
+
+
+def test_replica_cells_are_counted_on_rwl(tmp_path):
+    netlist = tmp_path / "yd_array.spice"
+    lines = [f"Xxr{r}c16_x1_ma RBL {'RWL' if r >= 10 else 'VSS'} xr{r}c16_q VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.6"
+             for r in range(16)]
+    # the x2 side and a real column's access device on a word line are not replica cells on RWL
+    lines += ["Xxr15c16_x2_ma RBLB RWL VDD VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.6",
+              "Xxr15c15_x1_ma BL15 WL15 xr15c15_q VSS sky130_fd_pr__nfet_01v8 L=0.25 W=0.6"]
+    netlist.write_text("\n".join(lines) + "\n")
+    rc, out = tcl("cells", netlist)
+    assert rc == 0, out
+    assert value(out, "replica_cells") == 6
+    netlist.write_text("\n".join(line.replace(" RWL ", " VSS ") for line in lines) + "\n")
+    assert tcl("cells", netlist)[0] != 0
 
 
 def test_replica_fall_is_the_charge_over_the_current():
