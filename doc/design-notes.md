@@ -287,16 +287,17 @@ first crossings run one row could not be judged.
     Fix: yd_sa_slice names SETN and RSTN again, and tests/test_leaf_schematics.py keeps
     them among the named nets; the model bench then met its row at tt (0.834%).
 
-53. **The replica's equation gives less than half of the replica bitline's fall on the
-    transistors.** At tt, C_RBL V_DET / (k I_rep) is 37 ps in fast mode and 40 ps in
-    low-leakage mode, where decoder.sp takes 85 and 88 ps from RWL 50% to RBL at
+53. **The replica's equation gives a third of the replica bitline's fall on the
+    transistors.** At tt with k = 8, C_RBL V_DET / (k I_rep) is 19 ps in fast mode and
+    20 ps in low-leakage mode, where decoder.sp takes 57 and 58 ps from RWL 50% to RBL at
     VDD - V_DET (`signoff sim signoff/yellow_doze.toml model --corner tt` on commit
-    0aceda0). Cause: the model starts the fall at RWL's 50% point, where the replica cells
-    carry only part of the read current that cell.sp gives them with the word line at VDD,
-    and RWL is still rising. The model's SAE comes 48 ps before the decoder deck's, which
-    is most of the model's 3.8% early access at tt. Not fixed yet: the bench prints the
-    equation beside the deck's figure (replica_fall_fast_eq_ns, replica_fall_fast_xtor_ns),
-    and a term for RWL's rise would close most of the gap.
+    f0cfdce; with k = 4 on commit 0aceda0 it was 37 against 85 ps). Cause: the model
+    starts the fall at RWL's 50% point, where the replica cells carry only part of the read
+    current that cell.sp gives them with the word line at VDD, and RWL is still rising.
+    The model's SAE comes 39 ps before the decoder deck's, which is most of the model's
+    2.9% early access at tt. Not fixed yet: the bench prints the equation beside the deck's
+    figure (replica_fall_fast_eq_ns, replica_fall_fast_xtor_ns), and a term for RWL's rise
+    would close most of the gap.
 
 ## Sequencer and its flow
 

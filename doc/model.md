@@ -25,8 +25,8 @@ computed from parameters that the model bench characterises at one corner.
 
 An access is taken when ACC_EN is high at the rising edge and CEN is low, otherwise it is
 ignored. A read of word `a` in row `r` (A5..A2) is timed from the rising edge as the sum of
-its stages. The replica column times SAE: RWL rises as a word line does, k = 4 replica
-cells discharge RBL, the detector raises RDONE when RBL has fallen by V_DET, and SAE
+its stages. The replica column times SAE: RWL rises as a word line does, the k replica
+cells on RWL discharge RBL, the detector raises RDONE when RBL has fallen by V_DET, and SAE
 follows RDONE through two stages in fast mode and four in low-leakage mode.
 
     g        = 1 + GATE_SLOPE (VDD - VDD_V) + GATE_CURVE (VDD - VDD_V)^2
@@ -135,6 +135,7 @@ of its name. Compile one of them ahead of the model, for example:
 | T_CLK_WLEN_NS | ns | decoder.sp: yd_decoder driving the extracted yd_array, yd_replica, yd_precharge, yd_write and yd_sense; CLK 50% to WLEN 50% |
 | T_WLEN_WL15_NS, T_WLEN_WL0_NS | ns | decoder.sp: WLEN 50% to WL15 50% (fast read of word 63) and to WL0 50% (low-leakage read of word 0) on the extracted array |
 | T_WLEN_RWL_NS | ns | decoder.sp: WLEN 50% to RWL 50% (fast read) |
+| REPLICA_CELLS | | k, the replica cells whose word-line gate is on RWL, counted in the array's schematic netlist (build/spice/yd_array.spice) |
 | C_RBL_FF | fF | decoder.sp: 10 uA for 0.5 ns drawn from RBL of the extracted array with yd_replica on it, its precharge held off by the bench |
 | V_DET_V | V | cell.sp: yd_replica with the precharge off, RBL swept slowly from VDD to 0, VDD less RBL where RDONE crosses VDD/2 |
 | I_REP_FAST_UA, I_REP_LL_UA | uA | cell.sp: yd_rcell, word line and bitline at VDD, WK high and low |
@@ -157,8 +158,6 @@ of its name. Compile one of them ahead of the model, for example:
 | CELL_SLOPE_PER_V, CELL_CURVE_PER_V2 | 1/V, 1/V^2 | cell.sp: yd_cell's read current in fast mode at the same five supplies, fitted the same way |
 | SLEEP_SLOPE_PER_V, SLEEP_CURVE_PER_V2, RELEASED_SLOPE_PER_V, RELEASED_CURVE_PER_V2 | 1/V, 1/V^2 | cell.sp: yd_cell's standby current (supply and bitline) after 0.8 us at the same five supplies, WK low and high, fitted the same way |
 
-The number of replica cells, k = 4, is the design's (rows 12 to 15 of the replica column)
-and is a constant of the model, not a parameter.
 
 ## The rail deck
 
@@ -215,87 +214,92 @@ Run it at one corner with:
 ## Results
 
 Each figure below is from the model bench run at one corner with `signoff sim
-signoff/yellow_doze.toml model --corner CORNER` on commit 0aceda0, outside CI, one corner
-at a time. The parameters that those runs wrote are the files in model/params. The
-transistor access is the extracted array's, clock to Q 50%, worst of the four bits of
-word 63.
+signoff/yellow_doze.toml model --corner CORNER` on commit f0cfdce (the replica with
+k = 8), outside CI, one corner at a time. The parameters that those runs wrote are the
+files in model/params. The transistor access is the extracted array's, clock to Q 50%,
+worst of the four bits of word 63.
+The model bench was not run at sf_cold and fs_hot with k = 8, so model/params holds
+no parameters of those corners for this model, which then does not build there.
 
-| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| model access (ns) | 1.541 | 2.479 | 1.204 | 2.090 | 1.429 |
-| transistor access (ns) | 1.601 | 2.534 | 1.250 | 2.154 | 1.475 |
-| access_err_pct (limit 15) | 3.776 | 2.184 | 3.653 | 2.981 | 3.128 |
-| bitline split at SAE, model (mV) | 816 | 794 | 833 | 883 | 785 |
-| split at the sense node at SAE, model (mV) | 816 | 606 | 833 | 577 | 785 |
-| split at the sense node at SAE, transistors (mV) | 582 | 427 | 655 | 407 | 686 |
-| CLK to SAE, model (ns) | 1.194 | 1.877 | 0.950 | 1.560 | 1.126 |
-| CLK to SAE, decoder deck (ns) | 1.243 | 1.956 | 0.982 | 1.625 | 1.167 |
-| RBL fall, equation, fast (ns) | 0.0373 | 0.0492 | 0.0292 | 0.0407 | 0.0348 |
-| RWL 50% to RBL at VDD - V_DET, decoder deck, fast (ns) | 0.0854 | 0.1278 | 0.0612 | 0.1055 | 0.0755 |
-| RBL fall, equation, low-leakage (ns) | 0.0396 | 0.0520 | 0.0310 | 0.0431 | 0.0370 |
-| RWL 50% to RBL at VDD - V_DET, decoder deck, low-leakage (ns) | 0.0876 | 0.1304 | 0.0627 | 0.1078 | 0.0773 |
-| VDDP at RAIL_RDY 50% (V) | 1.780 | 1.608 | 1.962 | 1.606 | 1.968 |
-| peak current of the restore (mA) | 6.18 | 2.85 | 9.55 | 3.39 | 8.86 |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| model access (ns) | 1.524 | 2.449 | 1.190 |
+| transistor access (ns) | 1.571 | 2.493 | 1.227 |
+| access_err_pct (limit 15) | 2.942 | 1.765 | 3.058 |
+| bitline split at SAE, model (mV) | 735 | 719 | 752 |
+| split at the sense node at SAE, model (mV) | 735 | 597 | 752 |
+| split at the sense node at SAE, transistors (mV) | 499 | 387 | 548 |
+| CLK to SAE, model (ns) | 1.175 | 1.847 | 0.933 |
+| CLK to SAE, decoder deck (ns) | 1.214 | 1.916 | 0.956 |
+| RBL fall, equation, fast (ns) | 0.0186 | 0.0245 | 0.0145 |
+| RWL 50% to RBL at VDD - V_DET, decoder deck, fast (ns) | 0.0571 | 0.0938 | 0.0373 |
+| RBL fall, equation, low-leakage (ns) | 0.0198 | 0.0260 | 0.0154 |
+| RWL 50% to RBL at VDD - V_DET, decoder deck, low-leakage (ns) | 0.0583 | 0.0948 | 0.0383 |
+| VDDP at RAIL_RDY 50% (V) | 1.780 | 1.608 | 1.963 |
+| peak current of the restore (mA) | 6.17 | 2.87 | 9.71 |
 
 The parameters behind them:
 
-| parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
-|---|---|---|---|---|---|
-| T_CLK_WLEN_NS | 0.627 | 1.017 | 0.497 | 0.853 | 0.580 |
-| T_WLEN_WL0_NS | 0.396 | 0.637 | 0.311 | 0.524 | 0.371 |
-| T_WLEN_WL15_NS | 0.391 | 0.632 | 0.306 | 0.516 | 0.366 |
-| T_WLEN_RWL_NS | 0.295 | 0.470 | 0.229 | 0.381 | 0.280 |
-| C_RBL_FF | 26.92 | 27.46 | 27.64 | 25.78 | 29.07 |
-| V_DET_V | 0.834 | 0.829 | 0.750 | 0.928 | 0.686 |
-| I_REP_FAST_UA | 150.5 | 116.1 | 177.5 | 147.8 | 143.2 |
-| I_REP_LL_UA | 141.7 | 109.5 | 166.9 | 139.0 | 134.8 |
-| T_DET_RDONE_NS | 0.080 | 0.118 | 0.066 | 0.100 | 0.079 |
-| T_RDONE_SAE_NS | 0.154 | 0.224 | 0.128 | 0.186 | 0.153 |
-| T_LTAP_NS | 0.348 | 0.590 | 0.247 | 0.502 | 0.303 |
-| I_CELL_FAST_UA | 150.5 | 116.1 | 177.5 | 147.8 | 143.2 |
-| I_CELL_LL_UA | 141.7 | 109.5 | 166.9 | 139.0 | 134.8 |
-| C_BL_FF | 13.21 | 13.82 | 12.60 | 12.36 | 13.99 |
-| C_PERIPH_FF | 11.23 | 10.48 | 11.58 | 9.78 | 11.78 |
-| V_PASS_V | 0.926 | 1.014 | 0.902 | 1.043 | 0.880 |
-| T_RESOLVE_REF_NS | 0.154 | 0.258 | 0.106 | 0.221 | 0.137 |
-| TAU_SA_NS | 0.0270 | 0.0309 | 0.0228 | 0.0250 | 0.0274 |
-| T_OUT_RISE_NS | 0.202 | 0.316 | 0.167 | 0.286 | 0.176 |
-| T_OUT_FALL_NS | 0.211 | 0.356 | 0.165 | 0.318 | 0.185 |
-| T_WK_DRV_NS | 0.463 | 0.783 | 0.364 | 0.770 | 0.367 |
-| TAU_WK_NS | 0.293 | 0.400 | 0.254 | 0.415 | 0.251 |
-| V_WK_TRIP_V | 1.161 | 0.961 | 1.382 | 0.884 | 1.461 |
-| I_LEAK_SLEEP_NA | 0.0112 | 0.00867 | 0.183 | 0.0086 | 0.117 |
-| I_LEAK_RELEASED_NA | 0.012 | 0.00867 | 0.646 | 0.00862 | 0.159 |
-| E_PERIPH_PJ | 3.61 | 2.69 | 4.54 | 2.79 | 4.68 |
-| T_RAIL_NS | 0.884 | 1.253 | 0.739 | 1.094 | 0.811 |
-| GATE_SLOPE_PER_V | -0.933 | -2.076 | -0.469 | -2.053 | -0.599 |
-| GATE_CURVE_PER_V2 | 1.280 | 4.708 | 0.478 | 4.807 | 0.621 |
-| CELL_SLOPE_PER_V | 1.274 | 1.686 | 1.000 | 1.495 | 1.083 |
-| CELL_CURVE_PER_V2 | 0.108 | 0.233 | 0.043 | 0.157 | 0.065 |
-| SLEEP_SLOPE_PER_V | 1.659 | 1.164 | 0.342 | 1.101 | 0.448 |
-| SLEEP_CURVE_PER_V2 | 3.127 | 1.846 | 0.305 | 1.631 | 0.624 |
-| RELEASED_SLOPE_PER_V | 1.611 | 1.163 | 0.631 | 1.101 | 0.580 |
-| RELEASED_CURVE_PER_V2 | 2.936 | 1.843 | 0.217 | 1.633 | 0.537 |
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| REPLICA_CELLS | 8 | 8 | 8 |
+| T_CLK_WLEN_NS | 0.631 | 1.016 | 0.498 |
+| T_WLEN_WL0_NS | 0.396 | 0.637 | 0.311 |
+| T_WLEN_WL15_NS | 0.391 | 0.631 | 0.306 |
+| T_WLEN_RWL_NS | 0.303 | 0.481 | 0.235 |
+| C_RBL_FF | 26.91 | 27.46 | 27.50 |
+| V_DET_V | 0.834 | 0.829 | 0.750 |
+| I_REP_FAST_UA | 150.5 | 116.1 | 177.5 |
+| I_REP_LL_UA | 141.7 | 109.5 | 166.9 |
+| T_DET_RDONE_NS | 0.069 | 0.102 | 0.056 |
+| T_RDONE_SAE_NS | 0.154 | 0.223 | 0.128 |
+| T_LTAP_NS | 0.347 | 0.587 | 0.249 |
+| I_CELL_FAST_UA | 150.5 | 116.1 | 177.5 |
+| I_CELL_LL_UA | 141.7 | 109.5 | 166.9 |
+| C_BL_FF | 13.21 | 13.83 | 12.59 |
+| C_PERIPH_FF | 11.23 | 10.48 | 11.58 |
+| V_PASS_V | 0.946 | 1.023 | 0.916 |
+| T_RESOLVE_REF_NS | 0.154 | 0.258 | 0.106 |
+| TAU_SA_NS | 0.0270 | 0.0309 | 0.0228 |
+| T_OUT_RISE_NS | 0.202 | 0.316 | 0.167 |
+| T_OUT_FALL_NS | 0.211 | 0.356 | 0.165 |
+| T_WK_DRV_NS | 0.451 | 0.754 | 0.351 |
+| TAU_WK_NS | 0.236 | 0.322 | 0.205 |
+| V_WK_TRIP_V | 1.161 | 0.961 | 1.382 |
+| I_LEAK_SLEEP_NA | 0.0112 | 0.00867 | 0.183 |
+| I_LEAK_RELEASED_NA | 0.012 | 0.00867 | 0.646 |
+| E_PERIPH_PJ | 3.79 | 2.50 | 5.37 |
+| T_RAIL_NS | 0.884 | 1.254 | 0.739 |
+| GATE_SLOPE_PER_V | -0.933 | -2.076 | -0.469 |
+| GATE_CURVE_PER_V2 | 1.280 | 4.708 | 0.478 |
+| CELL_SLOPE_PER_V | 1.274 | 1.686 | 1.000 |
+| CELL_CURVE_PER_V2 | 0.108 | 0.233 | 0.043 |
+| SLEEP_SLOPE_PER_V | 1.659 | 1.164 | 0.342 |
+| SLEEP_CURVE_PER_V2 | 3.127 | 1.846 | 0.305 |
+| RELEASED_SLOPE_PER_V | 1.611 | 1.163 | 0.631 |
+| RELEASED_CURVE_PER_V2 | 2.936 | 1.843 | 0.217 |
 
-The model's access is 2% to 4% early at every corner, and most of that is SAE. The
-replica's equation C_RBL V_DET / (k I_rep) gives 29 to 49 ps, where the decoder deck takes
-61 to 128 ps from RWL 50% to RBL at VDD - V_DET, so the model's SAE comes 32 to 79 ps
+The model's access is 1.8 to 3.1% early at these corners, and most of that is SAE. The
+replica's equation C_RBL V_DET / (k I_rep) gives 14 to 24 ps, where the decoder deck takes
+37 to 94 ps from RWL 50% to RBL at VDD - V_DET, so the model's SAE comes 23 to 69 ps
 before the deck's (design note 53). The fall starts at RWL's 50% point, where the replica
-cells carry only part of their read current. The rest is the split. RWL rises 0.1 ns
-before WL15, so the window from the word line to SAE is short, and the model's bitline
-split (0.79 to 0.88 V) stays below the read mux's clip at tt, ff_hot and fs_hot. The model applies
-the full cell current from the word line's 50% point, so its split at the sense node is
-15% to 42% above the transistors'. The resolution depends on the log of the split, which
-costs the model about 10 ps. A split near the 120 mV budget, where the model's answer
-matters most, is not reached at any corner.
+cells carry only part of their read current. The rest is the split. RWL rises about
+0.1 ns before WL15, so the window from the word line to SAE is short, and the model's
+bitline split (0.72 to 0.75 V) stays below the read mux's clip at tt and ff_hot. The
+model applies the full cell current from the word line's 50% point, so its split at the
+sense node is 37 to 54% above the transistors'. The resolution depends on the log of the
+split, which costs the model about 10 ps. A split near the 120 mV budget, where the
+model's answer matters most, is not reached at any corner.
 
-V_PASS comes from the fast read's window from WL15 to SAE, which is now 0.18 to 0.31 ns
+V_PASS comes from the fast read's window from WL15 to SAE, which is now 0.15 to 0.27 ns
 against 0.35 to 0.74 ns under the fixed taps, so the sense node has fallen less and
-V_PASS is 0.88 to 1.04 V. The word lines of rows 0 and 15 differ by 5 to 8 ps, so the
-row interpolation moves little on this array.
+V_PASS is 0.92 to 1.02 V. The word lines of rows 0 and 15 differ by 5 ps, so the row
+interpolation moves little on this array. T_RAIL_NS is 0.74 to 1.25 ns, as before the replica,
+and RAIL_RDY crosses VDD/2 with VDDP within 1% of VDD.
 
-T_RAIL_NS is 0.74 ns at ff_hot to 1.25 ns at ss_cold, as before the replica. RAIL_RDY
-crosses VDD/2 with VDDP within 1% of VDD.
+With k = 4 (commit 0aceda0, the design of commit 822ff6c) the same bench gave
+access_err_pct of 3.776, 2.184, 3.653, 2.981 and 3.128 at tt, ss_cold, ff_hot, sf_cold
+and fs_hot.
 
 ## Access against supply
 
@@ -306,25 +310,25 @@ runs the read bench at tt at five supplies (`signoff sim signoff/yellow_doze.tom
 --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98`, extracted array), the model's
 model/tb/yd_supply_tb.sv on model/params/tt.sv at the same supplies, and
 scripts/model_supply.tcl, which prints each pair and the worst error (supply_err_max_pct).
-The figure and the table are from the read bench on commit 822ff6c and the model on
-commit 13a64f4, outside CI. The transistor figures are the read bench's t_fast_ns
+The figure and the table are from the read bench on commit f0cfdce and the model on
+commit 5a4c3bc, outside CI. The transistor figures are the read bench's t_fast_ns
 (word 63, fast mode) and t_lowleak_ns (word 0, low-leakage mode), and the model takes
 the slower of a falling and a rising read of the same words.
 
 | VDD (V) | fast, model (ns) | fast, transistors (ns) | error (%) | low-leakage, model (ns) | low-leakage, transistors (ns) | error (%) |
 |---|---|---|---|---|---|---|
-| 1.62 | 1.867 | 1.962 | 4.85 | 2.291 | 2.381 | 3.79 |
-| 1.71 | 1.687 | 1.759 | 4.09 | 2.070 | 2.129 | 2.75 |
-| 1.80 | 1.541 | 1.598 | 3.59 | 1.890 | 1.933 | 2.22 |
-| 1.89 | 1.427 | 1.470 | 2.94 | 1.749 | 1.781 | 1.78 |
-| 1.98 | 1.345 | 1.365 | 1.44 | 1.647 | 1.653 | 0.33 |
+| 1.62 | 1.845 | 1.931 | 4.43 | 2.267 | 2.341 | 3.14 |
+| 1.71 | 1.669 | 1.727 | 3.36 | 2.048 | 2.091 | 2.05 |
+| 1.80 | 1.524 | 1.569 | 2.82 | 1.869 | 1.899 | 1.60 |
+| 1.89 | 1.412 | 1.441 | 2.03 | 1.729 | 1.742 | 0.75 |
+| 1.98 | 1.330 | 1.339 | 0.66 | 1.629 | 1.623 | 0.33 |
 
-The model is within 4.9% of the transistors at every supply. Its access falls by 28%
-from 1.62 to 1.98 V in fast mode, against 30% on the transistors, so its error grows
+The model is within 4.5% of the transistors at every supply. Its access falls by 28%
+from 1.62 to 1.98 V in fast mode, against 31% on the transistors, so its error grows
 toward low supply. The gate factor comes from a chain of kit inverters alone. Whether the
 decoder's and the sense amplifier's stages change more with the supply than that chain
 was not simulated. In low-leakage mode, which no row holds, the model reads word 0
-within 3.8% of the read bench at every supply. Only tt was run against supply. The
+within 3.2% of the read bench at every supply. Only tt was run against supply. The
 supply points of the other corners are their own 0.9 to 1.1 VDD, so ss_cold and sf_cold
 reach down to 1.458 V, below the specification's range.
 

@@ -14,9 +14,9 @@ mode. A read that returns anything but the word written last is a failure.
 
 | corner | reads | writes | failures | fast access, max (ns) | low-leakage access, max (ns) | commit |
 |---|---|---|---|---|---|---|
-| tt | 1280 | 1280 | 0 | 1.5414 | 1.8898 | 13a64f4 |
-| ss_cold | 1280 | 1280 | 0 | 2.4788 | 3.0719 | 13a64f4 |
-| ff_hot | 1280 | 1280 | 0 | 1.2073 | 1.4499 | 13a64f4 |
+| tt | 1280 | 1280 | 0 | 1.5252 | 1.8690 | 6987a33 |
+| ss_cold | 1280 | 1280 | 0 | 2.4487 | 3.0372 | 6987a33 |
+| ff_hot | 1280 | 1280 | 0 | 1.1928 | 1.4336 | 6987a33 |
 | sf_cold | 1280 | 1280 | 0 | 2.0902 | 2.5947 | e74f334 |
 | fs_hot | 1280 | 1280 | 0 | 1.4299 | 1.7249 | e74f334 |
 
@@ -29,8 +29,8 @@ word read, held through writes, idle and blocked cycles), and READY against SLEE
 
 | corner | cycles | reads | writes | blocked | mode changes | standby periods | READY errors | failures | fast access, max (ns) | low-leakage access, max (ns) | commit |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.5414 | 1.8898 | 13a64f4 |
-| ss_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 2.4790 | 3.0719 | 13a64f4 |
-| ff_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.2073 | 1.4499 | 13a64f4 |
+| tt | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.5252 | 1.8690 | 6987a33 |
+| ss_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 2.4488 | 3.0372 | 6987a33 |
+| ff_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.1928 | 1.4336 | 6987a33 |
 | sf_cold | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 2.0904 | 2.5947 | e74f334 |
 | fs_hot | 10000 | 4038 | 4124 | 828 | 309 | 199 | 0 | 0 | 1.4299 | 1.7249 | e74f334 |
