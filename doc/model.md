@@ -218,84 +218,82 @@ signoff/yellow_doze.toml model --corner CORNER` on commit f0cfdce (the replica w
 k = 8), outside CI, one corner at a time. The parameters that those runs wrote are the
 files in model/params. The transistor access is the extracted array's, clock to Q 50%,
 worst of the four bits of word 63.
-The model bench was not run at sf_cold and fs_hot with k = 8, so model/params holds
-no parameters of those corners for this model, which then does not build there.
 
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| model access (ns) | 1.524 | 2.449 | 1.190 |
-| transistor access (ns) | 1.571 | 2.493 | 1.227 |
-| access_err_pct (limit 15) | 2.942 | 1.765 | 3.058 |
-| bitline split at SAE, model (mV) | 735 | 719 | 752 |
-| split at the sense node at SAE, model (mV) | 735 | 597 | 752 |
-| split at the sense node at SAE, transistors (mV) | 499 | 387 | 548 |
-| CLK to SAE, model (ns) | 1.175 | 1.847 | 0.933 |
-| CLK to SAE, decoder deck (ns) | 1.214 | 1.916 | 0.956 |
-| RBL fall, equation, fast (ns) | 0.0186 | 0.0245 | 0.0145 |
-| RWL 50% to RBL at VDD - V_DET, decoder deck, fast (ns) | 0.0571 | 0.0938 | 0.0373 |
-| RBL fall, equation, low-leakage (ns) | 0.0198 | 0.0260 | 0.0154 |
-| RWL 50% to RBL at VDD - V_DET, decoder deck, low-leakage (ns) | 0.0583 | 0.0948 | 0.0383 |
-| VDDP at RAIL_RDY 50% (V) | 1.780 | 1.608 | 1.963 |
-| peak current of the restore (mA) | 6.17 | 2.87 | 9.71 |
+| figure | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| model access (ns) | 1.524 | 2.449 | 1.190 | 2.059 | 1.401 |
+| transistor access (ns) | 1.571 | 2.493 | 1.227 | 2.123 | 1.446 |
+| access_err_pct (limit 15) | 2.942 | 1.765 | 3.058 | 3.046 | 3.143 |
+| bitline split at SAE, model (mV) | 735 | 719 | 752 | 827 | 692 |
+| split at the sense node at SAE, model (mV) | 735 | 597 | 752 | 569 | 692 |
+| split at the sense node at SAE, transistors (mV) | 499 | 387 | 548 | 362 | 547 |
+| CLK to SAE, model (ns) | 1.175 | 1.847 | 0.933 | 1.528 | 1.094 |
+| CLK to SAE, decoder deck (ns) | 1.214 | 1.916 | 0.956 | 1.582 | 1.125 |
+| RBL fall, equation, fast (ns) | 0.0186 | 0.0245 | 0.0145 | 0.0203 | 0.0174 |
+| RWL 50% to RBL at VDD - V_DET, decoder deck, fast (ns) | 0.0571 | 0.0938 | 0.0373 | 0.0737 | 0.0486 |
+| RBL fall, equation, low-leakage (ns) | 0.0198 | 0.0260 | 0.0154 | 0.0215 | 0.0185 |
+| RWL 50% to RBL at VDD - V_DET, decoder deck, low-leakage (ns) | 0.0583 | 0.0948 | 0.0383 | 0.0752 | 0.0497 |
+| VDDP at RAIL_RDY 50% (V) | 1.780 | 1.608 | 1.963 | 1.606 | 1.968 |
+| peak current of the restore (mA) | 6.17 | 2.87 | 9.71 | 3.44 | 8.78 |
 
 The parameters behind them:
 
-| parameter | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| REPLICA_CELLS | 8 | 8 | 8 |
-| T_CLK_WLEN_NS | 0.631 | 1.016 | 0.498 |
-| T_WLEN_WL0_NS | 0.396 | 0.637 | 0.311 |
-| T_WLEN_WL15_NS | 0.391 | 0.631 | 0.306 |
-| T_WLEN_RWL_NS | 0.303 | 0.481 | 0.235 |
-| C_RBL_FF | 26.91 | 27.46 | 27.50 |
-| V_DET_V | 0.834 | 0.829 | 0.750 |
-| I_REP_FAST_UA | 150.5 | 116.1 | 177.5 |
-| I_REP_LL_UA | 141.7 | 109.5 | 166.9 |
-| T_DET_RDONE_NS | 0.069 | 0.102 | 0.056 |
-| T_RDONE_SAE_NS | 0.154 | 0.223 | 0.128 |
-| T_LTAP_NS | 0.347 | 0.587 | 0.249 |
-| I_CELL_FAST_UA | 150.5 | 116.1 | 177.5 |
-| I_CELL_LL_UA | 141.7 | 109.5 | 166.9 |
-| C_BL_FF | 13.21 | 13.83 | 12.59 |
-| C_PERIPH_FF | 11.23 | 10.48 | 11.58 |
-| V_PASS_V | 0.946 | 1.023 | 0.916 |
-| T_RESOLVE_REF_NS | 0.154 | 0.258 | 0.106 |
-| TAU_SA_NS | 0.0270 | 0.0309 | 0.0228 |
-| T_OUT_RISE_NS | 0.202 | 0.316 | 0.167 |
-| T_OUT_FALL_NS | 0.211 | 0.356 | 0.165 |
-| T_WK_DRV_NS | 0.451 | 0.754 | 0.351 |
-| TAU_WK_NS | 0.236 | 0.322 | 0.205 |
-| V_WK_TRIP_V | 1.161 | 0.961 | 1.382 |
-| I_LEAK_SLEEP_NA | 0.0112 | 0.00867 | 0.183 |
-| I_LEAK_RELEASED_NA | 0.012 | 0.00867 | 0.646 |
-| E_PERIPH_PJ | 3.79 | 2.50 | 5.37 |
-| T_RAIL_NS | 0.884 | 1.254 | 0.739 |
-| GATE_SLOPE_PER_V | -0.933 | -2.076 | -0.469 |
-| GATE_CURVE_PER_V2 | 1.280 | 4.708 | 0.478 |
-| CELL_SLOPE_PER_V | 1.274 | 1.686 | 1.000 |
-| CELL_CURVE_PER_V2 | 0.108 | 0.233 | 0.043 |
-| SLEEP_SLOPE_PER_V | 1.659 | 1.164 | 0.342 |
-| SLEEP_CURVE_PER_V2 | 3.127 | 1.846 | 0.305 |
-| RELEASED_SLOPE_PER_V | 1.611 | 1.163 | 0.631 |
-| RELEASED_CURVE_PER_V2 | 2.936 | 1.843 | 0.217 |
+| parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| REPLICA_CELLS | 8 | 8 | 8 | 8 | 8 |
+| T_CLK_WLEN_NS | 0.631 | 1.016 | 0.498 | 0.839 | 0.575 |
+| T_WLEN_WL0_NS | 0.396 | 0.637 | 0.311 | 0.524 | 0.371 |
+| T_WLEN_WL15_NS | 0.391 | 0.631 | 0.306 | 0.516 | 0.366 |
+| T_WLEN_RWL_NS | 0.303 | 0.481 | 0.235 | 0.393 | 0.286 |
+| C_RBL_FF | 26.91 | 27.46 | 27.50 | 25.79 | 29.04 |
+| V_DET_V | 0.834 | 0.829 | 0.750 | 0.928 | 0.686 |
+| I_REP_FAST_UA | 150.5 | 116.1 | 177.5 | 147.8 | 143.2 |
+| I_REP_LL_UA | 141.7 | 109.5 | 166.9 | 139.0 | 134.8 |
+| T_DET_RDONE_NS | 0.069 | 0.102 | 0.056 | 0.090 | 0.066 |
+| T_RDONE_SAE_NS | 0.154 | 0.223 | 0.128 | 0.186 | 0.151 |
+| T_LTAP_NS | 0.347 | 0.587 | 0.249 | 0.506 | 0.300 |
+| I_CELL_FAST_UA | 150.5 | 116.1 | 177.5 | 147.8 | 143.2 |
+| I_CELL_LL_UA | 141.7 | 109.5 | 166.9 | 139.0 | 134.8 |
+| C_BL_FF | 13.21 | 13.83 | 12.59 | 12.36 | 14.01 |
+| C_PERIPH_FF | 11.23 | 10.48 | 11.58 | 9.78 | 11.78 |
+| V_PASS_V | 0.946 | 1.023 | 0.916 | 1.051 | 0.887 |
+| T_RESOLVE_REF_NS | 0.154 | 0.258 | 0.106 | 0.221 | 0.137 |
+| TAU_SA_NS | 0.0270 | 0.0309 | 0.0228 | 0.0250 | 0.0274 |
+| T_OUT_RISE_NS | 0.202 | 0.316 | 0.167 | 0.286 | 0.176 |
+| T_OUT_FALL_NS | 0.211 | 0.356 | 0.165 | 0.318 | 0.185 |
+| T_WK_DRV_NS | 0.451 | 0.754 | 0.351 | 0.740 | 0.359 |
+| TAU_WK_NS | 0.236 | 0.322 | 0.205 | 0.334 | 0.202 |
+| V_WK_TRIP_V | 1.161 | 0.961 | 1.382 | 0.884 | 1.461 |
+| I_LEAK_SLEEP_NA | 0.0112 | 0.00867 | 0.183 | 0.0086 | 0.117 |
+| I_LEAK_RELEASED_NA | 0.012 | 0.00867 | 0.646 | 0.00862 | 0.159 |
+| E_PERIPH_PJ | 3.79 | 2.50 | 5.37 | 2.61 | 4.75 |
+| T_RAIL_NS | 0.884 | 1.254 | 0.739 | 1.094 | 0.811 |
+| GATE_SLOPE_PER_V | -0.933 | -2.076 | -0.469 | -2.053 | -0.599 |
+| GATE_CURVE_PER_V2 | 1.280 | 4.708 | 0.478 | 4.807 | 0.621 |
+| CELL_SLOPE_PER_V | 1.274 | 1.686 | 1.000 | 1.495 | 1.083 |
+| CELL_CURVE_PER_V2 | 0.108 | 0.233 | 0.043 | 0.157 | 0.065 |
+| SLEEP_SLOPE_PER_V | 1.659 | 1.164 | 0.342 | 1.101 | 0.448 |
+| SLEEP_CURVE_PER_V2 | 3.127 | 1.846 | 0.305 | 1.631 | 0.624 |
+| RELEASED_SLOPE_PER_V | 1.611 | 1.163 | 0.631 | 1.101 | 0.580 |
+| RELEASED_CURVE_PER_V2 | 2.936 | 1.843 | 0.217 | 1.633 | 0.537 |
 
-The model's access is 1.8 to 3.1% early at these corners, and most of that is SAE. The
+The model's access is 1.8 to 3.1% early at every corner, and most of that is SAE. The
 replica's equation C_RBL V_DET / (k I_rep) gives 14 to 24 ps, where the decoder deck takes
 37 to 94 ps from RWL 50% to RBL at VDD - V_DET, so the model's SAE comes 23 to 69 ps
 before the deck's (design note 53). The fall starts at RWL's 50% point, where the replica
 cells carry only part of their read current. The rest is the split. RWL rises about
 0.1 ns before WL15, so the window from the word line to SAE is short, and the model's
-bitline split (0.72 to 0.75 V) stays below the read mux's clip at tt and ff_hot. The
+bitline split (0.69 to 0.83 V) stays below the read mux's clip at tt, ff_hot and fs_hot. The
 model applies the full cell current from the word line's 50% point, so its split at the
-sense node is 37 to 54% above the transistors'. The resolution depends on the log of the
-split, which costs the model about 10 ps. A split near the 120 mV budget, where the
-model's answer matters most, is not reached at any corner.
+sense node is 27 to 57% above the transistors'. The resolution depends on the log of the
+split, so the larger split makes the model's resolution 6 to 13 ps shorter. A split near
+the 120 mV budget, where the model's answer matters most, is not reached at any corner.
 
 V_PASS comes from the fast read's window from WL15 to SAE, which is now 0.15 to 0.27 ns
 against 0.35 to 0.74 ns under the fixed taps, so the sense node has fallen less and
-V_PASS is 0.92 to 1.02 V. The word lines of rows 0 and 15 differ by 5 ps, so the row
-interpolation moves little on this array. T_RAIL_NS is 0.74 to 1.25 ns, as before the replica,
-and RAIL_RDY crosses VDD/2 with VDDP within 1% of VDD.
+V_PASS is 0.89 to 1.05 V. The word lines of rows 0 and 15 differ by 5 to 8 ps, so the row
+interpolation moves little on this array. T_RAIL_NS is 0.74 to 1.25 ns, as before the
+replica, and RAIL_RDY crosses VDD/2 with VDDP within 1% of VDD.
 
 With k = 4 (commit 0aceda0, the design of commit 822ff6c) the same bench gave
 access_err_pct of 3.776, 2.184, 3.653, 2.981 and 3.128 at tt, ss_cold, ff_hot, sf_cold
