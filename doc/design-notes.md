@@ -388,6 +388,11 @@ first crossings run one row could not be judged.
     over the block's 1.5 ns target, with the replica column's 32 sleep gates added at the
     far end of the straps. Fix: the WK driver's output PMOS from 16 to 20 um.
 
+53. **The every-word run stopped before its first deck** ("SIGNOFF ERROR: build/every_word/run
+    holds files that signoff did not write"): the script wrote its commit stamp into the
+    run's folder before it called signoff sim. Fix: the stamp is written beside the
+    folder (build/every_word/run.commit).
+
 ## Observations that are not failures
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
