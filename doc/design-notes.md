@@ -287,7 +287,7 @@ first crossings run one row could not be judged.
     Fix: yd_sa_slice names SETN and RSTN again, and tests/test_leaf_schematics.py keeps
     them among the named nets; the model bench then met its row at tt (0.834%).
 
-53. **The replica's equation gives a third of the replica bitline's fall on the
+54. **The replica's equation gives a third of the replica bitline's fall on the
     transistors.** At tt with k = 8, C_RBL V_DET / (k I_rep) is 19 ps in fast mode and
     20 ps in low-leakage mode, where decoder.sp takes 57 and 58 ps from RWL 50% to RBL at
     VDD - V_DET (`signoff sim signoff/yellow_doze.toml model --corner tt` on commit

@@ -55,7 +55,7 @@ point, T_DET_RDONE the detector's own delay from there to RDONE at the decoder, 
 T_RDONE_SAE the two stages to SAE. T_LTAP is what the two long-tap stages add in
 low-leakage mode. The equation gives less than half of the fall that the decoder deck
 measures, because the replica cells reach their full current only as RWL completes its
-rise (design note 53), so the model's SAE comes early.
+rise (design note 54), so the model's SAE comes early.
 
 V_WK is the far end of WK at the rising edge, so a read under a half-risen WK gets a
 cell current between the two modes, and so does the replica. The word line's delay from
@@ -280,7 +280,7 @@ The parameters behind them:
 The model's access is 1.8 to 3.1% early at every corner, and most of that is SAE. The
 replica's equation C_RBL V_DET / (k I_rep) gives 14 to 24 ps, where the decoder deck takes
 37 to 94 ps from RWL 50% to RBL at VDD - V_DET, so the model's SAE comes 23 to 69 ps
-before the deck's (design note 53). The fall starts at RWL's 50% point, where the replica
+before the deck's (design note 54). The fall starts at RWL's 50% point, where the replica
 cells carry only part of their read current. The rest is the split. RWL rises about
 0.1 ns before WL15, so the window from the word line to SAE is short, and the model's
 bitline split (0.69 to 0.83 V) stays below the read mux's clip at tt, ff_hot and fs_hot. The
