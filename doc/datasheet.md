@@ -300,6 +300,26 @@ and block benches were not run again at the crossings after the replica timing.
 
 ## Curves
 
+![Access time against supply at tt, transistors and model](img/model_supply_tt.png)
+
+Access time at tt against the supply, from the read bench on the extraction (word 63 in
+fast mode, word 0 in low-leakage mode; `make model-supply`, which runs `signoff sim
+signoff/yellow_doze.toml read --corner tt --at vdd=1.62,1.71,1.8,1.89,1.98`, commit
+f0cfdce, with the replica timing) beside the real-number model driven by its supply input.
+The model stays within 4.4% of the transistors over the supply range (doc/model.md).
+
+| VDD (V), 27 C | fast (ns) | low-leakage (ns) |
+|---|---|---|
+| 1.62 | 1.931 | 2.341 |
+| 1.71 | 1.727 | 2.091 |
+| 1.80 | 1.569 | 1.899 |
+| 1.89 | 1.441 | 1.742 |
+| 1.98 | 1.339 | 1.623 |
+
+The curves below were run before the replica timing and the gated periphery, with fixed
+sense-enable taps; they still show how the access moves with temperature, but not its
+present values.
+
 ![Access time against supply and temperature](img/access_supply_temperature.png)
 
 Access time of word 63 (row 15, mux position 3) at tt in both modes, against the
