@@ -44,6 +44,10 @@ set sources {
     macro_standby_rail extraction
     standby_q_hold extraction
     wake_rail_lead {schematic with wire loads}
+    sense_split {schematic with wire loads}
+    access_fast_target_tt extraction
+    access_fast_target_ss_cold extraction
+    access_ratio extraction
 }
 
 set table_writer datasheet-table

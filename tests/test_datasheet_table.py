@@ -41,15 +41,18 @@ def test_known_table(tmp_path):
     assert lines[-1] == "Text after the table."
     assert "old table" not in lines
     assert "| row | limit | source | tt | ss_cold | ff_hot | sf_cold | fs_hot | status |" in lines
-    assert "| access_fast (ns) | at most 5 | extraction | 1.971 | 3.203 | 1.509 | 2.664 | 1.803 | met |" in lines
+    assert "| access_fast (ns) | at most 5 | extraction | 1.569 | 2.492 | 1.228 | 2.123 | 1.443 | met |" in lines
     assert ("| read_snm (mV), vdd=1.62 / vdd=1.98 | at least 90 | cell schematic | 303.7 / 339.5 | 319.6 / 387.3 "
             "| 264.4 / 290 | 268.6 / 323.7 | 311 / 344.7 | met |") in lines
-    assert "| standby_reduction (%) | at least 30 | extraction |  |  | 73.49 |  |  | met |" in lines
-    assert "| macro_standby (uA) | at most 1 | extraction | 0.006556 | 0.02216 | 0.2319 | 0.004926 | 0.1646 | met |" in lines
-    assert "| wake_rail_lead (ns) | at least 0 | schematic with wire loads | 1.271 | 0.641 | 1.522 | 0.8091 | 1.396 | met |" in lines
-    assert "| standby_reduction_stretch (%) | at least 45 (stretch) | extraction |  |  | 73.49 |  |  | printed |" in lines
+    assert "| standby_reduction (%) | at least 30 | extraction |  |  | 71.83 |  |  | met |" in lines
+    assert "| macro_standby (uA) | at most 1 | extraction | 0.007243 | 0.02244 | 0.241 | 0.005251 | 0.1693 | met |" in lines
+    assert "| wake_rail_lead (ns) | at least 0 | schematic with wire loads | 1.27 | 0.6392 | 1.52 | 0.8082 | 1.394 | met |" in lines
+    assert "| standby_reduction_stretch (%) | at least 45 (stretch) | extraction |  |  | 71.83 |  |  | printed |" in lines
     assert "| array_standby_reduction (%) | at least 30 | extraction, array alone |  |  | 74.61 |  |  | met |" in lines
-    assert sum(1 for line in lines if line.startswith("| ")) == 29
+    assert ("| sense_split (mV), sample 1 / sample 2 | at least 80 | schematic with wire loads | 430.2 / 501.3 "
+            "| 330.7 / 413.1 | 454 / 535.4 | 302.1 / 381.7 | 436.1 / 519 | met |") in lines
+    assert "| access_ratio (ratio) | at most 1.3 | extraction | 1.211 | 1.232 | 1.179 | 1.229 | 1.17 | met |" in lines
+    assert sum(1 for line in lines if line.startswith("| ")) == 33
 
 
 def test_pending_row_is_listed_without_figures(tmp_path):

@@ -405,7 +405,23 @@ first crossings run one row could not be judged.
     run's folder before it called signoff sim. Fix: the stamp is written beside the
     folder (build/every_word/run.commit).
 
+55. **CI's isolation fault did not apply** ("1 out of 1 hunk FAILED" on spice/yd_decoder.spice,
+    clean-clone .ci/run of commit 2d983ee, 4705 s, every row met): its patch still named the
+    former SAE gate, a nand3 after the tap multiplexer. Fix: the patch adds the same PMOS on
+    SAEN beside the a22oi; on a copy at tt the gated bench gives 65.3 uA, so macro_standby
+    fails as it must.
+
 ## Observations that are not failures
+
+- **The word-line reset saves no energy at 50 MHz**: by the time WLOFF brings the word
+  line down, 0.4 to 0.8 ns after SAE, the read cell has pulled its bitline close to 0 V
+  (5 to 6 mV/ps at tt), so the bitlines swing as far as without the reset. The power bench
+  at tt gives 0.1724 mW with the reset and 0.1710 mW with WLOFF tied low; the reset's
+  gates cost 1.4 uW. 0.1076 mW of the power is the switched periphery on VDDP, 0.0649 mW
+  the rest: the array, the precharge, the sense latches and Q drivers, the read-mux gates,
+  the replica's periphery and the sequencer (`make wl-reset-saving`, commit 64d693b's
+  sources). The replica column, RWL's load and RDONE's wire raised the power from
+  0.165 mW, so the 0.160 mW budget of the replica timing is missed.
 
 - **The periphery leaks far more than the array at ff_hot**: the standby bench at ff_hot
   gives 11.2 uA for a decoder against 47 nA for the asleep array and its bitlines
