@@ -82,11 +82,11 @@ After power-up Q holds no defined value until the first read has completed.
 |---|---|---|
 | input hold after CLK rises | 0.1 ns or less | every bench launches the next inputs 0.1 ns after the edge, at every corner with mismatch |
 | input setup before CLK rises | 6.4 ns exercised | inputs are stable from 0.1 ns after one edge to the next edge; the shortest cycle run is b2b's (5 ns high, 1.5 ns low), and a shorter setup was not simulated |
-| high time, fast mode | 5 ns exercised, 3.3 ns derived | see below |
-| high time, low-leakage mode | 5 ns exercised, 4.1 ns derived | see below |
+| high time, fast mode | 5 ns exercised, 2.5 ns derived | see below |
+| high time, low-leakage mode | 5 ns exercised, 3.1 ns derived | see below |
 | low time | 1.5 ns | b2b bench: back-to-back low-leakage reads of opposite data, 24 of 24 bits at every corner |
-| access time, fast mode | 3.203 ns at most | results table, access_fast (ss_cold); no word was slower in the every-word run at ss_cold before the gated standby (doc/every_word.md) |
-| access time, low-leakage mode | 4.053 ns at most | results table, access_lowleak (ss_cold, word 0, the slowest low-leakage word of the every-word run, which gave 4.012 ns before the gated standby and 4.017 ns in a rerun of rows 0 to 3 with tighter solver settings, below) |
+| access time, fast mode | 2.502 ns at most | every-word run at ss_cold, word 45 and 63 within 1 ps (doc/every_word.md); results table, access_fast, 2.492 ns (ss_cold, word 63) |
+| access time, low-leakage mode | 3.079 ns at most | every-word run at ss_cold, word 48 (doc/every_word.md); results table, access_lowleak, 3.070 ns (ss_cold, word 0) |
 | SLEEP rising and LL setup before CLK rises | 1 ns, or change them in the high phase | see below |
 | SLEEP falling before the first access after standby (SLEEP setup) | 2.5 ns | see below |
 | wake setup, SLEEP falling before a first read at fast-mode timing | 4.5 ns | see below |
@@ -94,35 +94,28 @@ After power-up Q holds no defined value until the first read has completed.
 Every read must finish while CLK is high, because the output latch is set only through
 gates qualified by SAE, and SAE falls with CLK. The read bench prints the sense margin,
 the time from SAE rising to CLK falling in a 5 ns high phase. Its least value over the five
-corners is 2.36 ns in fast mode (read bench) and 1.51 ns in low-leakage mode (checker
-bench), both at ss_cold (.ci/run in a clean clone of commit 0100b94), so SAE rises 2.64 ns
-and 3.49 ns after CLK. The output latch and the Q driver then switch within the access
-time, 3.203 ns and 4.053 ns at ss_cold. The
-derived least high time is that access time rounded up to 0.1 ns. It is not simulated.
-Only a 5 ns high phase has been run, so use 5 ns unless you repeat the read bench with a
-shorter one.
+corners is 3.07 ns in fast mode (read bench) and 2.48 ns in low-leakage mode (checker
+bench), both at ss_cold (.ci/run in a clean clone of commit 2d983ee), so SAE rises 1.93 ns
+and 2.52 ns after CLK. The output latch and the Q driver then switch within the access
+time. The derived least high time is the access time above rounded up to 0.1 ns. It is
+not simulated. Only a 5 ns high phase has been run, so use 5 ns unless you repeat the read
+bench with a shorter one.
+
+The replica times SAE from the word line's own rise, so the split at the sense
+amplifiers when SAE fires is large at every corner: the least over the read bench's reads
+is 306 mV (sf_cold), and the pattern bench's reads with two mismatch samples give at
+least 302 mV (sense_split, sf_cold), against the 78 mV that the sense amplifier's 3-sigma
+offset plus 50 mV asks.
 
 The every-word run reads each of the 64 words once in each mode at ss_cold on the
-extracted array (`make every-word`, doc/every_word.md, commit c0efcbb). The fast access
-follows the direction of Q and not the word's place: 3.148 to 3.165 ns where Q falls and
-3.135 to 3.148 ns where it rises. The low-leakage access spans 3.959 to 4.012 ns with no
-order by row or mux position. Most of that spread is the time from CLK to SAE through the
-long tap, which moves between 3.440 and 3.481 ns from one read to the next, while SAE to
-Q takes 0.52 ns where Q rises and 0.54 ns where it falls. The order of the words within
-that spread belongs to the solver's settings rather than to the array. The first deck
-(rows 0 to 3) run again at ss_cold with `option bypass=0` added to its control block
-gives word 5 the slowest low-leakage read (4.017 ns, word 0 4.005 ns), and with bypass
-off and a 50 ps largest step words 7 and 12 (4.010 ns, word 0 4.002 ns). The spread of
-about 40 ps stays in both (copies of that deck outside the repository, `signoff sim` on a
-configuration that includes signoff/yellow_doze.toml, commit 25a3f67). Each word was read
-in one direction only, so a word read with Q rising was not read with Q falling.
-
-The read bench reads word 63 in fast mode and word 0, the slowest low-leakage word of the
-every-word run, in low-leakage mode, each with Q falling and rising. There word 0 gives
-3.991 ns at ss_cold, 21 ps below its figure in the every-word run (`signoff sim
-signoff/yellow_doze.toml read --corner ss_cold`, commit 74b05f8, fast access 3.165 ns).
-So no word is shown to be slower than the others by more than the solver's spread, and
-the low-leakage access above is the slowest figure that the every-word run gave.
+extracted array (`make every-word`, doc/every_word.md, commit a721eec, after the replica
+timing). The access follows the direction of Q and not the word's place: in fast mode
+2.487 to 2.502 ns where Q falls and 2.453 to 2.465 ns where it rises, in low-leakage mode
+3.066 to 3.079 ns where Q falls and 3.028 to 3.038 ns where it rises. The read bench reads
+word 63 in fast mode, the slowest of the run, and word 0 in low-leakage mode, 3 ps below
+the slowest (word 48), within the solver's spread of about 40 ps that an earlier rerun of
+the every-word decks with tighter settings showed. Each word was read in one direction
+only, so a word read with Q rising was not read with Q falling.
 
 ### Wake
 
@@ -188,14 +181,16 @@ the wake and gated benches and given in the table below; the header's gate falls
 0.5 ns at ss_cold, which bounds it. When awake, the header's resistance costs 0.05% of the
 fast access and 0.6% of the low-leakage access at ss_cold (3.197 ns against 3.195 ns and
 4.060 ns against 4.037 ns, read bench on the array with wire loads with the header and
-with VDDP shorted to VDD, `make header-cost` on the netlists of commit e46b2fd).
+with VDDP shorted to VDD, `make header-cost` on the netlists of commit e46b2fd, before
+the replica timing; not run again since).
 
 ![Whole-macro supply current against temperature](img/macro_standby_temperature.png)
 
 The whole macro's supply current in gated standby (SLEEP high, CLK low, inputs static,
 Q = 0101) and awake with the clock stopped, at tt, 1.8 V and at ff, 1.98 V, against
 temperature (`signoff sim signoff/yellow_doze.toml gated --corner tt,ff_hot --at
-temp=-40,27,85,125`, extracted array, commit 8898fb4). Gating saves a factor of 3 to 68,
+temp=-40,27,85,125`, extracted array, commit 8898fb4, before the replica timing; at
+ff_hot the results table now gives 0.241 against 17.07 uA). Gating saves a factor of 3 to 68,
 and most at high temperature, where the periphery's leakage dominates an awake macro.
 
 | temperature (C) | tt standby (uA) | tt awake (uA) | ff, 1.98 V standby (uA) | ff, 1.98 V awake (uA) |
@@ -219,15 +214,15 @@ in gated standby, the switched periphery supply VDDP in standby, and the delays 
 peak supply current of a wake from gated standby, as the gated and wake benches print them.
 
 <!-- standby_table begin -->
-Generated by scripts/standby_table.tcl from the gated and wake benches in build/signoff/yellow_doze (.ci/run in a clean clone of commit 0100b94 with an empty HOME, on 8 cores, 3880 s); do not edit.
+Generated by scripts/standby_table.tcl from the gated and wake benches in /work/ci3/build/signoff/yellow_doze (.ci/run in a clean clone of commit 2d983ee with an empty HOME, on 8 cores, 4705 s); do not edit.
 
 | corner | standby, CLK low (uA) | awake, clock stopped (uA) | awake / standby | standby, CLK at 50 MHz (uA) | VDDP in standby (mV) | SLEEP to RAIL_RDY (ns) | peak supply current at the wake (mA) | RAIL_RDY before the first access edge (ns) | SLEEP to the last Q bit of the first read (ns) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0.006556 | 0.0486 | 7.413 | 1.394 | 0.03309 | 1.255 | 7.335 | 1.271 | 6.502 |
-| ss_cold | 0.02216 | 0.03413 | 1.54 | 1.106 | 0.04195 | 1.889 | 4.146 | 0.641 | 7.731 |
-| ff_hot | 0.2319 | 15.8 | 68.15 | 1.99 | 0.124 | 1.019 | 9.259 | 1.522 | 6.049 |
-| sf_cold | 0.004926 | 0.01023 | 2.077 | 1.187 | 0.02936 | 1.729 | 4.543 | 0.8091 | 7.2 |
-| fs_hot | 0.1646 | 9.434 | 57.31 | 1.823 | 0.1199 | 1.13 | 8.226 | 1.396 | 6.336 |
+| tt | 0.007243 | 0.04463 | 6.162 | 1.394 | 0.03367 | 1.257 | 7.518 | 1.27 | 6.098 |
+| ss_cold | 0.02244 | 0.02953 | 1.316 | 1.106 | 0.04054 | 1.891 | 4.087 | 0.6392 | 7.027 |
+| ff_hot | 0.241 | 17.07 | 70.85 | 2 | 0.1236 | 1.021 | 9.474 | 1.52 | 5.765 |
+| sf_cold | 0.005251 | 0.01435 | 2.734 | 1.187 | 0.02962 | 1.731 | 4.668 | 0.8082 | 6.669 |
+| fs_hot | 0.1693 | 9.811 | 57.95 | 1.827 | 0.1195 | 1.131 | 8.601 | 1.394 | 5.973 |
 <!-- standby_table end -->
 
 To write the table again after a sign-off run, run
