@@ -519,6 +519,17 @@ proc model::characterise {} {
     puts [format "access_err_pct = %.3f" $err]
 }
 
+# Split a flat list of pairs into the list of firsts and the list of seconds
+proc model::unpair {pairs} {
+    set firsts {}
+    set seconds {}
+    foreach {a b} $pairs {
+        lappend firsts $a
+        lappend seconds $b
+    }
+    return [list $firsts $seconds]
+}
+
 # Subcommands for the tests, else the characterisation of the corner in SIGNOFF_CORNER.
 proc model::main {argv} {
     set command [lindex $argv 0]
@@ -533,12 +544,7 @@ proc model::main {argv} {
         }
         fit {
             lassign $args v_ref
-            set splits {}
-            set times {}
-            foreach {v t} [lrange $args 1 end] {
-                lappend splits $v
-                lappend times $t
-            }
+            lassign [unpair [lrange $args 1 end]] splits times
             lassign [fit_resolution $splits $times $v_ref] t_ref tau
             puts [format "t_resolve_ref_ns = %.6g" $t_ref]
             puts [format "tau_sa_ns = %.6g" $tau]
@@ -557,12 +563,7 @@ proc model::main {argv} {
         }
         supply {
             lassign $args v0
-            set supplies {}
-            set values {}
-            foreach {v y} [lrange $args 1 end] {
-                lappend supplies $v
-                lappend values $y
-            }
+            lassign [unpair [lrange $args 1 end]] supplies values
             lassign [fit_supply $v0 $supplies $values] slope curve
             puts [format "slope_per_v = %.6g" $slope]
             puts [format "curve_per_v2 = %.6g" $curve]

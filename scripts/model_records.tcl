@@ -7,18 +7,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set records [file join $root model records]
 set doc [file join $root doc model_records.md]
 
-proc read_file {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_file {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
+source [file join [file dirname [info script]] files.tcl]
 
 proc figures {text} {
     set found [dict create]

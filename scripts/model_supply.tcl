@@ -10,18 +10,7 @@ proc say {text} {
     flush stdout
 }
 
-proc read_file {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc write_file {path text} {
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
+source [file join [file dirname [info script]] files.tcl]
 
 # Read every "name = number" line; a line of that form whose value is no number is an error.
 proc figures {text where} {
