@@ -627,3 +627,25 @@ Review of the replica timing
        replica column, RWL's load and RDONE's wire add about 7 uW, and the word-line
        reset saves nothing (P3). 0.108 mW of it is the switched periphery (make
        wl-reset-saving, power_split).
+
+Review with the kit cells' extracted netlists
+---------------------------------------------
+
+The kit cells were replaced by the netlists extracted from the kit's own layouts in the
+review's runs, which this project has not repeated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 28 40
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - K1
+     - Kit cells lack junction areas and internal wiring. Extracted, they lengthen every
+       access and break the SLEEP setup, wake setup and derived high times at ss_cold.
+     - high
+     - Documents narrowed; first access at READY high; 5 ns high time.
+     - signoff/pending.

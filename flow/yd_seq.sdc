@@ -27,10 +27,10 @@ set_input_delay -clock CLK -min 0.1 $system_inputs
 set_input_delay -clock CLK -clock_fall -max 3.7 [get_ports WK_RDY]
 set_input_delay -clock CLK -clock_fall -min 0.3 [get_ports WK_RDY]
 
-# RAIL_RDY comes from the rail detector, asynchronous to CLK, and reaches only ISO and
-# WAKE, through one gate each and no latch. It is a false path: STA does not time it
-# against CLK, and the flow bounds no delay on it. The SLEEP setup before the first access
-# must cover the rail's restore and that gate (doc/sequencer.md).
+# RAIL_RDY comes from the rail detector, asynchronous to CLK, and reaches ISO and WAKE
+# through one gate each and the access-enable latch. It is a false path: STA does not time
+# it against CLK, and the flow bounds no delay on it. The first access after a standby waits
+# for READY, because RAIL_RDY can reach that latch as it closes (doc/sequencer.md).
 set_false_path -from [get_ports RAIL_RDY]
 
 # ACC_EN must settle before the rising edge, where the decoder gates the access, and so

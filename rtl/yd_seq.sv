@@ -28,7 +28,8 @@ module yd_seq (
     //
     // The access enable also waits for RAIL_RDY, so an edge that comes before the switched
     // rail is up takes no access and READY stays low. RAIL_RDY can reach this latch near its
-    // closing edge only when SLEEP fell later than the datasheet's setup.
+    // closing edge when SLEEP falls shortly before an edge, so the first access after a
+    // standby waits for READY.
     //
     // FAST also waits for WK_RDY, the detector at the far end of the WK trunk. An access
     // launched before the detector reports takes the low-leakage sense timing, which reads

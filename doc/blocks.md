@@ -197,9 +197,13 @@ After a standby, WAKE, ACC_EN and READY also wait for RAIL_RDY (see Gated standb
 FAST waits for WK_RDY, the detector at the far end of the WK trunk, so the order of wake
 and the first fast access is the circuit's own. A read launched at an edge before the
 detector has reported waits the low-leakage mode's two further stages after RDONE, which
-reads right whatever the state of WK, and the next low phase raises FAST. A release at least the wake setup time before an
-edge (WK far end above 0.9 VDD) gives a fast read at that edge; a later release gives a
-correct read with the low-leakage access time.
+reads right whatever the state of WK, and the next low phase raises FAST. With the kit's
+plain cell netlists, a release at least the wake setup time before an edge (WK far end
+above 0.9 VDD) gives a fast read at that edge, and a later release gives a correct read
+with the low-leakage access time. With the kit cells' extracted netlists, the read after a
+4.5 ns wake setup at ss_cold, sf_cold and ss, 1.62 V, 125 C is right but at low-leakage
+timing, and at ss_cold so is the read after a release in the high phase before its edge
+when the low phase is 5 ns (doc/datasheet.md, Wake).
 
 ## Gated standby
 
@@ -280,12 +284,15 @@ Reset values: PWR_N = 1, ISO = 1, WAKE = FAST = ACC_EN = READY = 0.
   is held before its driver loses its supply.
 - Exit: the latches take SLEEP low; PWR_N falls, the header closes, VDDP rises, RAIL_RDY
   rises, then ISO falls and WAKE rises, and ACC_EN and READY rise if CLK is still low.
-  FAST waits for WK_RDY as before. SLEEP to RAIL_RDY takes at most 1.89 ns (ss_cold).
+  FAST waits for WK_RDY as before. SLEEP to RAIL_RDY takes at most 1.89 ns (ss_cold) with
+  the kit's plain cell netlists, and longer with the cells' extracted netlists.
 - An edge that comes before RAIL_RDY takes no access, because ACC_EN waits for the rail
-  (review H1). The datasheet's SLEEP setup of 2.5 ns before the first access covers the
-  worst restore with margin, so RAIL_RDY does not reach the ACC_EN latch near its closing
-  edge (review G2); the wake bench prints RAIL_RDY's lead on that edge. A first read at
-  fast-mode timing needs WK up as well, hence the wake setup of 4.5 ns.
+  (review H1). The 2.5 ns SLEEP setup does not make the first access safe. With the kit
+  cells' extracted netlists, it leaves that access untaken at ss_cold, and a setup a
+  little longer brings RAIL_RDY to the ACC_EN latch's closing edge, so the latch resolves
+  late and READY can rise after the edge with the access taken. The first access after a
+  standby therefore waits for READY high at its edge (doc/datasheet.md, Wake). The wake
+  bench prints RAIL_RDY's lead on the edge 2.5 ns after its release.
 - WK changes only between accesses: the decoder passes WAKE to the WK driver through a
   latch transparent while PRE_N is low, which is after every word line of the last access
   has fallen (review B4).

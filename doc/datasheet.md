@@ -58,8 +58,9 @@ effect in the next low phase and never during an access.
 | 1 | 1 | x | standby | off | off | none | 0 | blocked |
 | 0 | x | x | reset | off | off | none | 0 | blocked |
 
-An access is taken on a rising edge of CLK with CEN low and READY high. A read drives Q
-before CLK falls. A write leaves Q unchanged. In standby and during reset the bitlines stay
+An access is taken on a rising edge of CLK with CEN low and READY high. The first edge
+after a standby can take an access while READY is still low at it (see Wake). A read
+drives Q before CLK falls. A write leaves Q unchanged. In standby and during reset the bitlines stay
 precharged, the stored data is retained and Q keeps its value. Note that neither reset nor
 standby sets Q.
 After power-up Q holds no defined value until the first read has completed.
@@ -82,14 +83,14 @@ After power-up Q holds no defined value until the first read has completed.
 |---|---|---|
 | input hold after CLK rises | 0.1 ns or less | every bench launches the next inputs 0.1 ns after the edge, at every corner with mismatch |
 | input setup before CLK rises | 6.4 ns exercised | inputs are stable from 0.1 ns after one edge to the next edge; the shortest cycle run is b2b's (5 ns high, 1.5 ns low), and a shorter setup was not simulated |
-| high time, fast mode | 5 ns exercised, 2.5 ns derived | see below |
-| high time, low-leakage mode | 5 ns exercised, 3.1 ns derived | see below |
+| high time, fast mode | 5 ns | every read bench; 2.5 ns fails at ss_cold (see below) |
+| high time, low-leakage mode | 5 ns | every read bench; 3.1 ns fails at ss_cold (see below) |
 | low time | 1.5 ns | b2b bench: back-to-back low-leakage reads of opposite data, 24 of 24 bits at every corner |
-| access time, fast mode | 2.502 ns at most | every-word run at ss_cold, word 45 and 63 within 1 ps (doc/every_word.md); results table, access_fast, 2.492 ns (ss_cold, word 63) |
-| access time, low-leakage mode | 3.079 ns at most | every-word run at ss_cold, word 48 (doc/every_word.md); results table, access_lowleak, 3.070 ns (ss_cold, word 0) |
+| access time, fast mode | 2.502 ns at most | every-word run at ss_cold, word 45 and 63 within 1 ps (doc/every_word.md); results table, access_fast, 2.492 ns (ss_cold, word 63); kit cells from the kit's plain netlists, without junction areas or internal wiring, and longer with their extracted netlists (Results) |
+| access time, low-leakage mode | 3.079 ns at most | every-word run at ss_cold, word 48 (doc/every_word.md); results table, access_lowleak, 3.070 ns (ss_cold, word 0); kit cells from the kit's plain netlists, without junction areas or internal wiring, and longer with their extracted netlists (Results) |
 | SLEEP rising and LL setup before CLK rises | 1 ns, or change them in the high phase | see below |
-| SLEEP falling before the first access after standby (SLEEP setup) | 2.5 ns | see below |
-| wake setup, SLEEP falling before a first read at fast-mode timing | 4.5 ns | see below |
+| first access after standby | at a rising edge at which READY is already high | a 2.5 ns SLEEP setup leaves it untaken at ss_cold, sf_cold and ss, 1.62 V, 125 C (see Wake) |
+| wake setup, SLEEP falling before a first read at fast-mode timing | 4.5 ns with the kit's plain netlists, not enough at ss_cold, sf_cold and ss, 1.62 V, 125 C | with the kit cells' extracted netlists the first read after 4.5 ns is right but at low-leakage timing at those corners (see Wake) |
 
 Every read must finish while CLK is high, because the output latch is set only through
 gates qualified by SAE, and SAE falls with CLK. The read bench prints the sense margin,
@@ -97,9 +98,12 @@ the time from SAE rising to CLK falling in a 5 ns high phase. Its least value ov
 corners is 3.07 ns in fast mode (read bench) and 2.48 ns in low-leakage mode (checker
 bench), both at ss_cold (.ci/run in a clean clone of commit 2d983ee), so SAE rises 1.93 ns
 and 2.52 ns after CLK. The output latch and the Q driver then switch within the access
-time. The derived least high time is the access time above rounded up to 0.1 ns. It is
-not simulated. Only a 5 ns high phase has been run, so use 5 ns unless you repeat the read
-bench with a shorter one.
+time. Use a high time of 5 ns in either mode, the only high phase the benches run. A high
+time near the access time is not enough. The earlier derived least high times, the access
+time rounded up to 0.1 ns (2.5 ns in fast mode and 3.1 ns in low-leakage mode), are
+withdrawn. With those high phases and a 1.5 ns low time, back-to-back reads at ss_cold
+update no Q bit when the kit cells are simulated from their extracted netlists (found in a
+review of this design, not run in this project).
 
 The replica times SAE from the word line's own rise, so the split at the sense
 amplifiers when SAE fires is large at every corner: the least over the read bench's reads
@@ -123,29 +127,41 @@ In standby the periphery runs from a switched rail, VDDP, which a header connect
 When SLEEP falls in a low phase, the sequencer closes the header, VDDP rises, and a rail
 detector raises RAIL_RDY, at most 1.89 ns after SLEEP (ss_cold; 1.02 ns at ff_hot). RAIL_RDY
 ends the isolation of the periphery, raises WAKE, so that the WK driver turns the sleep
-devices of all 256 cells on, and lets READY rise while CLK is still low. A detector at the
+devices of all 256 cells on, and lets READY rise. A detector at the
 far end of the WK trunk reports when WK is up, and the sequencer raises FAST, which fires
 the sense amplifiers at the replica's detection, in the low phase in which that report
 arrives. A read launched before the report waits the low-leakage mode's two further delay
-stages after the detection, so it reads right with the low-leakage access time.
+stages after the detection, so it reads right with the low-leakage access time. The wake
+delays in this section come from the kit's plain netlists of the sequencer and decoder
+cells, and the cells' extracted netlists make them longer (Results).
 
-Give SLEEP at least 2.5 ns before the rising edge of the first access after standby (the
-SLEEP setup): that access is then taken, and a read is right in either mode's timing. Give it at
-least 4.5 ns (the wake setup) for a first read at fast-mode timing. The wake bench releases
-at both setups at every corner after a standby that has brought the rail to 0 V: at the
-SLEEP setup RAIL_RDY leads the edge by 0.64 ns at ss_cold (1.40 ns at fs_hot), and at
-the wake setup far-end WK is at least 0.994 VDD at the edge (ss_cold; signoff sim of the
-wake bench on commit 4698358 at ss_cold and fs_hot, every corner in the results run). A release in the
-high phase takes effect at the next falling edge, so an access at the edge after it is
-taken.
+Present the first access after a standby at a rising edge at which READY is already high.
+Do not time it from SLEEP. The wake bench releases SLEEP 2.5 ns before the first access
+(the SLEEP setup) and 4.5 ns before a first read (the wake setup), at every corner after a
+standby that has brought the rail to 0 V. There, with the kit's plain netlists, the access
+at the SLEEP setup is taken with RAIL_RDY 0.64 ns ahead of the edge at ss_cold (1.40 ns at
+fs_hot), and the read at the wake setup has fast-mode timing with far-end WK at least 0.994
+VDD at the edge (ss_cold; signoff sim of the wake bench on commit 4698358 at ss_cold and
+fs_hot, every corner in the results run). Neither setup holds with the kit cells'
+extracted netlists (found in a review of this design, not run in this project):
+
+- A 2.5 ns SLEEP setup leaves the first access untaken (READY low, nothing written) at
+  ss_cold, sf_cold and ss, 1.62 V, 125 C.
+- A slightly longer SLEEP setup at ss_cold brings RAIL_RDY to the latch of the access
+  enable as it closes. The latch can then resolve late, so the access is taken while READY
+  is still low at its edge and READY rises after the rising edge.
+- After a 4.5 ns wake setup, the first read at ss_cold, sf_cold and ss, 1.62 V, 125 C is
+  right but has low-leakage timing, and FAST rises only in the next low phase. At ss_cold
+  this also holds for a release in the high phase before the edge when the low phase is
+  5 ns.
+
+The review found every stored bit whole in these cases. A release in the high phase takes
+effect at the next falling edge.
 
 An edge that comes before RAIL_RDY takes no access: READY stays low for that cycle and the
 access must be presented again at a later edge. The wake bench presents a write of the
 complement of a stored word at an edge 1 ns after SLEEP falls; it is ignored, no word line
-rises above 2.1% of VDD and all 256 bits are retained. Within a window of a fraction of a
-nanosecond around the edge, RAIL_RDY could reach the latch of the access enable as it
-closes and leave that cycle undefined, as a late SLEEP can (below), so keep to the 2.5 ns
-SLEEP setup when the first access must be taken.
+rises above 2.1% of VDD and all 256 bits are retained.
 
 SLEEP and LL are taken by latches that close at the rising edge. A change that arrives
 within a fraction of a picosecond of that edge can leave a latch undecided for most of
@@ -157,9 +173,10 @@ was run before the periphery was gated, and its setups below 4.5 ns no longer ap
 
 | SLEEP falling before the first access | first access | source |
 |---|---|---|
-| 4.5 ns or more (wake setup) | taken, at fast-mode timing; SLEEP to Q 7.73 ns at ss_cold, 6.34 ns at fs_hot (commit 4698358) | wake bench, every corner |
-| 2.5 ns or more (SLEEP setup) | taken, a read right in either mode's timing | wake bench, every corner |
-| in the high phase before it | taken, fast-mode timing | wake bench, every corner |
+| READY already high at the edge | taken; a read is right, at fast-mode timing once FAST is up | wake bench, every corner; the review above |
+| 4.5 ns or more (wake setup) | taken; fast-mode timing with the kit's plain netlists (SLEEP to Q 7.73 ns at ss_cold, 6.34 ns at fs_hot, commit 4698358); a right read at low-leakage timing at ss_cold, sf_cold and ss, 1.62 V, 125 C with the kit cells' extracted netlists | wake bench, every corner; the review above |
+| 2.5 ns or more (SLEEP setup) | taken with the kit's plain netlists; not taken (READY low) at ss_cold, sf_cold and ss, 1.62 V, 125 C with the kit cells' extracted netlists, and at ss_cold a slightly longer setup can be taken with READY still low at its edge | wake bench, every corner; the review above |
+| in the high phase before it | taken; fast-mode timing with the kit's plain netlists; a right read at low-leakage timing at ss_cold with the kit cells' extracted netlists and a 5 ns low phase | wake bench, every corner; the review above |
 | less than the rail's restore (1 ns in the bench) | not taken, READY low, data retained | wake bench, every corner |
 
 ## Standby and wake
@@ -236,6 +253,14 @@ extraction of the drawn array, the array schematic with wire loads estimated fro
 drawn cell, the cell schematic, the real-number model (its access time against the
 extraction's, and the sequencer's testbench around it), or the sequencer's RTL, its
 synthesised netlist and its routed layout.
+
+Every bench simulates the kit's standard cells (the gates and flip-flops of the decoder,
+the write flip-flops, the isolation block's inverter and the synthesised sequencer) from
+the kit's plain SPICE netlists, which carry no junction areas and none of the wiring inside
+a cell. The netlists extracted from the kit's layouts of those cells make every access, the
+wake delays and the power at 50 MHz larger than this page gives. A review of this design
+ran them (not run in this project) and found every limit still met. The kit cells' junction
+areas and internal wiring are listed in signoff/pending as not simulated yet.
 
 | corner | process | VDD (V) | temperature (C) |
 |---|---|---|---|

@@ -4,9 +4,10 @@ The sequencer yd_seq (rtl/yd_seq.sv) turns the SLEEP, LL and RST_N pins into the
 of the periphery and of its switched supply. Its state is held by four latches that are
 transparent while CLK is low, so a pin change reaches the decoder only when no word line,
 sense enable or write drive is up. RST_N sets or clears the latches asynchronously.
-RAIL_RDY, from the rail detector, enters only the latch of the access enable, which it
-reaches near its closing edge only when SLEEP fell later than the datasheet's SLEEP
-setup. Yosys maps the sequencer to the kit's
+RAIL_RDY, from the rail detector, enters only the latch of the access enable. A release
+in one range of times before a rising edge brings it to that latch as the latch closes
+(at ss_cold, a little more than the datasheet's 2.5 ns SLEEP setup), so the first access
+after a standby waits for READY. Yosys maps the sequencer to the kit's
 sky130_fd_sc_hd cells (flow/synth.tcl), and every transistor-level bench of the macro
 simulates that netlist. The synthesised subcircuit's ports are, in order, `CLK SLEEP LL
 RST_N WK_RDY RAIL_RDY WAKE FAST ACC_EN READY ISO PWR_N VDD VSS`.
@@ -66,8 +67,11 @@ header closes, VDDP rises, and the rail detector raises RAIL_RDY. ISO then falls
 fast mode, WAKE rises, whatever the phase of CLK; ACC_EN and READY rise if CLK is still
 low, or else in the next low phase. FAST follows once WK_RDY reports. An edge that comes
 before RAIL_RDY therefore takes no access. SLEEP to RAIL_RDY takes at most 1.89 ns
-(ss_cold, whole macro), so the datasheet's SLEEP setup of 2.5 ns before the first access
-keeps RAIL_RDY away from the closing edge of the access latch.
+(ss_cold, whole macro, kit cells from their plain netlists) and longer with the cells'
+extracted netlists. With those, the 2.5 ns SLEEP setup leaves the first access untaken at
+ss_cold, and a slightly longer setup brings RAIL_RDY to the closing edge of the access
+latch. The latch can then resolve late and READY can rise after the edge with the access
+taken. The first access after a standby must wait for READY high at its edge.
 
 ## Testbench
 
