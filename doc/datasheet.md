@@ -98,12 +98,11 @@ the time from SAE rising to CLK falling in a 5 ns high phase. Its least value ov
 corners is 3.07 ns in fast mode (read bench) and 2.48 ns in low-leakage mode (checker
 bench), both at ss_cold (.ci/run in a clean clone of commit 2d983ee), so SAE rises 1.93 ns
 and 2.52 ns after CLK. The output latch and the Q driver then switch within the access
-time. Use a high time of 5 ns in either mode, the only high phase the benches run. A high
-time near the access time is not enough. The earlier derived least high times, the access
-time rounded up to 0.1 ns (2.5 ns in fast mode and 3.1 ns in low-leakage mode), are
-withdrawn. With those high phases and a 1.5 ns low time, back-to-back reads at ss_cold
-update no Q bit when the kit cells are simulated from their extracted netlists (found in a
-review of this design, not run in this project).
+time. Use a high time of 5 ns in either mode, the only high phase the benches run. A
+shorter high phase close to the access time fails. With the kit cells simulated from their
+extracted netlists and a 1.5 ns low time, back-to-back reads at ss_cold with a high phase
+of 2.5 ns in fast mode or 3.1 ns in low-leakage mode update no Q bit (found in a review of
+this design, not run in this project).
 
 The replica times SAE from the word line's own rise, so the split at the sense
 amplifiers when SAE fires is large at every corner: the least over the read bench's reads
