@@ -14,6 +14,11 @@ proc read_text {path} {
     return $text
 }
 
+# Name a signoff folder by its last part, so that the page holds no path of this machine
+proc report_name {dir} {
+    return [file tail [file normalize $dir]]
+}
+
 # Replace what stands between two marker comments of a document with the given lines
 proc write_between_markers {doc begin_marker end_marker lines} {
     set text [read_text $doc]
