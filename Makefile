@@ -6,6 +6,7 @@ PYTHON   ?= python3
 
 SCH  := $(wildcard xschem/*.sch)
 XNET := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCH))
+ROUTED_SEQ := build/flow/results/sky130hd/yd_seq/base/6_final.def
 
 .PHONY: all netlists array seq layout clean wake-setup
 all: netlists array seq layout
@@ -58,7 +59,8 @@ $(VENV)/.installed:
 	@touch $@
 
 # The project's own tests: measurement and generator scripts.
-test: venv
+# The tests read the built netlists and the routed sequencer, so a fresh clone builds them first.
+test: venv all $(ROUTED_SEQ)
 	$(VENV)/bin/python -m pytest -q tests
 
 # The wake setup sweep for the datasheet, outside CI: writes doc/wake_setup.md.
@@ -128,6 +130,9 @@ logic: seq
 # The sequencer through the stock OpenROAD flow in build/flow, timed at the slow and fast corners.
 seq-flow: seq
 	tclsh flow/yd_seq_flow.tcl
+$(ROUTED_SEQ): build/spice/yd_seq.spice flow/yd_seq_flow.tcl flow/yd_seq.sdc flow/yd_seq_cts.tcl flow/config.mk
+	tclsh flow/yd_seq_flow.tcl
+	@test -s $@
 
 # Records of the real-number model, outside CI: a march test and 10,000 random cycles in
 # Icarus on one corner's parameters each; they write doc/model_records.md.
