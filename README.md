@@ -152,8 +152,10 @@ make all
 signoff sim signoff/yellow_doze.toml pattern --corner tt
 ```
 
-Run the project's tests (measurement, generator and report scripts; the command makes its
-own Python environment under build/venv with numpy and pytest from PyPI):
+Run the project's tests (measurement, generator and report scripts). The command makes its
+own Python environment under build/venv with numpy and pytest from PyPI, and first builds
+the netlists and the routed sequencer that the tests read (about two minutes on a fresh
+clone):
 
 ```
 make test
